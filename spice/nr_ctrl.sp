@@ -1,0 +1,124 @@
+* nr_ctrl: clock gate, input registers, decoders, bias, pulse and line drivers
+.subckt nr_ctrl IBIAS EN CLK RE A0 A1 A2 A3 ICODE0 ICODE1 ICODE2 PSEL0 PSEL1
++ VBP VBC VCL RP RPB DIS CAPCLK T1 T2 T3 T4 TB1 TB2 TB3 TB4
++ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ VDD VSS
+
+* CLOCK GATE
+* A plain AND cell, because a latch-based clock gate draws clock power in standby
+xclkg CLK EN VSS VSS VDD VDD CLKG sky130_fd_sc_hd__and2_1
+xenb EN VSS VSS VDD VDD ENB sky130_fd_sc_hd__inv_1
+
+* BIAS
+xbias IBIAS EN ENB VBP VBC VCL VBND VDD VSS nr_bias
+
+* ONE-SHOT AND DELAY LINE
+xpulse CLKG RE EN PSEL0 PSEL1 VBND RP0 TAP VDD VSS nr_pulse
+
+* ADDRESS REGISTERS
+xareg0 CLKG A0 VSS VSS VDD VDD AQ0 AN0 sky130_fd_sc_hd__dfxbp_1
+xareg1 CLKG A1 VSS VSS VDD VDD AQ1 AN1 sky130_fd_sc_hd__dfxbp_1
+xareg2 CLKG A2 VSS VSS VDD VDD AQ2 AN2 sky130_fd_sc_hd__dfxbp_1
+xareg3 CLKG A3 VSS VSS VDD VDD AQ3 AN3 sky130_fd_sc_hd__dfxbp_1
+
+* ROW DECODER
+xdec0 AN0 AN1 AN2 AN3 VSS VSS VDD VDD SEL0 sky130_fd_sc_hd__and4_1
+xdec1 AQ0 AN1 AN2 AN3 VSS VSS VDD VDD SEL1 sky130_fd_sc_hd__and4_1
+xdec2 AN0 AQ1 AN2 AN3 VSS VSS VDD VDD SEL2 sky130_fd_sc_hd__and4_1
+xdec3 AQ0 AQ1 AN2 AN3 VSS VSS VDD VDD SEL3 sky130_fd_sc_hd__and4_1
+xdec4 AN0 AN1 AQ2 AN3 VSS VSS VDD VDD SEL4 sky130_fd_sc_hd__and4_1
+xdec5 AQ0 AN1 AQ2 AN3 VSS VSS VDD VDD SEL5 sky130_fd_sc_hd__and4_1
+xdec6 AN0 AQ1 AQ2 AN3 VSS VSS VDD VDD SEL6 sky130_fd_sc_hd__and4_1
+xdec7 AQ0 AQ1 AQ2 AN3 VSS VSS VDD VDD SEL7 sky130_fd_sc_hd__and4_1
+xdec8 AN0 AN1 AN2 AQ3 VSS VSS VDD VDD SEL8 sky130_fd_sc_hd__and4_1
+xdec9 AQ0 AN1 AN2 AQ3 VSS VSS VDD VDD SEL9 sky130_fd_sc_hd__and4_1
+xdec10 AN0 AQ1 AN2 AQ3 VSS VSS VDD VDD SEL10 sky130_fd_sc_hd__and4_1
+xdec11 AQ0 AQ1 AN2 AQ3 VSS VSS VDD VDD SEL11 sky130_fd_sc_hd__and4_1
+xdec12 AN0 AN1 AQ2 AQ3 VSS VSS VDD VDD SEL12 sky130_fd_sc_hd__and4_1
+xdec13 AQ0 AN1 AQ2 AQ3 VSS VSS VDD VDD SEL13 sky130_fd_sc_hd__and4_1
+xdec14 AN0 AQ1 AQ2 AQ3 VSS VSS VDD VDD SEL14 sky130_fd_sc_hd__and4_1
+xdec15 AQ0 AQ1 AQ2 AQ3 VSS VSS VDD VDD SEL15 sky130_fd_sc_hd__and4_1
+
+* WORDLINE TIMING
+* The wordline is held for two delay cells after RP falls, so DIS clears the bitline first
+xrpd1 RPI VSS VSS VDD VDD RPD1 sky130_fd_sc_hd__dlygate4sd1_1
+xrpd2 RPD1 VSS VSS VDD VDD RPD2 sky130_fd_sc_hd__dlygate4sd3_1
+xrpd3 RPD2 VSS VSS VDD VDD RPD3 sky130_fd_sc_hd__dlygate4sd3_1
+xwlen RP0 RPD3 VSS VSS VDD VDD WLEN sky130_fd_sc_hd__or2_2
+
+* WORDLINE DRIVERS
+xwl0 SEL0 WLEN WL0 VDD VSS nr_wldrv
+xwl1 SEL1 WLEN WL1 VDD VSS nr_wldrv
+xwl2 SEL2 WLEN WL2 VDD VSS nr_wldrv
+xwl3 SEL3 WLEN WL3 VDD VSS nr_wldrv
+xwl4 SEL4 WLEN WL4 VDD VSS nr_wldrv
+xwl5 SEL5 WLEN WL5 VDD VSS nr_wldrv
+xwl6 SEL6 WLEN WL6 VDD VSS nr_wldrv
+xwl7 SEL7 WLEN WL7 VDD VSS nr_wldrv
+xwl8 SEL8 WLEN WL8 VDD VSS nr_wldrv
+xwl9 SEL9 WLEN WL9 VDD VSS nr_wldrv
+xwl10 SEL10 WLEN WL10 VDD VSS nr_wldrv
+xwl11 SEL11 WLEN WL11 VDD VSS nr_wldrv
+xwl12 SEL12 WLEN WL12 VDD VSS nr_wldrv
+xwl13 SEL13 WLEN WL13 VDD VSS nr_wldrv
+xwl14 SEL14 WLEN WL14 VDD VSS nr_wldrv
+xwl15 SEL15 WLEN WL15 VDD VSS nr_wldrv
+
+* WORDLINE-READY REPLICA
+* A dummy driver with one row's gate load, so RP rises only once a real wordline is up
+xwldummy VDD WLEN WLD VDD VSS nr_wldrv
+xwlload WLD WLD WLD WLD WLD WLD WLD WLD WLD WLD WLD WLD WLD WLD WLD WLD VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS nr_colsel
+xwlrdy WLD VSS VSS VDD VDD WLRDY sky130_fd_sc_hd__buf_1
+
+* READ PULSE DRIVERS
+xrp RP0 WLRDY VSS VSS VDD VDD RPI sky130_fd_sc_hd__and2_1
+xrpbuf RPI VSS VSS VDD VDD RP sky130_fd_sc_hd__buf_4
+xrpb RPI VSS VSS VDD VDD RPB sky130_fd_sc_hd__clkinv_4
+xcapclk RPI VSS VSS VDD VDD CAPCLK sky130_fd_sc_hd__clkinv_4
+
+* DISCHARGE
+* DIS falls as RP0 rises and rises a delay cell after RP falls, behind the capture edge
+xdisn RP0 RPD1 VSS VSS VDD VDD DISN sky130_fd_sc_hd__nor2_1
+xdis DISN VSS VSS VDD VDD DIS sky130_fd_sc_hd__buf_4
+
+* CODE DECODER
+xtb4 ICODE2 VSS VSS VDD VDD TB4 sky130_fd_sc_hd__inv_2
+xtb3 ICODE1 ICODE0 ICODE2 VSS VSS VDD VDD TB3 sky130_fd_sc_hd__a21oi_1
+xtb2 ICODE1 ICODE2 VSS VSS VDD VDD TB2 sky130_fd_sc_hd__nor2_1
+xtb1 ICODE0 ICODE1 ICODE2 VSS VSS VDD VDD TB1 sky130_fd_sc_hd__nor3_1
+xt1 TB1 VSS VSS VDD VDD T1 sky130_fd_sc_hd__inv_2
+xt2 TB2 VSS VSS VDD VDD T2 sky130_fd_sc_hd__inv_2
+xt3 TB3 VSS VSS VDD VDD T3 sky130_fd_sc_hd__inv_2
+xt4 TB4 VSS VSS VDD VDD T4 sky130_fd_sc_hd__inv_2
+
+* ESTIMATED WIRING
+* Lines across 16 columns of about 20 um each, about 0.15 fF/um with neighbours
+cwire_rp RP VSS 50f
+cwire_rpb RPB VSS 50f
+cwire_dis DIS VSS 50f
+cwire_capclk CAPCLK VSS 50f
+cwire_t1 T1 VSS 50f
+cwire_t2 T2 VSS 50f
+cwire_t3 T3 VSS 50f
+cwire_t4 T4 VSS 50f
+cwire_tb1 TB1 VSS 50f
+cwire_tb2 TB2 VSS 50f
+cwire_tb3 TB3 VSS 50f
+cwire_tb4 TB4 VSS 50f
+cwire_wl0 WL0 VSS 50f
+cwire_wl1 WL1 VSS 50f
+cwire_wl2 WL2 VSS 50f
+cwire_wl3 WL3 VSS 50f
+cwire_wl4 WL4 VSS 50f
+cwire_wl5 WL5 VSS 50f
+cwire_wl6 WL6 VSS 50f
+cwire_wl7 WL7 VSS 50f
+cwire_wl8 WL8 VSS 50f
+cwire_wl9 WL9 VSS 50f
+cwire_wl10 WL10 VSS 50f
+cwire_wl11 WL11 VSS 50f
+cwire_wl12 WL12 VSS 50f
+cwire_wl13 WL13 VSS 50f
+cwire_wl14 WL14 VSS 50f
+cwire_wl15 WL15 VSS 50f
+.ends nr_ctrl
