@@ -1,9 +1,10 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
-CONFIGS := $(wildcard signoff/*.toml)
+PYTHON ?= python3
+READ_LOG := build/signoff/nouread.sim.array/spec/array/tt/post.log
 
-.PHONY: all netlists cases read test clean
+.PHONY: all netlists cases read unit test clean
 
 all: netlists cases
 
@@ -15,6 +16,26 @@ build/xschem/%.spice: xschem/%.sch
 	xschem --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -n -s -q -x -o build/xschem $<
 	@grep -q '^\.subckt' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+# ARRAY CELLS
+cases: build/cases/array_cells.sp
+
+build/cases/array_cells.sp: tests/cases/checkerboard.txt tools/cells.py
+	$(PYTHON) tools/cells.py $< $@
+
+# READ ON TRANSISTORS
+read: all
+	signoff sim signoff/nouread.toml array --corner tt
+	@grep -A16 '^pattern words' $(READ_LOG)
+
+# TESTS
+unit:
+	$(PYTHON) -m unittest discover -s tests -v
+
+test: all unit
+	@echo "== signoff/pending"
+	@cat signoff/pending
+	signoff run signoff/nouread.toml
 
 clean:
 	rm -rf build

@@ -82,6 +82,7 @@ C15 bl15 0 60f
 XMdis15 bl15 dis 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .control
+set num_threads=1
 op
 let vsup = v(vdd)
 set supply = "$&vsup"
@@ -159,5 +160,6 @@ let error_pct = $worst
 print error_pct
 print vbp_kick_mv bl1_end
 echo "vbp_rest_v = $&vbp_rest"
+shell sh $ROOT/benches/cputime.sh
 .endc
 .end

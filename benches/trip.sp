@@ -188,6 +188,7 @@ Xsense_leak bl_leak so_leak vdd_leak 0 nr_sense
 Xflop_leak 0 so_leak 0 0 vdd vdd q_leak sky130_fd_sc_hd__dfxtp_1
 
 .control
+set num_threads=1
 save v(vdd_trip) v(bl_trip) v(xtrip.blb) i(VDDT) v(bl_sense) v(so_sense) i(VAsense) v(bl_cap) i(VAcap)
 + i(VFR) i(VBO) i(VFO) v(dis_fall) v(bl_fall) v(wl) v(wlen) i(VDDL)
 let failures = 0
@@ -208,9 +209,12 @@ end
 let crowbar_ua = 1e6 * max(abs(crowbar_low), abs(crowbar_high))
 set vtrip = "$&vt_v"
 set vhalf = "$&half"
+set vcrow = "$&crowbar_ua"
 
 * TRANSIENT
 tran 5p 40n
+let vt_v = $vtrip
+let crowbar_ua = $vcrow
 
 let t_sense = -1
 meas tran t_sense trig v(bl_sense) val=$vtrip rise=1 targ v(so_sense) val=$vhalf rise=1
@@ -290,5 +294,6 @@ if failures = 0
 else
   print failures
 end
+shell sh $ROOT/benches/cputime.sh
 .endc
 .end

@@ -40,11 +40,14 @@ xdec14 AN0 AQ1 AQ2 AQ3 VSS VSS VDD VDD SEL14 sky130_fd_sc_hd__and4_1
 xdec15 AQ0 AQ1 AQ2 AQ3 VSS VSS VDD VDD SEL15 sky130_fd_sc_hd__and4_1
 
 * WORDLINE TIMING
-* The wordline is held for two delay cells after RP falls, so DIS clears the bitline first
+* The wordline is held for two delay cells after DIS rises, so DIS clears the bitline first.
+* The kit's delay cells give only 0.2 to 0.4 ns each on a falling edge at tt.
 xrpd1 RPI VSS VSS VDD VDD RPD1 sky130_fd_sc_hd__dlygate4sd1_1
 xrpd2 RPD1 VSS VSS VDD VDD RPD2 sky130_fd_sc_hd__dlygate4sd3_1
 xrpd3 RPD2 VSS VSS VDD VDD RPD3 sky130_fd_sc_hd__dlygate4sd3_1
-xwlen RP0 RPD3 VSS VSS VDD VDD WLEN sky130_fd_sc_hd__or2_2
+xrpd4 RPD3 VSS VSS VDD VDD RPD4 sky130_fd_sc_hd__dlygate4sd3_1
+xrpd5 RPD4 VSS VSS VDD VDD RPD5 sky130_fd_sc_hd__dlygate4sd3_1
+xwlen RP0 RPD5 VSS VSS VDD VDD WLEN sky130_fd_sc_hd__or2_2
 
 * WORDLINE DRIVERS
 xwl0 SEL0 WLEN WL0 VDD VSS nr_wldrv
@@ -77,8 +80,9 @@ xrpb RPI VSS VSS VDD VDD RPB sky130_fd_sc_hd__clkinv_4
 xcapclk RPI VSS VSS VDD VDD CAPCLK sky130_fd_sc_hd__clkinv_4
 
 * DISCHARGE
-* DIS falls as RP0 rises and rises a delay cell after RP falls, behind the capture edge
-xdisn RP0 RPD1 VSS VSS VDD VDD DISN sky130_fd_sc_hd__nor2_1
+* DIS falls as RP0 rises and rises three delay cells after RP falls, well behind the
+* capture edge, because the capture clock is slowed by its 16 flops
+xdisn RP0 RPD3 VSS VSS VDD VDD DISN sky130_fd_sc_hd__nor2_1
 xdis DISN VSS VSS VDD VDD DIS sky130_fd_sc_hd__buf_4
 
 * CODE DECODER

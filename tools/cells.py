@@ -1,4 +1,3 @@
-"""Writes the antifuse cell models of the array bench from a stored pattern."""
 import sys
 from pathlib import Path
 

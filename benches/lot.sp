@@ -1,0 +1,91 @@
+Lot tracking: 20 kohm and 300 kohm cells at code 10 uA, consecutive reads in both orders
+
+.param period=50n r_row0=20k r_row1=300k
+.param p={period}
+.include benches/common.sp
+.include spice/nr_ctrl.sp
+.include spice/nr_colcore.sp
+.include spice/nr_column.sp
+.include spice/nouread.sp
+.include benches/column_macro.sp
+
+* STIMULUS
+* Code 0 (10 uA) with pulse setting 3. Edge k of 1 to 4 reads row (k-1) mod 2, so the
+* 20 kohm cell follows the 300 kohm cell and the other way round.
+Vclk clk_in 0 pulse(0 {vdd} {0.2*p} 100p 100p {0.5*p-100p} {p})
+Vre re_in 0 pwl(0 0 {0.7*p} 0 {0.7*p+100p} {vdd} {4.7*p} {vdd} {4.7*p+100p} 0)
+Ven en_in 0 {vdd}
+Va0 a0_in 0 pulse(0 {vdd} {1.7*p} 100p 100p {p-100p} {2*p})
+Vi0 icode0_in 0 0
+Vi1 icode1_in 0 0
+Vi2 icode2_in 0 0
+Vp0 psel0_in 0 {vdd}
+Vp1 psel1_in 0 {vdd}
+
+* TRIP REPLICA
+Vramp ramp 0 pwl(0 0 {5.3*p} 1.4)
+xreplica ramp so_replica vdd 0 nr_sense
+
+.control
+set num_threads=1
+option klu
+option method=gear
+save v(vdd) v(clk) v(q0) v(xmacro.capclk) v(xmacro.xcol0.bl) v(ramp) v(so_replica)
+tran 0.2n 265n
+
+let half = v(vdd)[0] / 2
+let failures = 0
+let vt = -1
+meas tran t_trip when v(so_replica)=half rise=1
+if t_trip > 0
+  meas tran vt find v(ramp) at=t_trip
+else
+  let failures = failures + 1
+end
+
+* READS
+let errors = 0
+let zero_margin_mv = 1e6
+let one_margin_mv = 1e6
+let k = 1
+dowhile k <= 4
+  let t_cap = -1
+  meas tran t_cap when v(xmacro.capclk)=half rise=$&k
+  let t_sample = (0.2 + k + 1) * 50n - 0.3n
+  if t_cap < 0 | t_cap > t_sample
+    echo "error: read $&k not captured"
+    let failures = failures + 1
+  else
+    meas tran bl_cap find v(xmacro.xcol0.bl) at=t_cap
+    meas tran q_read find v(q0) at=t_sample
+    let bit = 0
+    if q_read > half
+      let bit = 1
+    end
+    if k = 1 | k = 3
+      let margin = (vt - bl_cap) * 1000
+      if margin < zero_margin_mv
+        let zero_margin_mv = margin
+      end
+      let errors = errors + bit
+    else
+      let margin = (bl_cap - vt) * 1000
+      if margin < one_margin_mv
+        let one_margin_mv = margin
+      end
+      let errors = errors + 1 - bit
+    end
+    echo "read $&k: bitline $&bl_cap V, q $&q_read V"
+  end
+  let k = k + 1
+end
+
+* FIGURES
+if failures = 0
+  print errors zero_margin_mv one_margin_mv vt
+else
+  print failures
+end
+shell sh $ROOT/benches/cputime.sh
+.endc
+.end

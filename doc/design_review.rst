@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and a second reading of the plan
+followed. Each finding below is kept with its failing case, its severity, the fix that
+the circuit carries and the bench that shows it. Rows named in the last column are rows
+of ``signoff/nouread.toml``. A row that is not met yet stands in ``signoff/pending``
+with its figure.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test
+   * - R1
+     - PSEL 3 at 20 MHz, reads on consecutive cycles. A line starved on both edges
+       holds the one-shot's clear past the next clock edge, so that read is dropped.
+     - Blocks a word every 50 ns
+     - Each stage is starved on its falling edge only, and every MIM node is reset by
+       a PMOS on RP0, so the tap falls a few gate delays after RP0.
+     - pulse bench: three back-to-back reads at PSEL 3 (20 MHz) and PSEL 0 and 1
+       (40 MHz), rows ``clear_release`` and ``width_repeat``. lot bench: 20 kohm and
+       300 kohm cells on consecutive cycles in both orders. standby bench: EN falls in
+       the middle of a pulse, row ``line_parked``.
+   * - R2
+     - ss, 1.62 V, 0 C. Only the 2 uA reference pulls VBP down across up to 144 unit
+       gates, so the first reads after EN rises see the DACs nearly off.
+     - Blocks the start-up walk
+     - A 4 us wake budget, and a sequencer wait of at least twice the measured wake
+       time. The sequencer is not built yet.
+     - wake bench at ss and fs, code 18 uA, row ``wake_time``.
+   * - R3
+     - tt, EN low. With VBP tied high while the reference still takes IBIAS, the
+       bench's sink draws 2 uA from VDD.
+     - Blocks standby
+     - A series switch opens IBIAS in standby, VBP is tied high on the macro side of
+       it, and CLK enters through a plain AND cell.
+     - standby bench with the bench's mirror sinking and CLK at 20 MHz, rows
+       ``standby``, ``standby_hot`` and ``standby_reference``.
+   * - R4
+     - Checkerboard at ss and sf. Bitlines at compliance push their units into triode
+       and lift the shared VBP.
+     - Risks read_pattern and pulse_fit
+     - The delay line is starved from its own branch of nr_bias, and each steering
+       pair hands its current to the dump above about 1.1 V.
+     - array bench: all-ones and all-zeros words, row ``pattern_pulse``. dac bench:
+       VBP with 15 bitlines rising, row ``bias_kick``.
+   * - R5
+     - ff and ss. A wordline gated by RP0 falls while the delayed RP still steers
+       current, and a programmed bitline rises towards the trip.
+     - Risks read_pattern
+     - RP is RP0 gated by a replica wordline-ready signal. The wordline is held by
+       delay cells until DIS has cleared the bitline.
+     - array bench, rows ``wordline_hold`` and ``zero_margin``.
+   * - R6
+     - fs, 1.62 V, 100 C, bitline at 1.1 V. A stack sized at 0 C leaves the cascode
+       out of saturation.
+     - Blocks current_accuracy at fs
+     - The stack is sized at fs and 100 C, and VBC is checked at ss and 0 C.
+     - dac bench, rows ``source_headroom``, ``cascode_headroom`` and ``switch_drop``.
+   * - R7
+     - An array run of 32 reads on about 2,200 transistors may take 13 to 25 CPU
+       minutes.
+     - Risks the 30-minute aim
+     - Array runs start with EN high and the bias settled from the operating point,
+       save only the measured nodes, and print their CPU time.
+     - ``cpu_s`` printed by every bench, row ``array_cpu``.
+   * - R8
+     - At 150 fF, access at 16 uA needs a PSEL 0 pulse of 13.7 ns, and 12 ns was
+       planned.
+     - Minor
+     - The pulse table states rules, and each width is checked against measured
+       access.
+     - access bench at 10, 12, 14, 16 and 18 uA on their settings, row
+       ``pulse_pairing``.
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test
+   * - C1
+     - With EN high, a change from 10 uA to 18 uA switches 64 parked unit gates onto
+       VBP, which then needs microseconds to recover, while the port rules allowed a
+       read on the next clock.
+     - Risks reads after a code change
+     - ICODE may change only while EN is low, so the wake-up wait always follows a
+       code change. The port table states it. The model, which must hold Q invalid
+       after such a change, is not built yet.
+     - Listed in ``signoff/pending`` until the model exists.
+   * - C2
+     - fs, 1.62 V, 100 C. The plan left 40 mV for the dump to take over a unit's
+       current at 1.1 V, against over 100 mV needed.
+     - Risks current_accuracy
+     - The dump gate sits at VCL during the pulse, sized so that the dump takes 3% of
+       the unit current at 1.1 V at fs. The current at 1.1 V is part of each code's
+       error.
+     - dac bench, row ``current_accuracy``.
+   * - C3
+     - The one-column benches drove one column's gates, while the macro's drivers
+       load sixteen.
+     - Risks pulse_fit
+     - The one-column benches instantiate the whole macro, with the cells under test
+       in column 0 and the other select sources grounded, so RP, DIS, the capture
+       clock, the wordlines and VBP carry all sixteen columns.
+     - lot, access, pulse, standby and wake benches.
