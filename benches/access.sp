@@ -52,9 +52,11 @@ dowhile n < 5
   let t_rise = -1
   let t_fall = -1
   let t_so = -1
-  meas tran t_rise when v(xmacro.rp)=half rise=1
-  meas tran t_fall when v(xmacro.rp)=half fall=1
-  meas tran t_so when v(xmacro.xcol0.so)=half rise=1
+  meas tran t_rise when v(xmacro.rp)=half rise=1 td=55n
+  if t_rise > 0
+    meas tran t_fall when v(xmacro.rp)=half fall=1 td=$&t_rise
+    meas tran t_so when v(xmacro.xcol0.so)=half rise=1 td=$&t_rise
+  end
   if t_rise < 0 | t_fall < t_rise | t_so < t_rise
     echo "error: code $&code uA, setting $&s: pulse or sense edge missing"
     let failures = failures + 1
@@ -78,8 +80,8 @@ end
 
 * FIGURES
 if failures = 0
-  let t_access_ns = $access_main
-  print t_access_ns pairing_ratio
+  echo "t_access_ns = $access_main"
+  echo "pairing_ratio = $&pairing_ratio"
 else
   print failures
 end

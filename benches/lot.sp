@@ -10,10 +10,10 @@ Lot tracking: 20 kohm and 300 kohm cells at code 10 uA, consecutive reads in bot
 .include benches/column_macro.sp
 
 * STIMULUS
-* Code 0 (10 uA) with pulse setting 3. Edge k of 1 to 4 reads row (k-1) mod 2, so the
-* 20 kohm cell follows the 300 kohm cell and the other way round.
+* Code 0 (10 uA) with pulse setting 3. Edges 1, 2 and 3 read rows 0, 1 and 0, so the
+* 300 kohm cell follows the 20 kohm cell and the other way round.
 Vclk clk_in 0 pulse(0 {vdd} {0.2*p} 100p 100p {0.5*p-100p} {p})
-Vre re_in 0 pwl(0 0 {0.7*p} 0 {0.7*p+100p} {vdd} {4.7*p} {vdd} {4.7*p+100p} 0)
+Vre re_in 0 pwl(0 0 {0.7*p} 0 {0.7*p+100p} {vdd} {3.7*p} {vdd} {3.7*p+100p} 0)
 Ven en_in 0 {vdd}
 Va0 a0_in 0 pulse(0 {vdd} {1.7*p} 100p 100p {p-100p} {2*p})
 Vi0 icode0_in 0 0
@@ -23,7 +23,7 @@ Vp0 psel0_in 0 {vdd}
 Vp1 psel1_in 0 {vdd}
 
 * TRIP REPLICA
-Vramp ramp 0 pwl(0 0 {5.3*p} 1.4)
+Vramp ramp 0 pwl(0 0 {4.3*p} 1.4)
 xreplica ramp so_replica vdd 0 nr_sense
 
 .control
@@ -31,7 +31,7 @@ set num_threads=1
 option klu
 option method=gear
 save v(vdd) v(clk) v(q0) v(xmacro.capclk) v(xmacro.xcol0.bl) v(ramp) v(so_replica)
-tran 0.2n 265n
+tran 0.2n 215n
 
 let half = v(vdd)[0] / 2
 let failures = 0
@@ -48,11 +48,12 @@ let errors = 0
 let zero_margin_mv = 1e6
 let one_margin_mv = 1e6
 let k = 1
-dowhile k <= 4
+dowhile k <= 3
   let t_cap = -1
-  meas tran t_cap when v(xmacro.capclk)=half rise=$&k
-  let t_sample = (0.2 + k + 1) * 50n - 0.3n
-  if t_cap < 0 | t_cap > t_sample
+  let t_edge = (0.2 + k) * 50n
+  meas tran t_cap when v(xmacro.capclk)=half rise=1 td=$&t_edge
+  let t_sample = t_edge + 50n - 0.3n
+  if t_cap < t_edge | t_cap > t_sample
     echo "error: read $&k not captured"
     let failures = failures + 1
   else

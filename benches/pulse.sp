@@ -75,10 +75,16 @@ dowhile n < 3
     let k_next = k + 2
     meas tran t_edge when v(clk)=half rise=$&k_edge
     meas tran t_next when v(clk)=half rise=$&k_next
-    meas tran t_rise when v(xmacro.rp)=half rise=$&k
-    meas tran t_fall when v(xmacro.rp)=half fall=$&k
-    meas tran t_clear when v(xmacro.xctrl.tap)=half fall=$&k
-    meas tran t_low when v(xmacro.xcol0.bl)=0.1 fall=$&k
+    if t_edge > 0
+      meas tran t_rise when v(xmacro.rp)=half rise=1 td=$&t_edge
+    end
+    if t_rise > 0
+      meas tran t_fall when v(xmacro.rp)=half fall=1 td=$&t_rise
+      meas tran t_clear when v(xmacro.xctrl.tap)=half fall=1 td=$&t_rise
+    end
+    if t_fall > 0
+      meas tran t_low when v(xmacro.xcol0.bl)=0.1 fall=1 td=$&t_fall
+    end
     if t_edge < 0 | t_next < t_edge | t_rise < t_edge | t_fall < t_rise | t_clear < t_rise | t_low < t_fall
       echo "error: setting $&n read $&k: an edge is missing ($&t_edge $&t_next $&t_rise $&t_fall $&t_clear $&t_low)"
       let failures = failures + 1

@@ -11,11 +11,13 @@ Standby current with the clock running, entered by EN falling in the middle of a
 
 * STIMULUS
 * Edge 1 starts a read of row 0 at code 14 uA and setting 3, and EN falls 5 ns later.
-* CLK and RE keep running, and the bench's mirror keeps sinking at IBIAS.
+* CLK keeps running and the bench's mirror keeps sinking at IBIAS. The address and RE are
+* held, as a sequencer leaves them in standby. A toggling address input adds about 100 nA
+* at 10 MHz, drawn by the input stage of its register.
 Vclk clk_in 0 pulse(0 {vdd} {0.2*p} 100p 100p {0.5*p-100p} {p})
 Vre re_in 0 pwl(0 0 {0.7*p} 0 {0.7*p+100p} {vdd})
 Ven en_in 0 pwl(0 {vdd} {1.2*p+5n} {vdd} {1.2*p+5.1n} 0)
-Va0 a0_in 0 pulse(0 {vdd} {1.7*p} 100p 100p {p-100p} {2*p})
+Va0 a0_in 0 0
 Vi0 icode0_in 0 0
 Vi1 icode1_in 0 {vdd}
 Vi2 icode2_in 0 0

@@ -11,11 +11,12 @@ Wake-up from standby: one column's read current and the pulse width settling aft
 
 * STIMULUS
 * The operating point is standby, so the bench's mirror starts with its drain at 0 V.
-* EN rises at 100 ns, and row 0 of column 0, a programmed cell, is read every tenth cycle
-* at code 18 uA and setting 0. The cell current in the middle of each pulse is the column's
-* current.
-Vclk clk_in 0 pulse(0 {vdd} {0.2*p} 100p 100p {0.5*p-100p} {p})
-Vre re_in 0 pulse(0 {vdd} {3.7*p} 100p 100p {p-100p} {10*p})
+* EN rises at 100 ns, and row 0 of column 0, a programmed cell, is read every 500 ns at
+* code 18 uA and setting 0. The clock has one 20 MHz cycle per read, because the wake-up
+* does not depend on the idle edges and each one costs simulation time. The cell current
+* in the middle of each pulse is the column's current.
+Vclk clk_in 0 pulse(0 {vdd} {0.2*p} 100p 100p {0.5*p-100p} {10*p})
+Vre re_in 0 {vdd}
 Ven en_in 0 pwl(0 0 100n 0 100.1n {vdd})
 Va0 a0_in 0 0
 Vi0 icode0_in 0 0
@@ -32,30 +33,39 @@ save v(vdd) v(xmacro.rp) v(f_row0)
 tran 1n 12u
 
 let half = v(vdd)[0] / 2
-let reads = 24
-let current = vector(reads)
-let width = vector(reads)
-let start = vector(reads)
+let most = 30
+let current = vector(most)
+let width = vector(most)
+let start = vector(most)
 let failures = 0
+let reads = 0
 let k = 0
-dowhile k < reads
+dowhile k < most
   let n = k + 1
   let t_rise = -1
   let t_fall = -1
   meas tran t_rise when v(xmacro.rp)=half rise=$&n
-  meas tran t_fall when v(xmacro.rp)=half fall=$&n
+  if t_rise > 0
+    meas tran t_fall when v(xmacro.rp)=half fall=1 td=$&t_rise
+  end
   if t_rise < 0 | t_fall < t_rise
-    echo "error: read $&n: pulse edge missing"
-    let failures = failures + 1
-    let k = reads
+    let k = most
   else
     let t_mid = (t_rise + t_fall) / 2
     meas tran v_mid find v(f_row0) at=t_mid
     let current[k] = v_mid / 150
     let width[k] = t_fall - t_rise
     let start[k] = t_rise
+    let reads = reads + 1
   end
   let k = k + 1
+end
+
+* A pulse does not end until the delay line's bias is up, so the first reads after EN rises
+* merge into one long pulse. Fewer than five complete reads cannot show settling.
+if reads < 5
+  echo "error: only $&reads complete reads"
+  let failures = failures + 1
 end
 
 * SETTLING

@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} 440 -200 0 0 {name=l6 lab=VBC}
 C {devices/lab_pin.sym} 480 -230 0 0 {name=l7 lab=ref_mid}
 C {devices/lab_pin.sym} 480 -200 0 0 {name=l8 lab=VDD}
 T {VBP at cascode drain matches unit Vds} 400 -155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 -200 0 0 {name=M3 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 720 -200 0 0 {name=M3 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -30,7 +30,8 @@ C {devices/lab_pin.sym} 740 -230 0 0 {name=l9 lab=IBIAS}
 C {devices/lab_pin.sym} 700 -200 0 0 {name=l10 lab=EN}
 C {devices/lab_pin.sym} 740 -170 0 0 {name=l11 lab=VBP}
 C {devices/lab_pin.sym} 740 -200 0 0 {name=l12 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 980 -200 0 0 {name=M4 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {Long, so the open switch leaks under 10 nA at ff and 100 C} 660 -155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 980 -200 0 0 {name=M4 W=1 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -248,3 +248,7 @@ C {devices/lab_pin.sym} 1360 -140 0 0 {name=l119 lab=delay4}
 C {devices/lab_pin.sym} 1360 -100 0 0 {name=l120 lab=PSEL0}
 C {devices/lab_pin.sym} 1360 -70 0 0 {name=l121 lab=PSEL1}
 C {devices/lab_pin.sym} 1440 -200 0 0 {name=l122 lab=TAP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 -2800 0 0 {name=C5 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -2830 0 0 {name=l200 lab=VBND}
+C {devices/lab_pin.sym} 320 -2770 0 0 {name=l201 lab=VSS}
+T {Holds VBND against the reset kick of the starving gates, so pulses at 40 MHz repeat} 360 -2810 0 0 0.2 0.2 {}

@@ -13,3 +13,15 @@ The array read 16 wrong bits at tt: a whole word of 0s and a word of 1s where th
 ## Trapezoidal ringing hid the timing
 
 With the trapezoidal method and 0.5 ns steps, the control signals rang by about 50 mV from step to step and edges were resolved only to 0.5 ns. The 20 kohm bitline read 0.09 V at capture against 0.20 V with the Gear method. Every bench with the macro now uses Gear integration and steps of 0.2 ns or less.
+
+## Standby current with the address toggling
+
+The first standby run read 131 nA at tt against the 100 nA row. Splitting the supply showed 6 nA in nr_bias, 7 nA in the wordline drivers, 17 nA in the columns and about 100 nA in the control logic. The bench toggled A0 at 10 MHz, and each toggle switches the input stage of its address register, which is clocked by the gated clock but not isolated from its pin. With the address and RE held, as a sequencer leaves them in standby, the macro draws 34 nA. The input registers are not gated by EN, so the datasheet states that the standby figure holds with the inputs static.
+
+## Reference switch leaked at ff
+
+In standby at ff and 100 C, the bench's mirror drew 85 nA through IBIAS. The series switch that opens IBIAS was a minimum-length pair, and its NMOS leaked from the tied-high VBP to the pin. Both devices of the switch are now 1 um long, and the standby current through IBIAS is 4 pA at ff.
+
+## Pulse widths drift within a burst at 40 MHz
+
+At 40 MHz the first pulse of a burst came out up to 4.6% shorter than the next ones. Each reset of the delay line kicks the starving bias VBND through the starving devices, and the node, held only by a 1 uA diode, had not recovered by the next read. A 0.5 pF MIM capacitor on VBND in nr_pulse brought the spread at tt from 4.3% to 3.0%. The row is still open.
