@@ -32,10 +32,14 @@ read: all
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
 
+# The CPU time of each bench run is printed after the verdict, from the runs' logs.
 test: all unit
 	@echo "== signoff/pending"
 	@cat signoff/pending
-	signoff run signoff/nouread.toml
+	@signoff run signoff/nouread.toml; status=$$?; \
+	  echo "== CPU time of each run"; \
+	  grep -H '^cpu_s = ' build/signoff/nouread/spec/*/*/run.log | sed 's|build/signoff/nouread/spec/||; s|/run.log:| |'; \
+	  exit $$status
 
 clean:
 	rm -rf build
