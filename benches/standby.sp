@@ -37,8 +37,9 @@ let idd = 0
 let ibias = 0
 meas tran idd avg i(VDDM) from=1.5u to=2u
 meas tran ibias avg i(Vibias) from=1.5u to=2u
+* The pin current is a few pA at tt and may flow either way, so its magnitude is taken
 let idd_na = -idd * 1e9
-let ibias_na = -ibias * 1e9
+let ibias_na = abs(ibias) * 1e9
 
 * DELAY LINE PARKED
 * Every MIM node must sit at VDD once the interrupted pulse is cleared
