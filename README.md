@@ -30,11 +30,28 @@ SKY130 has no antifuse, so the cell is a bench model (benches/common.sp), a resi
 
 ## Results
 
-Every figure below comes from the schematic view (xschem netlists with junction areas and estimated wire loads), simulated in ngspice by `signoff run signoff/nouread.toml`. The run and corner are named in each row. Nothing is drawn or extracted yet, so no figure comes from a layout.
+Every figure below comes from the schematic view (xschem netlists with junction areas and estimated wire loads), simulated in ngspice by `signoff run signoff/nouread.toml` in the CI run of commit caa2368 on a clean clone, whose verdict was SIGNOFF OPEN. The circuits have not changed since. Nothing is drawn or extracted yet, so no figure comes from a layout. The worst figure over the corners of each row is shown, with its corner.
 
-RESULTS_TABLE
+| Row | Figure | Limit | Worst | Corner | Bench |
+|---|---|---|---|---|---|
+| read_tt | wrong bits of 512, checkerboard and inverse, 20 MHz, code 14 uA, PSEL 1 | 0 | 0 | tt | array |
+| read_pattern | the same at every corner | 0 | 0 | all five | array |
+| read_power | average supply power over those reads | 0.7 mW | 0.574 mW | ff | array |
+| supply_current | average supply current over those reads | 350 uA | 268 uA | tt | array |
+| lot_tracking | wrong reads, 20 kohm and 300 kohm cells at code 10 uA, both orders | 0 | 0 | all five | lot |
+| lot_mismatch | the same over 40 mismatch samples at each corner | 0 | 0 | all five | lot |
+| current_accuracy | worst code error, bitline 0 to 1.1 V | 12% | 5.3% | fs | dac |
+| access_time | pulse start to SO at mid-supply, code 10 uA | 35 ns | 3.08 ns | ss | access |
+| pulse_fit | clock edge to bitline below 0.1 V, PSEL 3 | 50 ns | 28.9 ns | ss | pulse |
+| standby | supply current with EN low, clock running | 100 nA | 34 nA | tt | standby |
+| standby_hot (stretch) | the same at ff and 100 C | 1000 nA | 3253 nA, missed | ff | standby |
+| read_40mhz (stretch) | wrong bits at 40 MHz | 0 | 0 | all five | array40 |
+| pulse_pairing | least pulse width over access time, codes 10 to 18 uA on their settings | at least 1.3 | 3.35 | fs | access |
+| width_repeat | spread of back-to-back pulse widths | 2% | 3.2%, open | tt | pulse |
+| wake_time | EN rising to current and pulse width within 1%, code 18 uA | 4 us | 11.4 us, open | ss | wake |
+| switch_drop | steering switch drop, bitline 1.1 V | 30 mV | 57 mV, open | sf | dac |
 
-The full list of rows that are not met yet, with their best figures, is `signoff/pending`.
+The full list of rows that are not met yet, with their figures, is `signoff/pending`, and the project's own rows for the design review are in doc/design_review.rst. A whole CI run takes about 51 minutes on 8 cores, against the 30-minute aim. The 200 mismatch runs of lot_mismatch, each on the whole macro, take most of it.
 
 ## Ports
 
