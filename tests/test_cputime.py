@@ -14,7 +14,7 @@ class CpuTime(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             shell = Path(folder) / "ngspice"
             shutil.copy(shutil.which("sh"), shell)
-            busy = f'i=0; while [ $i -lt 2000000 ]; do i=$((i + 1)); done; sh {SCRIPT}'
+            busy = f'i=0; while [ $i -lt 3000000 ]; do i=$((i + 1)); done; sh {SCRIPT}'
             before = resource.getrusage(resource.RUSAGE_CHILDREN)
             done = subprocess.run([str(shell), "-c", busy], capture_output=True, text=True)
             after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -22,8 +22,10 @@ class CpuTime(unittest.TestCase):
         self.assertEqual(done.returncode, 0, done.stdout + done.stderr)
         name, value = done.stdout.strip().split(" = ")
         self.assertEqual(name, "cpu_s")
-        self.assertGreater(spent, 1.5)
-        self.assertLessEqual(abs(int(value) - spent), 1.0)
+        # ps gives whole seconds, truncated, and the children's total also holds ps itself
+        self.assertGreater(spent, 2.0)
+        self.assertLessEqual(int(value), spent + 0.1)
+        self.assertLess(spent - int(value), 1.5)
 
     def test_no_simulator_above_fails(self):
         done = subprocess.run(["sh", str(SCRIPT)], capture_output=True, text=True)

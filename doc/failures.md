@@ -25,3 +25,7 @@ In standby at ff and 100 C, the bench's mirror drew 85 nA through IBIAS. The ser
 ## Pulse widths drift within a burst at 40 MHz
 
 At 40 MHz the first pulse of a burst came out up to 4.6% shorter than the next ones. Each reset of the delay line kicks the starving bias VBND through the starving devices, and the node, held only by a 1 uA diode, had not recovered by the next read. A 0.5 pF MIM capacitor on VBND in nr_pulse brought the spread at tt from 4.3% to 3.0%. The row is still open.
+
+## CPU-time test failed by rounding
+
+The unit test of the CPU-time probe failed once in CI with a 1.02 s difference against a 1 s bound. ps gives whole seconds, truncated, and the children's total also counts ps itself. The test now runs a busier loop and allows for the truncation, which still catches a factor of 2.
