@@ -107,7 +107,7 @@ Cases of the second reading
        current at 1.1 V, against over 100 mV needed.
      - Risks current_accuracy
      - The dump gate sits at VCL during the pulse, sized so that the dump takes 3% of
-       the unit current at 1.1 V at fs. The current at 1.1 V is part of each code's
+       the unit current at 1.1 V at fs (dac bench, schematic). The current at 1.1 V is part of each code's
        error.
      - dac bench, row ``current_accuracy``.
    * - C3

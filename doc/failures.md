@@ -1,31 +1,39 @@
 # Design failures
 
-Each entry gives what failed, its cause and its fix.
+Each entry gives what failed, its cause and its fix. Every figure here comes from the schematic view, on the bench that the entry names.
 
 ## DAC codes low at fs and 100 C
 
-The codes read up to 18% low at fs, 1.62 V and 100 C. The code transmission gates and the gate pull-ups were minimum-length devices, and their subthreshold leakage pulled about 0.35 uA into VBP when hot. They are now 0.5 um (gates) and 1 um (pull-ups) long, and the worst code error at fs is 5.2%.
+On the dac bench, the codes read up to 18% low at fs, 1.62 V and 100 C. The code transmission gates and the gate pull-ups were minimum-length devices, and their subthreshold leakage pulled about 0.35 uA into VBP when hot. They are now 0.5 um (gates) and 1 um (pull-ups) long, and the worst code error at fs is 5.2%.
 
 ## Discharge raced the capture edge
 
-The array read 16 wrong bits at tt: a whole word of 0s and a word of 1s where the checkerboard was expected. DIS rose a delay cell after RP fell, but the kit's delay cells give only 0.2 to 0.4 ns on a falling edge, and the capture clock, loaded by 16 flops, rose about as late. The flops then saw SO falling with the bitline. DIS now rises three delay cells after RP falls, and the wordline is held two cells longer again.
+The array bench read 16 wrong bits at tt: a whole word of 0s and a word of 1s where the checkerboard was expected. DIS rose a delay cell after RP fell, but the kit's delay cells give only 0.2 to 0.4 ns on a falling edge, and the capture clock, loaded by 16 flops, rose about as late. The flops then saw SO falling with the bitline. DIS now rises three delay cells after RP falls, and the wordline is held two cells longer again.
 
 ## Trapezoidal ringing hid the timing
 
-With the trapezoidal method and 0.5 ns steps, the control signals rang by about 50 mV from step to step and edges were resolved only to 0.5 ns. The 20 kohm bitline read 0.09 V at capture against 0.20 V with the Gear method. Every bench with the macro now uses Gear integration and steps of 0.2 ns or less.
+With the trapezoidal method and 0.5 ns steps, the control signals rang by about 50 mV from step to step and edges were resolved only to 0.5 ns. On the lot bench, the 20 kohm bitline read 0.09 V at capture against 0.20 V with the Gear method. Every bench with the macro now uses Gear integration and steps of 0.2 ns or less.
 
 ## Standby current with the address toggling
 
-The first standby run read 131 nA at tt against the 100 nA row. Splitting the supply showed 6 nA in nr_bias, 7 nA in the wordline drivers, 17 nA in the columns and about 100 nA in the control logic. The bench toggled A0 at 10 MHz, and each toggle switches the input stage of its address register, which is clocked by the gated clock but not isolated from its pin. With the address and RE held, as a sequencer leaves them in standby, the macro draws 34 nA. The input registers are not gated by EN, so the datasheet states that the standby figure holds with the inputs static.
+The first run of the standby bench read 131 nA at tt against the 100 nA row. Splitting the supply showed 6 nA in nr_bias, 7 nA in the wordline drivers, 17 nA in the columns and about 100 nA in the control logic. The bench toggled A0 at 10 MHz, and each toggle switches the input stage of its address register, which is clocked by the gated clock but not isolated from its pin. With the address and RE held, as a sequencer leaves them in standby, the macro draws 34 nA. The input registers are not gated by EN, so the datasheet states that the standby figure holds with the inputs static.
 
 ## Reference switch leaked at ff
 
-In standby at ff and 100 C, the bench's mirror drew 85 nA through IBIAS. The series switch that opens IBIAS was a minimum-length pair, and its NMOS leaked from the tied-high VBP to the pin. Both devices of the switch are now 1 um long, and the standby current through IBIAS is 4 pA at ff.
+On the standby bench at ff and 100 C, the bench's mirror drew 85 nA through IBIAS. The series switch that opens IBIAS was a minimum-length pair, and its NMOS leaked from the tied-high VBP to the pin. Both devices of the switch are now 1 um long, and the standby current through IBIAS is 4 pA at ff.
 
 ## Pulse widths drift within a burst at 40 MHz
 
-At 40 MHz the first pulse of a burst came out up to 4.6% shorter than the next ones. Each reset of the delay line kicks the starving bias VBND through the starving devices, and the node, held only by a 1 uA diode, had not recovered by the next read. A 0.5 pF MIM capacitor on VBND in nr_pulse brought the spread at tt from 4.3% to 3.0%. The row is still open.
+On the pulse bench at 40 MHz, the first pulse of a burst came out up to 4.6% shorter than the next ones. Each reset of the delay line kicks the starving bias VBND through the starving devices, and the node, held only by a 1 uA diode, had not recovered by the next read. A 0.5 pF MIM capacitor on VBND in nr_pulse brought the spread at tt from 4.3% to 3.2% in CI. The row is still open.
 
 ## CPU-time test failed by rounding
 
 The unit test of the CPU-time probe failed once in CI with a 1.02 s difference against a 1 s bound. ps gives whole seconds, truncated, and the children's total also counts ps itself. The test now runs a busier loop and allows for the truncation, which still catches a factor of 2.
+
+## Delay steps too long at 1 uA
+
+On the delay bench, the smallest MIM capacitor plus about 3 fF of gate and junction capacitance gave about 4 ns per stage at 1 uA, against the 2 ns and 3 ns steps between taps 1, 2 and 3. Stages 2 and 3 now have two starving devices each, both W=1 L=2 so that they match the VBND diode.
+
+## Starving device above the switch kicked VBND
+
+On the delay bench, with the starving device placed above the switch, their shared node swung and coupled into VBND by -80 to +160 mV, and the first tap came out near 14 ns instead of 8 ns. The switch is now above the starving device, whose source stays at VSS.
