@@ -4,22 +4,6 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=M1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 220 -230 0 0 {name=l1 lab=dump_gate}
-C {devices/lab_pin.sym} 180 -200 0 0 {name=l2 lab=RP}
-C {devices/lab_pin.sym} 220 -170 0 0 {name=l3 lab=VCL}
-C {devices/lab_pin.sym} 220 -200 0 0 {name=l4 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 460 -200 0 0 {name=M2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 480 -230 0 0 {name=l5 lab=dump_gate}
-C {devices/lab_pin.sym} 440 -200 0 0 {name=l6 lab=RPB}
-C {devices/lab_pin.sym} 480 -170 0 0 {name=l7 lab=VSS}
-C {devices/lab_pin.sym} 480 -200 0 0 {name=l8 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 720 -200 0 0 {name=M3 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -136,7 +120,7 @@ C {devices/lab_pin.sym} 960 -740 0 0 {name=l62 lab=VBC}
 C {devices/lab_pin.sym} 1000 -770 0 0 {name=l63 lab=mid1}
 C {devices/lab_pin.sym} 1000 -740 0 0 {name=l64 lab=VDD}
 T {Wide, Vdsat 0.09 V leaves room for the dump} 920 -695 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -920 0 0 {name=M17 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 200 -920 0 0 {name=M17 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -144,16 +128,16 @@ C {devices/lab_pin.sym} 220 -890 0 0 {name=l65 lab=BL}
 C {devices/lab_pin.sym} 180 -920 0 0 {name=l66 lab=RPB}
 C {devices/lab_pin.sym} 220 -950 0 0 {name=l67 lab=steer1}
 C {devices/lab_pin.sym} 220 -920 0 0 {name=l68 lab=VDD}
-T {Drop 15 mV at fs} 140 -875 0 0 0.2 0.2 {}
+T {Wide for the drop at sf, body at VDD} 140 -875 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 460 -920 0 0 {name=M18 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 480 -890 0 0 {name=l69 lab=VSS}
-C {devices/lab_pin.sym} 440 -920 0 0 {name=l70 lab=dump_gate}
+C {devices/lab_pin.sym} 440 -920 0 0 {name=l70 lab=VCL}
 C {devices/lab_pin.sym} 480 -950 0 0 {name=l71 lab=steer1}
 C {devices/lab_pin.sym} 480 -920 0 0 {name=l72 lab=VDD}
-T {Wide for weak inversion, sharp handover} 400 -875 0 0 0.2 0.2 {}
+T {Clamp, gate held at VCL; wide for weak inversion} 400 -875 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 -920 0 0 {name=M19 W=6 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -170,7 +154,7 @@ C {devices/lab_pin.sym} 1000 -890 0 0 {name=l77 lab=steer2}
 C {devices/lab_pin.sym} 960 -920 0 0 {name=l78 lab=VBC}
 C {devices/lab_pin.sym} 1000 -950 0 0 {name=l79 lab=mid2}
 C {devices/lab_pin.sym} 1000 -920 0 0 {name=l80 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -1100 0 0 {name=M21 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 200 -1100 0 0 {name=M21 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -183,7 +167,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 480 -1070 0 0 {name=l85 lab=VSS}
-C {devices/lab_pin.sym} 440 -1100 0 0 {name=l86 lab=dump_gate}
+C {devices/lab_pin.sym} 440 -1100 0 0 {name=l86 lab=VCL}
 C {devices/lab_pin.sym} 480 -1130 0 0 {name=l87 lab=steer2}
 C {devices/lab_pin.sym} 480 -1100 0 0 {name=l88 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 720 -1100 0 0 {name=M23 W=6 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
@@ -202,7 +186,7 @@ C {devices/lab_pin.sym} 1000 -1070 0 0 {name=l93 lab=steer3}
 C {devices/lab_pin.sym} 960 -1100 0 0 {name=l94 lab=VBC}
 C {devices/lab_pin.sym} 1000 -1130 0 0 {name=l95 lab=mid3}
 C {devices/lab_pin.sym} 1000 -1100 0 0 {name=l96 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -1280 0 0 {name=M25 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 200 -1280 0 0 {name=M25 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -215,7 +199,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 480 -1250 0 0 {name=l101 lab=VSS}
-C {devices/lab_pin.sym} 440 -1280 0 0 {name=l102 lab=dump_gate}
+C {devices/lab_pin.sym} 440 -1280 0 0 {name=l102 lab=VCL}
 C {devices/lab_pin.sym} 480 -1310 0 0 {name=l103 lab=steer3}
 C {devices/lab_pin.sym} 480 -1280 0 0 {name=l104 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 720 -1280 0 0 {name=M27 W=6 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
@@ -234,7 +218,7 @@ C {devices/lab_pin.sym} 1000 -1250 0 0 {name=l109 lab=steer4}
 C {devices/lab_pin.sym} 960 -1280 0 0 {name=l110 lab=VBC}
 C {devices/lab_pin.sym} 1000 -1310 0 0 {name=l111 lab=mid4}
 C {devices/lab_pin.sym} 1000 -1280 0 0 {name=l112 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -1460 0 0 {name=M29 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 200 -1460 0 0 {name=M29 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -247,7 +231,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 480 -1430 0 0 {name=l117 lab=VSS}
-C {devices/lab_pin.sym} 440 -1460 0 0 {name=l118 lab=dump_gate}
+C {devices/lab_pin.sym} 440 -1460 0 0 {name=l118 lab=VCL}
 C {devices/lab_pin.sym} 480 -1490 0 0 {name=l119 lab=steer4}
 C {devices/lab_pin.sym} 480 -1460 0 0 {name=l120 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 720 -1460 0 0 {name=M31 W=6 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
@@ -266,7 +250,7 @@ C {devices/lab_pin.sym} 1000 -1430 0 0 {name=l125 lab=steer5}
 C {devices/lab_pin.sym} 960 -1460 0 0 {name=l126 lab=VBC}
 C {devices/lab_pin.sym} 1000 -1490 0 0 {name=l127 lab=mid5}
 C {devices/lab_pin.sym} 1000 -1460 0 0 {name=l128 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -1640 0 0 {name=M33 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 200 -1640 0 0 {name=M33 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -279,7 +263,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 480 -1610 0 0 {name=l133 lab=VSS}
-C {devices/lab_pin.sym} 440 -1640 0 0 {name=l134 lab=dump_gate}
+C {devices/lab_pin.sym} 440 -1640 0 0 {name=l134 lab=VCL}
 C {devices/lab_pin.sym} 480 -1670 0 0 {name=l135 lab=steer5}
 C {devices/lab_pin.sym} 480 -1640 0 0 {name=l136 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 720 -1640 0 0 {name=M35 W=6 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
@@ -298,7 +282,7 @@ C {devices/lab_pin.sym} 1000 -1610 0 0 {name=l141 lab=steer6}
 C {devices/lab_pin.sym} 960 -1640 0 0 {name=l142 lab=VBC}
 C {devices/lab_pin.sym} 1000 -1670 0 0 {name=l143 lab=mid6}
 C {devices/lab_pin.sym} 1000 -1640 0 0 {name=l144 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -1820 0 0 {name=M37 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 200 -1820 0 0 {name=M37 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -311,7 +295,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 480 -1790 0 0 {name=l149 lab=VSS}
-C {devices/lab_pin.sym} 440 -1820 0 0 {name=l150 lab=dump_gate}
+C {devices/lab_pin.sym} 440 -1820 0 0 {name=l150 lab=VCL}
 C {devices/lab_pin.sym} 480 -1850 0 0 {name=l151 lab=steer6}
 C {devices/lab_pin.sym} 480 -1820 0 0 {name=l152 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 720 -1820 0 0 {name=M39 W=6 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
@@ -330,7 +314,7 @@ C {devices/lab_pin.sym} 1000 -1790 0 0 {name=l157 lab=steer7}
 C {devices/lab_pin.sym} 960 -1820 0 0 {name=l158 lab=VBC}
 C {devices/lab_pin.sym} 1000 -1850 0 0 {name=l159 lab=mid7}
 C {devices/lab_pin.sym} 1000 -1820 0 0 {name=l160 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -2000 0 0 {name=M41 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 200 -2000 0 0 {name=M41 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -343,7 +327,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 480 -1970 0 0 {name=l165 lab=VSS}
-C {devices/lab_pin.sym} 440 -2000 0 0 {name=l166 lab=dump_gate}
+C {devices/lab_pin.sym} 440 -2000 0 0 {name=l166 lab=VCL}
 C {devices/lab_pin.sym} 480 -2030 0 0 {name=l167 lab=steer7}
 C {devices/lab_pin.sym} 480 -2000 0 0 {name=l168 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 720 -2000 0 0 {name=M43 W=6 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
@@ -362,7 +346,7 @@ C {devices/lab_pin.sym} 1000 -1970 0 0 {name=l173 lab=steer8}
 C {devices/lab_pin.sym} 960 -2000 0 0 {name=l174 lab=VBC}
 C {devices/lab_pin.sym} 1000 -2030 0 0 {name=l175 lab=mid8}
 C {devices/lab_pin.sym} 1000 -2000 0 0 {name=l176 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -2180 0 0 {name=M45 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 200 -2180 0 0 {name=M45 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -375,7 +359,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 480 -2150 0 0 {name=l181 lab=VSS}
-C {devices/lab_pin.sym} 440 -2180 0 0 {name=l182 lab=dump_gate}
+C {devices/lab_pin.sym} 440 -2180 0 0 {name=l182 lab=VCL}
 C {devices/lab_pin.sym} 480 -2210 0 0 {name=l183 lab=steer8}
 C {devices/lab_pin.sym} 480 -2180 0 0 {name=l184 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 720 -2180 0 0 {name=M47 W=6 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
@@ -394,7 +378,7 @@ C {devices/lab_pin.sym} 1000 -2150 0 0 {name=l189 lab=steer9}
 C {devices/lab_pin.sym} 960 -2180 0 0 {name=l190 lab=VBC}
 C {devices/lab_pin.sym} 1000 -2210 0 0 {name=l191 lab=mid9}
 C {devices/lab_pin.sym} 1000 -2180 0 0 {name=l192 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -2360 0 0 {name=M49 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 200 -2360 0 0 {name=M49 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -407,9 +391,82 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 480 -2330 0 0 {name=l197 lab=VSS}
-C {devices/lab_pin.sym} 440 -2360 0 0 {name=l198 lab=dump_gate}
+C {devices/lab_pin.sym} 440 -2360 0 0 {name=l198 lab=VCL}
 C {devices/lab_pin.sym} 480 -2390 0 0 {name=l199 lab=steer9}
 C {devices/lab_pin.sym} 480 -2360 0 0 {name=l200 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -920 0 0 {name=M51 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1260 -890 0 0 {name=l201 lab=VSS}
+C {devices/lab_pin.sym} 1220 -920 0 0 {name=l202 lab=RP}
+C {devices/lab_pin.sym} 1260 -950 0 0 {name=l203 lab=steer1}
+C {devices/lab_pin.sym} 1260 -920 0 0 {name=l204 lab=VDD}
+T {Dump switch, off while RP is high} 1180 -875 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -1100 0 0 {name=M52 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1260 -1070 0 0 {name=l205 lab=VSS}
+C {devices/lab_pin.sym} 1220 -1100 0 0 {name=l206 lab=RP}
+C {devices/lab_pin.sym} 1260 -1130 0 0 {name=l207 lab=steer2}
+C {devices/lab_pin.sym} 1260 -1100 0 0 {name=l208 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -1280 0 0 {name=M53 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1260 -1250 0 0 {name=l209 lab=VSS}
+C {devices/lab_pin.sym} 1220 -1280 0 0 {name=l210 lab=RP}
+C {devices/lab_pin.sym} 1260 -1310 0 0 {name=l211 lab=steer3}
+C {devices/lab_pin.sym} 1260 -1280 0 0 {name=l212 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -1460 0 0 {name=M54 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1260 -1430 0 0 {name=l213 lab=VSS}
+C {devices/lab_pin.sym} 1220 -1460 0 0 {name=l214 lab=RP}
+C {devices/lab_pin.sym} 1260 -1490 0 0 {name=l215 lab=steer4}
+C {devices/lab_pin.sym} 1260 -1460 0 0 {name=l216 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -1640 0 0 {name=M55 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1260 -1610 0 0 {name=l217 lab=VSS}
+C {devices/lab_pin.sym} 1220 -1640 0 0 {name=l218 lab=RP}
+C {devices/lab_pin.sym} 1260 -1670 0 0 {name=l219 lab=steer5}
+C {devices/lab_pin.sym} 1260 -1640 0 0 {name=l220 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -1820 0 0 {name=M56 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1260 -1790 0 0 {name=l221 lab=VSS}
+C {devices/lab_pin.sym} 1220 -1820 0 0 {name=l222 lab=RP}
+C {devices/lab_pin.sym} 1260 -1850 0 0 {name=l223 lab=steer6}
+C {devices/lab_pin.sym} 1260 -1820 0 0 {name=l224 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -2000 0 0 {name=M57 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1260 -1970 0 0 {name=l225 lab=VSS}
+C {devices/lab_pin.sym} 1220 -2000 0 0 {name=l226 lab=RP}
+C {devices/lab_pin.sym} 1260 -2030 0 0 {name=l227 lab=steer7}
+C {devices/lab_pin.sym} 1260 -2000 0 0 {name=l228 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -2180 0 0 {name=M58 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1260 -2150 0 0 {name=l229 lab=VSS}
+C {devices/lab_pin.sym} 1220 -2180 0 0 {name=l230 lab=RP}
+C {devices/lab_pin.sym} 1260 -2210 0 0 {name=l231 lab=steer8}
+C {devices/lab_pin.sym} 1260 -2180 0 0 {name=l232 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -2360 0 0 {name=M59 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1260 -2330 0 0 {name=l233 lab=VSS}
+C {devices/lab_pin.sym} 1220 -2360 0 0 {name=l234 lab=RP}
+C {devices/lab_pin.sym} 1260 -2390 0 0 {name=l235 lab=steer9}
+C {devices/lab_pin.sym} 1260 -2360 0 0 {name=l236 lab=VDD}
 C {devices/ipin.sym} 50 -3000 0 0 {name=p1 lab=VBP}
 C {devices/ipin.sym} 50 -2980 0 0 {name=p2 lab=VBC}
 C {devices/ipin.sym} 50 -2960 0 0 {name=p3 lab=VCL}
