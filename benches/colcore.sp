@@ -1,0 +1,65 @@
+Read current of the drawn column core, code 14 uA into a bitline held at 0.55 V
+
+.include benches/common.sp
+.include build/xschem/nr_bias.spice
+
+* SUPPLY AND REFERENCE
+VDD vdd 0 {vdd}
+Xsink ibias 0 nr_sink
+
+* DRIVERS
+* Code 14 uA turns on the first two thermometer units. The read pulse runs from 10 ns
+* to 30 ns, and the discharge is released 1 ns before it and applied 1 ns after it.
+Ven en_in 0 {vdd}
+Vrp rp_in 0 pwl(0 0 10n 0 10.1n {vdd} 30n {vdd} 30.1n 0)
+Vdis dis_in 0 pwl(0 {vdd} 9n {vdd} 9.1n 0 31n 0 31.1n {vdd})
+Vt1 t1_in 0 pwl(0 {vdd})
+Vt2 t2_in 0 pwl(0 {vdd})
+Vt3 t3_in 0 pwl(0 0)
+Vt4 t4_in 0 pwl(0 0)
+Xen en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_4
+Xenb en_in 0 0 vdd vdd enb sky130_fd_sc_hd__inv_4
+Xrp rp_in 0 0 vdd vdd rp sky130_fd_sc_hd__buf_4
+Xrpb rp_in 0 0 vdd vdd rpb sky130_fd_sc_hd__inv_4
+Xdis dis_in 0 0 vdd vdd dis sky130_fd_sc_hd__buf_4
+Xt1 t1_in 0 0 vdd vdd t1 sky130_fd_sc_hd__buf_4
+Xt2 t2_in 0 0 vdd vdd t2 sky130_fd_sc_hd__buf_4
+Xt3 t3_in 0 0 vdd vdd t3 sky130_fd_sc_hd__buf_4
+Xt4 t4_in 0 0 vdd vdd t4 sky130_fd_sc_hd__buf_4
+Xtb1 t1_in 0 0 vdd vdd tb1 sky130_fd_sc_hd__inv_4
+Xtb2 t2_in 0 0 vdd vdd tb2 sky130_fd_sc_hd__inv_4
+Xtb3 t3_in 0 0 vdd vdd tb3 sky130_fd_sc_hd__inv_4
+Xtb4 t4_in 0 0 vdd vdd tb4 sky130_fd_sc_hd__inv_4
+
+* BIAS AND CORE
+* Every wordline is low, so the cells on F0 to F15 carry no current
+Xbias ibias en enb vbp vbc vcl vbnd vdd 0 nr_bias
+Xcore vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 dis
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ bl so vdd 0 nr_colcore
+Vbl bl 0 0.55
+
+.control
+set num_threads=1
+save v(vdd) v(rp) v(rp_in) i(vbl) v(vcl)
+tran 10p 40n
+
+* The window closes 0.1 ns before the falling edge of the pulse, since the switch
+* gates then kick the held bitline by tens of uA
+let half = v(vdd)[0] / 2
+let edge = v(vdd)[0] * 0.99
+meas tran t_rise when v(rp)=$&half rise=1
+meas tran t_edge when v(rp_in)=$&edge fall=1
+let t_start = t_rise + 1n
+let t_end = t_edge - 0.1n
+meas tran i_avg avg i(vbl) from=$&t_start to=$&t_end
+meas tran i_min min i(vbl) from=$&t_start to=$&t_end
+meas tran i_max max i(vbl) from=$&t_start to=$&t_end
+meas tran vcl_min min v(vcl) from=$&t_rise to=$&t_end
+let i_read_ua = i_avg * 1e6
+let i_min_ua = i_min * 1e6
+let i_max_ua = i_max * 1e6
+print i_read_ua i_min_ua i_max_ua vcl_min
+.endc
+.end
