@@ -1,19 +1,21 @@
 # DEVICE SIZES (um), from build/xschem/nr_dac.spice, nr_colsel.spice and nr_sense.spice
-set src_w 6       ;# unit source, sets 2 uA from VBP
-set src_l 2       ;# long for matching between units
-set cas_w 8       ;# cascode, wide for headroom at 1.1 V on the bitline
+# The unit rows are laid out from these values, so a small change in a DAC size needs
+# no other edit. The select, code switch and sense areas have fixed positions.
+set src_w 6       ;# unit source, 2 uA at the VBP of nr_bias
+set src_l 2       ;# long, for matching between the units
+set cas_w 8       ;# cascode on VBC
 set cas_l 0.5
-set sw_w 3        ;# bitline switch, wide for a low drop at the sf corner
+set sw_w 3        ;# bitline switch on RPB, widened for its drop at the sf corner
 set sw_l 0.15
-set cl_w 8        ;# compliance clamp on VCL
+set cl_w 8        ;# compliance clamp to VSS, gate held at VCL
 set cl_l 0.5
-set dp_w 2        ;# dump switch on RP
+set dp_w 2        ;# dump switch to VSS on RP
 set dp_l 0.15
-set cn_w 0.42     ;# code switch, NMOS pass gate
+set cn_w 0.42     ;# code switch, NMOS pass gate on Tk
 set cn_l 0.5
-set cp_w 0.42     ;# code switch, PMOS pass gate
+set cp_w 0.42     ;# code switch, PMOS pass gate on TBk
 set cp_l 0.5
-set cu_w 0.42     ;# code switch, pull-up that parks the unit gate at VDD
+set cu_w 0.42     ;# code switch, pull-up on Tk
 set cu_l 1
 set sel_w 0.8     ;# select device
 set sel_l 0.15
@@ -305,6 +307,7 @@ set steer_hi [expr {$off_cl - [strip $cl_l] + 0.115}]
 set off_cs [expr {$steer_lo + 0.21}]
 set off_c [expr {$off_cs + [strip $cas_l]}]
 set off_s [expr {$off_c + [halfdiff $cas_l] + 0.28 + [halfdiff $src_l]}]
+# The next unit's cascode clears this unit's source by the diffusion spacing and a margin
 set unit_pitch [expr {ceil(($off_s + [halfdiff $src_l] + 0.28 - $off_c + [halfdiff $cas_l] + 0.25) / 0.05) * 0.05}]
 set off_tap [expr {($off_cl + [halfdiff $cl_l] + $unit_pitch + $off_sw - $lo) / 2.0}]
 
@@ -383,7 +386,6 @@ rect nwell 0 [expr {$code_top + [halfdiff $cn_l] + 0.4}] 7.2 [expr {$dac_top + 0
 
 # BIAS AND CONTROL CROSSINGS
 set y_bus [expr {$dac_top + 0.8}]
-set bus {}
 foreach {name x} [list VBP $x_vbp VBC $x_vbc VCL $x_vcl RP $x_rp RPB $x_rpb] {
     via2 $x $y_bus
     crossing $name $y_bus
@@ -417,7 +419,7 @@ trunk $x_rpb [expr {[lindex $rows($first) 2] - 0.2}] [expr {$busy(RPB) + 0.2}]
 
 # WRITE
 select top cell
-puts "nr_colcore: [format %.2f $width] x [format %.2f $height] um, unit pitch $unit_pitch um"
+puts "nr_colcore: [format %.2f $width] x [format %.2f $height] um, unit pitch [format %.2f $unit_pitch] um"
 writeall force
 gds write nr_colcore.gds
 quit -noprompt

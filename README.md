@@ -30,7 +30,7 @@ SKY130 has no antifuse, so the cell is a bench model (benches/common.sp), a resi
 
 ## Results
 
-Every figure below comes from the schematic view (xschem netlists with junction areas and estimated wire loads), simulated in ngspice by `signoff run signoff/nouread.toml` in the CI run of commit caa2368 on a clean clone, whose verdict was SIGNOFF OPEN. The circuits have not changed since. Nothing is drawn or extracted yet, so no figure comes from a layout. The worst figure over the corners of each row is shown, with its corner.
+Every figure below comes from the schematic view (xschem netlists with junction areas and estimated wire loads), simulated in ngspice by `signoff run signoff/nouread.toml` in the CI run of commit caa2368 on a clean clone, whose verdict was SIGNOFF OPEN. The circuits have not changed since. The column core is now drawn (see below), but the macro benches still simulate its schematic, so no figure in this table comes from a layout. The worst figure over the corners of each row is shown, with its corner.
 
 | Row | Figure | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|---|
@@ -52,6 +52,20 @@ Every figure below comes from the schematic view (xschem netlists with junction 
 | switch_drop | steering switch drop, bitline 1.1 V | 30 mV | 57 mV, open | sf | dac |
 
 The full list of rows that are not met yet, with their figures, is `signoff/pending`, and the project's own rows for the design review are in doc/design_review.rst. A whole CI run takes about 51 minutes on 8 cores, against the 30-minute aim. The 200 mismatch runs of lot_mismatch, each on the whole macro, take most of it.
+
+## Column core layout
+
+The column core nr_colcore is drawn by one Magic script, layout/nr_colcore.tcl, which places the kit's generated devices and wires them by hand. The strip is 20 um wide and 103 um tall, so sixteen cores abut side by side. From the bottom it holds the VSS rail with its substrate taps, the discharge device and the sense inverters, the sixteen select devices at a 2 um wordline pitch, the four code switches, eleven unit rows at a 4.5 um pitch, and the crossings of VBP, VBC, VCL, RP and RPB under the VDD rail. Each unit row has the source over its cascode on the left and the bitline switch, the dump switch and the clamp on the right, all on one steer node. The rows run D 1 6 2 7 3 8 4 9 5 D from the bottom, so the thermometer units alternate with the fixed ones, and a dummy unit tied to VDD closes each end.
+
+The wordlines, DIS, T1 to T4 and TB1 to TB4 cross the strip on metal3 and are labelled at its left edge. F0 to F15 leave on metal1 at the right edge. The bias lines, the bitline and the unit gates of units 6 to 9 run along the strip on metal2. The code switches sit in one block between the select devices and the units rather than beside each unit, because their NMOS pass gates need substrate outside the unit well.
+
+signoff/colcore.toml checks the core's DRC, LVS and capacitance extraction and simulates the read current on the extraction (benches/colcore.sp, with nr_bias and kit buffers). Its run on this layout ended in SIGNOFF PASS, and the planted missing bitline via was caught by LVS.
+
+| Row | Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| read_current | code 14 uA into a bitline held at 0.55 V, read pulse average | 12.32 to 15.68 uA | 13.94 uA | 13.63 uA | 13.67 uA |
+
+The extracted bitline carries 24.3 fF of wiring against the 15 fF estimate in spice/nr_colcore.sp. Of this, 10.0 fF is to the supplies and the rest couples to other nets, mainly the F pins (3.6 fF), the steer nodes (2.6 fF) and the wordlines (2.1 fF). The estimate is therefore low by about 9 fF. doc/nr_colcore.png shows the drawing (`make png`).
 
 ## Ports
 
@@ -88,6 +102,7 @@ The standby current is stated with the address and RE held. The input registers 
 The project needs the sky130A kit in `$PDK_ROOT`, xschem, ngspice, Python 3 and make, and the sign-off command `signoff`, which is installed on the design machines and is not part of this repository. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stay in `signoff/pending`, the verdict is SIGNOFF OPEN.
 
 - `make read` netlists the schematics, writes the cell models of the checkerboard (tools/cells.py from tests/cases/checkerboard.txt), reads the checkerboard and its inverse on transistors at the typical corner, and prints the 16 words of each.
+- `make layout` draws the column core into build/layout and writes its schematic for LVS, which leaves out the estimated wire loads. `signoff run signoff/colcore.toml` signs the core off in under a minute.
 - `make test` runs the unit tests of the project's measurement scripts, prints `signoff/pending`, and runs `signoff run signoff/nouread.toml` whole. CI (`.ci/run`) runs the same with an empty HOME.
 
 | Path | Contents |
@@ -96,5 +111,6 @@ The project needs the sky130A kit in `$PDK_ROOT`, xschem, ngspice, Python 3 and 
 | spice/ | nr_colcore, nr_column, nr_ctrl and the macro nouread |
 | benches/ | ngspice benches, the cell model, the read check and the CPU-time probe |
 | signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | unit tests, test cases and the planted fault |
-| doc/ | the design review table and the design failures |
+| tests/ | unit tests, test cases and the planted faults |
+| layout/ | the Magic script of the drawn column core |
+| doc/ | the design review table, the design failures and the picture of the column core |
