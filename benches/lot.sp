@@ -6,8 +6,9 @@ Lot tracking: 20 kohm and 300 kohm cells at code 10 uA, consecutive reads in bot
 .include spice/nr_ctrl.sp
 .include spice/nr_colcore.sp
 .include spice/nr_column.sp
-.include spice/nouread.sp
-.include benches/column_macro.sp
+.include benches/column_loads.sp
+.include benches/lot_macro.sp
+.include benches/standin_macro.sp
 
 * STIMULUS
 * Code 0 (10 uA) with pulse setting 3. Edges 1, 2 and 3 read rows 0, 1 and 0, so the
