@@ -116,5 +116,8 @@ Cases of the second reading
      - Risks pulse_fit
      - The one-column benches instantiate the whole macro, with the cells under test
        in column 0 and the other select sources grounded, so RP, DIS, the capture
-       clock, the wordlines and VBP carry all sixteen columns.
+       clock, the wordlines and VBP carry all sixteen columns. The lot bench keeps the
+       control and column 0 whole and lumps the other fifteen columns' devices into
+       one stand-in, whose edges and bias excursions match the whole macro's
+       (doc/standin.md).
      - lot, access, pulse, standby and wake benches.

@@ -51,7 +51,7 @@ Every figure below comes from the schematic view (xschem netlists with junction 
 | wake_time | EN rising to current and pulse width within 1%, code 18 uA | 4 us | 11.4 us, open | ss | wake |
 | switch_drop | steering switch drop, bitline 1.1 V | 30 mV | 57 mV, open | sf | dac |
 
-The full list of rows that are not met yet, with their figures, is `signoff/pending`, and the project's own rows for the design review are in doc/design_review.rst. A whole CI run takes about 51 minutes on 8 cores, against the 30-minute aim. The 200 mismatch runs of lot_mismatch, each on the whole macro, take most of it.
+The full list of rows that are not met yet, with their figures, is `signoff/pending`, and the project's own rows for the design review are in doc/design_review.rst. A whole CI run took about 51 minutes on 8 cores, against the 30-minute aim, and the 200 mismatch runs of lot_mismatch on the whole macro took most of it. The lot bench now runs on the control and column 0 with stand-in loads for the other fifteen columns, at about a quarter of the CPU time per run (doc/standin.md). A whole CI run has not been timed since.
 
 ## Ports
 
@@ -88,13 +88,14 @@ The standby current is stated with the address and RE held. The input registers 
 The project needs the sky130A kit in `$PDK_ROOT`, xschem, ngspice, Python 3 and make, and the sign-off command `signoff`, which is installed on the design machines and is not part of this repository. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stay in `signoff/pending`, the verdict is SIGNOFF OPEN.
 
 - `make read` netlists the schematics, writes the cell models of the checkerboard (tools/cells.py from tests/cases/checkerboard.txt), reads the checkerboard and its inverse on transistors at the typical corner, and prints the 16 words of each.
+- `signoff sim signoff/nouread.toml standin --corner tt` compares the lot macro's edges and bias excursions with the whole macro's. No row uses it, so CI does not run it.
 - `make test` runs the unit tests of the project's measurement scripts, prints `signoff/pending`, and runs `signoff run signoff/nouread.toml` whole. CI (`.ci/run`) runs the same with an empty HOME.
 
 | Path | Contents |
 |---|---|
 | xschem/ | leaf cells: nr_bias, nr_dac, nr_pulse, nr_wldrv, nr_colsel, nr_sense |
 | spice/ | nr_colcore, nr_column, nr_ctrl and the macro nouread |
-| benches/ | ngspice benches, the cell model, the read check and the CPU-time probe |
+| benches/ | ngspice benches, the cell model, the read check, the CPU-time probe, and the lot macro with its stand-in columns |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | unit tests, test cases and the planted fault |
-| doc/ | the design review table and the design failures |
+| doc/ | the design review table, the design failures and the stand-in columns |
