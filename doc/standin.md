@@ -123,3 +123,22 @@ The margins move by at most 2 mV, which is the effect of the different time step
 The 40 mismatch samples at tt (`signoff sim signoff/nouread.toml lot --corner tt --samples 40`) gave no wrong read, with the 0 margin from 379.9 to 433.6 mV and the 1 margin from 647.0 to 802.2 mV. The other four corners of lot_mismatch were not run.
 
 The CPU time was measured on a machine loaded by other jobs, which inflates it. Run side by side at tt, the whole-macro deck took 62 CPU seconds and the stand-in deck 16, a ratio of 0.26. From the 48 CPU seconds of a whole-macro run in the earlier CI run, a stand-in run should take about 12.5 CPU seconds. The 41 runs of the samples command took 652 CPU seconds together.
+
+## Other macro benches
+
+The access, pulse, standby and wake benches also place the whole macro with grounded select sources outside column 0, so the same stand-in would serve them. We ran each once on the whole macro and once on the lot macro, changing only the included macro, to see the gain. They still run on the whole macro.
+
+| Bench | Corner | Figure | Whole macro | Stand-in | CPU s, whole | CPU s, stand-in |
+|---|---|---|---|---|---|---|
+| access | tt | t_access_ns | 3.719 | 3.726 | 131 | 33 |
+| access | tt | pairing_ratio | 3.379 | 3.398 | | |
+| pulse | tt | cycle_ns | 22.808 | 22.786 | 107 | 29 |
+| pulse | tt | clear_margin_ns | 13.041 | 12.868 | | |
+| pulse | tt | width_spread_pct | 3.00 | 2.46 | | |
+| standby | tt | idd_na | 51.933 | 51.932 | 83 | 17 |
+| standby | tt | ibias_na | 0.0041 | 0.0041 | | |
+| wake | ss | wake_us | 11.413 | 11.413 | 394 | 103 |
+| wake | ss | i_final_ua | 17.691 | 17.647 | | |
+| wake | ss | tp_final_ns | 9.76 | 9.72 | | |
+
+Over the corners that CI runs, the stand-in would save about 8 CPU minutes on access, 6 on pulse, 2 on standby and 10 on wake. The pulse widths move by up to 1.4% between the two runs of access, and width_spread_pct of pulse by 0.5 points, although the loads are the same circuit. These figures therefore follow the time steps of a run, and moving pulse would shift the figure of the open row width_repeat for no reason in the circuit. Wake and standby agree within 0.4%, so they are the next candidates, once the comparison has been run at their other corners.
