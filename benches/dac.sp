@@ -1,165 +1,204 @@
-DAC current accuracy and VBP disturbance
+DAC current in DC and during the read pulse, sixteen columns
 
-* SUPPLY AND REFERENCE
+.include benches/common.sp
+.include spice/nr_ctrl.sp
+
+* SUPPLY AND BIAS SINKS
 VDD vdd 0 {vdd}
-Iref 0 ref_gate 2u
-XMref ref_gate ref_gate 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsink ibias ref_gate 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsink ibias 0 nr_sink
+xsinkdc ibiasdc 0 nr_sink
 
-* DRIVERS
+* DC METER
+* One DAC on its own bias, steered to the bitline by static drivers
+Vdcrp dcrp_in 0 {vdd}
+Vdct1 dct1_in 0 0
+Vdct2 dct2_in 0 0
+Vdct3 dct3_in 0 0
+Vdct4 dct4_in 0 0
+xdcen dcrp_in dcen vdd 0 nr_drive
+xdcrp dcrp_in dcrp vdd 0 nr_drive
+Xdcrpb dcrp_in 0 0 vdd vdd dcrpb sky130_fd_sc_hd__inv_2
+Xdcenb dcrp_in 0 0 vdd vdd dcenb sky130_fd_sc_hd__inv_2
+xdct1 dct1_in dct1 vdd 0 nr_drive
+xdct2 dct2_in dct2 vdd 0 nr_drive
+xdct3 dct3_in dct3 vdd 0 nr_drive
+xdct4 dct4_in dct4 vdd 0 nr_drive
+Xdctb1 dct1_in 0 0 vdd vdd dctb1 sky130_fd_sc_hd__inv_2
+Xdctb2 dct2_in 0 0 vdd vdd dctb2 sky130_fd_sc_hd__inv_2
+Xdctb3 dct3_in 0 0 vdd vdd dctb3 sky130_fd_sc_hd__inv_2
+Xdctb4 dct4_in 0 0 vdd vdd dctb4 sky130_fd_sc_hd__inv_2
+Xdcbias ibiasdc dcen dcenb dcvbp dcvbc dcvcl dcvbnd vdd 0 nr_bias
+Xdcdac dcvbp dcvbc dcvcl dcrp dcrpb dct1 dct2 dct3 dct4 dctb1 dctb2 dctb3 dctb4 dcbl vdd 0 nr_dac
+Vdc dcbl 0 0
+
+* READ STIMULUS
+* Reads of row 0 on every edge at 40 MHz and setting 0
+Vclk clk_in 0 pulse(0 {vdd} 5n 100p 100p 12.4n 25n)
+Vre re_in 0 {vdd}
 Ven en_in 0 {vdd}
-Vrp rp_in 0 pwl(0 {vdd})
-Vt1 t1_in 0 {vdd}
-Vt2 t2_in 0 {vdd}
-Vt3 t3_in 0 {vdd}
-Vt4 t4_in 0 {vdd}
-Xen en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
-Xenb en_in 0 0 vdd vdd enb sky130_fd_sc_hd__inv_2
-Xrp rp_in 0 0 vdd vdd rp sky130_fd_sc_hd__buf_4
-Xrpb rp_in 0 0 vdd vdd rpb sky130_fd_sc_hd__inv_4
-Xdis rp_in 0 0 vdd vdd dis sky130_fd_sc_hd__inv_4
-Xt1 t1_in 0 0 vdd vdd t1 sky130_fd_sc_hd__buf_2
-Xt2 t2_in 0 0 vdd vdd t2 sky130_fd_sc_hd__buf_2
-Xt3 t3_in 0 0 vdd vdd t3 sky130_fd_sc_hd__buf_2
-Xt4 t4_in 0 0 vdd vdd t4 sky130_fd_sc_hd__buf_2
-Xtb1 t1_in 0 0 vdd vdd tb1 sky130_fd_sc_hd__inv_2
-Xtb2 t2_in 0 0 vdd vdd tb2 sky130_fd_sc_hd__inv_2
-Xtb3 t3_in 0 0 vdd vdd tb3 sky130_fd_sc_hd__inv_2
-Xtb4 t4_in 0 0 vdd vdd tb4 sky130_fd_sc_hd__inv_2
+Vi0 icode0_in 0 0
+Vi1 icode1_in 0 0
+Vi2 icode2_in 0 0
+Vp0 psel0_in 0 0
+Vp1 psel1_in 0 0
+xdclk clk_in clk vdd 0 nr_drive
+xdre re_in re vdd 0 nr_drive
+xden en_in en vdd 0 nr_drive
+xda0 0 a0 vdd 0 nr_drive
+xda1 0 a1 vdd 0 nr_drive
+xda2 0 a2 vdd 0 nr_drive
+xda3 0 a3 vdd 0 nr_drive
+xdi0 icode0_in icode0 vdd 0 nr_drive
+xdi1 icode1_in icode1 vdd 0 nr_drive
+xdi2 icode2_in icode2 vdd 0 nr_drive
+xdp0 psel0_in psel0 vdd 0 nr_drive
+xdp1 psel1_in psel1 vdd 0 nr_drive
 
-* BIAS AND COLUMNS
-Xbias ibias en enb vbp vbc vcl vbnd vdd 0 nr_bias
+* CONTROL
+xctrl ibias en clk re a0 a1 a2 a3 icode0 icode1 icode2 psel0 psel1
++ vbp vbc vcl rp rpb dis capclk t1 t2 t3 t4 tb1 tb2 tb3 tb4
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ vdd 0 nr_ctrl
+
+* COLUMNS
+* Each bitline carries a kit MIM capacitor of about 55 fF and a discharge device
 Xdac0 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 bl0 vdd 0 nr_dac
+XCbl0 bl0 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
+XMdis0 bl0 dis 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdac1 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 bl1 vdd 0 nr_dac
-Xdac2 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 bl2 vdd 0 nr_dac
-Xdac3 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 bl3 vdd 0 nr_dac
-Xdac4 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 bl4 vdd 0 nr_dac
-Xdac5 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 bl5 vdd 0 nr_dac
-Xdac6 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 bl6 vdd 0 nr_dac
-Xdac7 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 bl7 vdd 0 nr_dac
-Xdac8 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 bl8 vdd 0 nr_dac
-Xdac9 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 bl9 vdd 0 nr_dac
-Xdac10 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 bl10 vdd 0 nr_dac
-Xdac11 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 bl11 vdd 0 nr_dac
-Xdac12 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 bl12 vdd 0 nr_dac
-Xdac13 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 bl13 vdd 0 nr_dac
-Xdac14 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 bl14 vdd 0 nr_dac
-Xdac15 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 bl15 vdd 0 nr_dac
-
-* COLUMN 0 METER
-Vbl bl0 0 0
-
-* OPEN BITLINES WITH DISCHARGE
-C1 bl1 0 60f
+XCbl1 bl1 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 XMdis1 bl1 dis 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-C2 bl2 0 60f
+Xdac2 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 bl2 vdd 0 nr_dac
+XCbl2 bl2 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 XMdis2 bl2 dis 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-C3 bl3 0 60f
+Xdac3 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 bl3 vdd 0 nr_dac
+XCbl3 bl3 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 XMdis3 bl3 dis 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-C4 bl4 0 60f
+Xdac4 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 bl4 vdd 0 nr_dac
+XCbl4 bl4 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 XMdis4 bl4 dis 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-C5 bl5 0 60f
+Xdac5 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 bl5 vdd 0 nr_dac
+XCbl5 bl5 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 XMdis5 bl5 dis 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-C6 bl6 0 60f
+Xdac6 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 bl6 vdd 0 nr_dac
+XCbl6 bl6 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 XMdis6 bl6 dis 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-C7 bl7 0 60f
+Xdac7 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 bl7 vdd 0 nr_dac
+XCbl7 bl7 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 XMdis7 bl7 dis 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-C8 bl8 0 60f
+Xdac8 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 bl8 vdd 0 nr_dac
+XCbl8 bl8 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 XMdis8 bl8 dis 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-C9 bl9 0 60f
+Xdac9 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 bl9 vdd 0 nr_dac
+XCbl9 bl9 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 XMdis9 bl9 dis 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-C10 bl10 0 60f
+Xdac10 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 bl10 vdd 0 nr_dac
+XCbl10 bl10 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 XMdis10 bl10 dis 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-C11 bl11 0 60f
+Xdac11 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 bl11 vdd 0 nr_dac
+XCbl11 bl11 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 XMdis11 bl11 dis 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-C12 bl12 0 60f
+Xdac12 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 bl12 vdd 0 nr_dac
+XCbl12 bl12 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 XMdis12 bl12 dis 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-C13 bl13 0 60f
+Xdac13 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 bl13 vdd 0 nr_dac
+XCbl13 bl13 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 XMdis13 bl13 dis 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-C14 bl14 0 60f
+Xdac14 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 bl14 vdd 0 nr_dac
+XCbl14 bl14 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 XMdis14 bl14 dis 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-C15 bl15 0 60f
+Xdac15 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 bl15 vdd 0 nr_dac
+XCbl15 bl15 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 XMdis15 bl15 dis 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* HELD BITLINES
+* Columns 0, 1 and 2 are held at 0, 0.55 and 1.1 V through 1 ohm meters, which the
+* kick run opens so that fifteen bitlines rise
+Rhold0 bl0 hold0 1
+Rhold1 bl1 hold1 1
+Rhold2 bl2 hold2 1
+Vbl0 hold0 0 0
+Vbl1 hold1 0 0.55
+Vbl2 hold2 0 1.1
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option klu
+option method=gear
 op
 let vsup = v(vdd)
 set supply = "$&vsup"
-set worst = 0
+shell rm -f dac_dc.txt
 
-* CODE SWEEP AT BL 0, 0.55, 1.1 AND 1.25 V
+* DC SWEEP
 foreach code 10 12 14 16 18
   let bits = ($code - 10) / 2
-  if bits >= 1
-    alter vt1 dc = $supply
-  else
-    alter vt1 dc = 0
-  end
-  if bits >= 2
-    alter vt2 dc = $supply
-  else
-    alter vt2 dc = 0
-  end
-  if bits >= 3
-    alter vt3 dc = $supply
-  else
-    alter vt3 dc = 0
-  end
-  if bits >= 4
-    alter vt4 dc = $supply
-  else
-    alter vt4 dc = 0
-  end
-  foreach level 0 550 1100
-    let blv = $level / 1000
-    alter vbl dc = blv
-    op
-    let current = i(vbl) * 1e6
-    let error = abs(current / $code - 1) * 100
-    if error > $worst
-      set worst = "$&error"
+  let k = 1
+  dowhile k <= 4
+    if bits >= k
+      alter vdct$&k dc = $supply
+    else
+      alter vdct$&k dc = 0
     end
-    echo "i_code{$code}_bl{$level}_ua = $&current"
+    let k = k + 1
   end
-  alter vbl dc = 1.25
-  op
-  let current = i(vbl) * 1e6
-  echo "i_code{$code}_bl1250_ua = $&current"
+  foreach level 0 550 1100 1250
+    let blv = $level / 1000
+    alter vdc dc = blv
+    op
+    let current = i(vdc) * 1e6
+    echo "i_code{$code}_bl{$level}_ua = $&current"
+    echo "$code $level $&current" >> dac_dc.txt
+  end
 end
 
 * MARGINS AT CODE 18, BL 1.1 V
-alter vbl dc = 1.1
+alter vdc dc = 1.1
 op
-let src_vds = v(vdd) - v(xdac0.mid1)
-let cas_vds = v(xdac0.mid1) - v(xdac0.steer1)
-let src_margin_mv = (src_vds - @m.xdac0.xm15.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
-let cas_margin_mv = (cas_vds - @m.xdac0.xm16.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
-let sw_drop_mv = (v(xdac0.steer1) - v(bl0)) * 1000
+let src_vds = v(vdd) - v(xdcdac.mid1)
+let cas_vds = v(xdcdac.mid1) - v(xdcdac.steer1)
+let src_margin_mv = (src_vds - @m.xdcdac.xm15.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
+let cas_margin_mv = (cas_vds - @m.xdcdac.xm16.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
+let sw_drop_mv = (v(xdcdac.steer1) - v(dcbl)) * 1000
 print src_margin_mv cas_margin_mv sw_drop_mv
-let dump_share_pct = -@m.xdac0.xm18.msky130_fd_pr__pfet_01v8[id] / (-@m.xdac0.xm15.msky130_fd_pr__pfet_01v8[id]) * 100
-print dump_share_pct
-alter vbl dc = 1.25
-op
-let dump_share_125_pct = -@m.xdac0.xm18.msky130_fd_pr__pfet_01v8[id] / (-@m.xdac0.xm15.msky130_fd_pr__pfet_01v8[id]) * 100
-print dump_share_125_pct
+let clamp_share_pct = -@m.xdcdac.xm18.msky130_fd_pr__pfet_01v8[id] / (-@m.xdcdac.xm15.msky130_fd_pr__pfet_01v8[id]) * 100
+print clamp_share_pct
 
-* VBP DISTURBANCE, 20 NS PULSE AT CODE 18
-alter vbl dc = 0
-alter @vrp[pwl] = [ 0 0 10n 0 10.1n $supply 30.1n $supply 30.2n 0 ]
-save v(vbp) v(vbc) v(bl1) v(bl15)
-tran 20p 50n
-meas tran vbp_rest find v(vbp) at=9n
-meas tran vbp_max max v(vbp) from=10n to=45n
-meas tran vbp_min min v(vbp) from=10n to=45n
-meas tran bl1_end find v(bl1) at=30n
+* READS AT 40 MHZ
+* ICODE changes only while EN is low, so each code starts from its own operating point
+foreach code 10 12 14 16 18
+  let n = ($code - 10) / 2
+  let b0 = n - 2 * floor(n / 2)
+  let b1 = floor(n / 2) - 2 * floor(n / 4)
+  let b2 = floor(n / 4)
+  alter vi0 dc = b0 * $supply
+  alter vi1 dc = b1 * $supply
+  alter vi2 dc = b2 * $supply
+  save v(rp) v(vcl) v(vbp) i(vbl0) i(vbl1) i(vbl2)
+  tran 0.1n 200n 0 0.2n
+  wrdata dac_code{$code}.txt v(rp) v(vcl) v(vbp) i(vbl0) i(vbl1) i(vbl2)
+  destroy all
+end
+
+* KICK
+* Code 18 with setting 3 at 20 MHz; column 0 stays held and fifteen bitlines rise
+alter rhold1 = 1e12
+alter rhold2 = 1e12
+alter vp0 dc = $supply
+alter vp1 dc = $supply
+alter @vclk[pulse] = [ 0 $supply 5n 100p 100p 24.9n 50n ]
+save v(rp) v(vbp) v(bl1) v(bl15)
+tran 0.1n 160n 0 0.25n
+let half = $supply / 2
+meas tran t_first when v(rp)=half rise=1
+meas tran vbp_rest find v(vbp) at=4n
+meas tran vbp_max max v(vbp) from=$&t_first to=160n
+meas tran vbp_min min v(vbp) from=$&t_first to=160n
+meas tran bl1_max max v(bl1) from=$&t_first to=160n
 let vbp_kick_mv = max(vbp_max - vbp_rest, vbp_rest - vbp_min) * 1000
-
-* FIGURES
-let error_pct = $worst
-print error_pct
-print vbp_kick_mv bl1_end
-echo "vbp_rest_v = $&vbp_rest"
+print vbp_kick_mv bl1_max
 shell sh $ROOT/benches/cputime.sh
 .endc
 .end

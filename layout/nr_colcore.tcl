@@ -7,9 +7,9 @@ set cas_w 8       ;# cascode on VBC
 set cas_l 0.5
 set sw_w 3        ;# bitline switch on RPB, widened for its drop at the sf corner
 set sw_l 0.15
-set cl_w 8        ;# compliance clamp to VSS, gate held at VCL
+set cl_w 2        ;# compliance clamp to VSS, gate held at VCL, small for little charge on VCL
 set cl_l 0.5
-set dp_w 2        ;# dump switch to VSS on RP
+set dp_w 0.42     ;# dump switch to VSS on RP, small for little charge into the bitline
 set dp_l 0.15
 set cn_w 0.42     ;# code switch, NMOS pass gate on Tk
 set cn_l 0.5

@@ -74,9 +74,13 @@ xwlload WLD WLD WLD WLD WLD WLD WLD WLD WLD WLD WLD WLD WLD WLD WLD WLD VSS VSS 
 xwlrdy WLD VSS VSS VDD VDD WLRDY sky130_fd_sc_hd__buf_1
 
 * READ PULSE DRIVERS
-xrp RP0 WLRDY VSS VSS VDD VDD RPI sky130_fd_sc_hd__and2_1
-xrpbuf RPI VSS VSS VDD VDD RP sky130_fd_sc_hd__buf_4
-xrpb RPI VSS VSS VDD VDD RPB sky130_fd_sc_hd__clkinv_4
+* RPB is low while RPI or the delayed RP is high, so each unit's bitline switch closes
+* before its dump switch opens and opens after the dump switch closes. A steer node left
+* open for a few hundred ps charges up and dumps that charge into the bitline later.
+xrp RP0 WLRDY VSS VSS VDD VDD RPI sky130_fd_sc_hd__and2_4
+xrpdel RPI VSS VSS VDD VDD RPID sky130_fd_sc_hd__buf_2
+xrpbuf RPID VSS VSS VDD VDD RP sky130_fd_sc_hd__buf_4
+xrpb RPI RP VSS VSS VDD VDD RPB sky130_fd_sc_hd__nor2_4
 xcapclk RPI VSS VSS VDD VDD CAPCLK sky130_fd_sc_hd__clkinv_4
 
 * DISCHARGE

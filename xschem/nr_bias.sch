@@ -64,7 +64,7 @@ C {devices/lab_pin.sym} 220 -410 0 0 {name=l25 lab=mirror_gate}
 C {devices/lab_pin.sym} 180 -380 0 0 {name=l26 lab=mirror_gate}
 C {devices/lab_pin.sym} 220 -350 0 0 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 220 -380 0 0 {name=l28 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 460 -380 0 0 {name=M8 W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 460 -380 0 0 {name=M8 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -72,8 +72,8 @@ C {devices/lab_pin.sym} 480 -410 0 0 {name=l29 lab=VBC}
 C {devices/lab_pin.sym} 440 -380 0 0 {name=l30 lab=mirror_gate}
 C {devices/lab_pin.sym} 480 -350 0 0 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 480 -380 0 0 {name=l32 lab=VSS}
-T {1 uA sink} 400 -335 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 -380 0 0 {name=M9 W=0.42 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {2 uA sink, for a stiff VBC} 400 -335 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 -380 0 0 {name=M9 W=0.84 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -82,7 +82,7 @@ C {devices/lab_pin.sym} 700 -380 0 0 {name=l34 lab=VBC}
 C {devices/lab_pin.sym} 740 -410 0 0 {name=l35 lab=VDD}
 C {devices/lab_pin.sym} 740 -380 0 0 {name=l36 lab=VDD}
 T {Source Vds 50 mV beyond Vdsat at fs} 660 -335 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 980 -380 0 0 {name=M10 W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 980 -380 0 0 {name=M10 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -90,8 +90,8 @@ C {devices/lab_pin.sym} 1000 -410 0 0 {name=l37 lab=VCL}
 C {devices/lab_pin.sym} 960 -380 0 0 {name=l38 lab=mirror_gate}
 C {devices/lab_pin.sym} 1000 -350 0 0 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 1000 -380 0 0 {name=l40 lab=VSS}
-T {1 uA sink} 920 -335 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 -380 0 0 {name=M11 W=0.42 L=2.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {2 uA sink, for a stiff VCL} 920 -335 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -380 0 0 {name=M11 W=0.84 L=2.8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -99,7 +99,7 @@ C {devices/lab_pin.sym} 1260 -350 0 0 {name=l41 lab=VCL}
 C {devices/lab_pin.sym} 1220 -380 0 0 {name=l42 lab=VCL}
 C {devices/lab_pin.sym} 1260 -410 0 0 {name=l43 lab=VDD}
 C {devices/lab_pin.sym} 1260 -380 0 0 {name=l44 lab=VDD}
-T {Dump takes over near 1.25 V at fs} 1180 -335 0 0 0.2 0.2 {}
+T {Clamp onset about 0.5 V below VDD} 1180 -335 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -380 0 0 {name=M12 W=6 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -175,6 +175,13 @@ C {devices/lab_pin.sym} 480 -770 0 0 {name=l77 lab=VBND}
 C {devices/lab_pin.sym} 440 -740 0 0 {name=l78 lab=ENB}
 C {devices/lab_pin.sym} 480 -710 0 0 {name=l79 lab=VSS}
 C {devices/lab_pin.sym} 480 -740 0 0 {name=l80 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -1100 0 0 {name=C1 model=cap_mim_m3_1 W=42 L=42 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 -1130 0 0 {name=l300 lab=VBC}
+C {devices/lab_pin.sym} 1500 -1070 0 0 {name=l301 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 -1100 0 0 {name=C2 model=cap_mim_m3_1 W=42 L=42 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1760 -1130 0 0 {name=l302 lab=VCL}
+C {devices/lab_pin.sym} 1760 -1070 0 0 {name=l303 lab=VSS}
+T {Hold VBC and VCL while 135 steer nodes rise} 1440 -1055 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 50 -3000 0 0 {name=p1 lab=IBIAS}
 C {devices/ipin.sym} 50 -2980 0 0 {name=p2 lab=EN}
 C {devices/ipin.sym} 50 -2960 0 0 {name=p3 lab=ENB}

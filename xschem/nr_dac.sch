@@ -129,7 +129,7 @@ C {devices/lab_pin.sym} 180 -920 0 0 {name=l66 lab=RPB}
 C {devices/lab_pin.sym} 220 -950 0 0 {name=l67 lab=steer1}
 C {devices/lab_pin.sym} 220 -920 0 0 {name=l68 lab=VDD}
 T {Wide for the drop at sf, body at VDD} 140 -875 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 -920 0 0 {name=M18 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 460 -920 0 0 {name=M18 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -137,7 +137,7 @@ C {devices/lab_pin.sym} 480 -890 0 0 {name=l69 lab=VSS}
 C {devices/lab_pin.sym} 440 -920 0 0 {name=l70 lab=VCL}
 C {devices/lab_pin.sym} 480 -950 0 0 {name=l71 lab=steer1}
 C {devices/lab_pin.sym} 480 -920 0 0 {name=l72 lab=VDD}
-T {Clamp, gate held at VCL; wide for weak inversion} 400 -875 0 0 0.2 0.2 {}
+T {Clamp, gate held at VCL; small, so little charge couples into VCL} 400 -875 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 -920 0 0 {name=M19 W=6 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -162,7 +162,7 @@ C {devices/lab_pin.sym} 220 -1070 0 0 {name=l81 lab=BL}
 C {devices/lab_pin.sym} 180 -1100 0 0 {name=l82 lab=RPB}
 C {devices/lab_pin.sym} 220 -1130 0 0 {name=l83 lab=steer2}
 C {devices/lab_pin.sym} 220 -1100 0 0 {name=l84 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 460 -1100 0 0 {name=M22 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 460 -1100 0 0 {name=M22 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -194,7 +194,7 @@ C {devices/lab_pin.sym} 220 -1250 0 0 {name=l97 lab=BL}
 C {devices/lab_pin.sym} 180 -1280 0 0 {name=l98 lab=RPB}
 C {devices/lab_pin.sym} 220 -1310 0 0 {name=l99 lab=steer3}
 C {devices/lab_pin.sym} 220 -1280 0 0 {name=l100 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 460 -1280 0 0 {name=M26 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 460 -1280 0 0 {name=M26 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -226,7 +226,7 @@ C {devices/lab_pin.sym} 220 -1430 0 0 {name=l113 lab=BL}
 C {devices/lab_pin.sym} 180 -1460 0 0 {name=l114 lab=RPB}
 C {devices/lab_pin.sym} 220 -1490 0 0 {name=l115 lab=steer4}
 C {devices/lab_pin.sym} 220 -1460 0 0 {name=l116 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 460 -1460 0 0 {name=M30 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 460 -1460 0 0 {name=M30 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -258,7 +258,7 @@ C {devices/lab_pin.sym} 220 -1610 0 0 {name=l129 lab=BL}
 C {devices/lab_pin.sym} 180 -1640 0 0 {name=l130 lab=RPB}
 C {devices/lab_pin.sym} 220 -1670 0 0 {name=l131 lab=steer5}
 C {devices/lab_pin.sym} 220 -1640 0 0 {name=l132 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 460 -1640 0 0 {name=M34 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 460 -1640 0 0 {name=M34 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -290,7 +290,7 @@ C {devices/lab_pin.sym} 220 -1790 0 0 {name=l145 lab=BL}
 C {devices/lab_pin.sym} 180 -1820 0 0 {name=l146 lab=RPB}
 C {devices/lab_pin.sym} 220 -1850 0 0 {name=l147 lab=steer6}
 C {devices/lab_pin.sym} 220 -1820 0 0 {name=l148 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 460 -1820 0 0 {name=M38 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 460 -1820 0 0 {name=M38 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -322,7 +322,7 @@ C {devices/lab_pin.sym} 220 -1970 0 0 {name=l161 lab=BL}
 C {devices/lab_pin.sym} 180 -2000 0 0 {name=l162 lab=RPB}
 C {devices/lab_pin.sym} 220 -2030 0 0 {name=l163 lab=steer7}
 C {devices/lab_pin.sym} 220 -2000 0 0 {name=l164 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 460 -2000 0 0 {name=M42 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 460 -2000 0 0 {name=M42 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -354,7 +354,7 @@ C {devices/lab_pin.sym} 220 -2150 0 0 {name=l177 lab=BL}
 C {devices/lab_pin.sym} 180 -2180 0 0 {name=l178 lab=RPB}
 C {devices/lab_pin.sym} 220 -2210 0 0 {name=l179 lab=steer8}
 C {devices/lab_pin.sym} 220 -2180 0 0 {name=l180 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 460 -2180 0 0 {name=M46 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 460 -2180 0 0 {name=M46 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -386,7 +386,7 @@ C {devices/lab_pin.sym} 220 -2330 0 0 {name=l193 lab=BL}
 C {devices/lab_pin.sym} 180 -2360 0 0 {name=l194 lab=RPB}
 C {devices/lab_pin.sym} 220 -2390 0 0 {name=l195 lab=steer9}
 C {devices/lab_pin.sym} 220 -2360 0 0 {name=l196 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 460 -2360 0 0 {name=M50 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 460 -2360 0 0 {name=M50 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -394,7 +394,7 @@ C {devices/lab_pin.sym} 480 -2330 0 0 {name=l197 lab=VSS}
 C {devices/lab_pin.sym} 440 -2360 0 0 {name=l198 lab=VCL}
 C {devices/lab_pin.sym} 480 -2390 0 0 {name=l199 lab=steer9}
 C {devices/lab_pin.sym} 480 -2360 0 0 {name=l200 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 -920 0 0 {name=M51 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -920 0 0 {name=M51 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -402,8 +402,8 @@ C {devices/lab_pin.sym} 1260 -890 0 0 {name=l201 lab=VSS}
 C {devices/lab_pin.sym} 1220 -920 0 0 {name=l202 lab=RP}
 C {devices/lab_pin.sym} 1260 -950 0 0 {name=l203 lab=steer1}
 C {devices/lab_pin.sym} 1260 -920 0 0 {name=l204 lab=VDD}
-T {Dump switch, off while RP is high} 1180 -875 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 -1100 0 0 {name=M52 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {Dump switch, small so little channel charge reaches the bitline} 1180 -875 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -1100 0 0 {name=M52 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -411,7 +411,7 @@ C {devices/lab_pin.sym} 1260 -1070 0 0 {name=l205 lab=VSS}
 C {devices/lab_pin.sym} 1220 -1100 0 0 {name=l206 lab=RP}
 C {devices/lab_pin.sym} 1260 -1130 0 0 {name=l207 lab=steer2}
 C {devices/lab_pin.sym} 1260 -1100 0 0 {name=l208 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 -1280 0 0 {name=M53 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -1280 0 0 {name=M53 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -419,7 +419,7 @@ C {devices/lab_pin.sym} 1260 -1250 0 0 {name=l209 lab=VSS}
 C {devices/lab_pin.sym} 1220 -1280 0 0 {name=l210 lab=RP}
 C {devices/lab_pin.sym} 1260 -1310 0 0 {name=l211 lab=steer3}
 C {devices/lab_pin.sym} 1260 -1280 0 0 {name=l212 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 -1460 0 0 {name=M54 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -1460 0 0 {name=M54 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -427,7 +427,7 @@ C {devices/lab_pin.sym} 1260 -1430 0 0 {name=l213 lab=VSS}
 C {devices/lab_pin.sym} 1220 -1460 0 0 {name=l214 lab=RP}
 C {devices/lab_pin.sym} 1260 -1490 0 0 {name=l215 lab=steer4}
 C {devices/lab_pin.sym} 1260 -1460 0 0 {name=l216 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 -1640 0 0 {name=M55 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -1640 0 0 {name=M55 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -435,7 +435,7 @@ C {devices/lab_pin.sym} 1260 -1610 0 0 {name=l217 lab=VSS}
 C {devices/lab_pin.sym} 1220 -1640 0 0 {name=l218 lab=RP}
 C {devices/lab_pin.sym} 1260 -1670 0 0 {name=l219 lab=steer5}
 C {devices/lab_pin.sym} 1260 -1640 0 0 {name=l220 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 -1820 0 0 {name=M56 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -1820 0 0 {name=M56 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -443,7 +443,7 @@ C {devices/lab_pin.sym} 1260 -1790 0 0 {name=l221 lab=VSS}
 C {devices/lab_pin.sym} 1220 -1820 0 0 {name=l222 lab=RP}
 C {devices/lab_pin.sym} 1260 -1850 0 0 {name=l223 lab=steer6}
 C {devices/lab_pin.sym} 1260 -1820 0 0 {name=l224 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 -2000 0 0 {name=M57 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -2000 0 0 {name=M57 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -451,7 +451,7 @@ C {devices/lab_pin.sym} 1260 -1970 0 0 {name=l225 lab=VSS}
 C {devices/lab_pin.sym} 1220 -2000 0 0 {name=l226 lab=RP}
 C {devices/lab_pin.sym} 1260 -2030 0 0 {name=l227 lab=steer7}
 C {devices/lab_pin.sym} 1260 -2000 0 0 {name=l228 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 -2180 0 0 {name=M58 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -2180 0 0 {name=M58 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -459,7 +459,7 @@ C {devices/lab_pin.sym} 1260 -2150 0 0 {name=l229 lab=VSS}
 C {devices/lab_pin.sym} 1220 -2180 0 0 {name=l230 lab=RP}
 C {devices/lab_pin.sym} 1260 -2210 0 0 {name=l231 lab=steer8}
 C {devices/lab_pin.sym} 1260 -2180 0 0 {name=l232 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 -2360 0 0 {name=M59 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -2360 0 0 {name=M59 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -1,0 +1,147 @@
+import bisect
+import os
+import sys
+from pathlib import Path
+
+from readcheck import WaveformError, crossings, read_waveforms
+
+CODES = (10, 12, 14, 16, 18)
+LEVELS = {0: "i(vbl0)", 550: "i(vbl1)", 1100: "i(vbl2)"}
+READS = 8
+SETTLE = 1e-9
+WINDOW = 1e-9
+STEP = 0.02e-9
+
+
+# DC POINTS
+def read_dc(path):
+    """Read the DC meter's lines 'code level_mv current_ua' into a dictionary."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: missing")
+    points = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 3:
+            raise WaveformError(f"{path}:{number}: {len(fields)} fields, expected 3")
+        try:
+            code, level, current = int(fields[0]), int(fields[1]), float(fields[2])
+        except ValueError:
+            raise WaveformError(f"{path}:{number}: not a number") from None
+        points[(code, level)] = current
+    missing = [(c, l) for c in CODES for l in LEVELS if (c, l) not in points]
+    if missing:
+        raise WaveformError(f"{path}: no point for code {missing[0][0]} at {missing[0][1]} mV")
+    return points
+
+
+def dc_error(points):
+    """Worst error in percent of any code against its nominal current, bitline 0 to 1.1 V."""
+    return max(100 * abs(points[(c, l)] / c - 1) for c in CODES for l in LEVELS)
+
+
+# PULSE WINDOWS
+def pulse(time, rp, vdd, number):
+    """Rise and fall of read pulse number (1 first) at mid-supply."""
+    rises = crossings(time, rp, vdd / 2, True)
+    if len(rises) < number:
+        raise WaveformError(f"{len(rises)} read pulses, {number} expected")
+    rise = rises[number - 1]
+    falls = [t for t in crossings(time, rp, vdd / 2, False) if t > rise]
+    if not falls:
+        raise WaveformError(f"read pulse {number} never fell")
+    return rise, falls[0]
+
+
+def cumulative(time, values):
+    """Running integral of the piecewise-linear values at each sample."""
+    total = [0.0]
+    for i in range(1, len(time)):
+        total.append(total[-1] + (values[i - 1] + values[i]) / 2 * (time[i] - time[i - 1]))
+    return total
+
+
+def integral_to(time, values, total, when):
+    """Integral from the first sample to when, from the running integral."""
+    i = bisect.bisect_left(time, when)
+    if i == 0:
+        return 0.0
+    if i == len(time):
+        return total[-1]
+    share = (when - time[i - 1]) / (time[i] - time[i - 1])
+    at = values[i - 1] + share * (values[i] - values[i - 1])
+    return total[i - 1] + (values[i - 1] + at) / 2 * (when - time[i - 1])
+
+
+def worst_window(time, values, start, stop, nominal):
+    """Average over the 1 ns window in start to stop that lies furthest from nominal."""
+    if stop - start < WINDOW:
+        raise WaveformError(f"pulse window of {(stop - start) * 1e9:.3g} ns is under 1 ns")
+    if start < time[0] or stop > time[-1]:
+        raise WaveformError("pulse window outside the run")
+    total = cumulative(time, values)
+    worst = None
+    begin = start
+    while begin + WINDOW <= stop + 1e-15:
+        average = (integral_to(time, values, total, begin + WINDOW)
+                   - integral_to(time, values, total, begin)) / WINDOW
+        if worst is None or abs(average - nominal) > abs(worst - nominal):
+            worst = average
+        begin += STEP
+    return worst
+
+
+def least_in_pulses(time, values, rp, vdd):
+    """Least value while RP is above mid-supply."""
+    high = [v for v, r in zip(values, rp) if r > vdd / 2]
+    if not high:
+        raise WaveformError("RP never high")
+    return min(high)
+
+
+# REPORT
+def figures(folder, vdd):
+    folder = Path(folder)
+    values = {}
+    dc = dc_error(read_dc(folder / "dac_dc.txt"))
+    pulse_worst = 0.0
+    vcl_least = None
+    for code in CODES:
+        waves = read_waveforms(folder / f"dac_code{code}.txt")
+        time = waves["time"]
+        for name in ("rp", "vcl", *LEVELS.values()):
+            if name not in waves:
+                raise WaveformError(f"dac_code{code}.txt: vector {name} missing")
+        rise, fall = pulse(time, waves["rp"], vdd, READS)
+        values[f"tp_code{code}_ns"] = 1e9 * (fall - rise)
+        for level, name in LEVELS.items():
+            current = [1e6 * i for i in waves[name]]
+            average = worst_window(time, current, rise + SETTLE, fall, code)
+            values[f"i_pulse_code{code}_bl{level}_ua"] = average
+            pulse_worst = max(pulse_worst, 100 * abs(average / code - 1))
+        least = least_in_pulses(time, waves["vcl"], waves["rp"], vdd)
+        vcl_least = least if vcl_least is None else min(vcl_least, least)
+    values["dc_error_pct"] = dc
+    values["pulse_error_pct"] = pulse_worst
+    values["error_pct"] = max(dc, pulse_worst)
+    values["vcl_min_v"] = vcl_least
+    return values
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if not folder or not vdd:
+        sys.exit("dacpulse: SIGNOFF_DIR and SIGNOFF_VDD must be set")
+    try:
+        values = figures(folder, float(vdd))
+    except (WaveformError, ValueError) as error:
+        sys.exit(f"dacpulse: {error}")
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
