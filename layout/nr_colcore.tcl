@@ -297,8 +297,11 @@ set code_top [expr {$code_y0 + 3 * $code_pitch}]
 # switch, the dump switch and the clamp on the right, all on one steer node.
 set x_src [expr {0.9 + $cas_w / 2.0}]
 set x_sw [expr {10.5 + $sw_w / 2.0}]
+# The dump switch and the clamp are centred on the VSS wire, so their sources drop
+# straight onto it. A clamp too wide for that keeps its right edge at 18.4 um to leave
+# room for its gate contact, and still reaches under the wire.
 set x_dp $x_vss
-set x_cl [expr {10.4 + $cl_w / 2.0}]
+set x_cl [expr {min($x_vss, 18.4 - $cl_w / 2.0)}]
 set lo [expr {max([halfdiff $sw_l], [halfdiff $dp_l])}]
 set off_sw [expr {$lo + 0.135}]
 set off_cl [expr {$off_sw + $lo + 0.28 + [halfdiff $cl_l]}]
@@ -348,7 +351,8 @@ foreach unit $unit_order {
         # Steer node
         rect m1 [expr {$x_src + $cas_w / 2.0 - 0.1}] [expr {$ycs - 0.115}] [expr {$x_sw - $sw_w / 2.0 + 0.1}] [expr {$ycs + 0.115}]
         set left [expr {min($x_sw - $sw_w / 2.0, $x_cl - $cl_w / 2.0)}]
-        rect m1 $left [expr {$y0 + $steer_lo}] [expr {$x_cl + $cl_w / 2.0}] [expr {$y0 + $steer_hi}]
+        set right [expr {max($x_dp + $dp_w / 2.0, $x_cl + $cl_w / 2.0)}]
+        rect m1 $left [expr {$y0 + $steer_lo}] $right [expr {$y0 + $steer_hi}]
         foreach {x w l} [list $x_sw $sw_w $sw_l $x_dp $dp_w $dp_l] {
             rect m1 [expr {$x - $w / 2.0}] [expr {$ysw + [strip $l] - 0.115}] [expr {$x + $w / 2.0}] [expr {$y0 + $steer_lo + 0.05}]
         }
