@@ -10,6 +10,8 @@ Xsink ibias 0 nr_sink
 * DRIVERS
 * Code 14 uA turns on the first two thermometer units. The read pulse runs from 10 ns
 * to 30 ns, and the discharge is released 1 ns before it and applied 1 ns after it.
+* RP and RPB are made as in nr_ctrl, so the bitline switches close before the dump
+* switches open and open after they close.
 Ven en_in 0 {vdd}
 Vrp rp_in 0 pwl(0 0 10n 0 10.1n {vdd} 30n {vdd} 30.1n 0)
 Vdis dis_in 0 pwl(0 {vdd} 9n {vdd} 9.1n 0 31n 0 31.1n {vdd})
@@ -19,8 +21,10 @@ Vt3 t3_in 0 pwl(0 0)
 Vt4 t4_in 0 pwl(0 0)
 Xen en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_4
 Xenb en_in 0 0 vdd vdd enb sky130_fd_sc_hd__inv_4
-Xrp rp_in 0 0 vdd vdd rp sky130_fd_sc_hd__buf_4
-Xrpb rp_in 0 0 vdd vdd rpb sky130_fd_sc_hd__inv_4
+Xrpi rp_in vdd 0 0 vdd vdd rpi sky130_fd_sc_hd__and2_4
+Xrpdel rpi 0 0 vdd vdd rpid sky130_fd_sc_hd__buf_2
+Xrp rpid 0 0 vdd vdd rp sky130_fd_sc_hd__buf_4
+Xrpb rpi rp 0 0 vdd vdd rpb sky130_fd_sc_hd__nor2_4
 Xdis dis_in 0 0 vdd vdd dis sky130_fd_sc_hd__buf_4
 Xt1 t1_in 0 0 vdd vdd t1 sky130_fd_sc_hd__buf_4
 Xt2 t2_in 0 0 vdd vdd t2 sky130_fd_sc_hd__buf_4
@@ -42,21 +46,20 @@ Vbl bl 0 0.55
 
 .control
 set num_threads=1
-save v(vdd) v(rp) v(rp_in) i(vbl) v(vcl)
+save v(vdd) v(rp) i(vbl) v(vcl)
 tran 10p 40n
 
-* The window closes 0.1 ns before the falling edge of the pulse, since the switch
-* gates then kick the held bitline by tens of uA
+* The window ends as RP falls through mid-supply. The least and largest values come
+* from its last 0.3 ns, where RPI and then RP fall and kick the held bitline through
+* the switch gates, and the current between is flat.
 let half = v(vdd)[0] / 2
-let edge = v(vdd)[0] * 0.99
 meas tran t_rise when v(rp)=$&half rise=1
-meas tran t_edge when v(rp_in)=$&edge fall=1
+meas tran t_fall when v(rp)=$&half fall=1
 let t_start = t_rise + 1n
-let t_end = t_edge - 0.1n
-meas tran i_avg avg i(vbl) from=$&t_start to=$&t_end
-meas tran i_min min i(vbl) from=$&t_start to=$&t_end
-meas tran i_max max i(vbl) from=$&t_start to=$&t_end
-meas tran vcl_min min v(vcl) from=$&t_rise to=$&t_end
+meas tran i_avg avg i(vbl) from=$&t_start to=$&t_fall
+meas tran i_min min i(vbl) from=$&t_start to=$&t_fall
+meas tran i_max max i(vbl) from=$&t_start to=$&t_fall
+meas tran vcl_min min v(vcl) from=$&t_rise to=$&t_fall
 let i_read_ua = i_avg * 1e6
 let i_min_ua = i_min * 1e6
 let i_max_ua = i_max * 1e6

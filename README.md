@@ -55,17 +55,30 @@ The full list of rows that are not met yet, with their figures, is `signoff/pend
 
 ## Column core layout
 
-The column core nr_colcore is drawn by one Magic script, layout/nr_colcore.tcl, which places the kit's generated devices and wires them by hand. The strip is 20 um wide and 103 um tall, so sixteen cores abut side by side. From the bottom it holds the VSS rail with its substrate taps, the discharge device and the sense inverters, the sixteen select devices at a 2 um wordline pitch, the four code switches, eleven unit rows at a 4.5 um pitch, and the crossings of VBP, VBC, VCL, RP and RPB under the VDD rail. Each unit row has the source over its cascode on the left and the bitline switch, the dump switch and the clamp on the right, all on one steer node. The rows run D 1 6 2 7 3 8 4 9 5 D from the bottom, so the thermometer units alternate with the fixed ones, and a dummy unit tied to VDD closes each end.
+The column core nr_colcore is drawn by one Magic script, layout/nr_colcore.tcl, which places the kit's generated devices and wires them by hand. The strip is 20 um wide and 103 um tall, so sixteen cores abut side by side. From the bottom it holds the VSS rail with its substrate taps, the discharge device and the sense inverters, the sixteen select devices at a 2 um wordline pitch, the four code switches, eleven unit rows at a 4.5 um pitch, and the crossings of VBP, VBC, VCL, RP and RPB under the VDD rail. Each unit row has the source over its cascode on the left and the bitline switch, the dump switch and the clamp on the right, all on one steer node. The dump switch and the clamp are centred on the VSS wire, so their sources drop straight onto it. The rows run D 1 6 2 7 3 8 4 9 5 D from the bottom, so the thermometer units alternate with the fixed ones, and a dummy unit tied to VDD closes each end.
 
 The wordlines, DIS, T1 to T4 and TB1 to TB4 cross the strip on metal3 and are labelled at its left edge. F0 to F15 leave on metal1 at the right edge. The bias lines, the bitline and the unit gates of units 6 to 9 run along the strip on metal2. The code switches sit in one block between the select devices and the units rather than beside each unit, because their NMOS pass gates need substrate outside the unit well.
 
-signoff/colcore.toml checks the core's DRC, LVS and capacitance extraction and simulates the read current on the extraction (benches/colcore.sp, with nr_bias and kit buffers). Its run on this layout ended in SIGNOFF PASS, and the planted missing bitline via was caught by LVS.
+signoff/colcore.toml checks the core's DRC, LVS and capacitance extraction and simulates the read current on the extraction (benches/colcore.sp, with nr_bias and kit cells). The bench makes RP and RPB from kit gates as nr_ctrl does, so each bitline switch closes before its dump switch opens and opens after it closes. The current is averaged from 1 ns after RP rises through mid-supply to RP falling through mid-supply. Its run on this layout ended in SIGNOFF PASS, and the planted missing bitline via was caught by LVS.
 
 | Row | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| read_current | code 14 uA into a bitline held at 0.55 V, read pulse average | 12.32 to 15.68 uA | 13.94 uA | 13.63 uA | 13.67 uA |
+| read_current | code 14 uA into a bitline held at 0.55 V, read pulse average | 12.32 to 15.68 uA | 14.01 uA | 13.70 uA | 13.92 uA |
 
-The extracted bitline carries 24.3 fF of wiring against the 15 fF estimate in spice/nr_colcore.sp. Of this, 10.0 fF is to the supplies and the rest couples to other nets, mainly the F pins (3.6 fF), the steer nodes (2.6 fF) and the wordlines (2.1 fF). The estimate is therefore low by about 9 fF. doc/nr_colcore.png shows the drawing (`make png`).
+The current is flat at 14.0 uA at tt through the pulse. The least and largest values in the window (7.1 and 20.3 uA at tt) come from its last 0.3 ns, where RPI and then RP fall and kick the held bitline through the switch gates.
+
+The extracted wiring of one core is listed below, with the total over sixteen columns for the lines that cross the macro.
+
+| Net | Per column | Of which to the supplies | Sixteen columns | Estimate |
+|---|---|---|---|---|
+| BL | 23.9 fF | 9.3 fF | | 15 fF (spice/nr_colcore.sp) |
+| VBP | 25.7 fF | 11.6 fF | 412 fF | |
+| VBC | 16.4 fF | 6.4 fF | 262 fF | |
+| VCL | 13.9 fF | 6.5 fF | 223 fF | |
+| RP | 13.1 fF | 5.2 fF | 209 fF | 50 fF (spice/nr_ctrl.sp) |
+| RPB | 11.6 fF | 4.6 fF | 186 fF | 50 fF (spice/nr_ctrl.sp) |
+
+The bitline couples mainly to the nine steer nodes (6.2 fF), the F pins (3.6 fF) and the wordlines (2.1 fF), so its estimate is low by about 9 fF. RP and RPB carry about four times the wiring that nr_ctrl assumes, because each column adds a trunk along the unit rows and the gate wires of nine switches to its 20 um crossing. VCL couples 4.7 fF to RP in each column. doc/nr_colcore.png shows the drawing (`make png`).
 
 ## Ports
 
