@@ -9,7 +9,7 @@ READ_LOG := build/signoff/nouread.sim.array/spec/array/tt/post.log
 
 .PHONY: all netlists cases layout png read unit test clean
 
-all: netlists cases
+all: netlists cases layout
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -30,10 +30,9 @@ layout: netlists build/colcore/nr_colcore.spice
 	@grep '^nr_colcore:' build/layout/magic.log
 	@test -s build/layout/nr_colcore.gds
 
-# The schematic for LVS leaves out the estimated wire loads of spice/nr_colcore.sp.
 build/colcore/nr_colcore.spice: build/xschem/nr_dac.spice build/xschem/nr_colsel.spice build/xschem/nr_sense.spice spice/nr_colcore.sp
 	@mkdir -p build/colcore
-	{ cat $(filter %.spice,$^); grep -v '^cwire_' spice/nr_colcore.sp; } > $@
+	cat $^ > $@
 
 png: layout
 	$(PYTHON_EXE) tools/layout_png.py build/layout/nr_colcore.gds $(LYP) doc/nr_colcore.png

@@ -5,7 +5,6 @@ Access time and pulse pairing, one unprogrammed cell in a loaded column
 .param ic0=0 ic1=0 ic2=0 ps0=1 ps1=1
 .include benches/common.sp
 .include spice/nr_ctrl.sp
-.include spice/nr_colcore.sp
 .include spice/nr_column.sp
 .include spice/nouread.sp
 .include benches/column_macro.sp

@@ -3,7 +3,6 @@ Array read of the checkerboard and its inverse at 20 MHz
 .param period=50n
 .include benches/common.sp
 .include spice/nr_ctrl.sp
-.include spice/nr_colcore.sp
 .include spice/nr_column.sp
 .include spice/nouread.sp
 .include benches/array_macro.sp

@@ -78,6 +78,8 @@ xqload15 q15 0 0 vdd vdd qs15 sky130_fd_sc_hd__buf_1
 .include build/cases/array_cells.sp
 
 * TRIP REPLICA
+* The sense stage's schematic, since the drawn core is extracted flat
+.include build/xschem/nr_sense.spice
 * A sense stage on a slow ramp gives the trip voltage that the margins are taken against
 Vramp ramp 0 pwl(0 0 {17.3*p} 1.4)
 xreplica ramp so_replica vdd 0 nr_sense

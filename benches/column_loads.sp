@@ -1,11 +1,11 @@
 * nr_colload: stand-in for the columns that hold no cell under test
 * Each device is one column's device with m set to the number of columns it stands for, so the
 * lump carries their current and loads every shared line as they do. mult gives the lump the
-* mismatch of the average of those devices. The select sources are grounded, as the macro
-* benches ground them, and the global wire estimates stay in nr_ctrl.
+* mismatch of the average of those devices. The select sources meet at F, which the macro
+* benches ground, and the global wire estimates stay in nr_ctrl.
 .subckt nr_colload VBP VBC VCL RP RPB T1 T2 T3 T4 TB1 TB2 TB3 TB4 DIS CAPCLK
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ VDD VSS cols=15
++ F VDD VSS cols=15
 
 * UNITS ON VBP
 * The five units whose source gates sit on VBP, all columns together
@@ -22,22 +22,22 @@ xunit8 VBP VBC VCL RP RPB T3 TB3 BL VDD VSS nr_colload_unit cols={cols}
 xunit9 VBP VBC VCL RP RPB T4 TB4 BL VDD VSS nr_colload_unit cols={cols}
 
 * SELECT AND DISCHARGE
-xsel0 BL WL0 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.8 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625 m={cols} mult={cols}
-xsel1 BL WL1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.8 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625 m={cols} mult={cols}
-xsel2 BL WL2 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.8 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625 m={cols} mult={cols}
-xsel3 BL WL3 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.8 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625 m={cols} mult={cols}
-xsel4 BL WL4 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.8 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625 m={cols} mult={cols}
-xsel5 BL WL5 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.8 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625 m={cols} mult={cols}
-xsel6 BL WL6 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.8 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625 m={cols} mult={cols}
-xsel7 BL WL7 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.8 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625 m={cols} mult={cols}
-xsel8 BL WL8 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.8 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625 m={cols} mult={cols}
-xsel9 BL WL9 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.8 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625 m={cols} mult={cols}
-xsel10 BL WL10 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.8 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625 m={cols} mult={cols}
-xsel11 BL WL11 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.8 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625 m={cols} mult={cols}
-xsel12 BL WL12 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.8 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625 m={cols} mult={cols}
-xsel13 BL WL13 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.8 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625 m={cols} mult={cols}
-xsel14 BL WL14 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.8 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625 m={cols} mult={cols}
-xsel15 BL WL15 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.8 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625 m={cols} mult={cols}
+xsel0 BL WL0 F VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.8 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625 m={cols} mult={cols}
+xsel1 BL WL1 F VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.8 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625 m={cols} mult={cols}
+xsel2 BL WL2 F VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.8 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625 m={cols} mult={cols}
+xsel3 BL WL3 F VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.8 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625 m={cols} mult={cols}
+xsel4 BL WL4 F VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.8 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625 m={cols} mult={cols}
+xsel5 BL WL5 F VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.8 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625 m={cols} mult={cols}
+xsel6 BL WL6 F VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.8 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625 m={cols} mult={cols}
+xsel7 BL WL7 F VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.8 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625 m={cols} mult={cols}
+xsel8 BL WL8 F VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.8 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625 m={cols} mult={cols}
+xsel9 BL WL9 F VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.8 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625 m={cols} mult={cols}
+xsel10 BL WL10 F VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.8 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625 m={cols} mult={cols}
+xsel11 BL WL11 F VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.8 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625 m={cols} mult={cols}
+xsel12 BL WL12 F VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.8 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625 m={cols} mult={cols}
+xsel13 BL WL13 F VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.8 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625 m={cols} mult={cols}
+xsel14 BL WL14 F VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.8 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625 m={cols} mult={cols}
+xsel15 BL WL15 F VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.8 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625 m={cols} mult={cols}
 xdis BL DIS VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 m={cols} mult={cols}
 
 * SENSE
@@ -50,8 +50,39 @@ xsn2 SO BLB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd
 xcap CAPCLK SO VSS VDD nr_colload_flop cols={cols}
 
 * COLUMN WIRING
-cwire_bl BL VSS {15f*cols}
-cwire_so SO VSS {2f*cols}
+* Each line's wiring capacitance in one extracted nr_colcore, coupling counted to ground
+cwire_bl BL VSS {23.9f*cols}
+cwire_so SO VSS {0.6f*cols}
+cwire_vbp VBP VSS {25.7f*cols}
+cwire_vbc VBC VSS {16.4f*cols}
+cwire_vcl VCL VSS {13.9f*cols}
+cwire_rp RP VSS {13.1f*cols}
+cwire_rpb RPB VSS {11.6f*cols}
+cwire_dis DIS VSS {3.1f*cols}
+cwire_t1 T1 VSS {4.5f*cols}
+cwire_t2 T2 VSS {4.5f*cols}
+cwire_t3 T3 VSS {4.5f*cols}
+cwire_t4 T4 VSS {4.5f*cols}
+cwire_tb1 TB1 VSS {3.8f*cols}
+cwire_tb2 TB2 VSS {3.8f*cols}
+cwire_tb3 TB3 VSS {3.8f*cols}
+cwire_tb4 TB4 VSS {3.8f*cols}
+cwire_wl0 WL0 VSS {2.6f*cols}
+cwire_wl1 WL1 VSS {2.6f*cols}
+cwire_wl2 WL2 VSS {2.6f*cols}
+cwire_wl3 WL3 VSS {2.6f*cols}
+cwire_wl4 WL4 VSS {2.6f*cols}
+cwire_wl5 WL5 VSS {2.6f*cols}
+cwire_wl6 WL6 VSS {2.6f*cols}
+cwire_wl7 WL7 VSS {2.6f*cols}
+cwire_wl8 WL8 VSS {2.6f*cols}
+cwire_wl9 WL9 VSS {2.6f*cols}
+cwire_wl10 WL10 VSS {2.6f*cols}
+cwire_wl11 WL11 VSS {2.6f*cols}
+cwire_wl12 WL12 VSS {2.6f*cols}
+cwire_wl13 WL13 VSS {2.6f*cols}
+cwire_wl14 WL14 VSS {2.6f*cols}
+cwire_wl15 WL15 VSS {2.6f*cols}
 .ends nr_colload
 
 * One coded unit of every column: gate switch, pull-up and the steered source

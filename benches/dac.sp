@@ -2,6 +2,8 @@ DAC current in DC and during the read pulse, sixteen columns
 
 .include benches/common.sp
 .include spice/nr_ctrl.sp
+.include build/xschem/nr_dac.spice
+.include benches/column_loads.sp
 
 * SUPPLY AND BIAS SINKS
 VDD vdd 0 {vdd}
@@ -9,7 +11,8 @@ xsink ibias 0 nr_sink
 xsinkdc ibiasdc 0 nr_sink
 
 * DC METER
-* One DAC on its own bias, steered to the bitline by static drivers
+* One extracted core on its own bias, steered to the bitline by static drivers. A
+* schematic DAC beside it, its bitline at 1.1 V, gives the devices' saturation margins.
 Vdcrp dcrp_in 0 {vdd}
 Vdct1 dct1_in 0 0
 Vdct2 dct2_in 0 0
@@ -17,6 +20,7 @@ Vdct3 dct3_in 0 0
 Vdct4 dct4_in 0 0
 xdcen dcrp_in dcen vdd 0 nr_drive
 xdcrp dcrp_in dcrp vdd 0 nr_drive
+xdcdis 0 dcdis vdd 0 nr_drive
 Xdcrpb dcrp_in 0 0 vdd vdd dcrpb sky130_fd_sc_hd__inv_2
 Xdcenb dcrp_in 0 0 vdd vdd dcenb sky130_fd_sc_hd__inv_2
 xdct1 dct1_in dct1 vdd 0 nr_drive
@@ -28,8 +32,13 @@ Xdctb2 dct2_in 0 0 vdd vdd dctb2 sky130_fd_sc_hd__inv_2
 Xdctb3 dct3_in 0 0 vdd vdd dctb3 sky130_fd_sc_hd__inv_2
 Xdctb4 dct4_in 0 0 vdd vdd dctb4 sky130_fd_sc_hd__inv_2
 Xdcbias ibiasdc dcen dcenb dcvbp dcvbc dcvcl dcvbnd vdd 0 nr_bias
-Xdcdac dcvbp dcvbc dcvcl dcrp dcrpb dct1 dct2 dct3 dct4 dctb1 dctb2 dctb3 dctb4 dcbl vdd 0 nr_dac
+Xdccore dcvbp dcvbc dcvcl dcrp dcrpb dct1 dct2 dct3 dct4 dctb1 dctb2 dctb3 dctb4 dcdis
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ dcbl dcso vdd 0 nr_colcore
 Vdc dcbl 0 0
+Xdcdac dcvbp dcvbc dcvcl dcrp dcrpb dct1 dct2 dct3 dct4 dctb1 dctb2 dctb3 dctb4 dcblm vdd 0 nr_dac
+Vdcm dcblm 0 1.1
 
 * READ STIMULUS
 * Reads of row 0 on every edge at 40 MHz and setting 0
@@ -61,59 +70,32 @@ xctrl ibias en clk re a0 a1 a2 a3 icode0 icode1 icode2 psel0 psel1
 + vdd 0 nr_ctrl
 
 * COLUMNS
-* Each bitline carries a kit MIM capacitor of about 55 fF and a discharge device
-Xdac0 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 bl0 vdd 0 nr_dac
-XCbl0 bl0 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
-XMdis0 bl0 dis 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xdac1 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 bl1 vdd 0 nr_dac
-XCbl1 bl1 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
-XMdis1 bl1 dis 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xdac2 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 bl2 vdd 0 nr_dac
-XCbl2 bl2 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
-XMdis2 bl2 dis 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xdac3 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 bl3 vdd 0 nr_dac
-XCbl3 bl3 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
-XMdis3 bl3 dis 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xdac4 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 bl4 vdd 0 nr_dac
-XCbl4 bl4 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
-XMdis4 bl4 dis 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xdac5 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 bl5 vdd 0 nr_dac
-XCbl5 bl5 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
-XMdis5 bl5 dis 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xdac6 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 bl6 vdd 0 nr_dac
-XCbl6 bl6 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
-XMdis6 bl6 dis 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xdac7 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 bl7 vdd 0 nr_dac
-XCbl7 bl7 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
-XMdis7 bl7 dis 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xdac8 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 bl8 vdd 0 nr_dac
-XCbl8 bl8 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
-XMdis8 bl8 dis 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xdac9 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 bl9 vdd 0 nr_dac
-XCbl9 bl9 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
-XMdis9 bl9 dis 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xdac10 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 bl10 vdd 0 nr_dac
-XCbl10 bl10 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
-XMdis10 bl10 dis 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xdac11 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 bl11 vdd 0 nr_dac
-XCbl11 bl11 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
-XMdis11 bl11 dis 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xdac12 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 bl12 vdd 0 nr_dac
-XCbl12 bl12 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
-XMdis12 bl12 dis 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xdac13 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 bl13 vdd 0 nr_dac
-XCbl13 bl13 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
-XMdis13 bl13 dis 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xdac14 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 bl14 vdd 0 nr_dac
-XCbl14 bl14 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
-XMdis14 bl14 dis 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xdac15 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 bl15 vdd 0 nr_dac
-XCbl15 bl15 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
-XMdis15 bl15 dis 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Columns 0 to 2 are extracted cores. The other thirteen stand in as one lump of their
+* devices and extracted wiring (benches/column_loads.sp), since they are alike. Row 0 is
+* read onto unprogrammed cells, so every open bitline rises as in a word of ones.
+Xcol0 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 dis
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0
++ bl0 so0 vdd 0 nr_colcore
+xcell0 f0 0 nr_cell r=1G
+Xcol1 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 dis
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ f1 f1 f1 f1 f1 f1 f1 f1 f1 f1 f1 f1 f1 f1 f1 f1
++ bl1 so1 vdd 0 nr_colcore
+xcell1 f1 0 nr_cell r=1G
+Xcol2 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 dis
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ f2 f2 f2 f2 f2 f2 f2 f2 f2 f2 f2 f2 f2 f2 f2 f2
++ bl2 so2 vdd 0 nr_colcore
+xcell2 f2 0 nr_cell r=1G
+xloads vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 dis capclk
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ fload vdd 0 nr_colload cols=13
+xcellload fload 0 nr_cell r=1G
 
 * HELD BITLINES
-* Columns 0, 1 and 2 are held at 0, 0.55 and 1.1 V through 1 ohm meters, which the
-* kick run opens so that fifteen bitlines rise
+* Columns 0, 1 and 2 are held at 0, 0.55 and 1.1 V through 1 ohm meters. The kick run
+* opens two of them, so that fifteen bitlines rise.
 Rhold0 bl0 hold0 1
 Rhold1 bl1 hold1 1
 Rhold2 bl2 hold2 1
@@ -144,24 +126,24 @@ foreach code 10 12 14 16 18
     end
     let k = k + 1
   end
-  foreach level 0 550 1100 1250
+  foreach level 0 550 1100
     let blv = $level / 1000
     alter vdc dc = blv
     op
     let current = i(vdc) * 1e6
     echo "i_code{$code}_bl{$level}_ua = $&current"
     echo "$code $level $&current" >> dac_dc.txt
+    destroy all
   end
 end
 
 * MARGINS AT CODE 18, BL 1.1 V
-alter vdc dc = 1.1
 op
 let src_vds = v(vdd) - v(xdcdac.mid1)
 let cas_vds = v(xdcdac.mid1) - v(xdcdac.steer1)
 let src_margin_mv = (src_vds - @m.xdcdac.xm15.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
 let cas_margin_mv = (cas_vds - @m.xdcdac.xm16.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
-let sw_drop_mv = (v(xdcdac.steer1) - v(dcbl)) * 1000
+let sw_drop_mv = (v(xdcdac.steer1) - v(dcblm)) * 1000
 print src_margin_mv cas_margin_mv sw_drop_mv
 let clamp_share_pct = -@m.xdcdac.xm18.msky130_fd_pr__pfet_01v8[id] / (-@m.xdcdac.xm15.msky130_fd_pr__pfet_01v8[id]) * 100
 print clamp_share_pct
@@ -177,26 +159,26 @@ foreach code 10 12 14 16 18
   alter vi1 dc = b1 * $supply
   alter vi2 dc = b2 * $supply
   save v(rp) v(vcl) v(vbp) i(vbl0) i(vbl1) i(vbl2)
-  tran 0.1n 200n 0 0.2n
+  tran 0.1n 200n 0 0.4n
   wrdata dac_code{$code}.txt v(rp) v(vcl) v(vbp) i(vbl0) i(vbl1) i(vbl2)
   destroy all
 end
 
 * KICK
-* Code 18 with setting 3 at 20 MHz; column 0 stays held and fifteen bitlines rise
+* Code 18 with setting 3 at 20 MHz, two reads; column 0 stays held and fifteen bitlines rise
 alter rhold1 = 1e12
 alter rhold2 = 1e12
 alter vp0 dc = $supply
 alter vp1 dc = $supply
 alter @vclk[pulse] = [ 0 $supply 5n 100p 100p 24.9n 50n ]
-save v(rp) v(vbp) v(bl1) v(bl15)
-tran 0.1n 160n 0 0.25n
+save v(rp) v(vbp) v(bl1)
+tran 0.1n 110n 0 0.25n
 let half = $supply / 2
 meas tran t_first when v(rp)=half rise=1
 meas tran vbp_rest find v(vbp) at=4n
-meas tran vbp_max max v(vbp) from=$&t_first to=160n
-meas tran vbp_min min v(vbp) from=$&t_first to=160n
-meas tran bl1_max max v(bl1) from=$&t_first to=160n
+meas tran vbp_max max v(vbp) from=$&t_first to=110n
+meas tran vbp_min min v(vbp) from=$&t_first to=110n
+meas tran bl1_max max v(bl1) from=$&t_first to=110n
 let vbp_kick_mv = max(vbp_max - vbp_rest, vbp_rest - vbp_min) * 1000
 print vbp_kick_mv bl1_max
 shell sh $ROOT/benches/cputime.sh

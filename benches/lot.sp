@@ -4,7 +4,6 @@ Lot tracking: 20 kohm and 300 kohm cells at code 10 uA, consecutive reads in bot
 .param p={period}
 .include benches/common.sp
 .include spice/nr_ctrl.sp
-.include spice/nr_colcore.sp
 .include spice/nr_column.sp
 .include benches/column_loads.sp
 .include benches/lot_macro.sp
@@ -24,6 +23,8 @@ Vp0 psel0_in 0 {vdd}
 Vp1 psel1_in 0 {vdd}
 
 * TRIP REPLICA
+* The sense stage's schematic, since the drawn core is extracted flat
+.include build/xschem/nr_sense.spice
 Vramp ramp 0 pwl(0 0 {4.3*p} 1.4)
 xreplica ramp so_replica vdd 0 nr_sense
 

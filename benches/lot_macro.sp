@@ -15,5 +15,5 @@ xcol0 VBP VBC VCL RP RPB T1 T2 T3 T4 TB1 TB2 TB3 TB4 DIS CAPCLK
 + Q0 VDD VSS nr_column
 xloads VBP VBC VCL RP RPB T1 T2 T3 T4 TB1 TB2 TB3 TB4 DIS CAPCLK
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ VDD VSS nr_colload cols=15
++ VSS VDD VSS nr_colload cols=15
 .ends nr_lotmacro

@@ -5,7 +5,6 @@ Pulse fit and one-shot re-arm, three back-to-back reads per setting in a loaded 
 .param ic0=0 ic1=0 ic2=0 ps0=1 ps1=1
 .include benches/common.sp
 .include spice/nr_ctrl.sp
-.include spice/nr_colcore.sp
 .include spice/nr_column.sp
 .include spice/nouread.sp
 .include benches/column_macro.sp

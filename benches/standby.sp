@@ -4,7 +4,6 @@ Standby current with the clock running, entered by EN falling in the middle of a
 .param p={period}
 .include benches/common.sp
 .include spice/nr_ctrl.sp
-.include spice/nr_colcore.sp
 .include spice/nr_column.sp
 .include spice/nouread.sp
 .include benches/column_macro.sp

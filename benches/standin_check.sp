@@ -4,7 +4,6 @@ Stand-in check: edges and bias excursions of the whole macro and the lot macro, 
 .param p={period}
 .include benches/common.sp
 .include spice/nr_ctrl.sp
-.include spice/nr_colcore.sp
 .include spice/nr_column.sp
 .include spice/nouread.sp
 .include benches/column_macro.sp

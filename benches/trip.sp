@@ -1,5 +1,9 @@
 nouread bitline cells: sense trip, select, discharge and wordline driver
 
+* The drawn core's leaf cells, as schematics
+.include build/xschem/nr_colsel.spice
+.include build/xschem/nr_sense.spice
+
 * SUPPLY
 VDD vdd 0 {vdd}
 VDDT vdd_trip 0 {vdd}

@@ -4,7 +4,6 @@ Wake-up from standby: one column's read current and the pulse width settling aft
 .param p={period}
 .include benches/common.sp
 .include spice/nr_ctrl.sp
-.include spice/nr_colcore.sp
 .include spice/nr_column.sp
 .include spice/nouread.sp
 .include benches/column_macro.sp

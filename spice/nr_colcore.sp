@@ -14,8 +14,4 @@ xsel WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 * SENSE
 xsense BL SO VDD VSS nr_sense
 
-* ESTIMATED WIRING
-* Bitline over 16 rows at the wordline pitch plus the run to the DAC, dropped once the core is drawn
-cwire_bl BL VSS 15f
-cwire_so SO VSS 2f
 .ends nr_colcore

@@ -68,9 +68,25 @@ xwl14 SEL14 WLEN WL14 VDD VSS nr_wldrv
 xwl15 SEL15 WLEN WL15 VDD VSS nr_wldrv
 
 * WORDLINE-READY REPLICA
-* A dummy driver with one row's gate load, so RP rises only once a real wordline is up
+* A dummy driver with one row's gate load, sixteen select devices as in the columns,
+* so RP rises only once a real wordline is up
 xwldummy VDD WLEN WLD VDD VSS nr_wldrv
-xwlload WLD WLD WLD WLD WLD WLD WLD WLD WLD WLD WLD WLD WLD WLD WLD WLD VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS nr_colsel
+xwlload0 VSS WLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xwlload1 VSS WLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xwlload2 VSS WLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xwlload3 VSS WLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xwlload4 VSS WLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xwlload5 VSS WLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xwlload6 VSS WLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xwlload7 VSS WLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xwlload8 VSS WLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xwlload9 VSS WLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xwlload10 VSS WLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xwlload11 VSS WLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xwlload12 VSS WLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xwlload13 VSS WLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xwlload14 VSS WLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xwlload15 VSS WLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xwlrdy WLD VSS VSS VDD VDD WLRDY sky130_fd_sc_hd__buf_1
 
 * READ PULSE DRIVERS
