@@ -1,0 +1,59 @@
+import os
+import sys
+from pathlib import Path
+
+from dacpulse import CODES, LEVELS, SETTLE, pulse, read_dc, worst_window
+from readcheck import WaveformError, read_waveforms
+
+PULSE = 2
+
+
+# REPORT
+def figures(folder, vdd):
+    """Worst current of each code over DC and the second pulse at every bitline level, and the worst errors."""
+    folder = Path(folder)
+    dc = read_dc(folder / "spread_dc.txt")
+    values = {}
+    worst = {}
+    dc_worst = 0.0
+    pulse_worst = 0.0
+    for code in CODES:
+        found = []
+        for level in LEVELS:
+            found.append(dc[(code, level)])
+            dc_worst = max(dc_worst, 100 * abs(dc[(code, level)] / code - 1))
+            name = f"spread_code{code}_bl{level}.txt"
+            waves = read_waveforms(folder / name)
+            for vector in ("rp", "i(vbl)"):
+                if vector not in waves:
+                    raise WaveformError(f"{name}: vector {vector} missing")
+            time = waves["time"]
+            rise, fall = pulse(time, waves["rp"], vdd, PULSE)
+            current = [1e6 * i for i in waves["i(vbl)"]]
+            average = worst_window(time, current, rise + SETTLE, fall, code)
+            found.append(average)
+            pulse_worst = max(pulse_worst, 100 * abs(average / code - 1))
+        worst[code] = max(found, key=lambda current: abs(current / code - 1))
+    values["error_pct"] = max(dc_worst, pulse_worst)
+    values["dc_error_pct"] = dc_worst
+    values["pulse_error_pct"] = pulse_worst
+    for code in CODES:
+        values[f"i_code{code}_ua"] = worst[code]
+    return values
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if not folder or not vdd:
+        sys.exit("spread: SIGNOFF_DIR and SIGNOFF_VDD must be set")
+    try:
+        values = figures(folder, float(vdd))
+    except (WaveformError, ValueError) as error:
+        sys.exit(f"spread: {error}")
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,162 @@
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import spread  # noqa: E402
+from readcheck import WaveformError  # noqa: E402
+
+VDD = 1.8
+PERIOD = 25e-9
+WIDTH = 10e-9
+STEP = 0.05e-9
+FIRST = 5e-9
+CODES = (10, 12, 14, 16, 18)
+LEVELS = (0, 550, 1100)
+
+
+# SYNTHETIC RUN
+def rises(count=2):
+    return [FIRST + k * PERIOD for k in range(count)]
+
+
+def write_run(folder, code, level, changes=(), pulses=2, drop=None):
+    """Two read pulses, with the code current times factor inside each (start, stop, factor)."""
+    stop = FIRST + 2 * PERIOD
+    time = [i * STEP for i in range(int(stop / STEP) + 1)]
+    rp = [VDD * any(s <= t < s + WIDTH for s in rises(pulses)) for t in time]
+    current = []
+    for t in time:
+        factor = 1.0
+        for start, end, change in changes:
+            if start <= t < end:
+                factor = change
+        current.append(code * factor * 1e-6)
+    columns = {"v(rp)": rp, "vbl#branch": current}
+    if drop:
+        del columns[drop]
+    lines = [" ".join(["time", *columns])]
+    for i, t in enumerate(time):
+        lines.append(" ".join(f"{v:.9e}" for v in [t, *(c[i] for c in columns.values())]))
+    (Path(folder) / f"spread_code{code}_bl{level}.txt").write_text("\n".join(lines) + "\n")
+
+
+def write_dc(folder, error_at=None, skip=None):
+    lines = []
+    for code in CODES:
+        for level in LEVELS:
+            if (code, level) == skip:
+                continue
+            current = code * (0.9 if (code, level) == error_at else 1.0)
+            lines.append(f"{code} {level} {current}")
+    (Path(folder) / "spread_dc.txt").write_text("\n".join(lines) + "\n")
+
+
+def second_rise():
+    return rises()[1]
+
+
+class FiguresTest(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = Path(self.folder.name)
+        write_dc(self.path)
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def run_codes(self, changes=None, **options):
+        for code in CODES:
+            for level in LEVELS:
+                write_run(self.path, code, level, (changes or {}).get((code, level), ()), **options)
+        return spread.figures(self.path, VDD)
+
+    def test_flat_current_has_no_error(self):
+        values = self.run_codes()
+        self.assertAlmostEqual(values["error_pct"], 0.0, places=6)
+        self.assertAlmostEqual(values["i_code14_ua"], 14.0, places=6)
+
+    def test_half_current_for_1_ns_in_the_second_pulse(self):
+        dip = (second_rise() + 4e-9, second_rise() + 5e-9, 0.5)
+        values = self.run_codes({(12, 550): [dip]})
+        self.assertAlmostEqual(values["i_code12_ua"], 6.0, delta=0.2)
+        self.assertAlmostEqual(values["pulse_error_pct"], 50.0, delta=1.5)
+        self.assertAlmostEqual(values["i_code10_ua"], 10.0, places=6)
+
+    def test_dip_in_the_first_pulse_is_left_out(self):
+        dip = (rises()[0] + 4e-9, rises()[0] + 5e-9, 0.5)
+        values = self.run_codes({(12, 550): [dip]})
+        self.assertAlmostEqual(values["error_pct"], 0.0, delta=0.05)
+
+    def test_worst_of_a_low_and_a_high_window_in_both_orders(self):
+        rise = second_rise()
+        low_first = [(rise + 2e-9, rise + 3e-9, 0.8), (rise + 5e-9, rise + 6e-9, 1.3)]
+        high_first = [(rise + 2e-9, rise + 3e-9, 1.3), (rise + 5e-9, rise + 6e-9, 0.8)]
+        for changes in (low_first, high_first):
+            values = self.run_codes({(18, 1100): changes})
+            self.assertAlmostEqual(values["i_code18_ua"], 18 * 1.3, delta=0.2)
+            self.assertAlmostEqual(values["error_pct"], 30.0, delta=1.0)
+
+    def test_worst_level_of_a_code_is_taken(self):
+        rise = second_rise()
+        values = self.run_codes({(16, 0): [(rise + 3e-9, rise + 4e-9, 0.9)],
+                                 (16, 1100): [(rise + 3e-9, rise + 4e-9, 1.2)]})
+        self.assertAlmostEqual(values["i_code16_ua"], 16 * 1.2, delta=0.2)
+
+    def test_dc_error_wins_when_larger(self):
+        write_dc(self.path, error_at=(14, 1100))
+        values = self.run_codes()
+        self.assertAlmostEqual(values["dc_error_pct"], 10.0, places=6)
+        self.assertAlmostEqual(values["error_pct"], 10.0, places=6)
+        self.assertAlmostEqual(values["i_code14_ua"], 12.6, places=6)
+
+
+class BrokenInputTest(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = Path(self.folder.name)
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def write_all(self, **options):
+        for code in CODES:
+            for level in LEVELS:
+                write_run(self.path, code, level, **options)
+
+    def test_missing_run_fails(self):
+        write_dc(self.path)
+        self.write_all()
+        (self.path / "spread_code16_bl550.txt").unlink()
+        with self.assertRaises(WaveformError):
+            spread.figures(self.path, VDD)
+
+    def test_missing_dc_point_fails(self):
+        write_dc(self.path, skip=(10, 0))
+        self.write_all()
+        with self.assertRaises(WaveformError):
+            spread.figures(self.path, VDD)
+
+    def test_garbled_dc_line_fails(self):
+        (self.path / "spread_dc.txt").write_text("10 0 ten\n")
+        self.write_all()
+        with self.assertRaises(WaveformError):
+            spread.figures(self.path, VDD)
+
+    def test_one_pulse_fails(self):
+        write_dc(self.path)
+        self.write_all(pulses=1)
+        with self.assertRaises(WaveformError):
+            spread.figures(self.path, VDD)
+
+    def test_missing_meter_fails(self):
+        write_dc(self.path)
+        self.write_all(drop="vbl#branch")
+        with self.assertRaises(WaveformError):
+            spread.figures(self.path, VDD)
+
+
+if __name__ == "__main__":
+    unittest.main()
