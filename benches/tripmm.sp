@@ -1,0 +1,45 @@
+Sense trip voltage over mismatch, one sense stage loaded by its capture flop
+
+* SUPPLY
+VDD vdd 0 {vdd}
+
+* SENSE AND CAPTURE FLOP
+Vbl bl 0 0
+Xsense bl so vdd 0 nr_sense
+Xflop 0 so 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(bl) v(so)
+dc Vbl 0 1.2 0.5m
+wrdata tripmm_sweep.txt v(so)
+
+* TRIP AND TRANSITION
+let supply = v(vdd)[0]
+let half = supply / 2
+let low = supply / 10
+let high = supply * 0.9
+let bl_mid = -1
+let bl_low = -1
+let bl_high = -1
+meas dc bl_mid when v(so)=$&half rise=1
+meas dc bl_low when v(so)=$&low rise=1
+meas dc bl_high when v(so)=$&high rise=1
+
+* FIGURES
+if bl_mid < 0 | bl_low < 0 | bl_high < 0
+  echo "error: sense output never crossed"
+else
+  let vt_v = bl_mid
+  let margin_mv = (vt_v - 0.40) * 1000
+  if 0.80 - vt_v < vt_v - 0.40
+    let margin_mv = (0.80 - vt_v) * 1000
+  end
+  let width_mv = (bl_high - bl_low) * 1000
+  print vt_v margin_mv width_mv
+end
+shell sh $ROOT/benches/cputime.sh
+.endc
+.end
