@@ -53,6 +53,18 @@ Every figure below comes from the schematic view (xschem netlists with junction 
 
 The full list of rows that are not met yet, with their figures, is `signoff/pending`, and the project's own rows for the design review are in doc/design_review.rst. A whole CI run took about 51 minutes on 8 cores, against the 30-minute aim, and the 200 mismatch runs of lot_mismatch on the whole macro took most of it. The lot bench now runs on the control and column 0 with stand-in loads for the other fifteen columns, at about a quarter of the CPU time per run (doc/standin.md). A whole CI run has not been timed since.
 
+### Mismatch of one column
+
+Two light benches hold the mismatch of a single column over 40 fixed-seed samples at tt and fs. The spread bench drives nr_bias and one nr_dac through kit cells as nr_ctrl does, and reads each code at the bitline held at 0, 0.55 and 1.1 V, in DC and as the worst 1 ns average in the second of two 10 ns pulses at 40 MHz. The tripmm bench sweeps BL on one nr_sense with a capture flop on SO. The figures below come from `signoff sim ... --samples 40`, not from a CI run.
+
+| Row | Figure | Limit | tt, least to largest (sigma) | fs, least to largest (sigma) | CPU per sample |
+|---|---|---|---|---|---|
+| code_spread | worst code error, every sample | 12% | 2.95 to 18.97% (3.54), missed | 11.18 to 28.53% (3.68), missed | 8.5 s |
+| trip_spread | trip voltage, every sample | 0.40 to 0.80 V | 0.584 to 0.627 V | 0.571 to 0.614 V | 2.5 s |
+| trip_sigma | sample sigma of the trip voltage | 10 mV | 9.54 mV | 9.35 mV | (same runs) |
+
+The code error misses at fs even without mismatch (11.2% in DC and 17.9% in the pulse), because code 10 falls by about 1 uA as the bitline goes from 0 to 1.1 V. The mismatch itself is mostly a gain error that every code shares, so it comes from the reference path rather than from the units. In the pulse, the worst window at 1.1 V ends inside a kick of about 8 uA that RPI's falling edge couples onto the bitline, about 0.2 ns before RP falls. This one-column bench carries no wiring on RP and RPB, so its edges are faster than in the macro.
+
 ## Column core layout
 
 The column core nr_colcore is drawn by one Magic script, layout/nr_colcore.tcl, which places the kit's generated devices and wires them by hand. The strip is 20 um wide and 103 um tall, so sixteen cores abut side by side. From the bottom it holds the VSS rail with its substrate taps, the discharge device and the sense inverters, the sixteen select devices at a 2 um wordline pitch, the four code switches, eleven unit rows at a 4.5 um pitch, and the crossings of VBP, VBC, VCL, RP and RPB under the VDD rail. Each unit row has the source over its cascode on the left and the bitline switch, the dump switch and the clamp on the right, all on one steer node. The rows run D 1 6 2 7 3 8 4 9 5 D from the bottom, so the thermometer units alternate with the fixed ones, and a dummy unit tied to VDD closes each end.
