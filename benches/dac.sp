@@ -7,8 +7,11 @@ DAC current in DC and during the read pulse, sixteen columns
 
 * SUPPLY AND BIAS SINKS
 VDD vdd 0 {vdd}
-xsink ibias 0 nr_sink
-xsinkdc ibiasdc 0 nr_sink
+* Meters in the IBIAS pins read the bias current that each code is held against
+xsink ibias_sink 0 nr_sink
+Vibias ibias_sink ibias 0
+xsinkdc ibiasdc_sink 0 nr_sink
+Vibiasdc ibiasdc_sink ibiasdc 0
 
 * DC METER
 * One extracted core on its own bias, steered to the bitline by static drivers. A
@@ -131,8 +134,9 @@ foreach code 10 12 14 16 18
     alter vdc dc = blv
     op
     let current = i(vdc) * 1e6
+    let bias = abs(i(vibiasdc)) * 1e6
     echo "i_code{$code}_bl{$level}_ua = $&current"
-    echo "$code $level $&current" >> dac_dc.txt
+    echo "$code $level $&current $&bias" >> dac_dc.txt
     destroy all
   end
 end
@@ -158,9 +162,9 @@ foreach code 10 12 14 16 18
   alter vi0 dc = b0 * $supply
   alter vi1 dc = b1 * $supply
   alter vi2 dc = b2 * $supply
-  save v(rp) v(vcl) v(vbp) i(vbl0) i(vbl1) i(vbl2)
+  save v(rp) v(vcl) v(vbp) i(vbl0) i(vbl1) i(vbl2) i(vibias)
   tran 0.1n 200n 0 0.4n
-  wrdata dac_code{$code}.txt v(rp) v(vcl) v(vbp) i(vbl0) i(vbl1) i(vbl2)
+  wrdata dac_code{$code}.txt v(rp) v(vcl) v(vbp) i(vbl0) i(vbl1) i(vbl2) i(vibias)
   destroy all
 end
 

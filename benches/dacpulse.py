@@ -8,6 +8,7 @@ from readcheck import WaveformError, crossings, read_waveforms
 CODES = (10, 12, 14, 16, 18)
 LEVELS = {0: "i(vbl0)", 550: "i(vbl1)", 1100: "i(vbl2)"}
 READS = 8
+REFERENCE = 2.0
 SETTLE = 1e-9
 WINDOW = 1e-9
 STEP = 0.02e-9
@@ -15,7 +16,7 @@ STEP = 0.02e-9
 
 # DC POINTS
 def read_dc(path):
-    """Read the DC meter's lines 'code level_mv current_ua' into a dictionary."""
+    """Read the DC meter's lines 'code level_mv current_ua ibias_ua' into a dictionary."""
     path = Path(path)
     if not path.is_file():
         raise WaveformError(f"{path}: missing")
@@ -24,22 +25,35 @@ def read_dc(path):
         if not line.strip():
             continue
         fields = line.split()
-        if len(fields) != 3:
-            raise WaveformError(f"{path}:{number}: {len(fields)} fields, expected 3")
+        if len(fields) != 4:
+            raise WaveformError(f"{path}:{number}: {len(fields)} fields, expected 4")
         try:
-            code, level, current = int(fields[0]), int(fields[1]), float(fields[2])
+            code, level = int(fields[0]), int(fields[1])
+            current, bias = float(fields[2]), float(fields[3])
         except ValueError:
             raise WaveformError(f"{path}:{number}: not a number") from None
-        points[(code, level)] = current
+        if not bias > 0:
+            raise WaveformError(f"{path}:{number}: bias current {bias} is not positive")
+        points[(code, level)] = (current, bias)
     missing = [(c, l) for c in CODES for l in LEVELS if (c, l) not in points]
     if missing:
         raise WaveformError(f"{path}: no point for code {missing[0][0]} at {missing[0][1]} mV")
     return points
 
 
+def nominal(code, bias):
+    """A code's current for the bias current that the bench sinks from IBIAS, both in uA."""
+    return code * bias / REFERENCE
+
+
+def code_error(current, code, bias):
+    """Error in percent of a code's current against its nominal for the bench bias."""
+    return 100 * abs(current / nominal(code, bias) - 1)
+
+
 def dc_error(points):
-    """Worst error in percent of any code against its nominal current, bitline 0 to 1.1 V."""
-    return max(100 * abs(points[(c, l)] / c - 1) for c in CODES for l in LEVELS)
+    """Worst error of any code against its nominal current, bitline 0 to 1.1 V."""
+    return max(code_error(points[(c, l)][0], c, points[(c, l)][1]) for c in CODES for l in LEVELS)
 
 
 # PULSE WINDOWS
@@ -75,8 +89,14 @@ def integral_to(time, values, total, when):
     return total[i - 1] + (values[i - 1] + at) / 2 * (when - time[i - 1])
 
 
-def worst_window(time, values, start, stop, nominal):
-    """Average over the 1 ns window in start to stop that lies furthest from nominal."""
+def mean_between(time, values, start, stop):
+    """Time average of the piecewise-linear values from start to stop."""
+    total = cumulative(time, values)
+    return (integral_to(time, values, total, stop) - integral_to(time, values, total, start)) / (stop - start)
+
+
+def worst_window(time, values, start, stop, target):
+    """Average over the 1 ns window in start to stop that lies furthest from target."""
     if stop - start < WINDOW:
         raise WaveformError(f"pulse window of {(stop - start) * 1e9:.3g} ns is under 1 ns")
     if start < time[0] or stop > time[-1]:
@@ -87,7 +107,7 @@ def worst_window(time, values, start, stop, nominal):
     while begin + WINDOW <= stop + 1e-15:
         average = (integral_to(time, values, total, begin + WINDOW)
                    - integral_to(time, values, total, begin)) / WINDOW
-        if worst is None or abs(average - nominal) > abs(worst - nominal):
+        if worst is None or abs(average - target) > abs(worst - target):
             worst = average
         begin += STEP
     return worst
@@ -111,16 +131,18 @@ def figures(folder, vdd):
     for code in CODES:
         waves = read_waveforms(folder / f"dac_code{code}.txt")
         time = waves["time"]
-        for name in ("rp", "vcl", *LEVELS.values()):
+        for name in ("rp", "vcl", "i(vibias)", *LEVELS.values()):
             if name not in waves:
                 raise WaveformError(f"dac_code{code}.txt: vector {name} missing")
         rise, fall = pulse(time, waves["rp"], vdd, READS)
+        bias = mean_between(time, [1e6 * abs(i) for i in waves["i(vibias)"]], rise, fall)
         values[f"tp_code{code}_ns"] = 1e9 * (fall - rise)
+        values[f"ibias_code{code}_ua"] = bias
         for level, name in LEVELS.items():
             current = [1e6 * i for i in waves[name]]
-            average = worst_window(time, current, rise + SETTLE, fall, code)
+            average = worst_window(time, current, rise + SETTLE, fall, nominal(code, bias))
             values[f"i_pulse_code{code}_bl{level}_ua"] = average
-            pulse_worst = max(pulse_worst, 100 * abs(average / code - 1))
+            pulse_worst = max(pulse_worst, code_error(average, code, bias))
         least = least_in_pulses(time, waves["vcl"], waves["rp"], vdd)
         vcl_least = least if vcl_least is None else min(vcl_least, least)
     values["dc_error_pct"] = dc

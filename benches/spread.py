@@ -2,7 +2,7 @@ import os
 import sys
 from pathlib import Path
 
-from dacpulse import CODES, LEVELS, SETTLE, pulse, read_dc, worst_window
+from dacpulse import CODES, LEVELS, SETTLE, code_error, mean_between, nominal, pulse, read_dc, worst_window
 from readcheck import WaveformError, read_waveforms
 
 PULSE = 2
@@ -20,19 +20,21 @@ def figures(folder, vdd):
     for code in CODES:
         found = []
         for level in LEVELS:
-            found.append(dc[(code, level)])
-            dc_worst = max(dc_worst, 100 * abs(dc[(code, level)] / code - 1))
+            current, bias = dc[(code, level)]
+            found.append(current * 2 / bias)
+            dc_worst = max(dc_worst, code_error(current, code, bias))
             name = f"spread_code{code}_bl{level}.txt"
             waves = read_waveforms(folder / name)
-            for vector in ("rp", "i(vbl)"):
+            for vector in ("rp", "i(vbl)", "i(vibias)"):
                 if vector not in waves:
                     raise WaveformError(f"{name}: vector {vector} missing")
             time = waves["time"]
             rise, fall = pulse(time, waves["rp"], vdd, PULSE)
+            bias = mean_between(time, [1e6 * abs(i) for i in waves["i(vibias)"]], rise, fall)
             current = [1e6 * i for i in waves["i(vbl)"]]
-            average = worst_window(time, current, rise + SETTLE, fall, code)
-            found.append(average)
-            pulse_worst = max(pulse_worst, 100 * abs(average / code - 1))
+            average = worst_window(time, current, rise + SETTLE, fall, nominal(code, bias))
+            found.append(average * 2 / bias)
+            pulse_worst = max(pulse_worst, code_error(average, code, bias))
         worst[code] = max(found, key=lambda current: abs(current / code - 1))
     values["error_pct"] = max(dc_worst, pulse_worst)
     values["dc_error_pct"] = dc_worst

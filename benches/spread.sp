@@ -4,7 +4,9 @@ Code current of one column over mismatch, DC and during the read pulse
 
 * SUPPLY AND BIAS SINK
 VDD vdd 0 {vdd}
-Xsink ibias 0 nr_sink
+* A meter in the IBIAS pin reads the bias current that each code is held against
+Xsink ibias_sink 0 nr_sink
+Vibias ibias_sink ibias 0
 
 * ENABLE
 Ven en_in 0 {vdd}
@@ -41,9 +43,13 @@ Xrpb rpi rp 0 0 vdd vdd rpb sky130_fd_sc_hd__nor2_4
 Xcapclk rpi 0 0 vdd vdd capclk sky130_fd_sc_hd__clkinv_4
 Xrpd1 rpi 0 0 vdd vdd rpd1 sky130_fd_sc_hd__dlygate4sd1_1
 
-* BIAS AND DAC
+* BIAS AND COLUMN CORE
+* The extracted core with its wordlines and discharge low
 Xbias ibias en enb vbp vbc vcl vbnd vdd 0 nr_bias
-Xdac vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 bl vdd 0 nr_dac
+Xcore vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ bl so vdd 0 nr_colcore
 Vbl bl 0 0
 
 .control
@@ -76,13 +82,14 @@ foreach code 10 12 14 16 18
     * DC, RP HIGH
     op
     let current = i(vbl) * 1e6
-    echo "$code $level $&current" >> spread_dc.txt
+    let bias = abs(i(vibias)) * 1e6
+    echo "$code $level $&current $&bias" >> spread_dc.txt
     destroy all
 
     * TWO READ PULSES
-    save v(rp) i(vbl)
+    save v(rp) i(vbl) i(vibias)
     tran 0.1n 45n 0 0.1n
-    wrdata spread_code{$code}_bl{$level}.txt v(rp) i(vbl)
+    wrdata spread_code{$code}_bl{$level}.txt v(rp) i(vbl) i(vibias)
     destroy all
   end
 end

@@ -40,16 +40,17 @@ def current_wave(time, code, changes=()):
     return values
 
 
-def write_run(folder, code, changes=(), pulses=8, inverted=False, drop=None):
+def write_run(folder, code, changes=(), pulses=8, inverted=False, drop=None, bias=2.0, scale=1.0):
     stop = FIRST + 8 * PERIOD
     time = [i * STEP for i in range(int(stop / STEP) + 1)]
     columns = {
         "v(rp)": rp_wave(time, rises(pulses), inverted),
         "v(vcl)": [0.5 - 0.1 * (r > VDD / 2) for r in rp_wave(time, rises(pulses), inverted)],
         "v(vbp)": [0.65] * len(time),
-        "vbl0#branch": current_wave(time, code, changes),
-        "vbl1#branch": current_wave(time, code),
-        "vbl2#branch": current_wave(time, code),
+        "vbl0#branch": current_wave(time, code * scale, changes),
+        "vbl1#branch": current_wave(time, code * scale),
+        "vbl2#branch": current_wave(time, code * scale),
+        "vibias#branch": [-bias * 1e-6] * len(time),
     }
     if drop:
         del columns[drop]
@@ -59,14 +60,14 @@ def write_run(folder, code, changes=(), pulses=8, inverted=False, drop=None):
     (Path(folder) / f"dac_code{code}.txt").write_text("\n".join(lines) + "\n")
 
 
-def write_dc(folder, error_at=None, skip=None):
+def write_dc(folder, error_at=None, skip=None, bias=2.0):
     lines = []
     for code in dacpulse.CODES:
         for level in (0, 550, 1100, 1250):
             if (code, level) == skip:
                 continue
             current = code * (1.10 if (code, level) == error_at else 1.0)
-            lines.append(f"{code} {level} {current}")
+            lines.append(f"{code} {level} {current} {bias}")
     (Path(folder) / "dac_dc.txt").write_text("\n".join(lines) + "\n")
 
 
@@ -144,6 +145,23 @@ class WindowTest(unittest.TestCase):
         values = self.run_codes()
         self.assertAlmostEqual(values["dc_error_pct"], 0.0, places=6)
 
+    def test_error_is_taken_against_the_bench_bias(self):
+        write_dc(self.path, bias=2.2)
+        for code in dacpulse.CODES:
+            write_run(self.path, code, bias=2.2)
+        values = dacpulse.figures(self.path, VDD)
+        self.assertAlmostEqual(values["dc_error_pct"], 100 * (1 - 1 / 1.1), places=4)
+        self.assertAlmostEqual(values["pulse_error_pct"], 100 * (1 - 1 / 1.1), delta=0.05)
+        self.assertAlmostEqual(values["ibias_code14_ua"], 2.2, places=6)
+
+    def test_current_that_follows_the_bias_has_no_error(self):
+        write_dc(self.path, bias=1.0)
+        for code in dacpulse.CODES:
+            write_run(self.path, code, bias=1.0, scale=0.5)
+        values = dacpulse.figures(self.path, VDD)
+        self.assertAlmostEqual(values["pulse_error_pct"], 0.0, delta=0.05)
+        self.assertAlmostEqual(values["dc_error_pct"], 100.0, places=4)
+
     def test_inverted_pulse_fails(self):
         with self.assertRaises(WaveformError):
             self.run_codes(inverted=True)
@@ -174,7 +192,7 @@ class BrokenInputTest(unittest.TestCase):
             dacpulse.read_dc(self.path / "dac_dc.txt")
 
     def test_garbled_dc_line_fails(self):
-        (self.path / "dac_dc.txt").write_text("10 0 nine\n")
+        (self.path / "dac_dc.txt").write_text("10 0 nine 2.0\n")
         with self.assertRaises(WaveformError):
             dacpulse.read_dc(self.path / "dac_dc.txt")
 
@@ -184,6 +202,23 @@ class BrokenInputTest(unittest.TestCase):
             write_run(self.path, code, pulses=7)
         with self.assertRaises(WaveformError):
             dacpulse.figures(self.path, VDD)
+
+    def test_missing_bias_meter_fails(self):
+        write_dc(self.path)
+        for code in dacpulse.CODES:
+            write_run(self.path, code, drop="vibias#branch")
+        with self.assertRaises(WaveformError):
+            dacpulse.figures(self.path, VDD)
+
+    def test_dc_line_without_bias_fails(self):
+        (self.path / "dac_dc.txt").write_text("10 0 10.0\n")
+        with self.assertRaises(WaveformError):
+            dacpulse.read_dc(self.path / "dac_dc.txt")
+
+    def test_zero_bias_fails(self):
+        (self.path / "dac_dc.txt").write_text("10 0 10.0 0\n")
+        with self.assertRaises(WaveformError):
+            dacpulse.read_dc(self.path / "dac_dc.txt")
 
     def test_missing_meter_fails(self):
         write_dc(self.path)

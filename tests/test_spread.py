@@ -22,7 +22,7 @@ def rises(count=2):
     return [FIRST + k * PERIOD for k in range(count)]
 
 
-def write_run(folder, code, level, changes=(), pulses=2, drop=None):
+def write_run(folder, code, level, changes=(), pulses=2, drop=None, bias=2.0):
     """Two read pulses, with the code current times factor inside each (start, stop, factor)."""
     stop = FIRST + 2 * PERIOD
     time = [i * STEP for i in range(int(stop / STEP) + 1)]
@@ -34,7 +34,7 @@ def write_run(folder, code, level, changes=(), pulses=2, drop=None):
             if start <= t < end:
                 factor = change
         current.append(code * factor * 1e-6)
-    columns = {"v(rp)": rp, "vbl#branch": current}
+    columns = {"v(rp)": rp, "vbl#branch": current, "vibias#branch": [-bias * 1e-6] * len(time)}
     if drop:
         del columns[drop]
     lines = [" ".join(["time", *columns])]
@@ -43,14 +43,14 @@ def write_run(folder, code, level, changes=(), pulses=2, drop=None):
     (Path(folder) / f"spread_code{code}_bl{level}.txt").write_text("\n".join(lines) + "\n")
 
 
-def write_dc(folder, error_at=None, skip=None):
+def write_dc(folder, error_at=None, skip=None, bias=2.0):
     lines = []
     for code in CODES:
         for level in LEVELS:
             if (code, level) == skip:
                 continue
             current = code * (0.9 if (code, level) == error_at else 1.0)
-            lines.append(f"{code} {level} {current}")
+            lines.append(f"{code} {level} {current} {bias}")
     (Path(folder) / "spread_dc.txt").write_text("\n".join(lines) + "\n")
 
 
@@ -105,6 +105,12 @@ class FiguresTest(unittest.TestCase):
                                  (16, 1100): [(rise + 3e-9, rise + 4e-9, 1.2)]})
         self.assertAlmostEqual(values["i_code16_ua"], 16 * 1.2, delta=0.2)
 
+    def test_error_is_taken_against_the_bench_bias(self):
+        write_dc(self.path, bias=1.8)
+        values = self.run_codes(bias=1.8)
+        self.assertAlmostEqual(values["dc_error_pct"], 100 * (1 / 0.9 - 1), places=4)
+        self.assertAlmostEqual(values["pulse_error_pct"], 100 * (1 / 0.9 - 1), delta=0.05)
+
     def test_dc_error_wins_when_larger(self):
         write_dc(self.path, error_at=(14, 1100))
         values = self.run_codes()
@@ -140,7 +146,7 @@ class BrokenInputTest(unittest.TestCase):
             spread.figures(self.path, VDD)
 
     def test_garbled_dc_line_fails(self):
-        (self.path / "spread_dc.txt").write_text("10 0 ten\n")
+        (self.path / "spread_dc.txt").write_text("10 0 ten 2.0\n")
         self.write_all()
         with self.assertRaises(WaveformError):
             spread.figures(self.path, VDD)
@@ -148,6 +154,12 @@ class BrokenInputTest(unittest.TestCase):
     def test_one_pulse_fails(self):
         write_dc(self.path)
         self.write_all(pulses=1)
+        with self.assertRaises(WaveformError):
+            spread.figures(self.path, VDD)
+
+    def test_missing_bias_meter_fails(self):
+        write_dc(self.path)
+        self.write_all(drop="vibias#branch")
         with self.assertRaises(WaveformError):
             spread.figures(self.path, VDD)
 
