@@ -57,7 +57,9 @@ dowhile n < 3
   option method=gear
   save v(vdd) v(clk) v(xmacro.rp) v(xmacro.xctrl.tap) v(xmacro.xcol0.bl)
   let t_stop = 4.3 * period
-  tran 0.2n $&t_stop
+* Steps of 0.2 ns let the clear edge fall within one step and moved it by up to 0.25 ns,
+* a 3% error on the shortest pulse
+  tran 0.05n $&t_stop
   let half = v(vdd)[0] / 2
 
 * READS

@@ -24,7 +24,11 @@ On the standby bench at ff and 100 C, the bench's mirror drew 85 nA through IBIA
 
 ## Pulse widths drift within a burst at 40 MHz
 
-On the pulse bench at 40 MHz, the first pulse of a burst came out up to 4.6% shorter than the next ones. Each reset of the delay line kicks the starving bias VBND through the starving devices, and the node, held only by a 1 uA diode, had not recovered by the next read. A 0.5 pF MIM capacitor on VBND in nr_pulse brought the spread at tt from 4.3% to 3.2% in CI. The row is still open.
+On the pulse bench at 40 MHz, the first pulse of a burst came out up to 4.6% shorter than the next ones. Each reset of the delay line kicks the starving bias VBND through the starving devices, and the node, held only by a 1 uA diode, had not recovered by the next read. A 0.5 pF MIM capacitor on VBND in nr_pulse brought the spread at tt from 4.3% to 3.2% in CI.
+
+## Pulse widths read through a coarse time step
+
+After the capacitor on VBND, the pulse bench still read a 3.2% spread at tt. The ramps of the three reads agreed within 5 mV, but with 0.2 ns steps the tap and the clear of a read could fall within a single step, which moved the end of the pulse by up to 0.25 ns and shortened every pulse by about 0.3 ns. With 0.05 ns steps the same circuit spreads by 1.35% at tt, and the bench now uses those steps.
 
 ## CPU-time test failed by rounding
 
