@@ -24,7 +24,8 @@ Findings of the first review
        holds the one-shot's clear past the next clock edge, so that read is dropped.
      - Blocks a word every 50 ns
      - Each stage is starved on its falling edge only, and every MIM node is reset by
-       a PMOS on RP0, so the tap falls a few gate delays after RP0.
+       a PMOS on RP0, so the tap falls a few gate delays after RP0. VBND runs 4 uA
+       into four diodes, so the kick of each reset fades before the next read.
      - pulse bench: three back-to-back reads at PSEL 3 (20 MHz) and PSEL 0 and 1
        (40 MHz), rows ``clear_release`` and ``width_repeat``. lot bench: 20 kohm and
        300 kohm cells on consecutive cycles in both orders. standby bench: EN falls in

@@ -104,18 +104,18 @@ C {sky130_fd_pr/pfet_01v8.sym} 1500 -380 0 0 {name=M12 W=6 L=2 nf=1 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1520 -350 0 0 {name=l45 lab=bnd_top}
+C {devices/lab_pin.sym} 1520 -350 0 0 {name=l45 lab=bnd_mid}
 C {devices/lab_pin.sym} 1480 -380 0 0 {name=l46 lab=VBP}
 C {devices/lab_pin.sym} 1520 -410 0 0 {name=l47 lab=VDD}
 C {devices/lab_pin.sym} 1520 -380 0 0 {name=l48 lab=VDD}
-T {Two sources in series give 1 uA} 1440 -335 0 0 0.2 0.2 {}
+T {Two sources give 4 uA, 1 uA in each of four diodes} 1440 -335 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -560 0 0 {name=M13 W=6 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 -530 0 0 {name=l49 lab=bnd_mid}
 C {devices/lab_pin.sym} 180 -560 0 0 {name=l50 lab=VBP}
-C {devices/lab_pin.sym} 220 -590 0 0 {name=l51 lab=bnd_top}
+C {devices/lab_pin.sym} 220 -590 0 0 {name=l51 lab=VDD}
 C {devices/lab_pin.sym} 220 -560 0 0 {name=l52 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 460 -560 0 0 {name=M14 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -133,7 +133,7 @@ C {devices/lab_pin.sym} 740 -590 0 0 {name=l57 lab=VBND}
 C {devices/lab_pin.sym} 700 -560 0 0 {name=l58 lab=VBND}
 C {devices/lab_pin.sym} 740 -530 0 0 {name=l59 lab=VSS}
 C {devices/lab_pin.sym} 740 -560 0 0 {name=l60 lab=VSS}
-T {Matches the pulse generator starving devices} 660 -515 0 0 0.2 0.2 {}
+T {Each diode matches a starving device. Four of them hold VBND against the reset kicks} 660 -515 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 980 -560 0 0 {name=M16 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -175,6 +175,38 @@ C {devices/lab_pin.sym} 480 -770 0 0 {name=l77 lab=VBND}
 C {devices/lab_pin.sym} 440 -740 0 0 {name=l78 lab=ENB}
 C {devices/lab_pin.sym} 480 -710 0 0 {name=l79 lab=VSS}
 C {devices/lab_pin.sym} 480 -740 0 0 {name=l80 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 720 -920 0 0 {name=M25 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 740 -890 0 0 {name=l102 lab=VBND}
+C {devices/lab_pin.sym} 700 -920 0 0 {name=l103 lab=VBC}
+C {devices/lab_pin.sym} 740 -950 0 0 {name=l104 lab=bnd_mid}
+C {devices/lab_pin.sym} 740 -920 0 0 {name=l105 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 980 -920 0 0 {name=M26 W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1000 -890 0 0 {name=l106 lab=VSS}
+C {devices/lab_pin.sym} 960 -920 0 0 {name=l107 lab=VBND}
+C {devices/lab_pin.sym} 1000 -950 0 0 {name=l108 lab=VBND}
+C {devices/lab_pin.sym} 1000 -920 0 0 {name=l109 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 -920 0 0 {name=M27 W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1260 -890 0 0 {name=l110 lab=VSS}
+C {devices/lab_pin.sym} 1220 -920 0 0 {name=l111 lab=VBND}
+C {devices/lab_pin.sym} 1260 -950 0 0 {name=l112 lab=VBND}
+C {devices/lab_pin.sym} 1260 -920 0 0 {name=l113 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -920 0 0 {name=M28 W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1520 -890 0 0 {name=l114 lab=VSS}
+C {devices/lab_pin.sym} 1480 -920 0 0 {name=l115 lab=VBND}
+C {devices/lab_pin.sym} 1520 -950 0 0 {name=l116 lab=VBND}
+C {devices/lab_pin.sym} 1520 -920 0 0 {name=l117 lab=VSS}
 C {devices/iopin.sym} 50 -3000 0 0 {name=p1 lab=IBIAS}
 C {devices/ipin.sym} 50 -2980 0 0 {name=p2 lab=EN}
 C {devices/ipin.sym} 50 -2960 0 0 {name=p3 lab=ENB}

@@ -30,6 +30,10 @@ On the pulse bench at 40 MHz, the first pulse of a burst came out up to 4.6% sho
 
 After the capacitor on VBND, the pulse bench still read a 3.2% spread at tt. The ramps of the three reads agreed within 5 mV, but with 0.2 ns steps the tap and the clear of a read could fall within a single step, which moved the end of the pulse by up to 0.25 ns and shortened every pulse by about 0.3 ns. With 0.05 ns steps the same circuit spreads by 1.35% at tt, and the bench now uses those steps.
 
+## VBND held by one diode
+
+The remaining spread came from the first read of a burst, which was about 1% shorter than the next ones. Each reset of the line left VBND about 1 mV low, and the 1 uA diode took about 50 ns to restore it. The VBND branch of nr_bias now runs 4 uA into four W=1 L=2 diodes, so each diode still matches a starving device and the node recovers four times faster. On the pulse bench the spread is now 0.83% at tt, 1.19% at ss, 0.69% at fs, 0.99% at ff and 1.17% at sf, and the branch adds 3 uA at tt.
+
 ## CPU-time test failed by rounding
 
 The unit test of the CPU-time probe failed once in CI with a 1.02 s difference against a 1 s bound. ps gives whole seconds, truncated, and the children's total also counts ps itself. The test now runs a busier loop and allows for the truncation, which still catches a factor of 2.
