@@ -30,7 +30,9 @@ set num_threads=1
 option klu
 option method=gear
 save v(vdd) v(xmacro.rp) v(f_row0)
-tran 1n 12u
+* Steps of 1 ns moved the width of a settled read by up to 3% at ss, more than the 1% being
+* timed, so steps are held to 0.2 ns. The boost in nr_bias settles the bias within 3 us.
+tran 1n 6u 0 0.2n
 
 let half = v(vdd)[0] / 2
 let most = 30

@@ -35,7 +35,9 @@ Findings of the first review
        gates, so the first reads after EN rises see the DACs nearly off.
      - Blocks the start-up walk
      - A 4 us wake budget, and a sequencer wait of at least twice the measured wake
-       time. The sequencer is not built yet.
+       time. A timed boost in nr_bias pulls VBP and VBC down for about 1 us after EN
+       rises, and the reference diode sets the final values. The sequencer is not
+       built yet.
      - wake bench at ss and fs, code 18 uA, row ``wake_time``.
    * - R3
      - tt, EN low. With VBP tied high while the reference still takes IBIAS, the

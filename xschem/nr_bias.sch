@@ -175,6 +175,49 @@ C {devices/lab_pin.sym} 480 -770 0 0 {name=l77 lab=VBND}
 C {devices/lab_pin.sym} 440 -740 0 0 {name=l78 lab=ENB}
 C {devices/lab_pin.sym} 480 -710 0 0 {name=l79 lab=VSS}
 C {devices/lab_pin.sym} 480 -740 0 0 {name=l80 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 720 -740 0 0 {name=M21 W=0.42 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 740 -710 0 0 {name=l81 lab=timer}
+C {devices/lab_pin.sym} 700 -740 0 0 {name=l82 lab=ENB}
+C {devices/lab_pin.sym} 740 -770 0 0 {name=l83 lab=VDD}
+C {devices/lab_pin.sym} 740 -740 0 0 {name=l84 lab=VDD}
+T {Charges the timer to the gate threshold in about 1 us at ss and 0.3 us at ff} 660 -695 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 980 -740 0 0 {name=M22 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1000 -710 0 0 {name=l85 lab=VSS}
+C {devices/lab_pin.sym} 960 -740 0 0 {name=l86 lab=ENB}
+C {devices/lab_pin.sym} 1000 -770 0 0 {name=l87 lab=timer}
+C {devices/lab_pin.sym} 1000 -740 0 0 {name=l88 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 -740 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1240 -770 0 0 {name=l89 lab=timer}
+C {devices/lab_pin.sym} 1240 -710 0 0 {name=l90 lab=VSS}
+C {sky130_stdcells/nor2_1.sym} 1500 -740 0 0 {name=x1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1440 -760 0 0 {name=l91 lab=ENB}
+C {devices/lab_pin.sym} 1440 -720 0 0 {name=l92 lab=timer}
+C {devices/lab_pin.sym} 1560 -740 0 0 {name=l93 lab=boost}
+T {Boost is high from EN rising until the timer reaches the gate threshold} 1400 -695 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -920 0 0 {name=M23 W=0.42 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 220 -890 0 0 {name=l94 lab=VSS}
+C {devices/lab_pin.sym} 180 -920 0 0 {name=l95 lab=boost}
+C {devices/lab_pin.sym} 220 -950 0 0 {name=l96 lab=VBP}
+C {devices/lab_pin.sym} 220 -920 0 0 {name=l97 lab=VSS}
+T {Long, so VBP settles near the reference diode level under the boost} 140 -875 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 460 -920 0 0 {name=M24 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 480 -890 0 0 {name=l98 lab=VSS}
+C {devices/lab_pin.sym} 440 -920 0 0 {name=l99 lab=boost}
+C {devices/lab_pin.sym} 480 -950 0 0 {name=l100 lab=VBC}
+C {devices/lab_pin.sym} 480 -920 0 0 {name=l101 lab=VSS}
+T {Long to cut leakage from VBC in standby} 400 -875 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 -920 0 0 {name=M25 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
