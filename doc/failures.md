@@ -38,7 +38,7 @@ The remaining spread came from the first read of a burst, which was about 1% sho
 
 On the wake bench, the bias took 11.4 us to wake at ss and 5.4 us at fs. The waveforms at ss showed VBP falling from VDD at about 0.4 V/us on the 2 uA reference, while the mirror branch, VBC, VCL and VBND stayed where standby left them until VBP had fallen by about 1.1 V, 2.7 us after EN rose. VBP then fell 0.1 V below its final value, because the reference cascode stayed off until VBC came down, and the read current settled at about 6 us. The rest of the figure came from the bench. With 1 ns steps the width of a settled read wandered by up to 3%, so the run never looked settled and the bench printed its run length.
 
-A timed boost now follows EN rising. A long PMOS charges a 0.8 pF MIM capacitor from EN rising, and until the capacitor reaches the threshold of a NOR gate (about 1 us at ss, 0.3 us at ff) the gate turns on a long NMOS from VBP and a switch from VBC to VSS. VBP settles under the boost near the level that the reference diode would give at a few times its current, and the diode sets the final value after release. While the boost is on, the units carry a few times their current, and the macro draws about 0.7 mA at ss. The wake bench now steps at 0.2 ns and runs for 6 us. The wake time is 2.41 us at ss and at fs, counted in steps of the 0.5 us between reads.
+A timed boost now follows EN rising. A long PMOS charges a 0.8 pF MIM capacitor from EN rising, and until the capacitor reaches the threshold of a NOR gate (about 1 us at ss, 0.3 us at ff) the gate turns on a long NMOS from VBP and a switch from VBC to VSS. VBP settles under the boost near the level that the reference diode would give at a few times its current, and the diode sets the final value after release. While the boost is on, the units carry a few times their current, and the macro draws about 0.7 mA at ss. The wake bench now steps at 0.2 ns and runs for 6 us. The wake time is 2.41 us at ss and at fs, counted in steps of the 0.5 us between reads. At ff, where the timer is shortest, the boost releases VBP about 50 mV above its final value and the reference finishes the slew. A 5 us run of the same deck at ff, which is not a corner of the row, also gave 2.41 us.
 
 ## CPU-time test failed by rounding
 
