@@ -24,7 +24,21 @@ On the standby bench at ff and 100 C, the bench's mirror drew 85 nA through IBIA
 
 ## Pulse widths drift within a burst at 40 MHz
 
-On the pulse bench at 40 MHz, the first pulse of a burst came out up to 4.6% shorter than the next ones. Each reset of the delay line kicks the starving bias VBND through the starving devices, and the node, held only by a 1 uA diode, had not recovered by the next read. A 0.5 pF MIM capacitor on VBND in nr_pulse brought the spread at tt from 4.3% to 3.2% in CI. The row is still open.
+On the pulse bench at 40 MHz, the first pulse of a burst came out up to 4.6% shorter than the next ones. Each reset of the delay line kicks the starving bias VBND through the starving devices, and the node, held only by a 1 uA diode, had not recovered by the next read. A 0.5 pF MIM capacitor on VBND in nr_pulse brought the spread at tt from 4.3% to 3.2% in CI.
+
+## Pulse widths read through a coarse time step
+
+After the capacitor on VBND, the pulse bench still read a 3.2% spread at tt. The ramps of the three reads agreed within 5 mV, but with 0.2 ns steps the tap and the clear of a read could fall within a single step, which moved the end of the pulse by up to 0.25 ns and shortened every pulse by about 0.3 ns. With 0.05 ns steps the same circuit spreads by 1.35% at tt, and the bench now uses those steps.
+
+## VBND held by one diode
+
+The remaining spread came from the first read of a burst, which was about 1% shorter than the next ones. Each reset of the line left VBND about 1 mV low, and the 1 uA diode took about 50 ns to restore it. The VBND branch of nr_bias now runs 4 uA into four W=1 L=2 diodes, so each diode still matches a starving device and the node recovers four times faster. On the pulse bench the spread is now 0.83% at tt, 1.19% at ss, 0.69% at fs, 0.99% at ff and 1.17% at sf, and the branch adds 3 uA at tt.
+
+## Wake-up held by the reference alone
+
+On the wake bench, the bias took 11.4 us to wake at ss and 5.4 us at fs. The waveforms at ss showed VBP falling from VDD at about 0.4 V/us on the 2 uA reference, while the mirror branch, VBC, VCL and VBND stayed where standby left them until VBP had fallen by about 1.1 V, 2.7 us after EN rose. VBP then fell 0.1 V below its final value, because the reference cascode stayed off until VBC came down, and the read current settled at about 6 us. The rest of the figure came from the bench. With 1 ns steps the width of a settled read wandered by up to 3%, so the run never looked settled and the bench printed its run length.
+
+A timed boost now follows EN rising. A long PMOS charges a 0.8 pF MIM capacitor from EN rising, and until the capacitor reaches the threshold of a NOR gate (about 1 us at ss, 0.3 us at ff) the gate turns on a long NMOS from VBP and a switch from VBC to VSS. VBP settles under the boost near the level that the reference diode would give at a few times its current, and the diode sets the final value after release. While the boost is on, the units carry a few times their current, and the macro draws about 0.7 mA at ss. The wake bench now steps at 0.2 ns and runs for 6 us. The wake time is 2.41 us at ss and at fs, counted in steps of the 0.5 us between reads. At ff, where the timer is shortest, the boost releases VBP about 50 mV above its final value and the reference finishes the slew. A 5 us run of the same deck at ff, which is not a corner of the row, also gave 2.41 us.
 
 ## CPU-time test failed by rounding
 
