@@ -82,7 +82,7 @@ C {devices/lab_pin.sym} 700 -380 0 0 {name=l34 lab=VBC}
 C {devices/lab_pin.sym} 740 -410 0 0 {name=l35 lab=VDD}
 C {devices/lab_pin.sym} 740 -380 0 0 {name=l36 lab=VDD}
 T {Source Vds 50 mV beyond Vdsat at fs} 660 -335 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 980 -380 0 0 {name=M10 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 980 -380 0 0 {name=M10 W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -90,8 +90,8 @@ C {devices/lab_pin.sym} 1000 -410 0 0 {name=l37 lab=VCL}
 C {devices/lab_pin.sym} 960 -380 0 0 {name=l38 lab=mirror_gate}
 C {devices/lab_pin.sym} 1000 -350 0 0 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 1000 -380 0 0 {name=l40 lab=VSS}
-T {2 uA sink, for a stiff VCL} 920 -335 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 -380 0 0 {name=M11 W=0.84 L=2.8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {1 uA sink} 920 -335 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -380 0 0 {name=M11 W=0.42 L=2.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -286,7 +286,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 200 -1820 0 0 {name=M37 W=3 L=0.15 nf=1 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 220 -1790 0 0 {name=l145 lab=BL}
+C {devices/lab_pin.sym} 220 -1790 0 0 {name=l145 lab=sel6}
 C {devices/lab_pin.sym} 180 -1820 0 0 {name=l146 lab=RPB}
 C {devices/lab_pin.sym} 220 -1850 0 0 {name=l147 lab=steer6}
 C {devices/lab_pin.sym} 220 -1820 0 0 {name=l148 lab=VDD}
@@ -318,7 +318,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 200 -2000 0 0 {name=M41 W=3 L=0.15 nf=1 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 220 -1970 0 0 {name=l161 lab=BL}
+C {devices/lab_pin.sym} 220 -1970 0 0 {name=l161 lab=sel7}
 C {devices/lab_pin.sym} 180 -2000 0 0 {name=l162 lab=RPB}
 C {devices/lab_pin.sym} 220 -2030 0 0 {name=l163 lab=steer7}
 C {devices/lab_pin.sym} 220 -2000 0 0 {name=l164 lab=VDD}
@@ -350,7 +350,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 200 -2180 0 0 {name=M45 W=3 L=0.15 nf=1 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 220 -2150 0 0 {name=l177 lab=BL}
+C {devices/lab_pin.sym} 220 -2150 0 0 {name=l177 lab=sel8}
 C {devices/lab_pin.sym} 180 -2180 0 0 {name=l178 lab=RPB}
 C {devices/lab_pin.sym} 220 -2210 0 0 {name=l179 lab=steer8}
 C {devices/lab_pin.sym} 220 -2180 0 0 {name=l180 lab=VDD}
@@ -382,7 +382,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 200 -2360 0 0 {name=M49 W=3 L=0.15 nf=1 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 220 -2330 0 0 {name=l193 lab=BL}
+C {devices/lab_pin.sym} 220 -2330 0 0 {name=l193 lab=sel9}
 C {devices/lab_pin.sym} 180 -2360 0 0 {name=l194 lab=RPB}
 C {devices/lab_pin.sym} 220 -2390 0 0 {name=l195 lab=steer9}
 C {devices/lab_pin.sym} 220 -2360 0 0 {name=l196 lab=VDD}
@@ -467,6 +467,39 @@ C {devices/lab_pin.sym} 1260 -2330 0 0 {name=l233 lab=VSS}
 C {devices/lab_pin.sym} 1220 -2360 0 0 {name=l234 lab=RP}
 C {devices/lab_pin.sym} 1260 -2390 0 0 {name=l235 lab=steer9}
 C {devices/lab_pin.sym} 1260 -2360 0 0 {name=l236 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -1790 0 0 {name=M60 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1520 -1760 0 0 {name=l240 lab=BL}
+C {devices/lab_pin.sym} 1480 -1790 0 0 {name=l241 lab=TB1}
+C {devices/lab_pin.sym} 1520 -1820 0 0 {name=l242 lab=sel6}
+C {devices/lab_pin.sym} 1520 -1790 0 0 {name=l243 lab=VDD}
+T {Code switch, keeps a disabled unit off the bitline} 1440 -1745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -1970 0 0 {name=M61 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1520 -1940 0 0 {name=l244 lab=BL}
+C {devices/lab_pin.sym} 1480 -1970 0 0 {name=l245 lab=TB2}
+C {devices/lab_pin.sym} 1520 -2000 0 0 {name=l246 lab=sel7}
+C {devices/lab_pin.sym} 1520 -1970 0 0 {name=l247 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -2150 0 0 {name=M62 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1520 -2120 0 0 {name=l248 lab=BL}
+C {devices/lab_pin.sym} 1480 -2150 0 0 {name=l249 lab=TB3}
+C {devices/lab_pin.sym} 1520 -2180 0 0 {name=l250 lab=sel8}
+C {devices/lab_pin.sym} 1520 -2150 0 0 {name=l251 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -2330 0 0 {name=M63 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1520 -2300 0 0 {name=l252 lab=BL}
+C {devices/lab_pin.sym} 1480 -2330 0 0 {name=l253 lab=TB4}
+C {devices/lab_pin.sym} 1520 -2360 0 0 {name=l254 lab=sel9}
+C {devices/lab_pin.sym} 1520 -2330 0 0 {name=l255 lab=VDD}
 C {devices/ipin.sym} 50 -3000 0 0 {name=p1 lab=VBP}
 C {devices/ipin.sym} 50 -2980 0 0 {name=p2 lab=VBC}
 C {devices/ipin.sym} 50 -2960 0 0 {name=p3 lab=VCL}
