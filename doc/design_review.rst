@@ -124,3 +124,54 @@ Cases of the second reading
        one stand-in, whose edges and bias excursions match the whole macro's
        (doc/standin.md).
      - lot, access, pulse, standby and wake benches.
+
+Findings of the review of the first whole circuit
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test
+   * - R9
+     - tt, code 18 into a bitline held at 0.9 V. Every read switched 144 dump gates
+       from VSS onto VCL, which fell to -0.2 V, so the dumps took a third of each
+       unit's current in the pulse while the DC points passed.
+     - Blocks current_accuracy as the read sees it
+     - The clamp gates stay at VCL, a small dump switch on RP steers, RPB closes the
+       bitline switches before the dump switches open, and a code switch keeps disabled
+       units off the bitline. VBC and VCL carry 3.5 pF of MIM each.
+     - dac bench: each code into bitlines held at 0, 0.55 and 1.1 V on the last of
+       eight reads at 40 MHz, the worse of DC and in-pulse in ``current_accuracy``,
+       VCL's least value printed. spread bench: one column over 40 mismatch samples,
+       row ``code_spread``.
+   * - R10
+     - A burst at 40 MHz. VCL could not recover between reads from the charge of the
+       swung dump gates.
+     - Blocks the in-pulse rule at 40 MHz
+     - No gate on VCL is swung any more. RP still couples into VCL through the
+       wiring, which the decoupling capacitor holds.
+     - dac bench, as for R9, on the last of eight reads.
+   * - R11
+     - CI took 46 minutes and 320 CPU minutes, 160 of them in 200 whole-macro lot runs.
+     - Risks the 30-minute aim
+     - The lot bench keeps the control and column 0 whole and lumps the other fifteen
+       columns' devices and extracted wiring into one stand-in (doc/standin.md).
+     - ``standin`` bench at tt, ss and ff, and the CPU time of each run after the
+       verdict.
+   * - R12
+     - A DAC line across a 20 um strip leaves 1.8 um per unit.
+     - Minor
+     - The units run along the strip, 4.5 um apart, in the drawn core of 20 by 103 um.
+     - signoff/colcore.toml: DRC, LVS and the read current on the extraction. The
+       extracted bitline wiring is 24 fF against the 15 fF estimate.
+   * - R13
+     - Nothing stated that stability and start-up do not apply.
+     - Minor
+     - The README states that the macro has no feedback amplifier and no self-biased
+       node. The boost added to nr_bias is a timed switch, not a loop.
+     - wake bench, row ``wake_time``.

@@ -51,3 +51,19 @@ On the delay bench, the smallest MIM capacitor plus about 3 fF of gate and junct
 ## Starving device above the switch kicked VBND
 
 On the delay bench, with the starving device placed above the switch, their shared node swung and coupled into VBND by -80 to +160 mV, and the first tap came out near 14 ns instead of 8 ns. The switch is now above the starving device, whose source stays at VSS.
+
+## Read current collapsed at the start of each pulse
+
+The first whole circuit switched the dump gates of all 144 units (W=8 L=0.5) from VSS onto VCL, a 1 uA diode node, at every read. VCL fell to about -0.2 V and took tens of ns to recover, and the dumps took a third of each unit's current in the pulse, while the DC operating points of the dac bench still read 5.3% worst. The clamp gates now stay at VCL and a separate dump switch on RP steers each unit, so no analog node is swung at a read. The dac bench now measures each code's current into held bitlines on the last of eight reads at 40 MHz through the real control.
+
+## Clamp let the bitlines run to VDD
+
+With the clamp gates held at VCL, open bitlines on the dac bench rose to 1.9 V at sf and VBP moved by 23 mV (attempt 1 on bias_kick, row limit 2 mV). The old clamp had only engaged because VCL collapsed. The waveforms showed 135 steer nodes rising by about 0.8 V and pulling VCL up by 100 mV through the clamp gates and VBC up by 70 to 120 mV through the cascodes, which pushed the unit sources out of saturation. A 1.8 pF MIM capacitor on each of VCL and VBC and clamps of W=2 brought the kick to 4.5 to 6.7 mV over the corners (attempt 2), and 3.5 pF on each with the VBC branch at 2 uA gave 1.2 mV at tt on the 40 MHz burst (attempt 3), but 2.4 mV at fs once VCL was raised for the clamp leakage below. The row stays open with that figure.
+
+## Steering charge in the current window
+
+On the first in-pulse run, code 10 read +40% 1 ns after RP rose and -9% at RP falling. RPB led RP at both edges, so the dump switch opened before the bitline switch closed, each steer node charged up for a few hundred ps and then dumped that charge into the bitline, and at the end of the pulse the bitline switch opened before RP had fallen. RPB is now the NOR of RPI and RP, so the bitline switch closes first and opens last, and the dump switch is W=0.42 so that little channel charge reaches the bitline. The worst in-pulse error at tt fell to 1.8% on the schematic.
+
+## Disabled units took current from the bitline
+
+On the spread and dac benches at fs, code 10 lost about 1 uA at 1.1 V in DC and up to 15% in the pulse at 0.55 V. The bitline switches of the four disabled units still closed on every read, so their clamps leaked from the bitline, and their steer nodes, left at about 0.3 V by the dump switches, charged from the bitline for several ns. Each thermometer unit now has a static code switch on TBk in series with its bitline switch, and VCL is back on its 1 uA branch with a W=0.42 L=2.5 diode, which puts the clamp about 100 mV higher at fs. The worst error at fs on the schematic is 1.4% in DC and 6.6% in the pulse.
