@@ -7,6 +7,8 @@ set cas_w 8       ;# cascode on VBC
 set cas_l 0.5
 set sw_w 3        ;# bitline switch on RPB, widened for its drop at the sf corner
 set sw_l 0.15
+set ser_w 3       ;# code switch on TBk in series with the bitline switch, as wide for the same drop
+set ser_l 0.15
 set cl_w 2        ;# compliance clamp to VSS, gate held at VCL, small for little charge on VCL
 set cl_l 0.5
 set dp_w 0.42     ;# dump switch to VSS on RP, small for little charge into the bitline
@@ -52,6 +54,9 @@ set x_vdd2 15.0
 set x_vss 16.2
 set x_rp 17.7
 set x_vcl 18.9
+# TB1 to TB4 rise to the series code switches. TB4 runs highest, so it takes the track
+# between RP and VCL, where it shields VCL from the read pulse.
+set x_tb {16.95 19.5 15.6 18.3}
 set wire 0.3
 
 # HELPERS
@@ -312,6 +317,8 @@ set off_c [expr {$off_cs + [strip $cas_l]}]
 set off_s [expr {$off_c + [halfdiff $cas_l] + 0.28 + [halfdiff $src_l]}]
 # The next unit's cascode clears this unit's source by the diffusion spacing and a margin
 set unit_pitch [expr {ceil(($off_s + [halfdiff $src_l] + 0.28 - $off_c + [halfdiff $cas_l] + 0.25) / 0.05) * 0.05}]
+# The series code switch clears the bitline switch by the diffusion spacing and a margin
+set off_ser [expr {$off_sw - [halfdiff $sw_l] - 0.32 - [halfdiff $ser_l]}]
 set off_tap [expr {($off_cl + [halfdiff $cl_l] + $unit_pitch + $off_sw - $lo) / 2.0}]
 
 set row 0
@@ -358,7 +365,23 @@ foreach unit $unit_order {
         }
 
         # Bitline, ground and the switch gates
-        via1 $x_bl [expr {$ysw - [strip $sw_l]}]
+        if {$unit <= 5} {
+            via1 $x_bl [expr {$ysw - [strip $sw_l]}]
+        } else {
+            # The series code switch sits below the bitline switch, in the gap above the
+            # lower row's clamp, with its top contact on the bitline switch drain (selk).
+            set tb [lindex $x_tb [expr {$unit - 6}]]
+            set yser [expr {$y0 + $off_ser}]
+            place pfet $ser_w $ser_l right $x_sw $yser
+            set half [expr {min($sw_w, $ser_w) / 2.0}]
+            rect m1 [expr {$x_sw - $half}] [expr {$yser + [strip $ser_l] - 0.115}] \
+                [expr {$x_sw + $half}] [expr {$ysw - [strip $sw_l] + 0.115}]
+            via1 $x_bl [expr {$yser - [strip $ser_l]}]
+            set pad [expr {$x_sw + [padx pfet $ser_w]}]
+            rect m1 [expr {$pad - 0.115}] [expr {$yser - 0.13}] [expr {$tb + 0.18}] [expr {$yser + 0.13}]
+            via1 $tb $yser
+            set series_y($unit) $yser
+        }
         via1 $x_vss [expr {$ysw - [strip $dp_l]}]
         via1 $x_vss [expr {$ycl + [strip $cl_l]}]
         set pad [expr {$x_sw - [padx pfet $sw_w]}]
@@ -415,6 +438,12 @@ trunk $x_vbp [expr {$code_y0 - [strip $cn_l] - 0.2}] [expr {$busy(VBP) + 0.2}]
 for {set k 1} {$k <= 4} {incr k} {
     set y [expr {$code_y0 + ($k - 1) * $code_pitch + [strip $cn_l]}]
     trunk [lindex $x_gate [expr {$k - 1}]] [expr {$y - 0.2}] [expr {[lindex $rows([expr {$k + 5}]) 0] + 0.2}]
+}
+for {set k 1} {$k <= 4} {incr k} {
+    set x [lindex $x_tb [expr {$k - 1}]]
+    set y [expr {$code_y0 + ($k - 1) * $code_pitch - 0.9}]
+    via2 $x $y
+    trunk $x [expr {$y - 0.2}] [expr {$series_y([expr {$k + 5}]) + 0.2}]
 }
 trunk $x_vbc [expr {[lindex $rows($first) 1] - 0.2}] [expr {$busy(VBC) + 0.2}]
 trunk $x_vcl [expr {[lindex $rows($first) 3] - 0.2}] [expr {$busy(VCL) + 0.2}]
