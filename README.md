@@ -75,22 +75,22 @@ signoff/colcore.toml checks the core's DRC, LVS and capacitance extraction and s
 
 | Row | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| read_current | code 14 uA into a bitline held at 0.55 V, read pulse average | 12.32 to 15.68 uA | 14.01 uA | 13.70 uA | 13.92 uA |
+| read_current | code 14 uA into a bitline held at 0.55 V, read pulse average | 12.32 to 15.68 uA | 13.93 uA | 13.61 uA | 14.29 uA |
 
-The current is flat at 14.0 uA at tt through the pulse. The least and largest values in the window (7.1 and 20.3 uA at tt) come from its last 0.3 ns, where RPI and then RP fall and kick the held bitline through the switch gates.
+At tt the current is 11.0 uA at the start of the window and flat at 14.0 uA from about 2.5 ns after RP rises, because each enabled thermometer unit first charges its sel node up to about 0.87 V, where its series code switch carries the unit current. The schematic shows a shorter rise of the same kind, from 12.0 uA. The least and largest values in the window (9.3 and 18.3 uA at tt) come from its last 0.3 ns, where RPI and then RP fall and kick the held bitline through the switch gates.
 
 The extracted wiring of one core is listed below, with the total over sixteen columns for the lines that cross the macro.
 
 | Net | Per column | Of which to the supplies | Sixteen columns | Estimate |
 |---|---|---|---|---|
-| BL | 23.9 fF | 9.3 fF | | 15 fF (spice/nr_colcore.sp) |
-| VBP | 25.7 fF | 11.6 fF | 412 fF | |
+| BL | 24.3 fF | 9.1 fF | | 15 fF (spice/nr_colcore.sp) |
+| VBP | 25.8 fF | 11.6 fF | 412 fF | |
 | VBC | 16.4 fF | 6.4 fF | 262 fF | |
-| VCL | 13.9 fF | 6.5 fF | 223 fF | |
-| RP | 13.1 fF | 5.2 fF | 209 fF | 50 fF (spice/nr_ctrl.sp) |
-| RPB | 11.6 fF | 4.6 fF | 186 fF | 50 fF (spice/nr_ctrl.sp) |
+| VCL | 16.0 fF | 5.8 fF | 257 fF | |
+| RP | 14.5 fF | 4.8 fF | 233 fF | 50 fF (spice/nr_ctrl.sp) |
+| RPB | 11.7 fF | 4.5 fF | 187 fF | 50 fF (spice/nr_ctrl.sp) |
 
-The bitline couples mainly to the nine steer nodes (6.2 fF), the F pins (3.6 fF) and the wordlines (2.1 fF), so its estimate is low by about 9 fF. RP and RPB carry about four times the wiring that nr_ctrl assumes, because each column adds a trunk along the unit rows and the gate wires of nine switches to its 20 um crossing. VCL couples 4.7 fF to RP in each column. doc/nr_colcore.png shows the drawing (`make png`).
+The bitline couples mainly to the nine steer nodes (4.3 fF), the F pins (3.6 fF), the four sel nodes (2.5 fF) and the wordlines (2.1 fF), so its estimate is low by about 9 fF. RP and RPB carry about four times the wiring that nr_ctrl assumes, because each column adds a trunk along the unit rows and the gate wires of nine switches to its 20 um crossing. VCL couples 3.4 fF to RP in each column. doc/nr_colcore.png shows the drawing (`make png`).
 
 ## Ports
 
