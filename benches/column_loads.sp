@@ -92,8 +92,8 @@ xpassb gate TB VBP VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 ad=0.1218 as=0.1218 
 xpark gate T VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 m={cols} mult={cols}
 xsrc mid gate VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 m={cols} mult={cols}
 xcas steer VBC mid VDD sky130_fd_pr__pfet_01v8 l=0.5 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0363 nrs=0.0363 m={cols} mult={cols}
-xsw sel RPB steer VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 m={cols} mult={cols}
-xcode BL TB sel VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 m={cols} mult={cols}
+xcode sel TB steer VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 m={cols} mult={cols}
+xsw BL RPB sel VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 m={cols} mult={cols}
 xclamp VSS VCL steer VDD sky130_fd_pr__pfet_01v8 l=0.5 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 m={cols} mult={cols}
 xdump VSS RP steer VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 m={cols} mult={cols}
 .ends nr_colload_unit

@@ -287,7 +287,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 -1790 0 0 {name=l145 lab=sel6}
-C {devices/lab_pin.sym} 180 -1820 0 0 {name=l146 lab=RPB}
+C {devices/lab_pin.sym} 180 -1820 0 0 {name=l146 lab=TB1}
 C {devices/lab_pin.sym} 220 -1850 0 0 {name=l147 lab=steer6}
 C {devices/lab_pin.sym} 220 -1820 0 0 {name=l148 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 460 -1820 0 0 {name=M38 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
@@ -319,7 +319,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 -1970 0 0 {name=l161 lab=sel7}
-C {devices/lab_pin.sym} 180 -2000 0 0 {name=l162 lab=RPB}
+C {devices/lab_pin.sym} 180 -2000 0 0 {name=l162 lab=TB2}
 C {devices/lab_pin.sym} 220 -2030 0 0 {name=l163 lab=steer7}
 C {devices/lab_pin.sym} 220 -2000 0 0 {name=l164 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 460 -2000 0 0 {name=M42 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
@@ -351,7 +351,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 -2150 0 0 {name=l177 lab=sel8}
-C {devices/lab_pin.sym} 180 -2180 0 0 {name=l178 lab=RPB}
+C {devices/lab_pin.sym} 180 -2180 0 0 {name=l178 lab=TB3}
 C {devices/lab_pin.sym} 220 -2210 0 0 {name=l179 lab=steer8}
 C {devices/lab_pin.sym} 220 -2180 0 0 {name=l180 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 460 -2180 0 0 {name=M46 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
@@ -383,7 +383,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 -2330 0 0 {name=l193 lab=sel9}
-C {devices/lab_pin.sym} 180 -2360 0 0 {name=l194 lab=RPB}
+C {devices/lab_pin.sym} 180 -2360 0 0 {name=l194 lab=TB4}
 C {devices/lab_pin.sym} 220 -2390 0 0 {name=l195 lab=steer9}
 C {devices/lab_pin.sym} 220 -2360 0 0 {name=l196 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 460 -2360 0 0 {name=M50 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
@@ -472,16 +472,16 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1520 -1760 0 0 {name=l240 lab=BL}
-C {devices/lab_pin.sym} 1480 -1790 0 0 {name=l241 lab=TB1}
+C {devices/lab_pin.sym} 1480 -1790 0 0 {name=l241 lab=RPB}
 C {devices/lab_pin.sym} 1520 -1820 0 0 {name=l242 lab=sel6}
 C {devices/lab_pin.sym} 1520 -1790 0 0 {name=l243 lab=VDD}
-T {Code switch, keeps a disabled unit off the bitline} 1440 -1745 0 0 0.2 0.2 {}
+T {Bitline switch of a coded unit, after its code switch} 1440 -1745 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -1970 0 0 {name=M61 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1520 -1940 0 0 {name=l244 lab=BL}
-C {devices/lab_pin.sym} 1480 -1970 0 0 {name=l245 lab=TB2}
+C {devices/lab_pin.sym} 1480 -1970 0 0 {name=l245 lab=RPB}
 C {devices/lab_pin.sym} 1520 -2000 0 0 {name=l246 lab=sel7}
 C {devices/lab_pin.sym} 1520 -1970 0 0 {name=l247 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -2150 0 0 {name=M62 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
@@ -489,7 +489,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1520 -2120 0 0 {name=l248 lab=BL}
-C {devices/lab_pin.sym} 1480 -2150 0 0 {name=l249 lab=TB3}
+C {devices/lab_pin.sym} 1480 -2150 0 0 {name=l249 lab=RPB}
 C {devices/lab_pin.sym} 1520 -2180 0 0 {name=l250 lab=sel8}
 C {devices/lab_pin.sym} 1520 -2150 0 0 {name=l251 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -2330 0 0 {name=M63 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
@@ -497,7 +497,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1520 -2300 0 0 {name=l252 lab=BL}
-C {devices/lab_pin.sym} 1480 -2330 0 0 {name=l253 lab=TB4}
+C {devices/lab_pin.sym} 1480 -2330 0 0 {name=l253 lab=RPB}
 C {devices/lab_pin.sym} 1520 -2360 0 0 {name=l254 lab=sel9}
 C {devices/lab_pin.sym} 1520 -2330 0 0 {name=l255 lab=VDD}
 C {devices/ipin.sym} 50 -3000 0 0 {name=p1 lab=VBP}
