@@ -56,10 +56,12 @@ unit:
 test: all unit
 	@echo "== signoff/pending"
 	@cat signoff/pending
-	@signoff run signoff/nouread.toml; status=$$?; \
+	@signoff run signoff/colcore.toml; core=$$?; \
+	  signoff run signoff/nouread.toml; status=$$?; \
 	  echo "== CPU time of each run"; \
 	  grep -H '^cpu_s = ' build/signoff/nouread/spec/*/*/run.log | sed 's|build/signoff/nouread/spec/||; s|/run.log:| |'; \
-	  exit $$status
+	  grep -h '^cpu_s = ' build/signoff/nouread/spec/*/*/run.log | awk '{ total += $$3 } END { printf "total: %.1f CPU minutes in the benches of nouread\n", total / 60 }'; \
+	  [ $$core -ne 0 ] && exit $$core; exit $$status
 
 clean:
 	rm -rf build

@@ -6,8 +6,9 @@ Access time and pulse pairing, one unprogrammed cell in a loaded column
 .include benches/common.sp
 .include spice/nr_ctrl.sp
 .include spice/nr_column.sp
-.include spice/nouread.sp
-.include benches/column_macro.sp
+.include benches/column_loads.sp
+.include benches/lot_macro.sp
+.include benches/standin_macro.sp
 
 * STIMULUS
 * Edge 0 flushes the one-shot and edge 1 reads row 0

@@ -6,8 +6,9 @@ Pulse fit and one-shot re-arm, three back-to-back reads per setting in a loaded 
 .include benches/common.sp
 .include spice/nr_ctrl.sp
 .include spice/nr_column.sp
-.include spice/nouread.sp
-.include benches/column_macro.sp
+.include benches/column_loads.sp
+.include benches/lot_macro.sp
+.include benches/standin_macro.sp
 
 * STIMULUS
 * Edge 0 flushes the one-shot and edges 1 to 3 read rows 0, 1 and 0, both unprogrammed

@@ -5,8 +5,9 @@ Standby current with the clock running, entered by EN falling in the middle of a
 .include benches/common.sp
 .include spice/nr_ctrl.sp
 .include spice/nr_column.sp
-.include spice/nouread.sp
-.include benches/column_macro.sp
+.include benches/column_loads.sp
+.include benches/lot_macro.sp
+.include benches/standin_macro.sp
 
 * STIMULUS
 * Edge 1 starts a read of row 0 at code 14 uA and setting 3, and EN falls 5 ns later.

@@ -5,8 +5,9 @@ Wake-up from standby: one column's read current and the pulse width settling aft
 .include benches/common.sp
 .include spice/nr_ctrl.sp
 .include spice/nr_column.sp
-.include spice/nouread.sp
-.include benches/column_macro.sp
+.include benches/column_loads.sp
+.include benches/lot_macro.sp
+.include benches/standin_macro.sp
 
 * STIMULUS
 * The operating point is standby, so the bench's mirror starts with its drain at 0 V.

@@ -113,6 +113,12 @@ The macro works like a synchronous memory with one cycle of latency. A and RE ar
 
 The standby current is stated with the address and RE held. The input registers are not isolated from their pins in standby, and a toggling address input adds about 100 nA at 10 MHz.
 
+## Bias, stability and start-up
+
+Every bias of the macro is mirrored from the current that the system sinks from IBIAS. The macro contains no feedback amplifier and no self-biased node, so there is no loop whose stability could be checked and no state from which a start-up circuit would have to kick it. After EN rises, a timed boost in nr_bias pulls VBP and VBC towards their levels for about 1 us (ss) and then releases them to the reference diode. The boost is a switch timed by a MIM capacitor and a NOR gate, not a loop, and the wake bench shows the bias settling from EN (row wake_time).
+
+The code current is held against the bias current that the bench actually sinks from IBIAS, so the dac and spread benches read that current through a meter in the IBIAS pin and take each code's nominal as code times I_IBIAS / 2 uA. The bench's own mirror is not part of the macro, and its mismatch does not count against the code current.
+
 ## Pulse settings
 
 | PSEL | Paired code | Rule |
