@@ -299,7 +299,8 @@ set code_top [expr {$code_y0 + 3 * $code_pitch}]
 
 # DAC UNITS
 # Each row holds one unit: the source over its cascode on the left, and the bitline
-# switch, the dump switch and the clamp on the right, all on one steer node.
+# switch (the code switch in units 6 to 9), the dump switch and the clamp on the right,
+# all on one steer node.
 set x_src [expr {0.9 + $cas_w / 2.0}]
 set x_sw [expr {10.5 + $sw_w / 2.0}]
 # The dump switch and the clamp are centred on the VSS wire, so their sources drop
@@ -307,18 +308,19 @@ set x_sw [expr {10.5 + $sw_w / 2.0}]
 # room for its gate contact, and still reaches under the wire.
 set x_dp $x_vss
 set x_cl [expr {min($x_vss, 18.4 - $cl_w / 2.0)}]
-set lo [expr {max([halfdiff $sw_l], [halfdiff $dp_l])}]
+set lo [expr {max([halfdiff $sw_l], [halfdiff $ser_l], [halfdiff $dp_l])}]
 set off_sw [expr {$lo + 0.135}]
 set off_cl [expr {$off_sw + $lo + 0.28 + [halfdiff $cl_l]}]
-set steer_lo [expr {$off_sw + max([padhalf $sw_l], [padhalf $dp_l]) + 0.145}]
+set steer_lo [expr {$off_sw + max([padhalf $sw_l], [padhalf $ser_l], [padhalf $dp_l]) + 0.145}]
 set steer_hi [expr {$off_cl - [strip $cl_l] + 0.115}]
 set off_cs [expr {$steer_lo + 0.21}]
 set off_c [expr {$off_cs + [strip $cas_l]}]
 set off_s [expr {$off_c + [halfdiff $cas_l] + 0.28 + [halfdiff $src_l]}]
 # The next unit's cascode clears this unit's source by the diffusion spacing and a margin
 set unit_pitch [expr {ceil(($off_s + [halfdiff $src_l] + 0.28 - $off_c + [halfdiff $cas_l] + 0.25) / 0.05) * 0.05}]
-# The series code switch clears the bitline switch by the diffusion spacing and a margin
-set off_ser [expr {$off_sw - [halfdiff $sw_l] - 0.32 - [halfdiff $ser_l]}]
+# In units 6 to 9 the bitline switch clears the code switch above it by the diffusion
+# spacing and a margin
+set off_ser [expr {$off_sw - [halfdiff $ser_l] - 0.32 - [halfdiff $sw_l]}]
 set off_tap [expr {($off_cl + [halfdiff $cl_l] + $unit_pitch + $off_sw - $lo) / 2.0}]
 
 set row 0
@@ -347,8 +349,14 @@ foreach unit $unit_order {
         via1 $x_vdd [expr {($yc + [strip $cas_l] + $ys - [strip $src_l]) / 2.0}]
         set x_g $x_vdd
     } else {
-        if {$unit <= 5} {set x_g $x_vbp} else {set x_g [lindex $x_gate [expr {$unit - 6}]]}
-        place pfet $sw_w $sw_l left $x_sw $ysw
+        if {$unit <= 5} {
+            set x_g $x_vbp
+            lassign [list $sw_w $sw_l left] top_w top_l top_side
+        } else {
+            set x_g [lindex $x_gate [expr {$unit - 6}]]
+            lassign [list $ser_w $ser_l right] top_w top_l top_side
+        }
+        place pfet $top_w $top_l $top_side $x_sw $ysw
         place pfet $dp_w $dp_l right $x_dp $ysw
         place pfet $cl_w $cl_l right $x_cl $ycl
 
@@ -357,36 +365,44 @@ foreach unit $unit_order {
 
         # Steer node
         rect m1 [expr {$x_src + $cas_w / 2.0 - 0.1}] [expr {$ycs - 0.115}] [expr {$x_sw - $sw_w / 2.0 + 0.1}] [expr {$ycs + 0.115}]
-        set left [expr {min($x_sw - $sw_w / 2.0, $x_cl - $cl_w / 2.0)}]
+        set left [expr {min($x_sw - $top_w / 2.0, $x_cl - $cl_w / 2.0)}]
         set right [expr {max($x_dp + $dp_w / 2.0, $x_cl + $cl_w / 2.0)}]
         rect m1 $left [expr {$y0 + $steer_lo}] $right [expr {$y0 + $steer_hi}]
-        foreach {x w l} [list $x_sw $sw_w $sw_l $x_dp $dp_w $dp_l] {
+        foreach {x w l} [list $x_sw $top_w $top_l $x_dp $dp_w $dp_l] {
             rect m1 [expr {$x - $w / 2.0}] [expr {$ysw + [strip $l] - 0.115}] [expr {$x + $w / 2.0}] [expr {$y0 + $steer_lo + 0.05}]
         }
 
         # Bitline, ground and the switch gates
         if {$unit <= 5} {
             via1 $x_bl [expr {$ysw - [strip $sw_l]}]
+            set y_rpb $ysw
         } else {
-            # The series code switch sits below the bitline switch, in the gap above the
-            # lower row's clamp, with its top contact on the bitline switch drain (selk).
+            # The bitline switch sits below the code switch, in the gap above the lower
+            # row's clamp, with its top contact on the code switch drain (selk).
             set tb [lindex $x_tb [expr {$unit - 6}]]
             set yser [expr {$y0 + $off_ser}]
-            place pfet $ser_w $ser_l right $x_sw $yser
+            place pfet $sw_w $sw_l left $x_sw $yser
             set half [expr {min($sw_w, $ser_w) / 2.0}]
-            rect m1 [expr {$x_sw - $half}] [expr {$yser + [strip $ser_l] - 0.115}] \
-                [expr {$x_sw + $half}] [expr {$ysw - [strip $sw_l] + 0.115}]
-            via1 $x_bl [expr {$yser - [strip $ser_l]}]
+            rect m1 [expr {$x_sw - $half}] [expr {$yser + [strip $sw_l] - 0.115}] \
+                [expr {$x_sw + $half}] [expr {$ysw - [strip $ser_l] + 0.115}]
+            via1 $x_bl [expr {$yser - [strip $sw_l]}]
+            set y_rpb $yser
+
+            # The dump switch blocks metal1 to the right of the code switch gate, so TBk
+            # comes in on a metal3 jog from its own track.
             set pad [expr {$x_sw + [padx pfet $ser_w]}]
-            rect m1 [expr {$pad - 0.115}] [expr {$yser - 0.13}] [expr {$tb + 0.18}] [expr {$yser + 0.13}]
-            via1 $tb $yser
-            set series_y($unit) $yser
+            set x_jog [expr {$pad + 0.45}]
+            rect m1 [expr {$pad - 0.115}] [expr {$ysw - 0.13}] [expr {$x_jog + 0.18}] [expr {$ysw + 0.13}]
+            via12 $x_jog $ysw
+            rect m3 [expr {$x_jog - 0.17}] [expr {$ysw - 0.17}] [expr {$tb + 0.17}] [expr {$ysw + 0.17}]
+            via2 $tb $ysw
+            set tb_y($unit) $ysw
         }
         via1 $x_vss [expr {$ysw - [strip $dp_l]}]
         via1 $x_vss [expr {$ycl + [strip $cl_l]}]
         set pad [expr {$x_sw - [padx pfet $sw_w]}]
-        rect m1 [expr {$x_rpb - 0.18}] [expr {$ysw - 0.13}] [expr {$pad + 0.115}] [expr {$ysw + 0.13}]
-        via1 $x_rpb $ysw
+        rect m1 [expr {$x_rpb - 0.18}] [expr {$y_rpb - 0.13}] [expr {$pad + 0.115}] [expr {$y_rpb + 0.13}]
+        via1 $x_rpb $y_rpb
         set pad [expr {$x_dp + [padx pfet $dp_w]}]
         rect m1 [expr {$pad - 0.115}] [expr {$ysw - 0.13}] [expr {$x_rp + 0.18}] [expr {$ysw + 0.13}]
         via1 $x_rp $ysw
@@ -443,7 +459,7 @@ for {set k 1} {$k <= 4} {incr k} {
     set x [lindex $x_tb [expr {$k - 1}]]
     set y [expr {$code_y0 + ($k - 1) * $code_pitch - 0.9}]
     via2 $x $y
-    trunk $x [expr {$y - 0.2}] [expr {$series_y([expr {$k + 5}]) + 0.2}]
+    trunk $x [expr {$y - 0.2}] [expr {$tb_y([expr {$k + 5}]) + 0.2}]
 }
 trunk $x_vbc [expr {[lindex $rows($first) 1] - 0.2}] [expr {$busy(VBC) + 0.2}]
 trunk $x_vcl [expr {[lindex $rows($first) 3] - 0.2}] [expr {$busy(VCL) + 0.2}]
