@@ -51,22 +51,22 @@ xcap CAPCLK SO VSS VDD nr_colload_flop cols={cols}
 
 * COLUMN WIRING
 * Each line's wiring capacitance in one extracted nr_colcore, coupling counted to ground
-cwire_bl BL VSS {23.9f*cols}
+cwire_bl BL VSS {24.4f*cols}
 cwire_so SO VSS {0.6f*cols}
-cwire_vbp VBP VSS {25.7f*cols}
+cwire_vbp VBP VSS {25.8f*cols}
 cwire_vbc VBC VSS {16.4f*cols}
-cwire_vcl VCL VSS {13.9f*cols}
-cwire_rp RP VSS {13.1f*cols}
+cwire_vcl VCL VSS {16.2f*cols}
+cwire_rp RP VSS {14.7f*cols}
 cwire_rpb RPB VSS {11.6f*cols}
 cwire_dis DIS VSS {3.1f*cols}
 cwire_t1 T1 VSS {4.5f*cols}
-cwire_t2 T2 VSS {4.5f*cols}
-cwire_t3 T3 VSS {4.5f*cols}
+cwire_t2 T2 VSS {4.6f*cols}
+cwire_t3 T3 VSS {4.7f*cols}
 cwire_t4 T4 VSS {4.5f*cols}
-cwire_tb1 TB1 VSS {3.8f*cols}
-cwire_tb2 TB2 VSS {3.8f*cols}
-cwire_tb3 TB3 VSS {3.8f*cols}
-cwire_tb4 TB4 VSS {3.8f*cols}
+cwire_tb1 TB1 VSS {7.5f*cols}
+cwire_tb2 TB2 VSS {8.4f*cols}
+cwire_tb3 TB3 VSS {11.6f*cols}
+cwire_tb4 TB4 VSS {12.1f*cols}
 cwire_wl0 WL0 VSS {2.6f*cols}
 cwire_wl1 WL1 VSS {2.6f*cols}
 cwire_wl2 WL2 VSS {2.6f*cols}
