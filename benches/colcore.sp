@@ -23,8 +23,10 @@ Xen en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_4
 Xenb en_in 0 0 vdd vdd enb sky130_fd_sc_hd__inv_4
 Xrpi rp_in vdd 0 0 vdd vdd rpi sky130_fd_sc_hd__and2_4
 Xrpdel rpi 0 0 vdd vdd rpid sky130_fd_sc_hd__buf_2
-Xrp rpid 0 0 vdd vdd rp sky130_fd_sc_hd__buf_4
-Xrpb rpi rp 0 0 vdd vdd rpb sky130_fd_sc_hd__nor2_4
+Xrpdel2 rpid 0 0 vdd vdd rpid2 sky130_fd_sc_hd__buf_2
+Xrp rpid2 0 0 vdd vdd rp sky130_fd_sc_hd__buf_8
+Xrpbor rpi rp 0 0 vdd vdd rpbn sky130_fd_sc_hd__or2_4
+Xrpb rpbn 0 0 vdd vdd rpb sky130_fd_sc_hd__clkinv_16
 Xdis dis_in 0 0 vdd vdd dis sky130_fd_sc_hd__buf_4
 Xt1 t1_in 0 0 vdd vdd t1 sky130_fd_sc_hd__buf_4
 Xt2 t2_in 0 0 vdd vdd t2 sky130_fd_sc_hd__buf_4

@@ -35,8 +35,10 @@ Vrdy rdy_in 0 {vdd}
 Xrdy rdy_in 0 0 vdd vdd wlrdy sky130_fd_sc_hd__buf_1
 Xrp rp0_in wlrdy 0 0 vdd vdd rpi sky130_fd_sc_hd__and2_4
 Xrpdel rpi 0 0 vdd vdd rpid sky130_fd_sc_hd__buf_2
-Xrpbuf rpid 0 0 vdd vdd rp sky130_fd_sc_hd__buf_4
-Xrpb rpi rp 0 0 vdd vdd rpb sky130_fd_sc_hd__nor2_4
+Xrpdel2 rpid 0 0 vdd vdd rpid2 sky130_fd_sc_hd__buf_2
+Xrpbuf rpid2 0 0 vdd vdd rp sky130_fd_sc_hd__buf_8
+Xrpbor rpi rp 0 0 vdd vdd rpbn sky130_fd_sc_hd__or2_4
+Xrpb rpbn 0 0 vdd vdd rpb sky130_fd_sc_hd__clkinv_16
 
 * RPI LOADS
 * The capture clock inverter and the first wordline delay cell, as in nr_ctrl

@@ -1,5 +1,8 @@
 Sense trip voltage over mismatch, one sense stage loaded by its capture flop
 
+* The drawn core's sense stage, as a schematic
+.include build/xschem/nr_sense.spice
+
 * SUPPLY
 VDD vdd 0 {vdd}
 

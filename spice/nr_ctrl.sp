@@ -92,11 +92,15 @@ xwlrdy WLD VSS VSS VDD VDD WLRDY sky130_fd_sc_hd__buf_1
 * READ PULSE DRIVERS
 * RPB is low while RPI or the delayed RP is high, so each unit's bitline switch closes
 * before its dump switch opens and opens after the dump switch closes. A steer node left
-* open for a few hundred ps charges up and dumps that charge into the bitline later.
+* open for a few hundred ps charges up and dumps that charge into the bitline later. Both
+* lines carry sixteen columns (about 0.3 pF on RP and 1 pF on RPB), so each is driven by
+* a large final stage to keep its edges short at fs.
 xrp RP0 WLRDY VSS VSS VDD VDD RPI sky130_fd_sc_hd__and2_4
 xrpdel RPI VSS VSS VDD VDD RPID sky130_fd_sc_hd__buf_2
-xrpbuf RPID VSS VSS VDD VDD RP sky130_fd_sc_hd__buf_4
-xrpb RPI RP VSS VSS VDD VDD RPB sky130_fd_sc_hd__nor2_4
+xrpdel2 RPID VSS VSS VDD VDD RPID2 sky130_fd_sc_hd__buf_2
+xrpbuf RPID2 VSS VSS VDD VDD RP sky130_fd_sc_hd__buf_8
+xrpbor RPI RP VSS VSS VDD VDD RPBN sky130_fd_sc_hd__or2_4
+xrpb RPBN VSS VSS VDD VDD RPB sky130_fd_sc_hd__clkinv_16
 xcapclk RPI VSS VSS VDD VDD CAPCLK sky130_fd_sc_hd__clkinv_4
 
 * DISCHARGE
