@@ -55,15 +55,15 @@ The full list of rows that are not met yet, with their figures, is `signoff/pend
 
 ### Mismatch of one column
 
-Two light benches hold the mismatch of a single column over 40 fixed-seed samples at tt and fs. The spread bench drives nr_bias and one nr_dac through kit cells as nr_ctrl does, and reads each code at the bitline held at 0, 0.55 and 1.1 V, in DC and as the worst 1 ns average in the second of two 10 ns pulses at 40 MHz. The tripmm bench sweeps BL on one nr_sense with a capture flop on SO. The figures below come from `signoff sim ... --samples 40`, not from a CI run.
+Two light benches hold the mismatch of a single column over 40 fixed-seed samples at tt and fs. The spread bench drives nr_bias and one extracted nr_colcore through kit cells as nr_ctrl does, and reads each code at the bitline held at 0, 0.55 and 1.1 V, in DC and as the worst 1 ns average in the second of two pulses at 40 MHz, against the bias current that the bench sinks from IBIAS. The tripmm bench sweeps BL on one nr_sense schematic with a capture flop on SO. The code_spread figures come from `signoff sim signoff/nouread.toml spread --corner tt,fs` on commit 5a90656, and the trip figures from the same command for tripmm on the commit before the drawn core replaced the leaf cells, not from a CI run.
 
-| Row | Figure | Limit | tt, least to largest (sigma) | fs, least to largest (sigma) | CPU per sample |
-|---|---|---|---|---|---|
-| code_spread | worst code error, every sample | 12% | 2.95 to 18.97% (3.54), missed | 11.18 to 28.53% (3.68), missed | 8.5 s |
-| trip_spread | trip voltage, every sample | 0.40 to 0.80 V | 0.584 to 0.627 V | 0.571 to 0.614 V | 2.5 s |
-| trip_sigma | sample sigma of the trip voltage | 10 mV | 9.54 mV | 9.35 mV | (same runs) |
+| Row | Figure | Limit | tt, least to largest (sigma) | fs, least to largest (sigma) |
+|---|---|---|---|---|
+| code_spread | worst code error, every sample | 12% | 3.39 to 11.20% (1.87) | 4.46 to 9.32% (1.41) |
+| trip_spread | trip voltage, every sample | 0.40 to 0.80 V | 0.584 to 0.627 V | 0.571 to 0.614 V |
+| trip_sigma | sample sigma of the trip voltage | 10 mV | 9.54 mV | 9.35 mV |
 
-The code error misses at fs even without mismatch (11.2% in DC and 17.9% in the pulse), because code 10 falls by about 1 uA as the bitline goes from 0 to 1.1 V. The mismatch itself is mostly a gain error that every code shares, so it comes from the reference path rather than from the units. In the pulse, the worst window at 1.1 V ends inside a kick of about 8 uA that RPI's falling edge couples onto the bitline, about 0.2 ns before RP falls. This one-column bench carries no wiring on RP and RPB, so its edges are faster than in the macro.
+The worst code error lies in the pulse, not in DC (at most 6.6% in DC over the samples). The one-column bench carries no wiring on RP and RPB, so its edges are faster than in the macro and its kicks at the ends of the window are larger.
 
 ## Column core layout
 

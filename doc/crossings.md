@@ -25,7 +25,7 @@ for spread, delay, trip and tripmm, each with `-j 1` and its own `--out` folder 
 signoff sim colcore_crossings.toml colcore --corner CORNER
 ```
 
-from the project root, so its paths still point at build/layout and benches. The copy is not kept in the repository. Note that `signoff validate` refuses the copy, because its corners hold no typical corner, but `signoff sim` runs it. The spread and colcore benches simulate the extraction of the drawn core, and the trip bench includes the schematic netlists of nr_colsel and nr_sense.
+from the project root, so its paths still point at build/layout and benches. The copy is not kept in the repository. Note that `signoff validate` refuses the copy, because its corners hold no typical corner, but `signoff sim` runs it. The spread and colcore benches simulate the extraction of the drawn core, and the trip bench includes the schematic netlists of nr_colsel and nr_sense. The drivers of RP and RPB were enlarged after these runs (commit 5a90656), and the spread and colcore benches were not run again at the crossings since.
 
 ## Results
 
@@ -63,9 +63,9 @@ The error comes from the 1 ns windows of the second pulse at every corner. At th
 
 | Row | Limit | ss_cold_high | ff_hot_low | ff_rc_high | ss_rc_low |
 |---|---|---|---|---|---|
-| trip_spread (vt_v) | 0.40 to 0.80 V | did not run | did not run | did not run | did not run |
+| trip_spread (vt_v) | 0.40 to 0.80 V | 0.676 V | 0.530 V | 0.598 V | 0.581 V |
 
-The tripmm bench stops at every corner with `Error: unknown subckt: xsense bl so vdd 0 nr_sense`, so no trip_spread figure was produced. The deck instantiates nr_sense but does not include its netlist, and nr_sense is no longer a cell of the configuration, because the drawn core replaced the leaf cells. The trip bench includes build/xschem/nr_sense.spice itself and so still runs. A run with `--schematic` stops in the same way. The same bench from signoff/nouread.toml fails in the same way at tt, so the rows trip_spread and trip_sigma cannot be judged by a sign-off run until the deck or the configuration provides nr_sense. Neither was changed here.
+On the first pass the tripmm deck stopped at every corner with `Error: unknown subckt: xsense bl so vdd 0 nr_sense`, because nr_sense left the configuration's cell list when the drawn core replaced the leaf cells. The deck now includes build/xschem/nr_sense.spice, and the figures above come from a second pass, `signoff sim crossings/nouread_crossings.toml tripmm --corner ss_cold_high,ff_hot_low,ff_rc_high,ss_rc_low --samples 0`, on commit 75f72fa. Every trip lies inside the window.
 
 ### colcore
 
