@@ -152,18 +152,19 @@ def figures(folder, vdd):
     return values
 
 
-def main():
+def report(name, figures):
+    """Print the figures of the run in $SIGNOFF_DIR, or exit non-zero naming what failed."""
     folder = os.environ.get("SIGNOFF_DIR")
     vdd = os.environ.get("SIGNOFF_VDD")
     if not folder or not vdd:
-        sys.exit("dacpulse: SIGNOFF_DIR and SIGNOFF_VDD must be set")
+        sys.exit(f"{name}: SIGNOFF_DIR and SIGNOFF_VDD must be set")
     try:
         values = figures(folder, float(vdd))
     except (WaveformError, ValueError) as error:
-        sys.exit(f"dacpulse: {error}")
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+        sys.exit(f"{name}: {error}")
+    for key, value in values.items():
+        print(f"{key} = {value:.6g}")
 
 
 if __name__ == "__main__":
-    main()
+    report("dacpulse", figures)

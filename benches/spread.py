@@ -1,8 +1,7 @@
-import os
-import sys
 from pathlib import Path
 
-from dacpulse import CODES, LEVELS, SETTLE, code_error, mean_between, nominal, pulse, read_dc, worst_window
+from dacpulse import (CODES, LEVELS, SETTLE, code_error, mean_between, nominal, pulse, read_dc, report,
+                      worst_window)
 from readcheck import WaveformError, read_waveforms
 
 PULSE = 2
@@ -44,18 +43,5 @@ def figures(folder, vdd):
     return values
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    vdd = os.environ.get("SIGNOFF_VDD")
-    if not folder or not vdd:
-        sys.exit("spread: SIGNOFF_DIR and SIGNOFF_VDD must be set")
-    try:
-        values = figures(folder, float(vdd))
-    except (WaveformError, ValueError) as error:
-        sys.exit(f"spread: {error}")
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-
-
 if __name__ == "__main__":
-    main()
+    report("spread", figures)
