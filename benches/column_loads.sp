@@ -50,39 +50,137 @@ xsn2 SO BLB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd
 xcap CAPCLK SO VSS VDD nr_colload_flop cols={cols}
 
 * COLUMN WIRING
-* Each line's wiring capacitance in one extracted nr_colcore, coupling counted to ground
-cwire_bl BL VSS {24.4f*cols}
-cwire_so SO VSS {0.6f*cols}
-cwire_vbp VBP VSS {25.8f*cols}
-cwire_vbc VBC VSS {16.4f*cols}
-cwire_vcl VCL VSS {16.2f*cols}
-cwire_rp RP VSS {14.7f*cols}
-cwire_rpb RPB VSS {11.6f*cols}
-cwire_dis DIS VSS {3.1f*cols}
-cwire_t1 T1 VSS {4.5f*cols}
-cwire_t2 T2 VSS {4.6f*cols}
-cwire_t3 T3 VSS {4.7f*cols}
-cwire_t4 T4 VSS {4.5f*cols}
-cwire_tb1 TB1 VSS {7.5f*cols}
-cwire_tb2 TB2 VSS {8.4f*cols}
-cwire_tb3 TB3 VSS {11.6f*cols}
-cwire_tb4 TB4 VSS {12.1f*cols}
-cwire_wl0 WL0 VSS {2.6f*cols}
-cwire_wl1 WL1 VSS {2.6f*cols}
-cwire_wl2 WL2 VSS {2.6f*cols}
-cwire_wl3 WL3 VSS {2.6f*cols}
-cwire_wl4 WL4 VSS {2.6f*cols}
-cwire_wl5 WL5 VSS {2.6f*cols}
-cwire_wl6 WL6 VSS {2.6f*cols}
-cwire_wl7 WL7 VSS {2.6f*cols}
-cwire_wl8 WL8 VSS {2.6f*cols}
-cwire_wl9 WL9 VSS {2.6f*cols}
-cwire_wl10 WL10 VSS {2.6f*cols}
-cwire_wl11 WL11 VSS {2.6f*cols}
-cwire_wl12 WL12 VSS {2.6f*cols}
-cwire_wl13 WL13 VSS {2.6f*cols}
-cwire_wl14 WL14 VSS {2.6f*cols}
-cwire_wl15 WL15 VSS {2.6f*cols}
+* Written by tools/standin_wiring.py from one extracted nr_colcore. Coupling between
+* carried lines and to the steer nodes is kept, everything else goes to VSS.
+cwire0 BL DIS {0.18f*cols}
+cwire2 BL RPB {1.27f*cols}
+cwire4 BL T1 {0.10f*cols}
+cwire5 BL T2 {0.10f*cols}
+cwire6 BL T3 {0.10f*cols}
+cwire7 BL T4 {0.11f*cols}
+cwire8 BL TB1 {0.10f*cols}
+cwire9 BL TB2 {0.10f*cols}
+cwire10 BL TB3 {0.10f*cols}
+cwire11 BL TB4 {0.10f*cols}
+cwire14 BL VSS {15.69f*cols}
+cwire15 BL WL0 {0.16f*cols}
+cwire16 BL WL1 {0.13f*cols}
+cwire17 BL WL10 {0.13f*cols}
+cwire18 BL WL11 {0.13f*cols}
+cwire19 BL WL12 {0.13f*cols}
+cwire20 BL WL13 {0.13f*cols}
+cwire21 BL WL14 {0.13f*cols}
+cwire22 BL WL15 {0.13f*cols}
+cwire23 BL WL2 {0.13f*cols}
+cwire24 BL WL3 {0.13f*cols}
+cwire25 BL WL4 {0.13f*cols}
+cwire26 BL WL5 {0.13f*cols}
+cwire27 BL WL6 {0.13f*cols}
+cwire28 BL WL7 {0.13f*cols}
+cwire29 BL WL8 {0.13f*cols}
+cwire30 BL WL9 {0.13f*cols}
+cwire31 BL steer {4.27f*cols}
+cwire33 DIS VSS {2.58f*cols}
+cwire34 DIS WL0 {0.28f*cols}
+cwire35 RP RPB {1.94f*cols}
+cwire37 RP TB1 {0.45f*cols}
+cwire38 RP TB2 {0.10f*cols}
+cwire40 RP TB4 {2.79f*cols}
+cwire41 RP VBC {0.05f*cols}
+cwire42 RP VBP {0.07f*cols}
+cwire43 RP VCL {3.41f*cols}
+cwire44 RP VSS {4.81f*cols}
+cwire45 RP steer {1.04f*cols}
+cwire51 RPB VBC {0.07f*cols}
+cwire52 RPB VBP {0.28f*cols}
+cwire53 RPB VCL {0.06f*cols}
+cwire54 RPB VSS {6.65f*cols}
+cwire55 RPB steer {1.29f*cols}
+cwire56 SO VSS {0.54f*cols}
+cwire59 T1 TB1 {1.79f*cols}
+cwire60 T1 TB2 {1.00f*cols}
+cwire61 T1 VBP {0.15f*cols}
+cwire62 T1 VSS {1.44f*cols}
+cwire65 T2 TB1 {0.06f*cols}
+cwire66 T2 TB2 {1.78f*cols}
+cwire67 T2 TB3 {1.00f*cols}
+cwire68 T2 VBP {0.14f*cols}
+cwire69 T2 VSS {1.45f*cols}
+cwire71 T3 TB1 {0.06f*cols}
+cwire72 T3 TB2 {0.06f*cols}
+cwire73 T3 TB3 {1.78f*cols}
+cwire74 T3 TB4 {1.00f*cols}
+cwire75 T3 VBP {0.13f*cols}
+cwire76 T3 VSS {1.47f*cols}
+cwire77 T4 TB1 {0.06f*cols}
+cwire78 T4 TB2 {0.06f*cols}
+cwire79 T4 TB3 {0.05f*cols}
+cwire80 T4 TB4 {1.79f*cols}
+cwire82 T4 VBP {0.14f*cols}
+cwire84 T4 VSS {2.19f*cols}
+cwire86 TB1 TB2 {0.17f*cols}
+cwire87 TB1 TB3 {0.12f*cols}
+cwire88 TB1 TB4 {0.31f*cols}
+cwire89 TB1 VBP {0.10f*cols}
+cwire91 TB1 VSS {3.32f*cols}
+cwire92 TB1 WL15 {0.65f*cols}
+cwire93 TB1 steer {0.30f*cols}
+cwire94 TB2 TB3 {0.13f*cols}
+cwire95 TB2 TB4 {0.45f*cols}
+cwire96 TB2 VBP {0.14f*cols}
+cwire97 TB2 VCL {1.16f*cols}
+cwire98 TB2 VSS {3.06f*cols}
+cwire99 TB2 steer {0.21f*cols}
+cwire100 TB3 TB4 {0.06f*cols}
+cwire101 TB3 VBP {0.14f*cols}
+cwire102 TB3 VCL {0.05f*cols}
+cwire103 TB3 VSS {7.48f*cols}
+cwire104 TB3 steer {0.69f*cols}
+cwire105 TB4 VBP {0.14f*cols}
+cwire106 TB4 VCL {2.99f*cols}
+cwire107 TB4 VSS {2.27f*cols}
+cwire108 TB4 steer {0.23f*cols}
+cwire109 VBC VBP {2.26f*cols}
+cwire110 VBC VCL {1.91f*cols}
+cwire111 VBC VSS {9.37f*cols}
+cwire112 VBC steer {2.70f*cols}
+cwire113 VBP VCL {0.06f*cols}
+cwire114 VBP VSS {21.34f*cols}
+cwire118 VBP steer {0.66f*cols}
+cwire119 VCL VSS {5.83f*cols}
+cwire120 VCL steer {0.68f*cols}
+cwire121 WL0 VSS {1.29f*cols}
+cwire122 WL0 WL1 {0.78f*cols}
+cwire123 WL1 VSS {1.01f*cols}
+cwire124 WL1 WL2 {0.78f*cols}
+cwire125 WL10 VSS {1.01f*cols}
+cwire126 WL10 WL11 {0.78f*cols}
+cwire127 WL10 WL9 {0.78f*cols}
+cwire128 WL11 VSS {1.01f*cols}
+cwire129 WL11 WL12 {0.78f*cols}
+cwire130 WL12 VSS {1.01f*cols}
+cwire131 WL12 WL13 {0.78f*cols}
+cwire132 WL13 VSS {1.01f*cols}
+cwire133 WL13 WL14 {0.78f*cols}
+cwire134 WL14 VSS {1.01f*cols}
+cwire135 WL14 WL15 {0.78f*cols}
+cwire136 WL15 VSS {1.07f*cols}
+cwire137 WL2 VSS {1.01f*cols}
+cwire138 WL2 WL3 {0.78f*cols}
+cwire139 WL3 VSS {1.01f*cols}
+cwire140 WL3 WL4 {0.78f*cols}
+cwire141 WL4 VSS {1.01f*cols}
+cwire142 WL4 WL5 {0.78f*cols}
+cwire143 WL5 VSS {1.01f*cols}
+cwire144 WL5 WL6 {0.78f*cols}
+cwire145 WL6 VSS {1.01f*cols}
+cwire146 WL6 WL7 {0.78f*cols}
+cwire147 WL7 VSS {1.01f*cols}
+cwire148 WL7 WL8 {0.78f*cols}
+cwire149 WL8 VSS {1.01f*cols}
+cwire150 WL8 WL9 {0.78f*cols}
+cwire151 WL9 VSS {1.01f*cols}
+cwire152 steer VSS {27.97f*cols}
 .ends nr_colload
 
 * One coded unit of every column: gate switch, pull-up and the steered source
