@@ -28,4 +28,4 @@ signoff sim signoff/nouread.toml standin --corner ss,ff
 | ss | 0 | 0.24% | 5.1% (0.10 mV) | 19.10 / 19.01 mV | 1.40 / 1.47 mV |
 | ff | 0 | 1.23% | 4.5% (0.15 mV) | 29.63 / 29.59 mV | 2.09 / 2.13 mV |
 
-VCL moves by 20 to 30 mV at each RP edge in the whole macro, because RP couples 3.4 fF into VCL in every column. A first stand-in that put all of its wiring on VSS missed this: at commit d3d1ede it counted 9 (ss) and 10 (ff) quantities outside, with VCL moving by about 1 mV instead of 24 mV and some edges 5.5 to 6.7% off. The stand-in now carries the coupling, and the figures above come from it.
+VCL moves by 20 to 30 mV at each RP edge in the whole macro, because RP couples 3.4 fF into VCL in every column. A first stand-in that put all of its wiring on VSS missed this: at commit 6256a04 it counted 9 (ss) and 10 (ff) quantities outside, with VCL moving by about 1 mV instead of 24 mV and some edges 5.5 to 6.7% off. The stand-in now carries the coupling, and the figures above come from it.
