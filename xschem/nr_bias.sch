@@ -257,6 +257,15 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 -1100 0 0 {name=C11 model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 1760 -1130 0 0 {name=l302 lab=VCL}
 C {devices/lab_pin.sym} 1760 -1070 0 0 {name=l303 lab=VSS}
 T {Hold VBC and VCL while 135 steer nodes rise} 1440 -1055 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 980 -1100 0 0 {name=M29 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1000 -1070 0 0 {name=l310 lab=VSS}
+C {devices/lab_pin.sym} 960 -1100 0 0 {name=l311 lab=boost}
+C {devices/lab_pin.sym} 1000 -1130 0 0 {name=l312 lab=VCL}
+C {devices/lab_pin.sym} 1000 -1100 0 0 {name=l313 lab=VSS}
+T {Pulls VCL and its capacitor down after EN rises; the diode restores it} 920 -1055 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 50 -3000 0 0 {name=p1 lab=IBIAS}
 C {devices/ipin.sym} 50 -2980 0 0 {name=p2 lab=EN}
 C {devices/ipin.sym} 50 -2960 0 0 {name=p3 lab=ENB}

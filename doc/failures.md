@@ -67,3 +67,7 @@ On the first in-pulse run, code 10 read +40% 1 ns after RP rose and -9% at RP fa
 ## Disabled units took current from the bitline
 
 On the spread and dac benches at fs, code 10 lost about 1 uA at 1.1 V in DC and up to 15% in the pulse at 0.55 V. The bitline switches of the four disabled units still closed on every read, so their clamps leaked from the bitline, and their steer nodes, left at about 0.3 V by the dump switches, charged from the bitline for several ns. Each thermometer unit now has a static code switch on TBk in series with its bitline switch, and VCL is back on its 1 uA branch with a W=0.42 L=2.5 diode, which puts the clamp about 100 mV higher at fs. The worst error at fs on the schematic is 1.4% in DC and 6.6% in the pulse.
+
+## VCL still falling after wake-up
+
+In the CI run of commit 6256a04 the wake bench read 5.4 us at ss against the 4 us row, flagged as not settled. Saving the bias nodes showed VBP and VBC settled by 3 us, but VCL, which standby ties to VDD and which now carries 3.5 pF, was still falling on its 1 uA branch at the end of the 6 us run, from 1.63 V towards 0.26 V. While VCL is high the clamps cannot hold an open bitline. The boost of nr_bias now also pulls VCL down, and its diode restores the level after release. With the stand-in wiring of commit 52d489b and this change, the wake bench reads 2.91 us at ss and 1.91 us at fs.
