@@ -1,11 +1,3 @@
-"""Write the COLUMN WIRING section of benches/column_loads.sp from an extracted nr_colcore.
-
-Usage: python3 tools/standin_wiring.py EXTRACTED.spice > wiring.sp
-
-Every capacitor of the extraction between two lines that the stand-in carries becomes a
-capacitor between those lines, times the number of columns. A capacitor to a steer node
-goes to the stand-in's lumped steer node, and every other capacitor goes to VSS.
-"""
 import re
 import sys
 from collections import defaultdict
@@ -70,7 +62,7 @@ def main():
     except (OSError, ValueError) as error:
         sys.exit(f"standin_wiring: {error}")
     print("* COLUMN WIRING")
-    print(f"* Written by tools/standin_wiring.py from one extracted nr_colcore. Coupling between")
+    print("* Written by tools/standin_wiring.py from one extracted nr_colcore. Coupling between")
     print("* carried lines and to the steer nodes is kept, everything else goes to VSS.")
     for number, ((a, b), farads) in enumerate(sorted(pairs.items())):
         if farads < 0.05e-15:

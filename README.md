@@ -30,28 +30,15 @@ SKY130 has no antifuse, so the cell is a bench model (benches/common.sp), a resi
 
 ## Results
 
-Every figure below comes from the schematic view (xschem netlists with junction areas and estimated wire loads), simulated in ngspice by `signoff run signoff/nouread.toml` in the CI run of commit caa2368 on a clean clone, whose verdict was SIGNOFF OPEN. The circuits have not changed since. The column core is now drawn (see below), but the macro benches still simulate its schematic, so no figure in this table comes from a layout. The worst figure over the corners of each row is shown, with its corner.
+The figures below come from `.ci/run` on a clean clone of commit COMMIT, whose verdict was SIGNOFF OPEN: every missed row is in `signoff/pending` with its figure and reason. The macro benches simulate the drawn column core as Magic extracts it (capacitance only). The array benches hold sixteen extracted cores, the dac bench three extracted cores beside one stand-in for the other thirteen columns, and the lot, access, pulse, standby and wake benches an extracted column 0 beside the stand-in for columns 1 to 15 (doc/standin.md). The control, bias and pulse generator are schematics, and the rows of the trip, tripmm and delay benches and the saturation margins of the dac bench are taken on schematics of the leaf cells. Each result gives the worst figure over the corners, the corner, and the range over all runs. signoff labels every row of a configuration of kind models "on the schematic", also where the netlist it simulates for nr_colcore is the extraction.
 
-| Row | Figure | Limit | Worst | Corner | Bench |
-|---|---|---|---|---|---|
-| read_tt | wrong bits of 512, checkerboard and inverse, 20 MHz, code 14 uA, PSEL 1 | 0 | 0 | tt | array |
-| read_pattern | the same at every corner | 0 | 0 | all five | array |
-| read_power | average supply power over those reads | 0.7 mW | 0.574 mW | ff | array |
-| supply_current | average supply current over those reads | 350 uA | 268 uA | tt | array |
-| lot_tracking | wrong reads, 20 kohm and 300 kohm cells at code 10 uA, both orders | 0 | 0 | all five | lot |
-| lot_mismatch | the same over 40 mismatch samples at each corner | 0 | 0 | all five | lot |
-| current_accuracy | worst code error, bitline 0 to 1.1 V | 12% | 5.3% | fs | dac |
-| access_time | pulse start to SO at mid-supply, code 10 uA | 35 ns | 3.08 ns | ss | access |
-| pulse_fit | clock edge to bitline below 0.1 V, PSEL 3 | 50 ns | 28.9 ns | ss | pulse |
-| standby | supply current with EN low, clock running | 100 nA | 34 nA | tt | standby |
-| standby_hot (stretch) | the same at ff and 100 C | 1000 nA | 3253 nA, missed | ff | standby |
-| read_40mhz (stretch) | wrong bits at 40 MHz | 0 | 0 | all five | array40 |
-| pulse_pairing | least pulse width over access time, codes 10 to 18 uA on their settings | at least 1.3 | 3.35 | fs | access |
-| width_repeat | spread of back-to-back pulse widths | 2% | 3.2%, open | tt | pulse |
-| wake_time | EN rising to current and pulse width within 1%, code 18 uA | 4 us | 11.4 us, open | ss | wake |
-| switch_drop | steering switch drop, bitline 1.1 V | 30 mV | 57 mV, open | sf | dac |
+ROWS
 
-The full list of rows that are not met yet, with their figures, is `signoff/pending`, and the project's own rows for the design review are in doc/design_review.rst. A whole CI run took about 51 minutes on 8 cores, against the 30-minute aim, and the 200 mismatch runs of lot_mismatch on the whole macro took most of it. The lot bench now runs on the control and column 0 with stand-in loads for the other fifteen columns, at about a quarter of the CPU time per run (doc/standin.md). A whole CI run has not been timed since.
+The rows of the model, the sequencer and its flow are not built yet and stand in `signoff/pending`. The stretch row standby_hot is missed (3.27 uA at ff, mostly wordline-driver and column leakage) and gates nothing. The stability and start-up checks have nothing to judge (see Bias, stability and start-up).
+
+### CI time
+
+CITIME
 
 ### Mismatch of one column
 
@@ -137,16 +124,19 @@ The code current is held against the bias current that the bench actually sinks 
 The project needs the sky130A kit in `$PDK_ROOT`, xschem, ngspice, Python 3 and make, and the sign-off command `signoff`, which is installed on the design machines and is not part of this repository. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stay in `signoff/pending`, the verdict is SIGNOFF OPEN.
 
 - `make read` netlists the schematics, writes the cell models of the checkerboard (tools/cells.py from tests/cases/checkerboard.txt), reads the checkerboard and its inverse on transistors at the typical corner, and prints the 16 words of each.
-- `make layout` draws the column core into build/layout and writes its schematic for LVS, which leaves out the estimated wire loads. `signoff run signoff/colcore.toml` signs the core off in under a minute.
-- `signoff sim signoff/nouread.toml standin --corner tt` compares the lot macro's edges and bias excursions with the whole macro's. No row uses it, so CI does not run it.
-- `make test` runs the unit tests of the project's measurement scripts, prints `signoff/pending`, and runs `signoff run signoff/nouread.toml` whole. CI (`.ci/run`) runs the same with an empty HOME.
+- `make layout` draws the column core into build/layout and writes its schematic for LVS. `signoff run signoff/colcore.toml` signs the core off in under a minute.
+- `signoff sim signoff/nouread.toml standin --corner tt` compares the stand-in macro's edges and bias excursions with the whole macro's. No row uses it, so CI does not run it. `python3 tools/standin_wiring.py EXTRACTED.spice` writes the stand-in's wiring from an extracted core.
+- `signoff sim crossings/nouread_crossings.toml BENCH --corner C` runs a bench at the crossing corners that the sign-off corners leave out (doc/crossings.md).
+- `make test` runs the unit tests of the project's measurement scripts, prints `signoff/pending`, runs `signoff run signoff/colcore.toml` and `signoff run signoff/nouread.toml` whole, and prints the CPU time of each bench run and their total. CI (`.ci/run`) runs the same with an empty HOME.
 
 | Path | Contents |
 |---|---|
 | xschem/ | leaf cells: nr_bias, nr_dac, nr_pulse, nr_wldrv, nr_colsel, nr_sense |
 | spice/ | nr_colcore, nr_column, nr_ctrl and the macro nouread |
 | benches/ | ngspice benches, the cell model, the read check, the CPU-time probe, and the lot macro with its stand-in columns |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations of the macro and of the drawn core, the locked limits and the pending list |
+| crossings/ | the configuration of the crossing corners, run by hand |
+| tools/ | the cell-model writer, the layout picture and the stand-in wiring |
 | tests/ | unit tests, test cases and the planted faults |
 | layout/ | the Magic script of the drawn column core |
-| doc/ | the design review table, the design failures, the stand-in columns and the picture of the column core |
+| doc/ | the design review table, the design failures, the stand-in columns, the crossing runs and the picture of the column core |
