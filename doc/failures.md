@@ -71,3 +71,7 @@ On the spread and dac benches at fs, code 10 lost about 1 uA at 1.1 V in DC and 
 ## VCL still falling after wake-up
 
 In the CI run of commit 6256a04 the wake bench read 5.4 us at ss against the 4 us row, flagged as not settled. Saving the bias nodes showed VBP and VBC settled by 3 us, but VCL, which standby ties to VDD and which now carries 3.5 pF, was still falling on its 1 uA branch at the end of the 6 us run, from 1.63 V towards 0.26 V. While VCL is high the clamps cannot hold an open bitline. The boost of nr_bias now also pulls VCL down, and its diode restores the level after release. With the stand-in wiring of commit 52d489b and this change, the wake bench reads 2.91 us at ss and 1.91 us at fs.
+
+## Charge from the falling RP at the end of the window
+
+In the CI run of commit 7ef4b27 the dac bench read up to 15.4% at fs in the pulse, against 7.9% in the run before it. The stand-in columns of that run carry the coupling of the extracted core, so the thirteen lumped columns now move VCL and the steer nodes as the whole macro does. At fs, code 10 into a bitline held at 1.1 V delivers 10.0 uA flat through the pulse, but in the last 0.2 ns before RP crosses mid-supply the held bitline's current falls to about 1.5 uA. The falling RP couples about 1.3 fC through the dump-switch overlap and the RP wiring onto the steer nodes and the bitline. The 1 ns window that ends at RP's crossing takes that charge whole. The row stays open. The next step is to take the dump switches' gates from a line that falls after RP, or to shield RP from the steer nodes in the drawing, and to measure the charge at each corner.
