@@ -1,6 +1,6 @@
 * STIMULUS TIMING
-* Clock edge k is at 0.2 period + k periods. Edge 0 registers RE low and flushes the one-shot
-* from its operating point. Edge k of 1 to 16 registers address k-1, which changes on the
+* Clock edge 0, at 5 ns, registers RE low and flushes the one-shot from its operating point.
+* Edge k of 1 to 16, at 15 ns + (k-1) periods, registers address k-1, which changes on the
 * falling edge before it, as a sequencer launching on the rising edge would deliver it.
 .param p={period}
 
@@ -12,12 +12,13 @@ VDDM vddm 0 {vdd}
 xsink ibias 0 nr_sink
 
 * PIN DRIVERS
-Vclk clk_in 0 pulse(0 {vdd} {0.2*p} 100p 100p {0.5*p-100p} {p})
-Vre re_in 0 pulse(0 {vdd} {0.7*p} 100p 100p {100*p} {200*p})
-Va0 a0_in 0 pulse(0 {vdd} {1.7*p} 100p 100p {p-100p} {2*p})
-Va1 a1_in 0 pulse(0 {vdd} {2.7*p} 100p 100p {2*p-100p} {4*p})
-Va2 a2_in 0 pulse(0 {vdd} {4.7*p} 100p 100p {4*p-100p} {8*p})
-Va3 a3_in 0 pulse(0 {vdd} {8.7*p} 100p 100p {8*p-100p} {16*p})
+Vclk0 clk_in clk_reads pwl(0 0 5n 0 5.1n {vdd} 10n {vdd} 10.1n 0)
+Vclk clk_reads 0 pulse(0 {vdd} 15n 100p 100p {0.5*p-100p} {p})
+Vre re_in 0 pwl(0 0 8n 0 8.1n {vdd})
+Va0 a0_in 0 pulse(0 {vdd} {15n+0.5*p} 100p 100p {p-100p} {2*p})
+Va1 a1_in 0 pulse(0 {vdd} {15n+1.5*p} 100p 100p {2*p-100p} {4*p})
+Va2 a2_in 0 pulse(0 {vdd} {15n+3.5*p} 100p 100p {4*p-100p} {8*p})
+Va3 a3_in 0 pulse(0 {vdd} {15n+7.5*p} 100p 100p {8*p-100p} {16*p})
 xdclk clk_in clk vdd 0 nr_drive
 xdre re_in re vdd 0 nr_drive
 xda0 a0_in a0 vdd 0 nr_drive
@@ -81,5 +82,5 @@ xqload15 q15 0 0 vdd vdd qs15 sky130_fd_sc_hd__buf_1
 * The sense stage's schematic, since the drawn core is extracted flat
 .include build/xschem/nr_sense.spice
 * A sense stage on a slow ramp gives the trip voltage that the margins are taken against
-Vramp ramp 0 pwl(0 0 {17.3*p} 1.4)
+Vramp ramp 0 pwl(0 0 {15n+16.1*p} 1.4)
 xreplica ramp so_replica vdd 0 nr_sense

@@ -82,105 +82,105 @@ cwire30 BL WL9 {0.13f*cols}
 cwire31 BL steer {4.27f*cols}
 cwire33 DIS VSS {2.58f*cols}
 cwire34 DIS WL0 {0.28f*cols}
-cwire35 RP RPB {1.94f*cols}
-cwire37 RP TB1 {0.45f*cols}
-cwire38 RP TB2 {0.10f*cols}
-cwire40 RP TB4 {2.79f*cols}
-cwire41 RP VBC {0.05f*cols}
-cwire42 RP VBP {0.07f*cols}
-cwire43 RP VCL {3.41f*cols}
-cwire44 RP VSS {4.81f*cols}
-cwire45 RP steer {1.04f*cols}
-cwire51 RPB VBC {0.07f*cols}
-cwire52 RPB VBP {0.28f*cols}
-cwire53 RPB VCL {0.06f*cols}
-cwire54 RPB VSS {6.65f*cols}
-cwire55 RPB steer {1.29f*cols}
-cwire56 SO VSS {0.54f*cols}
-cwire59 T1 TB1 {1.79f*cols}
-cwire60 T1 TB2 {1.00f*cols}
-cwire61 T1 VBP {0.15f*cols}
-cwire62 T1 VSS {1.44f*cols}
-cwire65 T2 TB1 {0.06f*cols}
-cwire66 T2 TB2 {1.78f*cols}
-cwire67 T2 TB3 {1.00f*cols}
-cwire68 T2 VBP {0.14f*cols}
-cwire69 T2 VSS {1.45f*cols}
-cwire71 T3 TB1 {0.06f*cols}
-cwire72 T3 TB2 {0.06f*cols}
-cwire73 T3 TB3 {1.78f*cols}
-cwire74 T3 TB4 {1.00f*cols}
-cwire75 T3 VBP {0.13f*cols}
-cwire76 T3 VSS {1.47f*cols}
-cwire77 T4 TB1 {0.06f*cols}
-cwire78 T4 TB2 {0.06f*cols}
-cwire79 T4 TB3 {0.05f*cols}
-cwire80 T4 TB4 {1.79f*cols}
-cwire82 T4 VBP {0.14f*cols}
-cwire84 T4 VSS {2.19f*cols}
-cwire86 TB1 TB2 {0.17f*cols}
-cwire87 TB1 TB3 {0.12f*cols}
-cwire88 TB1 TB4 {0.31f*cols}
-cwire89 TB1 VBP {0.10f*cols}
-cwire91 TB1 VSS {3.32f*cols}
-cwire92 TB1 WL15 {0.65f*cols}
-cwire93 TB1 steer {0.30f*cols}
-cwire94 TB2 TB3 {0.13f*cols}
-cwire95 TB2 TB4 {0.45f*cols}
-cwire96 TB2 VBP {0.14f*cols}
-cwire97 TB2 VCL {1.16f*cols}
-cwire98 TB2 VSS {3.06f*cols}
-cwire99 TB2 steer {0.21f*cols}
-cwire100 TB3 TB4 {0.06f*cols}
-cwire101 TB3 VBP {0.14f*cols}
-cwire102 TB3 VCL {0.05f*cols}
-cwire103 TB3 VSS {7.48f*cols}
-cwire104 TB3 steer {0.69f*cols}
-cwire105 TB4 VBP {0.14f*cols}
-cwire106 TB4 VCL {2.99f*cols}
-cwire107 TB4 VSS {2.27f*cols}
-cwire108 TB4 steer {0.23f*cols}
-cwire109 VBC VBP {2.26f*cols}
-cwire110 VBC VCL {1.91f*cols}
-cwire111 VBC VSS {9.37f*cols}
-cwire112 VBC steer {2.70f*cols}
-cwire113 VBP VCL {0.06f*cols}
-cwire114 VBP VSS {21.34f*cols}
-cwire118 VBP steer {0.66f*cols}
-cwire119 VCL VSS {5.83f*cols}
-cwire120 VCL steer {0.68f*cols}
-cwire121 WL0 VSS {1.29f*cols}
-cwire122 WL0 WL1 {0.78f*cols}
-cwire123 WL1 VSS {1.01f*cols}
-cwire124 WL1 WL2 {0.78f*cols}
-cwire125 WL10 VSS {1.01f*cols}
-cwire126 WL10 WL11 {0.78f*cols}
-cwire127 WL10 WL9 {0.78f*cols}
-cwire128 WL11 VSS {1.01f*cols}
-cwire129 WL11 WL12 {0.78f*cols}
-cwire130 WL12 VSS {1.01f*cols}
-cwire131 WL12 WL13 {0.78f*cols}
-cwire132 WL13 VSS {1.01f*cols}
-cwire133 WL13 WL14 {0.78f*cols}
-cwire134 WL14 VSS {1.01f*cols}
-cwire135 WL14 WL15 {0.78f*cols}
-cwire136 WL15 VSS {1.07f*cols}
-cwire137 WL2 VSS {1.01f*cols}
-cwire138 WL2 WL3 {0.78f*cols}
-cwire139 WL3 VSS {1.01f*cols}
-cwire140 WL3 WL4 {0.78f*cols}
-cwire141 WL4 VSS {1.01f*cols}
-cwire142 WL4 WL5 {0.78f*cols}
-cwire143 WL5 VSS {1.01f*cols}
-cwire144 WL5 WL6 {0.78f*cols}
-cwire145 WL6 VSS {1.01f*cols}
-cwire146 WL6 WL7 {0.78f*cols}
-cwire147 WL7 VSS {1.01f*cols}
-cwire148 WL7 WL8 {0.78f*cols}
-cwire149 WL8 VSS {1.01f*cols}
-cwire150 WL8 WL9 {0.78f*cols}
-cwire151 WL9 VSS {1.01f*cols}
-cwire152 steer VSS {27.97f*cols}
+cwire35 RP RPB {0.10f*cols}
+cwire36 RP TB1 {0.09f*cols}
+cwire37 RP TB2 {0.09f*cols}
+cwire38 RP TB3 {0.10f*cols}
+cwire39 RP TB4 {0.10f*cols}
+cwire41 RP VBP {0.06f*cols}
+cwire42 RP VCL {0.27f*cols}
+cwire43 RP VSS {14.22f*cols}
+cwire44 RP steer {1.38f*cols}
+cwire50 RPB VBC {0.07f*cols}
+cwire51 RPB VBP {0.28f*cols}
+cwire52 RPB VCL {0.06f*cols}
+cwire53 RPB VSS {8.73f*cols}
+cwire54 RPB steer {1.29f*cols}
+cwire55 SO VSS {0.54f*cols}
+cwire58 T1 TB1 {1.79f*cols}
+cwire59 T1 TB2 {1.00f*cols}
+cwire60 T1 VBP {0.15f*cols}
+cwire61 T1 VSS {1.44f*cols}
+cwire64 T2 TB1 {0.06f*cols}
+cwire65 T2 TB2 {1.78f*cols}
+cwire66 T2 TB3 {1.00f*cols}
+cwire67 T2 VBP {0.14f*cols}
+cwire68 T2 VSS {1.45f*cols}
+cwire70 T3 TB1 {0.05f*cols}
+cwire71 T3 TB2 {0.05f*cols}
+cwire72 T3 TB3 {1.78f*cols}
+cwire73 T3 TB4 {1.00f*cols}
+cwire74 T3 VBP {0.13f*cols}
+cwire75 T3 VSS {1.48f*cols}
+cwire76 T4 TB1 {0.06f*cols}
+cwire77 T4 TB2 {0.06f*cols}
+cwire78 T4 TB3 {0.05f*cols}
+cwire79 T4 TB4 {1.78f*cols}
+cwire81 T4 VBP {0.14f*cols}
+cwire83 T4 VSS {2.20f*cols}
+cwire85 TB1 TB2 {0.12f*cols}
+cwire86 TB1 TB3 {1.00f*cols}
+cwire87 TB1 TB4 {0.05f*cols}
+cwire88 TB1 VBP {0.10f*cols}
+cwire90 TB1 VSS {3.26f*cols}
+cwire91 TB1 WL15 {0.65f*cols}
+cwire92 TB1 steer {0.32f*cols}
+cwire93 TB2 TB3 {0.20f*cols}
+cwire94 TB2 TB4 {0.45f*cols}
+cwire95 TB2 VBP {0.14f*cols}
+cwire96 TB2 VCL {1.16f*cols}
+cwire97 TB2 VSS {3.05f*cols}
+cwire98 TB2 steer {0.21f*cols}
+cwire99 TB3 TB4 {2.55f*cols}
+cwire100 TB3 VBP {0.14f*cols}
+cwire101 TB3 VCL {0.38f*cols}
+cwire102 TB3 VSS {2.80f*cols}
+cwire103 TB3 steer {0.30f*cols}
+cwire104 TB4 VBP {0.14f*cols}
+cwire105 TB4 VCL {3.01f*cols}
+cwire106 TB4 VSS {2.53f*cols}
+cwire107 TB4 steer {0.24f*cols}
+cwire108 VBC VBP {2.26f*cols}
+cwire109 VBC VCL {1.91f*cols}
+cwire110 VBC VSS {9.36f*cols}
+cwire111 VBC steer {2.70f*cols}
+cwire112 VBP VCL {0.07f*cols}
+cwire113 VBP VSS {21.33f*cols}
+cwire117 VBP steer {0.66f*cols}
+cwire118 VCL VSS {8.00f*cols}
+cwire119 VCL steer {0.68f*cols}
+cwire120 WL0 VSS {1.29f*cols}
+cwire121 WL0 WL1 {0.78f*cols}
+cwire122 WL1 VSS {1.01f*cols}
+cwire123 WL1 WL2 {0.78f*cols}
+cwire124 WL10 VSS {1.01f*cols}
+cwire125 WL10 WL11 {0.78f*cols}
+cwire126 WL10 WL9 {0.78f*cols}
+cwire127 WL11 VSS {1.01f*cols}
+cwire128 WL11 WL12 {0.78f*cols}
+cwire129 WL12 VSS {1.01f*cols}
+cwire130 WL12 WL13 {0.78f*cols}
+cwire131 WL13 VSS {1.01f*cols}
+cwire132 WL13 WL14 {0.78f*cols}
+cwire133 WL14 VSS {1.01f*cols}
+cwire134 WL14 WL15 {0.78f*cols}
+cwire135 WL15 VSS {1.07f*cols}
+cwire136 WL2 VSS {1.01f*cols}
+cwire137 WL2 WL3 {0.78f*cols}
+cwire138 WL3 VSS {1.01f*cols}
+cwire139 WL3 WL4 {0.78f*cols}
+cwire140 WL4 VSS {1.01f*cols}
+cwire141 WL4 WL5 {0.78f*cols}
+cwire142 WL5 VSS {1.01f*cols}
+cwire143 WL5 WL6 {0.78f*cols}
+cwire144 WL6 VSS {1.01f*cols}
+cwire145 WL6 WL7 {0.78f*cols}
+cwire146 WL7 VSS {1.01f*cols}
+cwire147 WL7 WL8 {0.78f*cols}
+cwire148 WL8 VSS {1.01f*cols}
+cwire149 WL8 WL9 {0.78f*cols}
+cwire150 WL9 VSS {1.01f*cols}
+cwire151 steer VSS {27.95f*cols}
 .ends nr_colload
 
 * One coded unit of every column: gate switch, pull-up and the steered source

@@ -66,7 +66,8 @@ foreach sel 0 1 2 3
   end
   reset
   let stop = 100e-9 + 3.5 * $period + 300e-9
-  tran 10p $&stop
+  * Steps of up to 50 ps put the widths within 0.1% of a run with 10 ps steps at tt
+  tran 10p $&stop 0 50p
 
   let half = v(vdd_pulse)[0] / 2
   let read1 = 100e-9 + $period

@@ -1,7 +1,6 @@
 Lot tracking: 20 kohm and 300 kohm cells at code 10 uA, consecutive reads in both orders
 
-.param period=50n r_row0=20k r_row1=300k
-.param p={period}
+.param r_row0=20k r_row1=300k
 .include benches/common.sp
 .include spice/nr_ctrl.sp
 .include spice/nr_column.sp
@@ -10,12 +9,14 @@ Lot tracking: 20 kohm and 300 kohm cells at code 10 uA, consecutive reads in bot
 .include benches/standin_macro.sp
 
 * STIMULUS
-* Code 0 (10 uA) with pulse setting 3. Edges 1, 2 and 3 read rows 0, 1 and 0, so the
+* Code 0 (10 uA) with pulse setting 3. The edge at 5 ns registers RE low from the
+* operating point, and the edges at 15, 65 and 115 ns read rows 0, 1 and 0, so the
 * 300 kohm cell follows the 20 kohm cell and the other way round.
-Vclk clk_in 0 pulse(0 {vdd} {0.2*p} 100p 100p {0.5*p-100p} {p})
-Vre re_in 0 pwl(0 0 {0.7*p} 0 {0.7*p+100p} {vdd} {3.7*p} {vdd} {3.7*p+100p} 0)
+Vclk clk_in 0 pwl(0 0 5n 0 5.1n {vdd} 10n {vdd} 10.1n 0 15n 0 15.1n {vdd} 40n {vdd} 40.1n 0
++ 65n 0 65.1n {vdd} 90n {vdd} 90.1n 0 115n 0 115.1n {vdd} 140n {vdd} 140.1n 0)
+Vre re_in 0 pwl(0 0 8n 0 8.1n {vdd})
 Ven en_in 0 {vdd}
-Va0 a0_in 0 pulse(0 {vdd} {1.7*p} 100p 100p {p-100p} {2*p})
+Va0 a0_in 0 pwl(0 0 40n 0 40.1n {vdd} 90n {vdd} 90.1n 0)
 Vi0 icode0_in 0 0
 Vi1 icode1_in 0 0
 Vi2 icode2_in 0 0
@@ -25,7 +26,7 @@ Vp1 psel1_in 0 {vdd}
 * TRIP REPLICA
 * The sense stage's schematic, since the drawn core is extracted flat
 .include build/xschem/nr_sense.spice
-Vramp ramp 0 pwl(0 0 {4.3*p} 1.4)
+Vramp ramp 0 pwl(0 0 165n 1.4)
 xreplica ramp so_replica vdd 0 nr_sense
 
 .control
@@ -33,7 +34,7 @@ set num_threads=1
 option klu
 option method=gear
 save v(vdd) v(clk) v(q0) v(xmacro.capclk) v(xmacro.xcol0.bl) v(ramp) v(so_replica)
-tran 0.2n 215n
+tran 0.2n 165n
 
 let half = v(vdd)[0] / 2
 let failures = 0
@@ -52,7 +53,7 @@ let one_margin_mv = 1e6
 let k = 1
 dowhile k <= 3
   let t_cap = -1
-  let t_edge = (0.2 + k) * 50n
+  let t_edge = 15n + (k - 1) * 50n
   meas tran t_cap when v(xmacro.capclk)=half rise=1 td=$&t_edge
   let t_sample = t_edge + 50n - 0.3n
   if t_cap < t_edge | t_cap > t_sample

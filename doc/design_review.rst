@@ -153,8 +153,9 @@ Findings of the review of the first whole circuit
      - A burst at 40 MHz. VCL could not recover between reads from the charge of the
        swung dump gates.
      - Blocks the in-pulse rule at 40 MHz
-     - No gate on VCL is swung any more. RP still couples into VCL through the
-       wiring, which the decoupling capacitor holds.
+     - No gate on VCL is swung any more. In the drawn core RP runs between the
+       supply trunks and its crossing between two VDD lines, so its coupling to VCL,
+       TB4 and RPB is 0.1 to 0.3 fF a column.
      - dac bench, as for R9, on the last of eight reads.
    * - R11
      - CI took 46 minutes and 320 CPU minutes, 160 of them in 200 whole-macro lot runs.
@@ -166,7 +167,7 @@ Findings of the review of the first whole circuit
    * - R12
      - A DAC line across a 20 um strip leaves 1.8 um per unit.
      - Minor
-     - The units run along the strip, 4.5 um apart, in the drawn core of 20 by 103 um.
+     - The units run along the strip, 4.5 um apart, in the drawn core of 20 by 104.6 um.
      - signoff/colcore.toml: DRC, LVS and the read current on the extraction. The
        extracted bitline wiring is 24 fF against the 15 fF estimate.
    * - R13

@@ -52,11 +52,11 @@ set x_rpb 10.0
 set x_bl 12.6
 set x_vdd2 15.0
 set x_vss 16.2
-set x_rp 17.7
+set x_rp 15.6       ;# between the supply trunks, away from VCL and the TB lines
 set x_vcl 18.9
 # TB1 to TB4 rise to the series code switches. TB4 runs highest, so it takes the track
-# between RP and VCL, where it shields VCL from the read pulse.
-set x_tb {16.95 19.5 15.6 18.3}
+# next to VCL, which holds still during a read.
+set x_tb {16.95 19.5 17.7 18.3}
 set wire 0.3
 
 # HELPERS
@@ -357,7 +357,7 @@ foreach unit $unit_order {
             lassign [list $ser_w $ser_l right] top_w top_l top_side
         }
         place pfet $top_w $top_l $top_side $x_sw $ysw
-        place pfet $dp_w $dp_l right $x_dp $ysw
+        place pfet $dp_w $dp_l left $x_dp $ysw
         place pfet $cl_w $cl_l right $x_cl $ycl
 
         # Cascode gate
@@ -403,8 +403,8 @@ foreach unit $unit_order {
         set pad [expr {$x_sw - [padx pfet $sw_w]}]
         rect m1 [expr {$x_rpb - 0.18}] [expr {$y_rpb - 0.13}] [expr {$pad + 0.115}] [expr {$y_rpb + 0.13}]
         via1 $x_rpb $y_rpb
-        set pad [expr {$x_dp + [padx pfet $dp_w]}]
-        rect m1 [expr {$pad - 0.115}] [expr {$ysw - 0.13}] [expr {$x_rp + 0.18}] [expr {$ysw + 0.13}]
+        set pad [expr {$x_dp - [padx pfet $dp_w]}]
+        rect m1 [expr {$x_rp - 0.18}] [expr {$ysw - 0.13}] [expr {$pad + 0.115}] [expr {$ysw + 0.13}]
         via1 $x_rp $ysw
         set pad [expr {$x_cl + [padx pfet $cl_w]}]
         rect m1 [expr {$pad - 0.115}] [expr {$ycl - 0.13}] [expr {$x_vcl + 0.18}] [expr {$ycl + 0.13}]
@@ -428,11 +428,16 @@ rect nwell 7.2 [expr {$code_y0 - 1.4}] $width [expr {$dac_top + 0.2}]
 rect nwell 0 [expr {$code_top + [halfdiff $cn_l] + 0.4}] 7.2 [expr {$dac_top + 0.2}]
 
 # BIAS AND CONTROL CROSSINGS
+# RP lies between two VDD lines, so its edges reach neither VCL nor RPB
 set y_bus [expr {$dac_top + 0.8}]
-foreach {name x} [list VBP $x_vbp VBC $x_vbc VCL $x_vcl RP $x_rp RPB $x_rpb] {
+foreach {name x} [list VBP $x_vbp VBC $x_vbc VCL $x_vcl shield $x_vdd RP $x_rp shield $x_vdd RPB $x_rpb] {
     via2 $x $y_bus
-    crossing $name $y_bus
-    set busy($name) $y_bus
+    if {$name eq "shield"} {
+        rect m3 0 [expr {$y_bus - 0.2}] $width [expr {$y_bus + 0.2}]
+    } else {
+        crossing $name $y_bus
+        set busy($name) $y_bus
+    }
     set y_bus [expr {$y_bus + 0.8}]
 }
 set height [expr {$y_bus + 0.7}]

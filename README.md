@@ -103,34 +103,34 @@ The worst code error lies in the pulse, not in DC (at most 6.6% in DC over the s
 
 ## Column core layout
 
-The column core nr_colcore is drawn by one Magic script, layout/nr_colcore.tcl, which places the kit's generated devices and wires them by hand. The strip is 20 um wide and 103 um tall, so sixteen cores abut side by side. From the bottom it holds the VSS rail with its substrate taps, the discharge device and the sense inverters, the sixteen select devices at a 2 um wordline pitch, the four code switches, eleven unit rows at a 4.5 um pitch, and the crossings of VBP, VBC, VCL, RP and RPB under the VDD rail. Each unit row has the source over its cascode on the left and the bitline switch, the dump switch and the clamp on the right, all on one steer node. In units 6 to 9 the code switch on TBk sits on the steer node and the bitline switch on RPB is placed right below it, next to BL, so the node between them (sel6 to sel9) rests at the steer level between reads. The dump switch and the clamp are centred on the VSS wire, so their sources drop straight onto it. The rows run D 1 6 2 7 3 8 4 9 5 D from the bottom, so the thermometer units alternate with the fixed ones, and a dummy unit tied to VDD closes each end.
+The column core nr_colcore is drawn by one Magic script, layout/nr_colcore.tcl, which places the kit's generated devices and wires them by hand. The strip is 20 um wide and 104.6 um tall, so sixteen cores abut side by side. From the bottom it holds the VSS rail with its substrate taps, the discharge device and the sense inverters, the sixteen select devices at a 2 um wordline pitch, the four code switches, eleven unit rows at a 4.5 um pitch, and the crossings of VBP, VBC, VCL, RP and RPB under the VDD rail, with a VDD line on each side of RP's. Each unit row has the source over its cascode on the left and the bitline switch, the dump switch and the clamp on the right, all on one steer node. In units 6 to 9 the code switch on TBk sits on the steer node and the bitline switch on RPB is placed right below it, next to BL, so the node between them (sel6 to sel9) rests at the steer level between reads. The dump switch and the clamp are centred on the VSS wire, so their sources drop straight onto it. The rows run D 1 6 2 7 3 8 4 9 5 D from the bottom, so the thermometer units alternate with the fixed ones, and a dummy unit tied to VDD closes each end.
 
-The wordlines, DIS, T1 to T4 and TB1 to TB4 cross the strip on metal3 and are labelled at its left edge. F0 to F15 leave on metal1 at the right edge. The bias lines, the bitline, the unit gates of units 6 to 9 and TB1 to TB4 run along the strip on metal2. Each TB line reaches its code switch gate on a short metal3 jog, because the dump switch blocks metal1 on that side. The code switches sit in one block between the select devices and the units rather than beside each unit, because their NMOS pass gates need substrate outside the unit well.
+The wordlines, DIS, T1 to T4 and TB1 to TB4 cross the strip on metal3 and are labelled at its left edge. F0 to F15 leave on metal1 at the right edge. The bias lines, the bitline, the unit gates of units 6 to 9 and TB1 to TB4 run along the strip on metal2. RP runs between the VDD2 and VSS trunks, so that its edges reach neither VCL nor the TB lines, and each dump switch has its gate contact on that side. Each TB line reaches its code switch gate on a short metal3 jog, because the dump switch blocks metal1 on that side. The code switches sit in one block between the select devices and the units rather than beside each unit, because their NMOS pass gates need substrate outside the unit well.
 
 signoff/colcore.toml checks the core's DRC, LVS and capacitance extraction and simulates the read current on the extraction (benches/colcore.sp, with nr_bias and kit cells). The bench makes RP and RPB from kit gates as nr_ctrl does, so each bitline switch closes before its dump switch opens and opens after it closes. The current is averaged from 1 ns after RP rises through mid-supply to RP falling through mid-supply. Its run on this layout ended in SIGNOFF PASS, and the planted missing bitline via was caught by LVS.
 
 | Row | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| read_current | code 14 uA into a bitline held at 0.55 V, read pulse average | 12.32 to 15.68 uA | 14.10 uA | 13.77 uA | 14.36 uA |
+| read_current | code 14 uA into a bitline held at 0.55 V, read pulse average | 12.32 to 15.68 uA | 14.10 uA | 13.78 uA | 14.37 uA |
 
-At tt the current is 14.3 uA at the start of the window and settles to 14.0 uA by its end, and the schematic gives the same shape. The enabled thermometer units no longer have to charge their sel nodes when RP rises, so the slow start of the earlier order (11.0 uA, flat only after about 2.5 ns) is gone. The least and largest values in the window (8.3 and 20.3 uA at tt) come from its last 0.3 ns, where RPI and then RP fall and kick the held bitline through the switch gates. This kick is larger than with the earlier order, because every switch on BL now takes its gate from RPB.
+At tt the current is 14.3 uA at the start of the window and settles to 14.0 uA by its end, and the schematic gives the same shape. The enabled thermometer units no longer have to charge their sel nodes when RP rises, so the slow start of the earlier order (11.0 uA, flat only after about 2.5 ns) is gone. The least value in the window (11.2 uA at tt) comes from its last 0.2 ns, where RP falls and kicks the held bitline through the dump switch gates and the RP wiring; it was 8.3 uA before RP was moved between the supply trunks. The largest (14.5 uA) is at the start of the window.
 
 The extracted wiring of one core is listed below, with the total over sixteen columns for the lines that cross the macro.
 
 | Net | Per column | Of which to the supplies | Sixteen columns | Estimate |
 |---|---|---|---|---|
 | BL | 24.4 fF | 9.0 fF | | 15 fF (spice/nr_colcore.sp) |
-| VBP | 25.8 fF | 11.6 fF | 412 fF | |
+| VBP | 25.8 fF | 11.5 fF | 412 fF | |
 | VBC | 16.4 fF | 6.4 fF | 262 fF | |
-| VCL | 16.2 fF | 5.8 fF | 259 fF | |
-| RP | 14.7 fF | 4.8 fF | 235 fF | 50 fF (spice/nr_ctrl.sp) |
-| RPB | 11.6 fF | 4.5 fF | 186 fF | 50 fF (spice/nr_ctrl.sp) |
-| TB1 | 7.5 fF | 3.2 fF | 120 fF | 50 fF (spice/nr_ctrl.sp) |
+| VCL | 15.6 fF | 8.0 fF | 250 fF | |
+| RP | 16.5 fF | 14.2 fF | 263 fF | 50 fF (spice/nr_ctrl.sp) |
+| RPB | 11.9 fF | 6.6 fF | 190 fF | 50 fF (spice/nr_ctrl.sp) |
+| TB1 | 7.7 fF | 3.1 fF | 123 fF | 50 fF (spice/nr_ctrl.sp) |
 | TB2 | 8.4 fF | 2.8 fF | 135 fF | 50 fF (spice/nr_ctrl.sp) |
-| TB3 | 11.6 fF | 7.2 fF | 186 fF | 50 fF (spice/nr_ctrl.sp) |
-| TB4 | 12.1 fF | 1.9 fF | 194 fF | 50 fF (spice/nr_ctrl.sp) |
+| TB3 | 10.4 fF | 2.5 fF | 167 fF | 50 fF (spice/nr_ctrl.sp) |
+| TB4 | 12.0 fF | 2.2 fF | 191 fF | 50 fF (spice/nr_ctrl.sp) |
 
-The bitline couples mainly to the nine steer nodes (4.3 fF), the F pins (3.6 fF), the four sel nodes (2.6 fF) and the wordlines (2.1 fF), so its estimate is low by about 9 fF. RP and RPB carry about four times the wiring that nr_ctrl assumes, because each column adds a trunk along the unit rows and the gate wires of nine switches to its 20 um crossing. VCL couples 3.4 fF to RP and 3.0 fF to TB4 in each column. The TB lines are static during reads, but their load over sixteen columns is up to four times the estimate in nr_ctrl. doc/nr_colcore.png shows the drawing (`make png`).
+The bitline couples mainly to the nine steer nodes (4.3 fF), the F pins (3.6 fF), the four sel nodes (2.6 fF) and the wordlines (2.1 fF), so its estimate is low by about 9 fF. RP and RPB carry about four times the wiring that nr_ctrl assumes, because each column adds a trunk along the unit rows and the gate wires of nine switches to its 20 um crossing. VCL couples 3.0 fF to TB4 and 0.27 fF to RP in each column, and RP couples 1.38 fF to the nine steer nodes, where its trunk crosses their metal1. The TB lines are static during reads, but their load over sixteen columns is up to four times the estimate in nr_ctrl. doc/nr_colcore.png shows the drawing (`make png`).
 
 ## Ports
 

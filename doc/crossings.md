@@ -9,7 +9,7 @@ The sign-off corners pair ss with 1.62 V and high wiring, and ff with 1.98 V and
 | ff_rc_high | ff | 1.98 V | 100 C | high |
 | ss_rc_low | ss | 1.62 V | 0 C | low |
 
-We ran the shortest bench of each block once at each of these corners, on commit d3d1ede, outside CI. No row is judged by these runs, so the figures below are compared by hand with the limits of the rows that hold them in signoff/nouread.toml and signoff/colcore.toml.
+We ran the shortest bench of each block once at each of these corners, on commit d3d1ede, outside CI. No row is judged by these runs, so the figures below are compared by hand with the limits of the rows that hold them in signoff/nouread.toml and signoff/colcore.toml. They were not run again after RP was moved between the supply trunks of the drawn core, which changed the extraction that the spread and colcore benches simulate.
 
 ## Runs
 

@@ -74,4 +74,22 @@ In the CI run of commit 6256a04 the wake bench read 5.4 us at ss against the 4 u
 
 ## Charge from the falling RP at the end of the window
 
-In the CI run of commit 7ef4b27 the dac bench read up to 15.4% at fs in the pulse, against 7.9% in the run before it. The stand-in columns of that run carry the coupling of the extracted core, so the thirteen lumped columns now move VCL and the steer nodes as the whole macro does. At fs, code 10 into a bitline held at 1.1 V delivers 10.0 uA flat through the pulse, but in the last 0.2 ns before RP crosses mid-supply the held bitline's current falls to about 1.5 uA. The falling RP couples about 1.3 fC through the dump-switch overlap and the RP wiring onto the steer nodes and the bitline. The 1 ns window that ends at RP's crossing takes that charge whole. The row stays open. The next step is to take the dump switches' gates from a line that falls after RP, or to shield RP from the steer nodes in the drawing, and to measure the charge at each corner.
+In the CI run of commit 7ef4b27 the dac bench read up to 15.4% at fs in the pulse, against 7.9% in the run before it. The stand-in columns of that run carry the coupling of the extracted core, so the thirteen lumped columns now move VCL and the steer nodes as the whole macro does. At fs, code 10 into a bitline held at 1.1 V delivers 10.0 uA flat through the pulse, but in the last 0.2 ns before RP crosses mid-supply the held bitline's current falls to about 1.5 uA. The falling RP couples about 1.3 fC through the dump-switch overlap and the RP wiring onto the steer nodes and the bitline. The 1 ns window that ends at RP's crossing takes that charge whole.
+
+A copy of the dac deck at fs on commit 3385621, saving more nodes, showed where the charge came from. The column's own RP wiring to its steer nodes was worth about 4 points at code 18. Most of the rest came through the shared lines: in each column RP ran beside TB4 (2.8 fF) on metal2 and between the VCL and RPB crossings (3.4 and 1.9 fF) on metal3, so the falling RP pulled TB4, VCL and RPB in all sixteen columns at once, and each of them reached the bitline through its switches. With that coupling taken out of the thirteen stand-in columns alone, code 10 at fs read -5.9% instead of -15.2%. In the drawing, RP now runs between the VDD2 and VSS trunks, the dump switch has its gate contact on that side, TB3 and TB4 take the tracks next to VCL, and the RP crossing lies between two VDD lines. RP couples 0.10 fF to TB4, 0.27 fF to VCL and 0.10 fF to RPB in each column; its coupling to the steer nodes rose from 1.05 to 1.38 fF, because the trunk now crosses their metal1. The core grew by 1.6 um to 104.6 um.
+
+## Array runs over their CPU row
+
+In the CI run of commit 7ef4b27 the array runs took 550 to 693 CPU s against the 600 s of array_cpu, once they held sixteen extracted cores. Three changes were tried at tt:
+
+1. A step limit of 1 ns in place of 0.2 ns cut the run on commit 3385621 from 527 to 463 s, but pattern_pulse read 9.0% and wordline_hold 0.61 ns, against 1.6% and at least 1.8 ns in CI. The ramps of the pulse generator need the short steps, so this was not kept.
+2. The first read now comes 10 ns after the edge that flushes the one-shot, instead of 50 ns, which takes 7% off the simulated time of the array bench and 5% off array40.
+3. Trapezoidal integration in place of gear, at the same 0.2 ns limit, ran the tt array in 454 s against 551 s for gear beside it, but the supply current rang from step to step around its mean (about 180 and 290 uA on alternate steps between reads). With the damping option xmu=0.4 the ringing is gone and the tt run took 374 s. The pulse widths at 0.2 ns depend on the method: gear read 10.39 to 10.47 ns at setting 1 and code 14 uA, undamped trapezoidal 10.55 to 10.57 ns and damped 10.32 to 10.37 ns, against 10.59 to 10.68 ns on the pulse bench, which takes 0.05 ns steps. No row of the array benches takes an absolute width; pattern_pulse compares the words' widths within one run. The array and array40 benches use the damped method.
+
+## CI over its CPU budget
+
+The CI run of commit 7ef4b27 took 248.8 CPU minutes in the nouread benches, against the budget of 200, and that of commit 3385621 took 231. The stand-in columns of the lot, access, pulse, standby and wake benches had already cut the lot runs from 160 to about 70 CPU minutes. Three more changes were made:
+
+1. The delay bench held every step under 10 ps and took about 3 CPU minutes a corner. With steps of up to 50 ps the run at tt took 52 s in place of 206 s, the pulse widths moved by under 0.1% and the release time by 1 ps.
+2. The lot bench flushed the one-shot at 10 ns and made its first read at 60 ns. The first read is now at 15 ns, 10 ns after the flushing edge, so each of the 205 runs simulates 165 ns instead of 215 ns. Its 40 samples at tt read without an error.
+3. The array benches changed as in the entry above.
