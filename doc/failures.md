@@ -92,4 +92,11 @@ The CI run of commit 7ef4b27 took 248.8 CPU minutes in the nouread benches, agai
 
 1. The delay bench held every step under 10 ps and took about 3 CPU minutes a corner. With steps of up to 50 ps the run at tt took 52 s in place of 206 s, the pulse widths moved by under 0.1% and the release time by 1 ps.
 2. The lot bench flushed the one-shot at 10 ns and made its first read at 60 ns. The first read is now at 15 ns, 10 ns after the flushing edge, so each of the 205 runs simulates 165 ns instead of 215 ns. Its 40 samples at tt read without an error.
-3. The array benches changed as in the entry above.
+3. The array benches changed as in the entry above, and array40 now takes steps of up to 0.2 ns like the array bench, not 0.1 ns. With that limit its five corners read without a bit error and took 28% less CPU time a run.
+
+The CI run of commit 656476f, with the first three changes, took 238.4 CPU minutes in the nouread benches. The benches that had not changed (spread, wake, pulse, trip, tripmm, access and standby) took 31% more CPU time than in the CI run of commit 7ef4b27, so the machine was more loaded, and the total stays over the budget. Damped trapezoidal steps were also tried on the other long benches and not kept:
+
+- dac at fs: 163 s in place of about 370 s, but current_accuracy read 10.3% against 8.74% with gear. Gear with 0.1 ns steps read 8.67%, so gear at 0.4 ns is close to the answer and the trapezoidal figure is not.
+- spread at fs: 22% less CPU time, but sample 2 read 11.70% against 9.60% with gear.
+- lot at every corner: 12% less CPU time at tt, but read 3 of sf sample 12 captured a 1 with its bitline 400 mV below the trip voltage, where gear reads right. The failure was not reproduced in a rerun of that deck with more nodes saved, which drew other values, so its cause is not known.
+- wake: no gain, and the fs wake time moved from 1.91 to 2.41 us, one read later.
