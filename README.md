@@ -30,76 +30,76 @@ SKY130 has no antifuse, so the cell is a bench model (benches/common.sp), a resi
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 7ef4b27. Its verdict was SIGNOFF FAIL, because current_accuracy missed at fs and ff and was not yet in `signoff/pending`. That row now stands there with its figure and cause, beside bias_kick, array_cpu and the CI time, and the commits since change only the pending list, documents and a unit test, so they were not run through CI again. The macro benches simulate the drawn column core as Magic extracts it (capacitance only). The array benches hold sixteen extracted cores, the dac bench three extracted cores beside one stand-in for the other thirteen columns, and the lot, access, pulse, standby and wake benches an extracted column 0 beside the stand-in for columns 1 to 15 (doc/standin.md). The control, bias and pulse generator are schematics, and the rows of the trip, tripmm and delay benches and the saturation margins of the dac bench are taken on schematics of the leaf cells. Each result gives the worst figure over the corners, the corner, and the range over all runs. signoff labels every row of a configuration of kind models "on the schematic", also where the netlist it simulates for nr_colcore is the extraction.
+The figures below come from `.ci/run` on a clean clone of commit e7a17a5. Its verdict was SIGNOFF FAIL, because array_cpu read 615 s at ff against 600 s and had been taken off `signoff/pending` in commit 656476f, whose CI run read 404 to 478 s. It stands there again with both figures, beside bias_kick, the CI time and the rows of the model, the sequencer and its flow, which are not built yet. The commit after e7a17a5 changes only the pending list and documents. The macro benches simulate the drawn column core as Magic extracts it (capacitance only). The array benches hold sixteen extracted cores, the dac bench three extracted cores beside one stand-in for the other thirteen columns, and the lot, access, pulse, standby and wake benches an extracted column 0 beside the stand-in for columns 1 to 15 (doc/standin.md). The control, bias and pulse generator are schematics, and the rows of the trip, tripmm and delay benches and the saturation margins of the dac bench are taken on schematics of the leaf cells. Each result gives the worst figure over the corners, the corner, and the range over all runs. signoff labels every row of a configuration of kind models "on the schematic", also where the netlist it simulates for nr_colcore is the extraction.
 
 | Row | Result | Status | Bench | View |
 |---|---|---|---|---|
 | read_tt | 0 bits (at most 0) at tt | pass | array | extraction, 16 cores |
 | read_pattern | 0 bits (at most 0) at tt; 5 values from 0 to 0 | pass | array | extraction, 16 cores |
-| read_power | 0.65264 mW (at most 0.7) at ff; 5 values from 0.47001 to 0.65264 | pass | array | extraction, 16 cores |
+| read_power | 0.657485 mW (at most 0.7) at ff; 5 values from 0.47205 to 0.65748 | pass | array | extraction, 16 cores |
 | lot_tracking | 0 reads (at most 0) at tt; 5 values from 0 to 0 | pass | lot | extraction of column 0, stand-in columns |
 | lot_mismatch | 0 reads (at most 0) at tt sample 1; 200 values from 0 to 0 | pass | lot | extraction of column 0, stand-in columns |
-| current_accuracy | 15.3696 % (at most 12) at fs; 5 values from 7.2195 to 15.37, 2 outside | fail | dac | extraction, 3 cores and stand-in columns |
-| access_time | 4.06588 ns (at most 35) at fs; 5 values from 2.1614 to 4.0659 | pass | access | extraction of column 0, stand-in columns |
-| pulse_fit | 28.6814 ns (at most 50) at ss; 5 values from 17.476 to 28.681 | pass | pulse | extraction of column 0, stand-in columns |
-| supply_current | 304.65 uA (at most 350) at tt | pass | array | extraction, 16 cores |
-| standby | 52.08844 nA (at most 100) at tt | pass | standby | extraction of column 0, stand-in columns |
+| current_accuracy | 8.74289 % (at most 12) at fs; 5 values from 6.0821 to 8.7429 | pass | dac | extraction, 3 cores and stand-in columns |
+| access_time | 4.03402 ns (at most 35) at fs; 5 values from 2.1555 to 4.034 | pass | access | extraction of column 0, stand-in columns |
+| pulse_fit | 28.671 ns (at most 50) at ss; 5 values from 17.479 to 28.671 | pass | pulse | extraction of column 0, stand-in columns |
+| supply_current | 305.964 uA (at most 350) at tt | pass | array | extraction, 16 cores |
+| standby | 52.04502 nA (at most 100) at tt | pass | standby | extraction of column 0, stand-in columns |
 | sense_trip | 0.5806016 V (at least 0.4, at most 0.8) at ss; 9 values from 0.5806 to 0.60909 | pass | trip | schematic leaf cells |
 | select_resistance | 1.934632 kohm (at most 2) at fs; 5 values from 1.1163 to 1.9346 | pass | trip | schematic leaf cells |
 | discharge_time | 0.9194094 ns (at most 2) at fs; 5 values from 0.47383 to 0.91941 | pass | trip | schematic leaf cells |
 | wordline_rise | 0.4556413 ns (at most 1) at ss; 5 values from 0.28611 to 0.45564 | pass | trip | schematic leaf cells |
-| clear_after_line | 1.01049 ns (at most 1.5) at ss; 5 values from 0.29233 to 1.0105 | pass | delay | schematic |
+| clear_after_line | 1.01271 ns (at most 1.5) at ss; 5 values from 0.29436 to 1.0127 | pass | delay | schematic |
 | delay_bench | 0 checks (at most 0) at tt; 5 values from 0 to 0 | pass | delay | schematic |
-| code_spread | 11.6847 % (at most 12) at tt sample 17; 80 values from 2.8551 to 11.685 | pass | spread | extraction, 1 core |
+| code_spread | 11.6536 % (at most 12) at tt sample 17; 80 values from 2.5954 to 11.654 | pass | spread | extraction, 1 core |
 | trip_spread | 0.5713475 V (at least 0.4, at most 0.8) at fs sample 18; 80 values from 0.57135 to 0.62731 | pass | tripmm | schematic |
 | trip_sigma | 0.009538895 V (at most 0.01) at tt, sigma of 40 samples; 2 values from 0.0093495 to 0.0095389 | pass | tripmm | schematic |
-| clear_release | 9.295 ns (at least 2) at ss; 5 values from 9.295 to 15.587 | pass | pulse | extraction of column 0, stand-in columns |
-| width_repeat | 1.111959 % (at most 2) at ff; 5 values from 0.64031 to 1.112 | pass | pulse | extraction of column 0, stand-in columns |
-| wake_time | 2.91266 us (at most 4) at ss; 2 values from 1.912 to 2.9127 | pass | wake | extraction of column 0, stand-in columns |
-| standby_reference | 0.004018375 nA (at most 10) at tt; 2 values from 0.0038866 to 0.0040184 | pass | standby | extraction of column 0, stand-in columns |
+| clear_release | 9.30415 ns (at least 2) at ss; 5 values from 9.3041 to 15.591 | pass | pulse | extraction of column 0, stand-in columns |
+| width_repeat | 1.235152 % (at most 2) at ff; 5 values from 0.48222 to 1.2352 | pass | pulse | extraction of column 0, stand-in columns |
+| wake_time | 2.912628 us (at most 4) at ss; 2 values from 1.912 to 2.9126 | pass | wake | extraction of column 0, stand-in columns |
+| standby_reference | 0.004018373 nA (at most 10) at tt; 2 values from 0.0038866 to 0.0040184 | pass | standby | extraction of column 0, stand-in columns |
 | line_parked | 0 nodes (at most 0) at tt; 2 values from 0 to 0 | pass | standby | extraction of column 0, stand-in columns |
-| pattern_pulse | 1.56916 % (at most 2) at tt; 5 values from 0.04511 to 1.5692 | pass | array | extraction, 16 cores |
-| bias_kick | 5.5202 mV (at most 2) at sf; 5 values from 2.5078 to 5.5202, 5 outside | fail | dac | extraction, 3 cores and stand-in columns |
-| wordline_hold | 1.78285 ns (at least 1) at ff; 5 values from 1.7829 to 2.9184 | pass | array | extraction, 16 cores |
-| zero_margin | 577.316 mV (at least 200) at fs; 5 values from 577.32 to 597.7 | pass | array | extraction, 16 cores |
+| pattern_pulse | 0.551539 % (at most 2) at ff; 5 values from 0.040455 to 0.55154 | pass | array | extraction, 16 cores |
+| bias_kick | 4.0707 mV (at most 2) at sf; 5 values from 2.1779 to 4.0707, 5 outside | fail | dac | extraction, 3 cores and stand-in columns |
+| wordline_hold | 1.60624 ns (at least 1) at ff; 5 values from 1.6062 to 2.7753 | pass | array | extraction, 16 cores |
+| zero_margin | 577.561 mV (at least 200) at fs; 5 values from 577.56 to 598.14 | pass | array | extraction, 16 cores |
 | source_headroom | 138.6989 mV (at least 50) at sf; 5 values from 138.7 to 177.06 | pass | dac | schematic DAC |
 | cascode_headroom | 93.99828 mV (at least 0) at fs; 5 values from 93.998 to 515.36 | pass | dac | schematic DAC |
 | switch_drop | 23.63394 mV (at most 30) at sf; 5 values from 5.3619 to 23.634 | pass | dac | schematic DAC |
-| array_cpu | 693 s (at most 600) at sf; 5 values from 550 to 693, 3 outside | fail | array | extraction, 16 cores |
-| pulse_pairing | 1.90315 ratio (at least 1.3) at fs; 5 values from 1.9031 to 5.6061 | pass | access | extraction of column 0, stand-in columns |
+| array_cpu | 615 s (at most 600) at ff; 5 values from 494 to 615, 1 outside | fail | array | extraction, 16 cores |
+| pulse_pairing | 1.92189 ratio (at least 1.3) at fs; 5 values from 1.9219 to 5.4476 | pass | access | extraction of column 0, stand-in columns |
 
 The rows of the model, the sequencer and its flow are not built yet and stand in `signoff/pending`. The stretch row standby_hot is missed (3.27 uA at ff, mostly wordline-driver and column leakage) and gates nothing. The stability and start-up checks have nothing to judge (see Bias, stability and start-up).
 
 ### CI time
 
-The CI run of commit 7ef4b27 took 35:26.26 of wall time on 8 cores, and its nouread benches took 248.8 CPU minutes, against the budget of 200 CPU minutes (30 minutes on 8 cores, 100 on 2). The budget is missed, so a machine with only 2 cores would not finish CI within 120 minutes. The open item stands in `signoff/pending` (ci_cpu_time). The extracted cores made every macro run slower than on the schematic, and the 205 lot runs, the ten array runs and the 80 spread samples take most of the time. The drawn core's own configuration (colcore) adds under a minute. The CPU time of every run is printed after the verdict.
+The CI run of commit e7a17a5 took 36:07 of wall time on 8 cores, and its nouread benches took 253.5 CPU minutes, against the budget of 200 CPU minutes (30 minutes on 8 cores, 100 on 2). The run of commit 656476f, which differs only in the array40 step limit, took 34:40 and 238.4 CPU minutes. The budget is missed in both, so a machine with only 2 cores might not finish CI within 120 minutes, and the open item stands in `signoff/pending` (ci_cpu_time). The same unchanged benches took up to 31% more CPU time from one run to the next, because the load of the machine varied. The drawn core's own configuration (colcore) adds under a minute. The CPU time of every run is printed after the verdict.
 
-| Bench | Runs | CPU minutes |
-|---|---|---|
-| lot | 205 | 71.2 |
-| array | 5 | 51.4 |
-| array40 | 5 | 43.8 |
-| spread | 80 | 23.9 |
-| dac | 5 | 21.0 |
-| delay | 5 | 14.2 |
-| wake | 2 | 6.2 |
-| trip | 5 | 5.7 |
-| pulse | 5 | 4.9 |
-| tripmm | 80 | 3.0 |
-| access | 5 | 2.9 |
-| standby | 2 | 0.8 |
+| Bench | Runs | CPU minutes, e7a17a5 | CPU minutes, 656476f |
+|---|---|---|---|
+| lot | 205 | 76.8 | 61.9 |
+| array | 5 | 46.5 | 37.2 |
+| array40 | 5 | 35.4 | 42.8 |
+| dac | 5 | 30.9 | 30.3 |
+| spread | 80 | 28.0 | 28.3 |
+| wake | 2 | 8.1 | 8.8 |
+| pulse | 5 | 7.8 | 8.3 |
+| trip | 5 | 7.1 | 6.9 |
+| tripmm | 80 | 3.9 | 5.2 |
+| delay | 5 | 3.9 | 4.2 |
+| access | 5 | 3.7 | 3.7 |
+| standby | 2 | 1.3 | 0.9 |
 
 ### Mismatch of one column
 
-Two light benches hold the mismatch of a single column over 40 fixed-seed samples at tt and fs. The spread bench drives nr_bias and one extracted nr_colcore through kit cells as nr_ctrl does, and reads each code at the bitline held at 0, 0.55 and 1.1 V, in DC and as the worst 1 ns average in the second of two pulses at 40 MHz, against the bias current that the bench sinks from IBIAS. The tripmm bench sweeps BL on one nr_sense schematic with a capture flop on SO. The code_spread figures come from `signoff sim signoff/nouread.toml spread --corner tt,fs` on commit 5a90656, and the trip figures from the same command for tripmm on the commit before the drawn core replaced the leaf cells, not from a CI run.
+Two light benches hold the mismatch of a single column over 40 fixed-seed samples at tt and fs. The spread bench drives nr_bias and one extracted nr_colcore through kit cells as nr_ctrl does, and reads each code at the bitline held at 0, 0.55 and 1.1 V, in DC and as the worst 1 ns average in the second of two pulses at 40 MHz, against the bias current that the bench sinks from IBIAS. The tripmm bench sweeps BL on one nr_sense schematic with a capture flop on SO. The figures come from the CI run of commit e7a17a5.
 
 | Row | Figure | Limit | tt, least to largest (sigma) | fs, least to largest (sigma) |
 |---|---|---|---|---|
-| code_spread | worst code error, every sample | 12% | 3.39 to 11.20% (1.87) | 4.46 to 9.32% (1.41) |
+| code_spread | worst code error, every sample | 12% | 2.60 to 11.65% (2.01) | 3.35 to 9.60% (1.45) |
 | trip_spread | trip voltage, every sample | 0.40 to 0.80 V | 0.584 to 0.627 V | 0.571 to 0.614 V |
 | trip_sigma | sample sigma of the trip voltage | 10 mV | 9.54 mV | 9.35 mV |
 
-The worst code error lies in the pulse, not in DC (at most 6.6% in DC over the samples). The one-column bench carries no wiring on RP and RPB, so its edges are faster than in the macro and its kicks at the ends of the window are larger.
+The worst code error lies in the pulse, not in DC (at most 6.5% in DC over the samples). The one-column bench carries no wiring on RP and RPB, so its edges are faster than in the macro and its kicks at the ends of the window are larger.
 
 ## Column core layout
 
@@ -107,7 +107,7 @@ The column core nr_colcore is drawn by one Magic script, layout/nr_colcore.tcl, 
 
 The wordlines, DIS, T1 to T4 and TB1 to TB4 cross the strip on metal3 and are labelled at its left edge. F0 to F15 leave on metal1 at the right edge. The bias lines, the bitline, the unit gates of units 6 to 9 and TB1 to TB4 run along the strip on metal2. RP runs between the VDD2 and VSS trunks, so that its edges reach neither VCL nor the TB lines, and each dump switch has its gate contact on that side. Each TB line reaches its code switch gate on a short metal3 jog, because the dump switch blocks metal1 on that side. The code switches sit in one block between the select devices and the units rather than beside each unit, because their NMOS pass gates need substrate outside the unit well.
 
-signoff/colcore.toml checks the core's DRC, LVS and capacitance extraction and simulates the read current on the extraction (benches/colcore.sp, with nr_bias and kit cells). The bench makes RP and RPB from kit gates as nr_ctrl does, so each bitline switch closes before its dump switch opens and opens after it closes. The current is averaged from 1 ns after RP rises through mid-supply to RP falling through mid-supply. Its run on this layout ended in SIGNOFF PASS, and the planted missing bitline via was caught by LVS.
+signoff/colcore.toml checks the core's DRC, LVS and capacitance extraction and simulates the read current on the extraction (benches/colcore.sp, with nr_bias and kit cells). The bench makes RP and RPB from kit gates as nr_ctrl does, so each bitline switch closes before its dump switch opens and opens after it closes. The current is averaged from 1 ns after RP rises through mid-supply to RP falling through mid-supply. Its run on this layout in the CI run of commit e7a17a5 ended in SIGNOFF PASS, and the planted missing bitline via was caught by LVS.
 
 | Row | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|---|

@@ -86,6 +86,8 @@ In the CI run of commit 7ef4b27 the array runs took 550 to 693 CPU s against the
 2. The first read now comes 10 ns after the edge that flushes the one-shot, instead of 50 ns, which takes 7% off the simulated time of the array bench and 5% off array40.
 3. Trapezoidal integration in place of gear, at the same 0.2 ns limit, ran the tt array in 454 s against 551 s for gear beside it, but the supply current rang from step to step around its mean (about 180 and 290 uA on alternate steps between reads). With the damping option xmu=0.4 the ringing is gone and the tt run took 374 s. The pulse widths at 0.2 ns depend on the method: gear read 10.39 to 10.47 ns at setting 1 and code 14 uA, undamped trapezoidal 10.55 to 10.57 ns and damped 10.32 to 10.37 ns, against 10.59 to 10.68 ns on the pulse bench, which takes 0.05 ns steps. No row of the array benches takes an absolute width; pattern_pulse compares the words' widths within one run. The array and array40 benches use the damped method.
 
+In the CI run of commit 656476f the array runs took 404 to 478 s, and in that of commit e7a17a5, with the same array bench, 494 to 615 s. The figure moves by about a quarter with the load of the machine, so the row stays open with those figures.
+
 ## CI over its CPU budget
 
 The CI run of commit 7ef4b27 took 248.8 CPU minutes in the nouread benches, against the budget of 200, and that of commit 3385621 took 231. The stand-in columns of the lot, access, pulse, standby and wake benches had already cut the lot runs from 160 to about 70 CPU minutes. Three more changes were made:
@@ -94,7 +96,7 @@ The CI run of commit 7ef4b27 took 248.8 CPU minutes in the nouread benches, agai
 2. The lot bench flushed the one-shot at 10 ns and made its first read at 60 ns. The first read is now at 15 ns, 10 ns after the flushing edge, so each of the 205 runs simulates 165 ns instead of 215 ns. Its 40 samples at tt read without an error.
 3. The array benches changed as in the entry above, and array40 now takes steps of up to 0.2 ns like the array bench, not 0.1 ns. With that limit its five corners read without a bit error and took 28% less CPU time a run.
 
-The CI run of commit 656476f, with the first three changes, took 238.4 CPU minutes in the nouread benches. The benches that had not changed (spread, wake, pulse, trip, tripmm, access and standby) took 31% more CPU time than in the CI run of commit 7ef4b27, so the machine was more loaded, and the total stays over the budget. Damped trapezoidal steps were also tried on the other long benches and not kept:
+The CI run of commit 656476f, before the array40 step limit, took 238.4 CPU minutes in the nouread benches. The benches that had not changed (spread, wake, pulse, trip, tripmm, access and standby) took 31% more CPU time than in the CI run of commit 7ef4b27, so the machine was more loaded, and the total stays over the budget. The CI run of commit e7a17a5, with it, took 253.5 CPU minutes, with lot and array about a quarter slower than in the run before on the same benches. Damped trapezoidal steps were also tried on the other long benches and not kept:
 
 - dac at fs: 163 s in place of about 370 s, but current_accuracy read 10.3% against 8.74% with gear. Gear with 0.1 ns steps read 8.67%, so gear at 0.4 ns is close to the answer and the trapezoidal figure is not.
 - spread at fs: 22% less CPU time, but sample 2 read 11.70% against 9.60% with gear.
