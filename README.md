@@ -30,7 +30,7 @@ SKY130 has no antifuse, so the cell is a bench model (benches/common.sp), a resi
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit e7a17a5. Its verdict was SIGNOFF FAIL, because array_cpu read 615 s at ff against 600 s and had been taken off `signoff/pending` in commit 656476f, whose CI run read 404 to 478 s. It stands there again with both figures, beside bias_kick, the CI time and the rows of the model, the sequencer and its flow, which are not built yet. The commit after e7a17a5 changes only the pending list and documents. The macro benches simulate the drawn column core as Magic extracts it (capacitance only). The array benches hold sixteen extracted cores, the dac bench three extracted cores beside one stand-in for the other thirteen columns, and the lot, access, pulse, standby and wake benches an extracted column 0 beside the stand-in for columns 1 to 15 (doc/standin.md). The control, bias and pulse generator are schematics, and the rows of the trip, tripmm and delay benches and the saturation margins of the dac bench are taken on schematics of the leaf cells. Each result gives the worst figure over the corners, the corner, and the range over all runs. signoff labels every row of a configuration of kind models "on the schematic", also where the netlist it simulates for nr_colcore is the extraction.
+The figures below come from `.ci/run` on a clean clone of commit e7a17a5. Its verdict was SIGNOFF FAIL, because array_cpu read 615 s at ff against 600 s, after commit 656476f had taken it off `signoff/pending` on a CI run that read 404 to 478 s. A third CI run, of commit 2188010 with the row back on the list, read 448 to 562 s on the array bench, and was stopped there, since a pending row under which nothing fails is itself a failure. The row is off the list again, and its figure moves by about a quarter with the load of the machine (doc/failures.md). bias_kick, the CI time and the rows of the model, the sequencer and its flow, which are not built yet, stand in `signoff/pending`. The commits after e7a17a5 change only the pending list and documents. The macro benches simulate the drawn column core as Magic extracts it (capacitance only). The array benches hold sixteen extracted cores, the dac bench three extracted cores beside one stand-in for the other thirteen columns, and the lot, access, pulse, standby and wake benches an extracted column 0 beside the stand-in for columns 1 to 15 (doc/standin.md). The control, bias and pulse generator are schematics, and the rows of the trip, tripmm and delay benches and the saturation margins of the dac bench are taken on schematics of the leaf cells. Each result gives the worst figure over the corners, the corner, and the range over all runs. signoff labels every row of a configuration of kind models "on the schematic", also where the netlist it simulates for nr_colcore is the extraction.
 
 | Row | Result | Status | Bench | View |
 |---|---|---|---|---|

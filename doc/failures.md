@@ -86,7 +86,7 @@ In the CI run of commit 7ef4b27 the array runs took 550 to 693 CPU s against the
 2. The first read now comes 10 ns after the edge that flushes the one-shot, instead of 50 ns, which takes 7% off the simulated time of the array bench and 5% off array40.
 3. Trapezoidal integration in place of gear, at the same 0.2 ns limit, ran the tt array in 454 s against 551 s for gear beside it, but the supply current rang from step to step around its mean (about 180 and 290 uA on alternate steps between reads). With the damping option xmu=0.4 the ringing is gone and the tt run took 374 s. The pulse widths at 0.2 ns depend on the method: gear read 10.39 to 10.47 ns at setting 1 and code 14 uA, undamped trapezoidal 10.55 to 10.57 ns and damped 10.32 to 10.37 ns, against 10.59 to 10.68 ns on the pulse bench, which takes 0.05 ns steps. No row of the array benches takes an absolute width; pattern_pulse compares the words' widths within one run. The array and array40 benches use the damped method.
 
-In the CI run of commit 656476f the array runs took 404 to 478 s, and in that of commit e7a17a5, with the same array bench, 494 to 615 s. The figure moves by about a quarter with the load of the machine, so the row stays open with those figures.
+In the CI run of commit 656476f the array runs took 404 to 478 s, and in that of commit e7a17a5, with the same array bench, 494 to 615 s. In a third CI run, of commit 2188010, the array bench took 448 to 562 s. The figure moves by about a quarter with the load of the machine, and three runs of the same bench passed the row twice.
 
 ## CI over its CPU budget
 
