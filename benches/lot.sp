@@ -12,8 +12,8 @@ Lot tracking: 20 kohm and 300 kohm cells at code 10 uA, consecutive reads in bot
 * Code 0 (10 uA) with pulse setting 3. The edge at 5 ns registers RE low from the
 * operating point, and the edges at 15, 65 and 115 ns read rows 0, 1 and 0, so the
 * 300 kohm cell follows the 20 kohm cell and the other way round.
-Vclk clk_in 0 pwl(0 0 5n 0 5.1n {vdd} 10n {vdd} 10.1n 0 15n 0 15.1n {vdd} 40n {vdd} 40.1n 0
-+ 65n 0 65.1n {vdd} 90n {vdd} 90.1n 0 115n 0 115.1n {vdd} 140n {vdd} 140.1n 0)
+Vclk0 clk_in clk_reads pwl(0 0 5n 0 5.1n {vdd} 10n {vdd} 10.1n 0)
+Vclk clk_reads 0 pulse(0 {vdd} 15n 100p 100p 24.9n 50n)
 Vre re_in 0 pwl(0 0 8n 0 8.1n {vdd})
 Ven en_in 0 {vdd}
 Va0 a0_in 0 pwl(0 0 40n 0 40.1n {vdd} 90n {vdd} 90.1n 0)
