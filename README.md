@@ -72,7 +72,7 @@ The rows of the model, the sequencer and its flow are not built yet and stand in
 
 ### CI time
 
-The CI run of commit e7a17a5 took 36:07 of wall time on 8 cores, and its nouread benches took 253.5 CPU minutes, against the budget of 200 CPU minutes (30 minutes on 8 cores, 100 on 2). The run of commit 656476f, which differs only in the array40 step limit, took 34:40 and 238.4 CPU minutes. The budget is missed in both, so a machine with only 2 cores might not finish CI within 120 minutes, and the open item stands in `signoff/pending` (ci_cpu_time). The same unchanged benches took up to 31% more CPU time from one run to the next, because the load of the machine varied. The drawn core's own configuration (colcore) adds under a minute. The CPU time of every run is printed after the verdict.
+The CI run of commit e7a17a5 took 36:07 of wall time on 8 cores, and its nouread benches took 253.5 CPU minutes, against the budget of 200 CPU minutes (30 minutes on 8 cores, 100 on 2). The run of commit 656476f, which differs only in the array40 step limit, took 34:40 and 238.4 CPU minutes. The run of commit b4b791b, which differs from e7a17a5 only in the pending list and documents, took 30:38 and 216.3 CPU minutes, with array_cpu at 493 to 575 s. The budget is missed in all three, so a machine with only 2 cores might not finish CI within 120 minutes, and the open item stands in `signoff/pending` (ci_cpu_time). The same unchanged benches took up to 31% more CPU time from one run to the next, because the load of the machine varied. The drawn core's own configuration (colcore) adds under a minute. The CPU time of every run is printed after the verdict.
 
 | Bench | Runs | CPU minutes, e7a17a5 | CPU minutes, 656476f |
 |---|---|---|---|
