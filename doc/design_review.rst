@@ -161,9 +161,11 @@ Findings of the review of the first whole circuit
      - CI took 46 minutes and 320 CPU minutes, 160 of them in 200 whole-macro lot runs.
      - Risks the 30-minute aim
      - The lot bench keeps the control and column 0 whole and lumps the other fifteen
-       columns' devices and extracted wiring into one stand-in (doc/standin.md).
+       columns' devices and extracted wiring into one stand-in (doc/standin.md). The
+       lot and array runs start reading 10 ns after the flushing edge, the array
+       benches take damped trapezoidal steps, and the delay bench steps of 50 ps.
      - ``standin`` bench at tt, ss and ff, and the CPU time of each run after the
-       verdict.
+       verdict: 175.8 CPU minutes in the CI run of commit 2798cff.
    * - R12
      - A DAC line across a 20 um strip leaves 1.8 um per unit.
      - Minor

@@ -8,71 +8,34 @@ sys.path.insert(0, str(ROOT / "benches"))
 import dacpulse  # noqa: E402
 from readcheck import WaveformError  # noqa: E402
 
-VDD = 1.8
-PERIOD = 25e-9
-WIDTH = 10e-9
-STEP = 0.05e-9
-FIRST = 5e-9
+from synthetic import VDD, WIDTH, current_wave, rises, rp_wave, sample_times, write_table  # noqa: E402
+from synthetic import write_dc as write_table_dc  # noqa: E402
+
+PULSES = 8
 
 
 # SYNTHETIC RUN
-def rises(count=8):
-    return [FIRST + k * PERIOD for k in range(count)]
-
-
-def rp_wave(time, starts, inverted=False):
-    values = []
-    for t in time:
-        high = any(s <= t < s + WIDTH for s in starts)
-        values.append(VDD * (high != inverted))
-    return values
-
-
-def current_wave(time, code, changes=()):
-    """Code current in uA, times factor inside each (start, stop, factor) of changes, in A."""
-    values = []
-    for t in time:
-        level = code
-        for start, stop, factor in changes:
-            if start <= t < stop:
-                level = code * factor
-        values.append(level * 1e-6)
-    return values
-
-
-def write_run(folder, code, changes=(), pulses=8, inverted=False, drop=None, bias=2.0, scale=1.0):
-    stop = FIRST + 8 * PERIOD
-    time = [i * STEP for i in range(int(stop / STEP) + 1)]
+def write_run(folder, code, changes=(), pulses=PULSES, inverted=False, drop=None, bias=2.0, scale=1.0):
+    time = sample_times(PULSES)
+    rp = rp_wave(time, rises(pulses), inverted)
     columns = {
-        "v(rp)": rp_wave(time, rises(pulses), inverted),
-        "v(vcl)": [0.5 - 0.1 * (r > VDD / 2) for r in rp_wave(time, rises(pulses), inverted)],
+        "v(rp)": rp,
+        "v(vcl)": [0.5 - 0.1 * (r > VDD / 2) for r in rp],
         "v(vbp)": [0.65] * len(time),
         "vbl0#branch": current_wave(time, code * scale, changes),
         "vbl1#branch": current_wave(time, code * scale),
         "vbl2#branch": current_wave(time, code * scale),
         "vibias#branch": [-bias * 1e-6] * len(time),
     }
-    if drop:
-        del columns[drop]
-    lines = [" ".join(["time", *columns])]
-    for i, t in enumerate(time):
-        lines.append(" ".join(f"{v:.9e}" for v in [t, *(c[i] for c in columns.values())]))
-    (Path(folder) / f"dac_code{code}.txt").write_text("\n".join(lines) + "\n")
+    write_table(Path(folder) / f"dac_code{code}.txt", time, columns, drop)
 
 
 def write_dc(folder, error_at=None, skip=None, bias=2.0):
-    lines = []
-    for code in dacpulse.CODES:
-        for level in (0, 550, 1100, 1250):
-            if (code, level) == skip:
-                continue
-            current = code * (1.10 if (code, level) == error_at else 1.0)
-            lines.append(f"{code} {level} {current} {bias}")
-    (Path(folder) / "dac_dc.txt").write_text("\n".join(lines) + "\n")
+    write_table_dc(Path(folder) / "dac_dc.txt", dacpulse.CODES, (0, 550, 1100, 1250), error_at, 1.10, skip, bias)
 
 
 def last_rise():
-    return rises()[-1]
+    return rises(PULSES)[-1]
 
 
 class WindowTest(unittest.TestCase):
@@ -109,7 +72,7 @@ class WindowTest(unittest.TestCase):
         self.assertAlmostEqual(values["pulse_error_pct"], 0.0, delta=0.05)
 
     def test_dip_in_an_earlier_pulse_is_left_out(self):
-        dip = (rises()[6] + 3e-9, rises()[6] + 4e-9, 0.5)
+        dip = (rises(PULSES)[6] + 3e-9, rises(PULSES)[6] + 4e-9, 0.5)
         values = self.run_codes({14: [dip]})
         self.assertAlmostEqual(values["pulse_error_pct"], 0.0, delta=0.05)
 

@@ -8,54 +8,28 @@ sys.path.insert(0, str(ROOT / "benches"))
 import spread  # noqa: E402
 from readcheck import WaveformError  # noqa: E402
 
-VDD = 1.8
-PERIOD = 25e-9
-WIDTH = 10e-9
-STEP = 0.05e-9
-FIRST = 5e-9
+from synthetic import VDD, current_wave, rises, rp_wave, sample_times, write_table  # noqa: E402
+from synthetic import write_dc as write_table_dc  # noqa: E402
+
 CODES = (10, 12, 14, 16, 18)
 LEVELS = (0, 550, 1100)
 
 
 # SYNTHETIC RUN
-def rises(count=2):
-    return [FIRST + k * PERIOD for k in range(count)]
-
-
 def write_run(folder, code, level, changes=(), pulses=2, drop=None, bias=2.0):
     """Two read pulses, with the code current times factor inside each (start, stop, factor)."""
-    stop = FIRST + 2 * PERIOD
-    time = [i * STEP for i in range(int(stop / STEP) + 1)]
-    rp = [VDD * any(s <= t < s + WIDTH for s in rises(pulses)) for t in time]
-    current = []
-    for t in time:
-        factor = 1.0
-        for start, end, change in changes:
-            if start <= t < end:
-                factor = change
-        current.append(code * factor * 1e-6)
-    columns = {"v(rp)": rp, "vbl#branch": current, "vibias#branch": [-bias * 1e-6] * len(time)}
-    if drop:
-        del columns[drop]
-    lines = [" ".join(["time", *columns])]
-    for i, t in enumerate(time):
-        lines.append(" ".join(f"{v:.9e}" for v in [t, *(c[i] for c in columns.values())]))
-    (Path(folder) / f"spread_code{code}_bl{level}.txt").write_text("\n".join(lines) + "\n")
+    time = sample_times(2)
+    columns = {"v(rp)": rp_wave(time, rises(pulses)), "vbl#branch": current_wave(time, code, changes),
+               "vibias#branch": [-bias * 1e-6] * len(time)}
+    write_table(Path(folder) / f"spread_code{code}_bl{level}.txt", time, columns, drop)
 
 
 def write_dc(folder, error_at=None, skip=None, bias=2.0):
-    lines = []
-    for code in CODES:
-        for level in LEVELS:
-            if (code, level) == skip:
-                continue
-            current = code * (0.9 if (code, level) == error_at else 1.0)
-            lines.append(f"{code} {level} {current} {bias}")
-    (Path(folder) / "spread_dc.txt").write_text("\n".join(lines) + "\n")
+    write_table_dc(Path(folder) / "spread_dc.txt", CODES, LEVELS, error_at, 0.9, skip, bias)
 
 
 def second_rise():
-    return rises()[1]
+    return rises(2)[1]
 
 
 class FiguresTest(unittest.TestCase):
@@ -86,7 +60,7 @@ class FiguresTest(unittest.TestCase):
         self.assertAlmostEqual(values["i_code10_ua"], 10.0, places=6)
 
     def test_dip_in_the_first_pulse_is_left_out(self):
-        dip = (rises()[0] + 4e-9, rises()[0] + 5e-9, 0.5)
+        dip = (rises(2)[0] + 4e-9, rises(2)[0] + 5e-9, 0.5)
         values = self.run_codes({(12, 550): [dip]})
         self.assertAlmostEqual(values["error_pct"], 0.0, delta=0.05)
 

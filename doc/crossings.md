@@ -9,7 +9,7 @@ The sign-off corners pair ss with 1.62 V and high wiring, and ff with 1.98 V and
 | ff_rc_high | ff | 1.98 V | 100 C | high |
 | ss_rc_low | ss | 1.62 V | 0 C | low |
 
-We ran the shortest bench of each block once at each of these corners, on commit d3d1ede, outside CI. No row is judged by these runs, so the figures below are compared by hand with the limits of the rows that hold them in signoff/nouread.toml and signoff/colcore.toml. They were not run again after RP was moved between the supply trunks of the drawn core, which changed the extraction that the spread and colcore benches simulate.
+We ran the shortest bench of each block once at each of these corners, on commit d3d1ede, outside CI. No row is judged by these runs, so the figures below are compared by hand with the limits of the rows that hold them in signoff/nouread.toml and signoff/colcore.toml. The spread and colcore benches simulate the extraction of the drawn core, so they were run again on commit 2798cff, after RP had been moved between the supply trunks of the core; their tables below come from that run. The delay, trip and tripmm benches hold only schematics, which that change did not touch.
 
 ## Runs
 
@@ -25,7 +25,7 @@ for spread, delay, trip and tripmm, each with `-j 1` and its own `--out` folder 
 signoff sim colcore_crossings.toml colcore --corner CORNER
 ```
 
-from the project root, so its paths still point at build/layout and benches. The copy is not kept in the repository. Note that `signoff validate` refuses the copy, because its corners hold no typical corner, but `signoff sim` runs it. The spread and colcore benches simulate the extraction of the drawn core, and the trip bench includes the schematic netlists of nr_colsel and nr_sense. The drivers of RP and RPB were enlarged after these runs (commit 5a90656), and the spread and colcore benches were not run again at the crossings since.
+from the project root, so its paths still point at build/layout and benches. The copy is not kept in the repository. Note that `signoff validate` refuses the copy, because its corners hold no typical corner, but `signoff sim` runs it. The spread and colcore benches simulate the extraction of the drawn core, and the trip bench includes the schematic netlists of nr_colsel and nr_sense. On commit 2798cff the spread runs used `-j 4` and the colcore runs `-j 2`, each with its own `--out` folder outside the repository.
 
 ## Results
 
@@ -33,14 +33,16 @@ Every figure that ran is within its limit. The tripmm bench did not run at any c
 
 ### spread
 
+Commit 2798cff, with RP between the supply trunks and the enlarged RP and RPB drivers:
+
 | Row | Limit | ss_cold_high | ff_hot_low | ff_rc_high | ss_rc_low |
 |---|---|---|---|---|---|
-| current_accuracy, code_spread (error_pct) | 12% | 7.91% | 5.66% | 8.02% | 4.59% |
+| current_accuracy, code_spread (error_pct) | 12% | 5.55% | 3.97% | 5.94% | 4.38% |
 | worst error in DC | | 0.12% | 0.98% | 0.12% | 0.10% |
-| worst error in the pulse | | 7.91% | 5.66% | 8.02% | 4.59% |
-| worst code and bitline | | 10 uA, 1.1 V | 10 uA, 1.1 V | 10 uA, 1.1 V | 18 uA, 0 V |
+| worst error in the pulse | | 5.55% | 3.97% | 5.94% | 4.38% |
+| worst code | | 18 uA, high | 18 uA, high | 18 uA, high | 18 uA, high |
 
-The error comes from the 1 ns windows of the second pulse at every corner. At the three corners where code 10 is worst, its current is low by 0.56 to 0.82 uA at a bitline of 1.1 V. At ss_rc_low code 18 is high by 0.80 uA at a bitline of 0 V.
+Code 18 reads 18.71 to 19.07 uA against 18 uA (scaled to the 2 uA bias that the bench sinks), and the other codes are within 2.7%. On commit d3d1ede, before RP moved, the same four runs read 7.91, 5.66, 8.02 and 4.59%, with code 10 low at 1.1 V the worst at three of the corners.
 
 ### delay
 
@@ -69,22 +71,27 @@ On the first pass the tripmm deck stopped at every corner with `Error: unknown s
 
 ### colcore
 
+Commit 2798cff:
+
 | Row | Limit | ss_cold_high | ff_hot_low | ff_rc_high | ss_rc_low |
 |---|---|---|---|---|---|
-| read_current (i_read_ua) | 12.32 to 15.68 uA | 14.21 uA | 14.00 uA | 14.36 uA | 13.77 uA |
-| least and largest in the window, no row | | 7.2 to 23.2 uA | 7.0 to 19.3 uA | 6.5 to 20.8 uA | 10.7 to 17.9 uA |
+| read_current (i_read_ua) | 12.32 to 15.68 uA | 14.22 uA | 14.01 uA | 14.37 uA | 13.78 uA |
+| least and largest in the window, no row | | 10.5 to 14.9 uA | 11.4 to 14.2 uA | 10.8 to 14.6 uA | 11.5 to 14.3 uA |
+| VCL's least value, no row | | 0.608 V | 0.401 V | 0.748 V | 0.264 V |
 
-As at the sign-off corners, the least and largest values come from the kick at the end of the window, where RPI and then RP fall.
+On commit d3d1ede the window held 6.5 to 23.2 uA, from the kick at its end where RPI and then RP fall; with RP between the supply trunks the largest value stays within 0.7 uA of the average.
 
 ## Waveforms at ff_hot_low
 
-We reran each bench at ff_hot_low from a scratch copy of its run deck with the waveforms written out, to see that each block works and not only that its figure is in range:
+On commit d3d1ede we reran each bench at ff_hot_low from a scratch copy of its run deck with the waveforms written out, to see that each block works and not only that its figure is in range:
 
 - spread, code 14 uA into a bitline held at 1.1 V: after the kick of the RP edge the current settles to 13.80 uA about 3 ns after RP rises and stays flat to the end of both pulses. The nominal is 13.93 uA for the 1.99 uA that the bench sinks from IBIAS.
 - delay, PSEL 3: each of the three clock edges gives a 16.8 ns pulse on RP0, the tap rises at its end and clears it, the fourth clock edge with RE low gives no pulse, and VBND stays between 0.623 and 0.634 V during the reads.
 - trip: the sense bitline ramps at about 0.19 V/ns and SO rises 0.64 ns after it passes the 0.53 V trip, the 150 fF bitline falls from 1.2 V to below 0.1 V 0.71 ns after DIS rises, and the wordline reaches VDD in under 0.5 ns and returns to ground when its enable falls.
 - tripmm: the scratch copy had `.include build/xschem/nr_sense.spice` added so that it would run. SO stays low up to a bitline of 0.52 V and is at VDD from 0.56 V, with vt_v = 0.530 V. This figure is not from the tripmm bench as committed.
 - colcore: the current is 13.4 uA as RP reaches 1.4 V and stays between 13.93 and 14.04 uA from 0.6 ns after RP rises to the end of the pulse, and VCL holds at 0.402 V.
+
+On commit 2798cff the spread bench writes its waveforms itself, and we read those of code 18 into a bitline held at 1.1 V at ff_hot_low. In the second pulse the current peaks at 21.9 uA 0.57 ns after RP crosses mid-supply, is 19.0 uA 1 ns after it, and settles to 18.2 uA within 3 ns, where it stays flat until RP falls; the bench sinks 1.99 uA from IBIAS. The colcore waveforms were not written out on that commit.
 
 ## Not run
 

@@ -28,7 +28,7 @@ signoff sim signoff/nouread.toml standin --corner ss,ff
 | ss | 0 | 0.24% | 5.1% (0.10 mV) | 19.10 / 19.01 mV | 1.40 / 1.47 mV |
 | ff | 0 | 1.23% | 4.5% (0.15 mV) | 29.63 / 29.59 mV | 2.09 / 2.13 mV |
 
-RP was then moved between the supply trunks of the drawn core, with its crossing between two VDD lines, and the stand-in's wiring was written again from the new extraction. The same two commands on that layout (the working tree of the commit that moved RP, run outside CI) gave:
+RP was then moved between the supply trunks of the drawn core, with its crossing between two VDD lines, and the stand-in's wiring was written again from the new extraction. The same two commands on that layout (the layout and stand-in wiring of commit 656476f, run outside CI from the working tree before that commit was made) gave:
 
 | Corner | Lines outside the bounds | Largest edge or delay difference | Largest excursion difference | VCL excursion, read 2, whole / stand-in | VBP excursion, read 2, whole / stand-in |
 |---|---|---|---|---|---|
