@@ -22,7 +22,15 @@ C {devices/lab_pin.sym} 390 -1020 0 0 {name=l4 lab=RP0}
 C {sky130_stdcells/and2b_1.sym} 600 -1000 0 0 {name=x2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 540 -1020 0 0 {name=l5 lab=TAP}
 C {devices/lab_pin.sym} 540 -980 0 0 {name=l6 lab=EN}
-C {devices/lab_pin.sym} 660 -1000 0 0 {name=l7 lab=clear_b}
+C {devices/lab_pin.sym} 660 -1000 0 0 {name=l7 lab=clear_raw}
+T {Holds the clear for a gate delay after the tap falls, so that both latches of x1 reset} 540 -940 0 0 0.2 0.2 {}
+C {sky130_stdcells/dlygate4sd3_1.sym} 800 -1000 0 0 {name=x4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 760 -1000 0 0 {name=l301 lab=clear_raw}
+C {devices/lab_pin.sym} 840 -1000 0 0 {name=l302 lab=clear_late}
+C {sky130_stdcells/and2_1.sym} 1000 -1000 0 0 {name=x5 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 940 -1020 0 0 {name=l303 lab=clear_raw}
+C {devices/lab_pin.sym} 940 -980 0 0 {name=l304 lab=clear_late}
+C {devices/lab_pin.sym} 1060 -1000 0 0 {name=l305 lab=clear_b}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -740 0 0 {name=M1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -106,3 +106,7 @@ The CI run of commit 656476f, before the array40 step limit, took 238.4 CPU minu
 With the lot clock built as in the array benches, the CI run of commit 2798cff took 175.8 CPU minutes in the nouread benches, 25:17 of wall time on 8 cores, within the budget; the run of commit b4b791b, with the same benches, had taken 216.3. The budget is met on a quiet machine and can be missed on a loaded one.
 
 After these runs the waveforms of the two benches whose steps had changed were read at tt. The delay bench gives three pulses at each setting, its tap clears each one, and no pulse follows the clock edge with RE low. With steps of up to 50 ps the supply current of the pulse generator rings from step to step for about 20 ns after each edge of RE and EN, which it did only faintly with 10 ps steps; the average read current moved by 0.6% and the standby current by 1.5%, and neither is a row of that bench. The array40 bench at tt reads the checkerboard with each 1 bitline at 1.4 V when RP falls and each 0 bitline near ground, and its supply current shows a few steps of ringing at each RP edge that die out within 2 ns.
+
+## One-shot cleared by a runt
+
+In the CI run of commit 2798cff the access bench at sf read a 17.3 ns pulse at code 18 uA on setting 0, where code 16 uA on the same setting read 10.0 ns. The waveforms showed the tap of the delay line high for only about 0.2 ns: it cleared RP0, RP0 reset the delay line at once, and the tap fell again before both latches of the one-shot flop (sky130_fd_sc_hd__dfrtp_1) had reset. With CLK still high the slave followed the master back to 1, the line ran a second time, and its second tap ended the pulse. The same deck run without signoff's `ngbehavior=hsa` gave 10.0 ns, so the case sat on a knife edge. The clear now goes through an AND gate with a delayed copy of itself (sky130_fd_sc_hd__dlygate4sd3_1), so the flop's reset stays low about 0.4 ns past the tap's fall, for 0.93 ns in all at that corner. The code 18 pulse at sf now reads 10.1 ns, the pulse widths of the delay bench moved by about 0.1 ns, and clear_after_line, clear_release, width_repeat and pulse_fit are still met at every corner (1.02 ns, 9.13 ns, 1.09% and 28.8 ns at their worst).
