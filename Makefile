@@ -48,6 +48,74 @@ read: all
 	signoff sim signoff/nouread.toml array --corner tt
 	@grep -A16 '^pattern words' $(READ_LOG)
 
+# SEQUENCER
+.PHONY: reset seq flow
+
+reset:
+	$(PYTHON) benches/logic.py reset
+
+seq:
+	$(PYTHON) benches/logic.py seq
+
+# Routed netlist: build/flow/results/sky130hd/nouread_seq/base/6_final.v
+flow:
+	$(PYTHON) benches/flow.py
+
+# DATASHEET PLOTS
+# The curves at tt, and the access time and pulse widths at every corner
+.PHONY: plots
+
+plots: all
+	signoff sim signoff/nouread.toml curves --corner tt --out build/plots/curves
+	signoff sim signoff/nouread.toml access --corner tt,ss,ff,sf,fs -j 5 --out build/plots/access
+	signoff sim signoff/nouread.toml delay --corner tt,ss,ff,sf,fs -j 5 --out build/plots/delay
+	$(PYTHON) tools/plots.py build/plots doc
+
+# MODEL RECORDS
+# Each corner's parameter file comes from a run of the model bench, which is made only
+# where it is missing.
+MODEL_CORNERS := tt ss ff sf fs
+.PHONY: model-records
+
+model-records:
+	@mkdir -p build/model
+	@for corner in $(MODEL_CORNERS); do \
+	  test -s build/model/$$corner/spec/model/$$corner/model.params || \
+	    signoff sim signoff/nouread.toml model --corner $$corner --out build/model/$$corner || exit 1; \
+	done
+	$(PYTHON) tools/model_records.py $(MODEL_CORNERS) > build/model/records.md
+	@cat build/model/records.md
+
+# START-UP ON TRANSISTORS
+# The routed sequencer wakes the macro from standby and walks every word at tt, outside CI
+# (doc/startup.md). At N_WAKE = 256 the run would take almost three CPU hours, so a copy
+# with a shorter wait is routed by the same flow script into build/startup/flow.
+STARTUP_WAKE := 100
+STARTUP_ROUTED := build/startup/flow/results/sky130hd/nouread_seq/base/6_final.v
+STARTUP_STAMP := build/startup/flow/n_wake_$(STARTUP_WAKE)
+STARTUP_RUN := build/startup/sim/spec/startup/tt
+.PHONY: startup
+
+startup: all build/startup/nouread_seq.sp build/startup/cells.sp
+	signoff sim signoff/nouread.toml startup --corner tt --out build/startup/sim
+	SIGNOFF_DIR=$(STARTUP_RUN) SIGNOFF_VDD=1.8 $(PYTHON) benches/startupcheck.py
+	@grep -h '^cpu_s = ' $(STARTUP_RUN)/run.log
+
+$(STARTUP_STAMP): rtl/nouread_seq.sv flow/run.sh flow/config.mk flow/constraint.sdc
+	@mkdir -p build/startup
+	FLOW_WORK=$(CURDIR)/build/startup/flow sh flow/run.sh NUM_CORES=2 \
+	  VERILOG_TOP_PARAMS="N_WAKE $(STARTUP_WAKE)" > build/startup/flow.log 2>&1 \
+	  || { tail -30 build/startup/flow.log; exit 1; }
+	@test -s $(STARTUP_ROUTED)
+	echo ".param n_wake=$(STARTUP_WAKE)" > build/startup/walk.sp
+	touch $@
+
+build/startup/nouread_seq.sp: $(STARTUP_STAMP) tools/verilog_spice.py
+	$(PYTHON) tools/verilog_spice.py $(STARTUP_ROUTED) $@ --ports clk,rst_n,en,re,a,q,sdo,sdo_valid,done
+
+build/startup/cells.sp: tests/cases/seq_pattern.txt tools/cells.py
+	$(PYTHON) tools/cells.py $< $@
+
 # TESTS
 unit:
 	$(PYTHON) -m unittest discover -s tests -v

@@ -1,0 +1,183 @@
+Model parameters of the column core: code currents, bitline capacitance, clamp and sense delay
+
+.include benches/common.sp
+.include benches/column_loads.sp
+.csparam supply={vdd}
+
+* SUPPLY AND BIAS SINK
+VDD vdd 0 {vdd}
+* A meter in the IBIAS pin reads the bias current that the code currents are scaled by
+Xsink ibias_sink 0 nr_sink
+Vibias ibias_sink ibias 0
+
+* ENABLE
+Ven en_in 0 {vdd}
+Xen en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+Xenb en 0 0 vdd vdd enb sky130_fd_sc_hd__inv_1
+
+* CODE LINES
+Vt1 t1_in 0 0
+Vt2 t2_in 0 0
+Vt3 t3_in 0 0
+Vt4 t4_in 0 0
+Xt1 t1_in 0 0 vdd vdd t1 sky130_fd_sc_hd__buf_2
+Xt2 t2_in 0 0 vdd vdd t2 sky130_fd_sc_hd__buf_2
+Xt3 t3_in 0 0 vdd vdd t3 sky130_fd_sc_hd__buf_2
+Xt4 t4_in 0 0 vdd vdd t4 sky130_fd_sc_hd__buf_2
+Xtb1 t1_in 0 0 vdd vdd tb1 sky130_fd_sc_hd__inv_2
+Xtb2 t2_in 0 0 vdd vdd tb2 sky130_fd_sc_hd__inv_2
+Xtb3 t3_in 0 0 vdd vdd tb3 sky130_fd_sc_hd__inv_2
+Xtb4 t4_in 0 0 vdd vdd tb4 sky130_fd_sc_hd__inv_2
+
+* READ PULSE
+* One 20 ns pulse on RP0, followed through the gates of nr_ctrl: the wordline rises through
+* its driver, RP waits for the wordline-ready replica, DIS falls with RP0 and rises three
+* delay cells after RP falls, and the wordline is held two cells longer.
+Vrp0 rp0_in 0 pwl(0 0 5n 0 5.1n {vdd} 25n {vdd} 25.1n 0)
+Xrp0 rp0_in 0 0 vdd vdd rp0 sky130_fd_sc_hd__buf_2
+Xrpd1 rpi 0 0 vdd vdd rpd1 sky130_fd_sc_hd__dlygate4sd1_1
+Xrpd2 rpd1 0 0 vdd vdd rpd2 sky130_fd_sc_hd__dlygate4sd3_1
+Xrpd3 rpd2 0 0 vdd vdd rpd3 sky130_fd_sc_hd__dlygate4sd3_1
+Xrpd4 rpd3 0 0 vdd vdd rpd4 sky130_fd_sc_hd__dlygate4sd3_1
+Xrpd5 rpd4 0 0 vdd vdd rpd5 sky130_fd_sc_hd__dlygate4sd3_1
+Xwlen rp0 rpd5 0 0 vdd vdd wlen sky130_fd_sc_hd__or2_2
+Xwl vdd wlen wl vdd 0 nr_wldrv
+Xwldummy vdd wlen wld vdd 0 nr_wldrv
+Xwlload 0 wld 0 0 sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=16 mult=16
+Xwlrdy wld 0 0 vdd vdd wlrdy sky130_fd_sc_hd__buf_1
+Xrp rp0 wlrdy 0 0 vdd vdd rpi sky130_fd_sc_hd__and2_4
+Xrpdel rpi 0 0 vdd vdd rpid sky130_fd_sc_hd__buf_2
+Xrpdel2 rpid 0 0 vdd vdd rpid2 sky130_fd_sc_hd__buf_2
+Xrpbuf rpid2 0 0 vdd vdd rp sky130_fd_sc_hd__buf_8
+Xrpbor rpi rp 0 0 vdd vdd rpbn sky130_fd_sc_hd__or2_4
+Xrpb rpbn 0 0 vdd vdd rpb sky130_fd_sc_hd__clkinv_16
+Xcapclk rpi 0 0 vdd vdd capclk sky130_fd_sc_hd__clkinv_4
+Xdisn rp0 rpd3 0 0 vdd vdd disn sky130_fd_sc_hd__nor2_1
+Xdis disn 0 0 vdd vdd dis sky130_fd_sc_hd__buf_4
+
+* BIAS AND CORES
+* The held core's bitline sits on a source at 0.3 V, halfway to the trip, where the code
+* current is taken. The open core reads an unprogrammed cell on row 0, and its bitline
+* ramp gives the capacitance, the clamp and the sense delay.
+Xbias ibias en enb vbp vbc vcl vbnd vdd 0 nr_bias
+Xheld vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 dis
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ bl_held so_held vdd 0 nr_colcore
+Vheld bl_held 0 0.3
+Xopen vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 dis
++ wl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ f_open 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ bl_open so_open vdd 0 nr_colcore
+Xcell f_open 0 nr_cell r=1G
+Xflop_held capclk so_held 0 0 vdd vdd q_held sky130_fd_sc_hd__dfxtp_1
+Xflop_open capclk so_open 0 0 vdd vdd q_open sky130_fd_sc_hd__dfxtp_1
+
+* OTHER COLUMNS
+* The stand-in loads the shared lines with the other fourteen columns, as in the macro
+* benches, so RP and RPB have the macro's edges. Its select sources are grounded.
+Xloads vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 dis capclk
++ wl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 vdd 0 nr_colload cols=14
+
+* ESTIMATED WIRING
+* The global wire estimates of nr_ctrl
+Cwire_rp rp 0 50f
+Cwire_rpb rpb 0 50f
+Cwire_dis dis 0 50f
+Cwire_capclk capclk 0 50f
+Cwire_t1 t1 0 50f
+Cwire_t2 t2 0 50f
+Cwire_t3 t3 0 50f
+Cwire_t4 t4 0 50f
+Cwire_tb1 tb1 0 50f
+Cwire_tb2 tb2 0 50f
+Cwire_tb3 tb3 0 50f
+Cwire_tb4 tb4 0 50f
+Cwire_wl wl 0 50f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option klu
+option method=gear
+let failures = 0
+let half = supply / 2
+
+* CODES
+* Each code's transient starts from its own operating point, as after EN rises
+foreach code 10 12 14 16 18
+  let bits = ($code - 10) / 2
+  let k = 1
+  dowhile k <= 4
+    if bits >= k
+      alter vt$&k dc = supply
+    else
+      alter vt$&k dc = 0
+    end
+    let k = k + 1
+  end
+  save v(vdd) v(rp) v(bl_open) v(so_open) i(vheld) i(vibias)
+  tran 0.02n 30n 0 0.05n
+  let t_rise = -1
+  let t_fall = -1
+  meas tran t_rise when v(rp)=half rise=1
+  meas tran t_fall when v(rp)=half fall=1
+  if t_rise < 0 | t_fall < t_rise
+    echo "error: code $code: no read pulse"
+    let failures = failures + 1
+  else
+    * The current window starts 1 ns into the pulse and ends where RP falls, as on the
+    * colcore bench
+    let t_start = t_rise + 1n
+    meas tran i_read avg i(vheld) from=$&t_start to=$&t_fall
+    meas tran i_bias avg i(vibias) from=$&t_start to=$&t_fall
+    meas tran v_clamp max v(bl_open) from=$&t_rise to=$&t_fall
+    let i_read_ua = i_read * 1e6
+    let i_bias_ua = abs(i_bias) * 1e6
+    let v_clamp_v = v_clamp
+    echo "i_code{$code}_ua = $&i_read_ua"
+    echo "i_bias{$code}_ua = $&i_bias_ua"
+    echo "v_clamp{$code}_v = $&v_clamp_v"
+
+    * BITLINE RAMP
+    * The open bitline jumps by about 0.2 V in the first half nanosecond, as the steer nodes
+    * share their charge with it, and then rises at the code current over its capacitance.
+    * The model's capacitance is the chord instead: the held core's current times the time
+    * from RP rising to the trip crossing, over the trip voltage, so that the model's ramp
+    * from 0 V crosses the trip when the bitline does. The slope from 0.3 to 0.5 V is printed
+    * beside it.
+    let t_low = -1
+    let t_high = -1
+    let t_cross = -1
+    let t_so = -1
+    meas tran t_low when v(bl_open)=0.3 rise=1 td=$&t_rise
+    meas tran t_high when v(bl_open)=0.5 rise=1 td=$&t_rise
+    meas tran t_cross when v(bl_open)=$&v_trip rise=1 td=$&t_rise
+    meas tran t_so when v(so_open)=half rise=1 td=$&t_rise
+    if t_low < 0 | t_high < t_low | t_cross < 0 | t_so < t_cross
+      echo "error: code $code: the open bitline did not ramp through the trip"
+      let failures = failures + 1
+    else
+      let c_bl_ff = i_read * (t_cross - t_rise) / v_trip * 1e15
+      let c_slope_ff = i_read * (t_high - t_low) / 0.2 * 1e15
+      let t_sense_ns = (t_so - t_cross) * 1e9
+      let t_cross_ns = (t_cross - t_rise) * 1e9
+      let t_access_ns = (t_so - t_rise) * 1e9
+      echo "c_bl{$code}_ff = $&c_bl_ff"
+      echo "c_slope{$code}_ff = $&c_slope_ff"
+      echo "t_sense{$code}_ns = $&t_sense_ns"
+      echo "t_cross{$code}_ns = $&t_cross_ns"
+      echo "t_access{$code}_ns = $&t_access_ns"
+    end
+    if $code = 10
+      wrdata model_core_bitline.txt v(rp) v(bl_open) v(so_open)
+    end
+  end
+  destroy all
+end
+
+echo "failures = $&failures"
+.endc
+.end

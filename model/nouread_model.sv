@@ -1,0 +1,256 @@
+// Real-valued model of the nouread read path, with its parameters read from a file.
+module nouread_model (
+  input  real         VDD,    // V
+  input  real         VSS,    // V
+  input  real         IBIAS,  // current sunk from the pin, A (2e-6 nominal)
+  input  wire         EN,
+  input  wire         CLK,
+  input  wire         RE,
+  input  wire  [3:0]  A,
+  input  wire  [2:0]  ICODE,
+  input  wire  [1:0]  PSEL,
+  output logic [15:0] Q
+);
+  timeunit 1ns;
+  timeprecision 1fs;
+
+  localparam real SECOND = 1e9;           // time units per second
+  localparam real NOMINAL_BIAS = 2e-6;    // A
+  localparam real UNPROGRAMMED = 1e9;     // ohm
+  localparam real SUPPLY_LOW = 1.62;      // V
+  localparam real SUPPLY_HIGH = 1.98;     // V
+  localparam real NEVER = -1.0;
+
+  // PARAMETERS
+  localparam int PARAMETERS = 15;
+  string parameter_names [0:PARAMETERS-1] = '{
+    "i_code10", "i_code12", "i_code14", "i_code16", "i_code18",
+    "c_bl", "v_trip", "v_clamp", "t_sense",
+    "t_pulse0", "t_pulse1", "t_pulse2", "t_pulse3",
+    "t_wake", "t_rp"};
+  real parameter_values [0:PARAMETERS-1];
+
+  real i_code [0:4];    // A at the nominal bias, codes 10 to 18 uA
+  real c_bl;            // F
+  real v_trip;          // V
+  real v_clamp;         // V
+  real t_sense;         // s
+  real t_pulse [0:3];   // s
+  real t_wake;          // s
+  real t_rp;            // s
+
+  // CELLS
+  // A cell that set_cell has not written is unprogrammed. The flags start at 0 before any
+  // process runs, so a bench may set cells at time 0.
+  real resistance [0:15][0:15];   // ohm, [row][column]
+  bit  written [0:15][0:15];
+
+  // STATE
+  real         access_time = NEVER;   // s, last read, RP rising to the slowest 1 bit's sense output
+  real         awake_at = 1e30;       // s, when the bias has settled
+  logic        rp = 1'b0;             // read pulse
+  logic        reading = 1'b0;
+  logic        spoiled;               // something the read depends on moved during it
+  real         read_start;            // s, RP rising
+  real         read_current;          // A
+  logic [3:0]  read_row;
+
+  initial Q = 'x;
+
+  function automatic real now();
+    return $realtime / SECOND;
+  endfunction
+
+  // PARAMETER FILE
+  function automatic int parameter_index(input string name);
+    for (int k = 0; k < PARAMETERS; k++)
+      if (parameter_names[k] == name) return k;
+    return -1;
+  endfunction
+
+  task automatic load_parameters();
+    string path, line, name, extra;
+    int file, number, count, index;
+    real value;
+    bit seen [0:PARAMETERS-1];
+
+    if (!$value$plusargs("params=%s", path))
+      $fatal(1, "nouread_model: no parameter file, give +params=FILE");
+    file = $fopen(path, "r");
+    if (file == 0)
+      $fatal(1, "nouread_model: cannot open %s", path);
+    for (int k = 0; k < PARAMETERS; k++) seen[k] = 1'b0;
+
+    number = 0;
+    while ($fgets(line, file)) begin
+      number++;
+      if ($sscanf(line, "%s", name) < 1) continue;
+      if (name.substr(0, 0) == "#") continue;
+      count = $sscanf(line, "%s %f %s", name, value, extra);
+      if (count != 2)
+        $fatal(1, "nouread_model: %s:%0d: expected a name and a number", path, number);
+      index = parameter_index(name);
+      if (index < 0)
+        $fatal(1, "nouread_model: %s:%0d: unknown parameter %s", path, number, name);
+      if (seen[index])
+        $fatal(1, "nouread_model: %s:%0d: %s given twice", path, number, name);
+      if (!(value > 0.0 && value < 1.0e30))
+        $fatal(1, "nouread_model: %s:%0d: %s must be positive and finite", path, number, name);
+      parameter_values[index] = value;
+      seen[index] = 1'b1;
+    end
+    $fclose(file);
+
+    for (int k = 0; k < PARAMETERS; k++)
+      if (!seen[k])
+        $fatal(1, "nouread_model: %s: parameter %s missing", path, parameter_names[k]);
+
+    for (int k = 0; k < 5; k++) i_code[k] = parameter_values[k];
+    c_bl = parameter_values[5];
+    v_trip = parameter_values[6];
+    v_clamp = parameter_values[7];
+    t_sense = parameter_values[8];
+    for (int k = 0; k < 4; k++) t_pulse[k] = parameter_values[9 + k];
+    t_wake = parameter_values[13];
+    t_rp = parameter_values[14];
+  endtask
+
+  // CELL ACCESS
+  task automatic set_cell(input int row, input int column, input real ohms);
+    if (row < 0 || row > 15 || column < 0 || column > 15)
+      $fatal(1, "nouread_model: no cell at row %0d, column %0d", row, column);
+    if (!(ohms > 0.0))
+      $fatal(1, "nouread_model: cell %0d, %0d: resistance must be positive", row, column);
+    resistance[row][column] = ohms;
+    written[row][column] = 1'b1;
+  endtask
+
+  function automatic real cell_ohms(input logic [3:0] row, input int column);
+    return written[row][column] ? resistance[row][column] : UNPROGRAMMED;
+  endfunction
+
+  // BITLINE
+  // During the pulse a bitline charges from 0 V through its cell:
+  // v(t) = I R (1 - exp(-t / (R C))), held at the clamp of the DAC.
+  function automatic real charge(input real ohms, input real amps, input real seconds);
+    real v;
+    v = amps * ohms * (1.0 - $exp(-seconds / (ohms * c_bl)));
+    return v < v_clamp ? v : v_clamp;
+  endfunction
+
+  // Time from RP rising to the bitline crossing the trip, NEVER if it stays below
+  function automatic real crossing(input real ohms, input real amps);
+    if (v_clamp <= v_trip || amps * ohms <= v_trip) return NEVER;
+    return -ohms * c_bl * $ln(1.0 - v_trip / (amps * ohms));
+  endfunction
+
+  // Time from RP rising to the sense output flipping, NEVER if it does not
+  function automatic real sense_flip(input real ohms, input real amps);
+    real t;
+    t = crossing(ohms, amps);
+    return t == NEVER ? NEVER : t + t_sense;
+  endfunction
+
+  // Bitline voltage of a column of the word being read, 0 V once the discharge has cleared it
+  function automatic real bitline(input int column);
+    if (!rp) return 0.0;
+    return charge(cell_ohms(read_row, column), read_current, now() - read_start);
+  endfunction
+
+  // Current of a code at the bias that the pin sinks, NEVER for an unknown code
+  function automatic real code_current(input logic [2:0] code);
+    if ($isunknown(code)) return NEVER;
+    return i_code[code > 3'd4 ? 4 : code] * IBIAS / NOMINAL_BIAS;
+  endfunction
+
+  // BIAS
+  // EN rising and any code change with EN high start a new wake-up, and Q is unknown until
+  // it has passed. The loop looks at the inputs once before waiting, so that an EN already
+  // high at time 0 counts as rising.
+  initial begin : bias
+    logic       enabled;
+    logic [2:0] code;
+    load_parameters();
+
+    enabled = 1'b0;
+    code = ICODE;
+    forever begin
+      if (EN === 1'b1 && (enabled !== 1'b1 || ICODE !== code)) begin
+        awake_at = now() + t_wake;
+        Q <= 'x;
+      end
+      enabled = EN;
+      code = ICODE;
+      @(EN, ICODE);
+    end
+  end
+
+  // READ REQUEST
+  // A and RE are registered on CLK rising while EN is high. A clock edge while a read is
+  // still in flight spoils it, because the one-shot's flop takes RE again and cuts or
+  // stretches the pulse.
+  event request;
+  logic [3:0] request_row;
+
+  always @(posedge CLK) begin
+    if (EN === 1'b1) begin
+      if (reading) spoiled = 1'b1;
+      if (RE === 1'b1) begin
+        request_row = A;
+        -> request;
+      end else if (RE !== 1'b0) begin
+        Q <= 'x;
+      end
+    end
+  end
+
+  always @(PSEL) if (reading) spoiled = 1'b1;
+
+  // READ
+  always @(request) begin : read
+    real width, flip, slowest;
+    logic [15:0] word;
+    logic valid;
+
+    reading = 1'b1;
+    spoiled = 1'b0;
+    read_row = request_row;
+    #(t_rp * SECOND);
+
+    read_start = now();
+    read_current = code_current(ICODE);
+    valid = !$isunknown(read_row) && !$isunknown(PSEL) && read_current > 0.0
+            && VDD - VSS >= SUPPLY_LOW && VDD - VSS <= SUPPLY_HIGH;
+    width = $isunknown(PSEL) ? 0.0 : t_pulse[PSEL];
+    rp = 1'b1;
+    #(width * SECOND);
+    rp = 1'b0;
+
+    // CAPTURE
+    slowest = NEVER;
+    word = '0;
+    if (valid) begin
+      for (int c = 0; c < 16; c++) begin
+        flip = sense_flip(cell_ohms(read_row, c), read_current);
+        if (flip != NEVER && flip <= width) begin
+          word[c] = 1'b1;
+          if (flip > slowest) slowest = flip;
+        end
+      end
+    end
+    access_time = slowest;
+    Q <= valid && !spoiled && awake_at <= read_start ? word : 'x;
+    reading = 1'b0;
+  end
+
+  // EN falling ends a read in flight and leaves Q unknown
+  always @(negedge EN) begin
+    if (reading) begin
+      disable read;
+      rp = 1'b0;
+      reading = 1'b0;
+      access_time = NEVER;
+      Q <= 'x;
+    end
+  end
+endmodule

@@ -1,0 +1,65 @@
+// Reads one word of unprogrammed cells at code 10 uA and setting 3 and prints the access time.
+module tb_access;
+  timeunit 1ns;
+  timeprecision 1fs;
+
+  localparam real PERIOD = 50.0;   // ns
+
+  real         vdd;
+  real         ibias;
+  logic        en = 1'b0;
+  logic        clk = 1'b0;
+  logic        re = 1'b0;
+  logic [3:0]  address = 4'd0;
+  logic [15:0] q;
+
+  nouread_model dut (
+    .VDD(vdd), .VSS(0.0), .IBIAS(ibias), .EN(en), .CLK(clk), .RE(re), .A(address),
+    .ICODE(3'd0), .PSEL(2'd3), .Q(q)
+  );
+
+  task automatic clock_edge();
+    #(PERIOD / 2) clk = 1'b1;
+    #(PERIOD / 2) clk = 1'b0;
+  endtask
+
+  // BITLINE TRACE
+  // Column 0 every 50 ps from RP rising, in ns and V
+  task automatic trace(input string path);
+    int file;
+    real start;
+    file = $fopen(path, "w");
+    if (file == 0) $fatal(1, "tb_access: cannot write %s", path);
+    @(posedge dut.rp);
+    start = $realtime;
+    while (dut.rp) begin
+      $fwrite(file, "%.3f %.6f\n", $realtime - start, dut.bitline(0));
+      #0.05;
+    end
+    $fclose(file);
+  endtask
+
+  initial begin
+    string path;
+    if (!$value$plusargs("vdd=%f", vdd)) $fatal(1, "tb_access: give +vdd=VOLTS");
+    if (!$value$plusargs("ibias=%f", ibias)) $fatal(1, "tb_access: give +ibias=AMPS");
+    if ($value$plusargs("bitline=%s", path))
+      fork
+        trace(path);
+      join_none
+
+    // WAKE-UP
+    #1 en = 1'b1;
+    #(dut.t_wake * 1e9 + PERIOD);
+
+    // READ
+    re = 1'b1;
+    clock_edge();
+    re = 1'b0;
+    clock_edge();
+    if (q !== 16'hffff) $fatal(1, "tb_access: read %h, expected ffff", q);
+    if (dut.access_time <= 0.0) $fatal(1, "tb_access: no access time");
+    $display("model_access_ns = %.6f", dut.access_time * 1e9);
+    $finish;
+  end
+endmodule

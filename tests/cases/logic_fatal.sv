@@ -1,0 +1,3 @@
+module tb_reset;
+  initial $fatal(1, "stopped on purpose");
+endmodule
