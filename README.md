@@ -171,24 +171,63 @@ The code current is held against the bias current that the bench actually sinks 
 | 2 | 12 uA | pulse at least 1.3 times the access time |
 | 3 | 10 uA | pulse at least 1.3 times the access time, whole cycle within 50 ns |
 
+## Model
+
+model/nouread_model.sv is a real-valued SystemVerilog model of the macro for system simulation in Icarus Verilog. It has the macro's pins, with the cells set by resistance through the task `set_cell(row, column, ohms)` in place of the F pins, and it reads its parameters for one corner from a file given as `+params=FILE`. During the pulse each bitline of the addressed word follows
+
+    v(t) = I R (1 - exp(-t / (R C)))
+
+held at the DAC's clamp. The sense output flips a sense delay after v crosses the trip voltage, Q is captured when the pulse falls, and the discharge clears the bitline. Q is unknown for the wake time after EN rises and after an ICODE change with EN high, and after a read that EN interrupts.
+
+The model bench (`benches/model.py`, bench `model`) measures the parameters at each corner in block runs on the extracted core, nr_bias and nr_pulse, runs one transistor access run (code 10 uA, PSEL 3, unprogrammed cell), writes the parameter file, reads the same word with the model in Icarus and prints the two access times (row model_access). The bitline capacitance of the model is an effective one, the charge to the trip voltage over the trip voltage at code 10, because the open bitline first jumps by 0.1 to 0.4 V as it shares charge with the steer nodes. doc/model_records.md describes each parameter, its run, the model's limits and the long records.
+
+- `signoff sim signoff/nouread.toml model --corner tt --out build/model/tt` writes build/model/tt/spec/model/tt/model.params and prints the access times.
+- `make model-records` runs the model bench at every corner that has no parameter file yet, then the threshold resistance of every code at every pulse setting and a random 256-bit pattern in Icarus at every corner, and prints the tables that doc/model_records.md holds.
+
+## Start-up sequencer
+
+rtl/nouread_seq.sv reads the whole store after reset and shifts it out to the accelerator. It raises EN on the first clock edge after reset, waits N_WAKE cycles, reads words 0 to 15 in order and shifts each word out MSB first on SDO with SDO_VALID high for its 16 bits. The next read is launched while the previous word is being shifted, so SDO_VALID stays high for 256 cycles. Then DONE rises and EN falls. ICODE and PSEL are straps of the system, not outputs of the sequencer.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | the read clock, also the macro's CLK |
+| rst_n | input | asynchronous reset, active low |
+| en | output | the macro's EN |
+| re | output | the macro's RE, launched on a rising edge |
+| a[3:0] | output | the macro's A, launched with re |
+| q[15:0] | input | the macro's Q, taken two rising edges after re was launched |
+| sdo | output | serial data, MSB first |
+| sdo_valid | output | high for each bit of a word |
+| done | output | high once all sixteen words are out, with en low |
+
+N_WAKE (256 by default) must be at least twice the worst wake time that the wake bench measures, 2.91 us at ss, so at least 117 cycles at 20 MHz and 233 at 40 MHz.
+
+- The seq bench (benches/tb_seq.sv) runs the sequencer on the model with the tt parameters (tests/cases/model_tt.params) and a pseudo-random pattern (tests/cases/seq_pattern.txt), and compares every word shifted out (rows seq_bench and seq_walk). The reset bench (benches/tb_reset.sv) counts unknown outputs from reset to past EN rising (row seq_reset). `make seq` and `make reset` run them.
+- `make flow` runs the stock OpenROAD flow of $FLOW_HOME on the sequencer (flow/config.mk, platform sky130hd, corners slow and fast, a 25 ns clock and a 5% derate) into build/flow, and benches/flow.py reads the route violations and the worst setup and hold slack of each corner (rows flow_route, flow_setup and flow_hold). The routed netlist is build/flow/results/sky130hd/nouread_seq/base/6_final.v.
+- `make startup` converts the routed netlist to kit cells (tools/verilog_spice.py) and runs it with the macro on transistors at tt from reset through the walk (doc/startup.md).
+
 ## Building and testing
 
-The project needs the sky130A kit in `$PDK_ROOT`, xschem, ngspice, Python 3 and make, and the sign-off command `signoff`, which is installed on the design machines and is not part of this repository. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stay in `signoff/pending`, the verdict is SIGNOFF OPEN.
+The project needs the sky130A kit in `$PDK_ROOT`, xschem, ngspice, Magic, Netgen, Icarus Verilog, Yosys, OpenROAD with its flow scripts in `$FLOW_HOME`, Python 3 and make, and the sign-off command `signoff`, which is installed on the design machines and is not part of this repository. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stay in `signoff/pending`, the verdict is SIGNOFF OPEN.
 
 - `make read` netlists the schematics, writes the cell models of the checkerboard (tools/cells.py from tests/cases/checkerboard.txt), reads the checkerboard and its inverse on transistors at the typical corner, and prints the 16 words of each.
 - `make layout` draws the column core into build/layout and writes its schematic for LVS. `signoff run signoff/colcore.toml` signs the core off in under a minute.
 - `signoff sim signoff/nouread.toml standin --corner tt` compares the stand-in macro's edges and bias excursions with the whole macro's. No row uses it, so CI does not run it. `python3 tools/standin_wiring.py EXTRACTED.spice` writes the stand-in's wiring from an extracted core.
 - `signoff sim crossings/nouread_crossings.toml BENCH --corner C` runs a bench at the crossing corners that the sign-off corners leave out (doc/crossings.md).
+- `make plots` runs the curves bench at tt and the access and delay benches at every corner into build/plots, and draws doc/code_current.png, doc/access_time.png, doc/pulse_width.png and, from the thresholds of `make model-records`, doc/threshold.png (tools/plots.py, which needs matplotlib).
 - `make test` runs the unit tests of the project's measurement scripts, prints `signoff/pending`, runs `signoff run signoff/colcore.toml` and `signoff run signoff/nouread.toml` whole, and prints the CPU time of each bench run and their total. CI (`.ci/run`) runs the same with an empty HOME.
 
 | Path | Contents |
 |---|---|
 | xschem/ | leaf cells: nr_bias, nr_dac, nr_pulse, nr_wldrv, nr_colsel, nr_sense |
+| rtl/ | the start-up sequencer nouread_seq |
+| model/ | the real-valued model and its Icarus benches |
+| flow/ | the OpenROAD flow settings and constraints of the sequencer |
 | spice/ | nr_colcore, nr_column, nr_ctrl and the macro nouread |
-| benches/ | ngspice benches, the cell model, the read check, the CPU-time probe, and the lot macro with its stand-in columns |
+| benches/ | ngspice benches, the cell model, the read check, the CPU-time probe, the lot macro with its stand-in columns, the model bench, the sequencer's Icarus benches and the flow's report reader |
 | signoff/ | the configurations of the macro and of the drawn core, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners, run by hand |
-| tools/ | the cell-model writer, the layout picture and the stand-in wiring |
+| tools/ | the cell-model writer, the layout picture, the stand-in wiring, the netlist converter, the model records, the plots and the datasheet's table |
 | tests/ | unit tests, test cases and the planted faults |
 | layout/ | the Magic script of the drawn column core |
-| doc/ | the design review table, the design failures, the stand-in columns, the crossing runs and the picture of the column core |
+| doc/ | the datasheet, the design report, the design review table, the design failures, the stand-in columns, the crossing runs, the model records, the start-up run and the plots |
