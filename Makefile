@@ -120,15 +120,18 @@ build/startup/cells.sp: tests/cases/seq_pattern.txt tools/cells.py
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
 
-# The CPU time of each bench run is printed after the verdict, from the runs' logs.
+# The CPU time of each bench run is printed after the verdict, from the runs' logs. Command
+# benches print theirs in command.log.
 test: all unit
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	@signoff run signoff/colcore.toml; core=$$?; \
 	  signoff run signoff/nouread.toml; status=$$?; \
 	  echo "== CPU time of each run"; \
-	  grep -H '^cpu_s = ' build/signoff/nouread/spec/*/*/run.log | sed 's|build/signoff/nouread/spec/||; s|/run.log:| |'; \
-	  grep -h '^cpu_s = ' build/signoff/nouread/spec/*/*/run.log | awk '{ total += $$3 } END { printf "total: %.1f CPU minutes in the benches of nouread\n", total / 60 }'; \
+	  grep -H '^cpu_s = ' build/signoff/nouread/spec/*/*/run.log build/signoff/nouread/spec/*/*/command.log \
+	    | sed 's|build/signoff/nouread/spec/||; s|/run.log:| |; s|/command.log:| |'; \
+	  grep -h '^cpu_s = ' build/signoff/nouread/spec/*/*/run.log build/signoff/nouread/spec/*/*/command.log \
+	    | awk '{ total += $$3 } END { printf "total: %.1f CPU minutes in the benches of nouread\n", total / 60 }'; \
 	  [ $$core -ne 0 ] && exit $$core; exit $$status
 
 clean:

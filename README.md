@@ -30,71 +30,81 @@ SKY130 has no antifuse, so the cell is a bench model (benches/common.sp), a resi
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 2798cff, which ended in SIGNOFF OPEN for nouread and SIGNOFF PASS for colcore. array_cpu is met in that run (362 to 425 s), but it read 615 s at ff in the CI run of commit e7a17a5 on a more loaded machine, so its figure moves by about a quarter with the load (doc/failures.md). bias_kick and the rows of the model, the sequencer and its flow, which are not built yet, stand in `signoff/pending`. The commits after 2798cff change only the pending list and documents. The macro benches simulate the drawn column core as Magic extracts it (capacitance only). The array benches hold sixteen extracted cores, the dac bench three extracted cores beside one stand-in for the other thirteen columns, and the lot, access, pulse, standby and wake benches an extracted column 0 beside the stand-in for columns 1 to 15 (doc/standin.md). The control, bias and pulse generator are schematics, and the rows of the trip, tripmm and delay benches and the saturation margins of the dac bench are taken on schematics of the leaf cells. Each result gives the worst figure over the corners, the corner, and the range over all runs. signoff labels every row of a configuration of kind models "on the schematic", also where the netlist it simulates for nr_colcore is the extraction.
+The figures below come from `.ci/run` on a clean clone of commit 91e7d5d, which ended in SIGNOFF OPEN for nouread and SIGNOFF PASS for colcore, with the three planted faults of colcore and the sequencer fault of nouread caught. bias_kick is the only row in `signoff/pending`. array_cpu is met (466 to 554 s), but it read 615 s at ff in the CI run of commit e7a17a5 on a more loaded machine, so its figure moves by about a quarter with the load (doc/failures.md). The commits after 91e7d5d change only documents and the CPU-time total that `make test` prints. The macro benches simulate the drawn column core as Magic extracts it (capacitance only). The array benches hold sixteen extracted cores, the dac bench three extracted cores beside one stand-in for the other thirteen columns, and the lot, access, pulse, standby and wake benches an extracted column 0 beside the stand-in for columns 1 to 15 (doc/standin.md). The control, bias and pulse generator are schematics, and the rows of the trip, tripmm and delay benches and the saturation margins of the dac bench are taken on schematics of the leaf cells. Each result gives the worst figure over the corners, the corner, and the range over all runs. signoff labels every row of a configuration of kind models "on the schematic", also where the netlist it simulates for nr_colcore is the extraction.
 
 | Row | Result | Status | Bench | View |
 |---|---|---|---|---|
 | read_tt | 0 bits (at most 0) at tt | pass | array | extraction, 16 cores |
 | read_pattern | 0 bits (at most 0) at tt; 5 values from 0 to 0 | pass | array | extraction, 16 cores |
-| read_power | 0.657485 mW (at most 0.7) at ff; 5 values from 0.47205 to 0.65748 | pass | array | extraction, 16 cores |
+| read_power | 0.659597 mW (at most 0.7) at ff; 5 values from 0.47304 to 0.6596 | pass | array | extraction, 16 cores |
 | lot_tracking | 0 reads (at most 0) at tt; 5 values from 0 to 0 | pass | lot | extraction of column 0, stand-in columns |
 | lot_mismatch | 0 reads (at most 0) at tt sample 1; 200 values from 0 to 0 | pass | lot | extraction of column 0, stand-in columns |
-| current_accuracy | 8.74289 % (at most 12) at fs; 5 values from 6.0821 to 8.7429 | pass | dac | extraction, 3 cores and stand-in columns |
-| access_time | 4.03402 ns (at most 35) at fs; 5 values from 2.1555 to 4.034 | pass | access | extraction of column 0, stand-in columns |
-| pulse_fit | 28.671 ns (at most 50) at ss; 5 values from 17.479 to 28.671 | pass | pulse | extraction of column 0, stand-in columns |
-| supply_current | 305.964 uA (at most 350) at tt | pass | array | extraction, 16 cores |
-| standby | 52.04502 nA (at most 100) at tt | pass | standby | extraction of column 0, stand-in columns |
+| current_accuracy | 9.01606 % (at most 12) at fs; 5 values from 6.0716 to 9.0161 | pass | dac | extraction, 3 cores and stand-in columns |
+| access_time | 4.03322 ns (at most 35) at fs; 5 values from 2.1551 to 4.0332 | pass | access | extraction of column 0, stand-in columns |
+| pulse_fit | 28.8166 ns (at most 50) at ss; 5 values from 17.583 to 28.817 | pass | pulse | extraction of column 0, stand-in columns |
+| supply_current | 306.705 uA (at most 350) at tt | pass | array | extraction, 16 cores |
+| standby | 52.07369 nA (at most 100) at tt | pass | standby | extraction of column 0, stand-in columns |
+| model_access | 1.615 % (at most 15) at tt; 5 values from 0.05545 to 1.615 | pass | model | model against extraction of column 0, stand-in columns |
+| seq_bench | 0 checks (at most 0) at tt | pass | seq | RTL on the model, tt parameters |
+| seq_walk | 16 words (at least 16) at tt | pass | seq | RTL on the model, tt parameters |
+| seq_reset | 0 outputs (at most 0) at tt | pass | reset | RTL |
+| flow_route | 0 violations (at most 0) at tt | pass | flow | routed netlist |
+| flow_setup | 17.8322 ns (at least 0) at tt | pass | flow | routed netlist |
+| flow_hold | 0.096 ns (at least 0) at tt | pass | flow | routed netlist |
 | sense_trip | 0.5806016 V (at least 0.4, at most 0.8) at ss; 9 values from 0.5806 to 0.60909 | pass | trip | schematic leaf cells |
 | select_resistance | 1.934632 kohm (at most 2) at fs; 5 values from 1.1163 to 1.9346 | pass | trip | schematic leaf cells |
 | discharge_time | 0.9194094 ns (at most 2) at fs; 5 values from 0.47383 to 0.91941 | pass | trip | schematic leaf cells |
 | wordline_rise | 0.4556413 ns (at most 1) at ss; 5 values from 0.28611 to 0.45564 | pass | trip | schematic leaf cells |
-| clear_after_line | 1.01271 ns (at most 1.5) at ss; 5 values from 0.29436 to 1.0127 | pass | delay | schematic |
+| clear_after_line | 1.02372 ns (at most 1.5) at ss; 5 values from 0.29937 to 1.0237 | pass | delay | schematic |
 | delay_bench | 0 checks (at most 0) at tt; 5 values from 0 to 0 | pass | delay | schematic |
 | code_spread | 11.6536 % (at most 12) at tt sample 17; 80 values from 2.5954 to 11.654 | pass | spread | extraction, 1 core |
 | trip_spread | 0.5713475 V (at least 0.4, at most 0.8) at fs sample 18; 80 values from 0.57135 to 0.62731 | pass | tripmm | schematic |
 | trip_sigma | 0.009538895 V (at most 0.01) at tt, sigma of 40 samples; 2 values from 0.0093495 to 0.0095389 | pass | tripmm | schematic |
-| clear_release | 9.30415 ns (at least 2) at ss; 5 values from 9.3041 to 15.591 | pass | pulse | extraction of column 0, stand-in columns |
-| width_repeat | 1.235152 % (at most 2) at ff; 5 values from 0.48222 to 1.2352 | pass | pulse | extraction of column 0, stand-in columns |
-| wake_time | 2.912628 us (at most 4) at ss; 2 values from 1.912 to 2.9126 | pass | wake | extraction of column 0, stand-in columns |
-| standby_reference | 0.004018373 nA (at most 10) at tt; 2 values from 0.0038866 to 0.0040184 | pass | standby | extraction of column 0, stand-in columns |
+| clear_release | 9.12961 ns (at least 2) at ss; 5 values from 9.1296 to 15.48 | pass | pulse | extraction of column 0, stand-in columns |
+| width_repeat | 1.085458 % (at most 2) at ff; 5 values from 0.61459 to 1.0855 | pass | pulse | extraction of column 0, stand-in columns |
+| wake_time | 2.912621 us (at most 4) at ss; 2 values from 1.912 to 2.9126 | pass | wake | extraction of column 0, stand-in columns |
+| standby_reference | 0.004018353 nA (at most 10) at tt; 2 values from 0.0038866 to 0.0040184 | pass | standby | extraction of column 0, stand-in columns |
 | line_parked | 0 nodes (at most 0) at tt; 2 values from 0 to 0 | pass | standby | extraction of column 0, stand-in columns |
-| pattern_pulse | 0.551539 % (at most 2) at ff; 5 values from 0.040455 to 0.55154 | pass | array | extraction, 16 cores |
-| bias_kick | 4.0707 mV (at most 2) at sf; 5 values from 2.1779 to 4.0707, 5 outside | fail | dac | extraction, 3 cores and stand-in columns |
-| wordline_hold | 1.60624 ns (at least 1) at ff; 5 values from 1.6062 to 2.7753 | pass | array | extraction, 16 cores |
-| zero_margin | 577.561 mV (at least 200) at fs; 5 values from 577.56 to 598.14 | pass | array | extraction, 16 cores |
+| pattern_pulse | 0.537833 % (at most 2) at tt; 5 values from 0.038199 to 0.53783 | pass | array | extraction, 16 cores |
+| bias_kick | 4.0707 mV (at most 2) at sf; 5 values from 2.2243 to 4.0707, 5 outside | fail | dac | extraction, 3 cores and stand-in columns |
+| wordline_hold | 1.67306 ns (at least 1) at ff; 5 values from 1.6731 to 2.7576 | pass | array | extraction, 16 cores |
+| zero_margin | 577.565 mV (at least 200) at fs; 5 values from 577.57 to 598.15 | pass | array | extraction, 16 cores |
 | source_headroom | 138.6989 mV (at least 50) at sf; 5 values from 138.7 to 177.06 | pass | dac | schematic DAC |
 | cascode_headroom | 93.99828 mV (at least 0) at fs; 5 values from 93.998 to 515.36 | pass | dac | schematic DAC |
 | switch_drop | 23.63394 mV (at most 30) at sf; 5 values from 5.3619 to 23.634 | pass | dac | schematic DAC |
-| array_cpu | 425 s (at most 600) at ff; 5 values from 362 to 425 | pass | array | extraction, 16 cores |
-| pulse_pairing | 1.92189 ratio (at least 1.3) at fs; 5 values from 1.9219 to 5.4476 | pass | access | extraction of column 0, stand-in columns |
+| array_cpu | 554 s (at most 600) at sf; 5 values from 466 to 554 | pass | array | extraction, 16 cores |
+| pulse_pairing | 1.92816 ratio (at least 1.3) at fs; 5 values from 1.9282 to 5.7928 | pass | access | extraction of column 0, stand-in columns |
 
-The rows of the model, the sequencer and its flow are not built yet and stand in `signoff/pending`. The stretch row standby_hot is missed (3.27 uA at ff, mostly wordline-driver and column leakage) and gates nothing. The stability and start-up checks have nothing to judge (see Bias, stability and start-up).
+The stretch row standby_hot is missed (3.27 uA at ff, mostly wordline-driver and column leakage) and gates nothing, and the stretch row read_40mhz is met at every corner. The model_access row compares the model with one transistor access run at the same corner; seq_bench, seq_walk and seq_reset run in Icarus, and the flow rows come from the OpenROAD flow's slow and fast corners. The stability and start-up checks have nothing to judge (see Bias, stability and start-up).
 
 ### CI time
 
-The CI run of commit 2798cff took 25:17 of wall time on 8 cores, and its nouread benches took 175.8 CPU minutes, within the budget of 200 CPU minutes (30 minutes on 8 cores, 100 on 2). The drawn core's own configuration (colcore) adds under a minute. The CPU time of every run is printed after the verdict.
+The CI run of commit 91e7d5d took 33:38 of wall time on 8 cores, and its nouread benches took 209.7 CPU minutes, over the budget of 200 CPU minutes (30 minutes on 8 cores, 100 on 2). A transistor start-up run (doc/startup.md) ran on one core beside it for the whole time. `make test` of that commit printed 205.7, because its total left out the command benches (model, flow, seq and reset, 4.0 CPU minutes together); it now counts them. The drawn core's own configuration (colcore) adds under a minute.
 
-The same benches took more CPU time in the two CI runs before it: 216.3 CPU minutes and 30:38 for commit b4b791b, and 253.5 CPU minutes and 36:07 for commit e7a17a5. Their benches are those of 2798cff apart from the lot clock, which commit e23d6cb builds as a flushing edge in series with a periodic train instead of a written-out list of edges, with the same edges. Benches that did not change between runs took up to 31% more CPU time from one run to the next, as the load of the machine varied, so a loaded machine can take CI over the budget.
-
-| Bench | Runs | CPU minutes, 2798cff | CPU minutes, b4b791b | CPU minutes, e7a17a5 |
+| Bench | Runs | CPU minutes, 91e7d5d | CPU minutes, 2798cff | CPU minutes, e7a17a5 |
 |---|---|---|---|---|
-| lot | 205 | 48.9 | 62.9 | 76.8 |
-| array | 5 | 33.1 | 45.1 | 46.5 |
-| array40 | 5 | 25.7 | 30.1 | 35.4 |
-| dac | 5 | 21.4 | 24.4 | 30.9 |
-| spread | 80 | 21.2 | 25.7 | 28.0 |
-| pulse | 5 | 5.5 | 5.6 | 7.8 |
-| wake | 2 | 5.3 | 5.7 | 8.1 |
-| trip | 5 | 5.2 | 6.2 | 7.1 |
-| delay | 5 | 2.9 | 3.7 | 3.9 |
-| access | 5 | 2.9 | 3.0 | 3.7 |
-| tripmm | 80 | 2.8 | 2.9 | 3.9 |
-| standby | 2 | 0.9 | 1.1 | 1.3 |
-| total | | 175.8 | 216.3 | 253.5 |
+| lot | 205 | 63.5 | 48.9 | 76.8 |
+| array | 5 | 43.0 | 33.1 | 46.5 |
+| array40 | 5 | 27.1 | 25.7 | 35.4 |
+| dac | 5 | 23.8 | 21.4 | 30.9 |
+| spread | 80 | 22.0 | 21.2 | 28.0 |
+| trip | 5 | 5.7 | 5.2 | 7.1 |
+| pulse | 5 | 5.6 | 5.5 | 7.8 |
+| wake | 2 | 5.0 | 5.3 | 8.1 |
+| delay | 5 | 3.2 | 2.9 | 3.9 |
+| access | 5 | 3.1 | 2.9 | 3.7 |
+| tripmm | 80 | 2.8 | 2.8 | 3.9 |
+| model | 5 | 2.5 | | |
+| flow | 1 | 1.4 | | |
+| standby | 2 | 0.9 | 0.9 | 1.3 |
+| seq, reset | 2 | 0.0 | | |
+| total | | 209.7 | 175.8 | 253.5 |
+
+The run of commit 2798cff, on a machine with nothing else running, took 25:17 and 175.8 CPU minutes, within the budget, and the benches added since take about 4 CPU minutes. The same benches took up to 31% more CPU time from one run to the next as the load of the machine varied (lot took 30% more in the run of 91e7d5d than in that of 2798cff), so the budget is met on a quiet machine and missed on a loaded one.
 
 ### Mismatch of one column
 
-Two light benches hold the mismatch of a single column over 40 fixed-seed samples at tt and fs. The spread bench drives nr_bias and one extracted nr_colcore through kit cells as nr_ctrl does, and reads each code at the bitline held at 0, 0.55 and 1.1 V, in DC and as the worst 1 ns average in the second of two pulses at 40 MHz, against the bias current that the bench sinks from IBIAS. The tripmm bench sweeps BL on one nr_sense schematic with a capture flop on SO. The figures come from the CI run of commit e7a17a5.
+Two light benches hold the mismatch of a single column over 40 fixed-seed samples at tt and fs. The spread bench drives nr_bias and one extracted nr_colcore through kit cells as nr_ctrl does, and reads each code at the bitline held at 0, 0.55 and 1.1 V, in DC and as the worst 1 ns average in the second of two pulses at 40 MHz, against the bias current that the bench sinks from IBIAS. The tripmm bench sweeps BL on one nr_sense schematic with a capture flop on SO. The figures come from the CI run of commit 91e7d5d.
 
 | Row | Figure | Limit | tt, least to largest (sigma) | fs, least to largest (sigma) |
 |---|---|---|---|---|
@@ -110,7 +120,7 @@ The column core nr_colcore is drawn by one Magic script, layout/nr_colcore.tcl, 
 
 The wordlines, DIS, T1 to T4 and TB1 to TB4 cross the strip on metal3 and are labelled at its left edge. F0 to F15 leave on metal1 at the right edge. The bias lines, the bitline, the unit gates of units 6 to 9 and TB1 to TB4 run along the strip on metal2. RP runs between the VDD2 and VSS trunks, so that its edges reach neither VCL nor the TB lines, and each dump switch has its gate contact on that side. Each TB line reaches its code switch gate on a short metal3 jog, because the dump switch blocks metal1 on that side. The code switches sit in one block between the select devices and the units rather than beside each unit, because their NMOS pass gates need substrate outside the unit well.
 
-signoff/colcore.toml checks the core's DRC, LVS and capacitance extraction and simulates the read current on the extraction (benches/colcore.sp, with nr_bias and kit cells). The bench makes RP and RPB from kit gates as nr_ctrl does, so each bitline switch closes before its dump switch opens and opens after it closes. The current is averaged from 1 ns after RP rises through mid-supply to RP falling through mid-supply. Its run on this layout in the CI run of commit e7a17a5 ended in SIGNOFF PASS, and the planted missing bitline via was caught by LVS.
+signoff/colcore.toml checks the core's DRC, LVS and capacitance extraction and simulates the read current on the extraction (benches/colcore.sp, with nr_bias and kit cells). The bench makes RP and RPB from kit gates as nr_ctrl does, so each bitline switch closes before its dump switch opens and opens after it closes. The current is averaged from 1 ns after RP rises through mid-supply to RP falling through mid-supply. Its run on this layout in the CI run of commit 91e7d5d ended in SIGNOFF PASS. Three planted faults are caught: a missing bitline via and a DAC unit gate tied to VBP in the schematic by LVS, and a unit source drawn 1 um long instead of 2 um by read_current (about 34 uA at code 14).
 
 | Row | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -204,7 +214,7 @@ N_WAKE (256 by default) must be at least twice the worst wake time that the wake
 
 - The seq bench (benches/tb_seq.sv) runs the sequencer on the model with the tt parameters (tests/cases/model_tt.params) and a pseudo-random pattern (tests/cases/seq_pattern.txt), and compares every word shifted out (rows seq_bench and seq_walk). The reset bench (benches/tb_reset.sv) counts unknown outputs from reset to past EN rising (row seq_reset). `make seq` and `make reset` run them.
 - `make flow` runs the stock OpenROAD flow of $FLOW_HOME on the sequencer (flow/config.mk, platform sky130hd, corners slow and fast, a 25 ns clock and a 5% derate) into build/flow, and benches/flow.py reads the route violations and the worst setup and hold slack of each corner (rows flow_route, flow_setup and flow_hold). The routed netlist is build/flow/results/sky130hd/nouread_seq/base/6_final.v.
-- `make startup` converts the routed netlist to kit cells (tools/verilog_spice.py) and runs it with the macro on transistors at tt from reset through the walk (doc/startup.md).
+- `make startup` routes a copy of the sequencer with N_WAKE = 100, converts its routed netlist to kit cells (tools/verilog_spice.py) and runs it with the macro on transistors at tt from standby through the walk. All sixteen words matched, in about 99 CPU minutes (doc/startup.md).
 
 ## Building and testing
 
