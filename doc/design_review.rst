@@ -165,7 +165,8 @@ Findings of the review of the first whole circuit
        lot and array runs start reading 10 ns after the flushing edge, the array
        benches take damped trapezoidal steps, and the delay bench steps of 50 ps.
      - ``standin`` bench at tt, ss and ff, and the CPU time of each run after the
-       verdict: 175.8 CPU minutes in the CI run of commit 2798cff.
+       verdict: 175.8 CPU minutes in the CI run of commit 2798cff, but 205.5 in
+       that of commit c54c2b1, so the budget stays open.
    * - R12
      - A DAC line across a 20 um strip leaves 1.8 um per unit.
      - Minor

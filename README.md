@@ -30,7 +30,7 @@ SKY130 has no antifuse, so the cell is a bench model (benches/common.sp), a resi
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 91e7d5d, which ended in SIGNOFF OPEN for nouread and SIGNOFF PASS for colcore, with the three planted faults of colcore and the sequencer fault of nouread caught. bias_kick is the only row in `signoff/pending`. array_cpu is met (466 to 554 s), but it read 615 s at ff in the CI run of commit e7a17a5 on a more loaded machine, so its figure moves by about a quarter with the load (doc/failures.md). The commits after 91e7d5d change only documents and the CPU-time total that `make test` prints. The macro benches simulate the drawn column core as Magic extracts it (capacitance only). The array benches hold sixteen extracted cores, the dac bench three extracted cores beside one stand-in for the other thirteen columns, and the lot, access, pulse, standby and wake benches an extracted column 0 beside the stand-in for columns 1 to 15 (doc/standin.md). The control, bias and pulse generator are schematics, and the rows of the trip, tripmm and delay benches and the saturation margins of the dac bench are taken on schematics of the leaf cells. Each result gives the worst figure over the corners, the corner, and the range over all runs. signoff labels every row of a configuration of kind models "on the schematic", also where the netlist it simulates for nr_colcore is the extraction.
+The figures below come from `.ci/run` on a clean clone of commit 91e7d5d, which ended in SIGNOFF OPEN for nouread and SIGNOFF PASS for colcore, with the three planted faults of colcore and the sequencer fault of nouread caught. bias_kick is the only row of the specification in `signoff/pending`, beside the CI-time budget (ci_cpu_time). array_cpu is met (466 to 554 s), but it read 615 s at ff in the CI run of commit e7a17a5 on a more loaded machine, so its figure moves by about a quarter with the load (doc/failures.md). The commits after 91e7d5d change only documents, the pending list and the CPU-time total that `make test` prints, and the CI run of c54c2b1 gave the same figures. The macro benches simulate the drawn column core as Magic extracts it (capacitance only). The array benches hold sixteen extracted cores, the dac bench three extracted cores beside one stand-in for the other thirteen columns, and the lot, access, pulse, standby and wake benches an extracted column 0 beside the stand-in for columns 1 to 15 (doc/standin.md). The control, bias and pulse generator are schematics, and the rows of the trip, tripmm and delay benches and the saturation margins of the dac bench are taken on schematics of the leaf cells. Each result gives the worst figure over the corners, the corner, and the range over all runs. signoff labels every row of a configuration of kind models "on the schematic", also where the netlist it simulates for nr_colcore is the extraction.
 
 | Row | Result | Status | Bench | View |
 |---|---|---|---|---|
@@ -43,7 +43,7 @@ The figures below come from `.ci/run` on a clean clone of commit 91e7d5d, which 
 | access_time | 4.03322 ns (at most 35) at fs; 5 values from 2.1551 to 4.0332 | pass | access | extraction of column 0, stand-in columns |
 | pulse_fit | 28.8166 ns (at most 50) at ss; 5 values from 17.583 to 28.817 | pass | pulse | extraction of column 0, stand-in columns |
 | supply_current | 306.705 uA (at most 350) at tt | pass | array | extraction, 16 cores |
-| standby | 52.07369 nA (at most 100) at tt | pass | standby | extraction of column 0, stand-in columns |
+| standby | 52.07369 nA (at most 100) at tt | 0.8 | pass | standby | extraction of column 0, stand-in columns |
 | model_access | 1.615 % (at most 15) at tt; 5 values from 0.05545 to 1.615 | pass | model | model against extraction of column 0, stand-in columns |
 | seq_bench | 0 checks (at most 0) at tt | pass | seq | RTL on the model, tt parameters |
 | seq_walk | 16 words (at least 16) at tt | pass | seq | RTL on the model, tt parameters |
@@ -79,28 +79,28 @@ The stretch row standby_hot is missed (3.27 uA at ff, mostly wordline-driver and
 
 ### CI time
 
-The CI run of commit 91e7d5d took 33:38 of wall time on 8 cores, and its nouread benches took 209.7 CPU minutes, over the budget of 200 CPU minutes (30 minutes on 8 cores, 100 on 2). A transistor start-up run (doc/startup.md) ran on one core beside it for the whole time. `make test` of that commit printed 205.7, because its total left out the command benches (model, flow, seq and reset, 4.0 CPU minutes together); it now counts them. The drawn core's own configuration (colcore) adds under a minute.
+The CI run of commit c54c2b1, with nothing else running on the machine, took 30:03 of wall time on 8 cores, and its nouread benches took 205.5 CPU minutes, over the budget of 200 CPU minutes (30 minutes on 8 cores, 100 on 2). Its figures are those of the run of 91e7d5d apart from the CPU times, and it ended in SIGNOFF OPEN for nouread (bias_kick) and SIGNOFF PASS for colcore. The run of 91e7d5d took 33:38 and 209.7 CPU minutes with a transistor start-up run (doc/startup.md) on one core beside it; `make test` of that commit printed 205.7, because its total left out the command benches (model, flow, seq and reset, 4.0 CPU minutes together), which it now counts. The budget stands open in `signoff/pending` (ci_cpu_time). The drawn core's own configuration (colcore) adds under a minute.
 
-| Bench | Runs | CPU minutes, 91e7d5d | CPU minutes, 2798cff | CPU minutes, e7a17a5 |
-|---|---|---|---|---|
-| lot | 205 | 63.5 | 48.9 | 76.8 |
-| array | 5 | 43.0 | 33.1 | 46.5 |
-| array40 | 5 | 27.1 | 25.7 | 35.4 |
-| dac | 5 | 23.8 | 21.4 | 30.9 |
-| spread | 80 | 22.0 | 21.2 | 28.0 |
-| trip | 5 | 5.7 | 5.2 | 7.1 |
-| pulse | 5 | 5.6 | 5.5 | 7.8 |
-| wake | 2 | 5.0 | 5.3 | 8.1 |
-| delay | 5 | 3.2 | 2.9 | 3.9 |
-| access | 5 | 3.1 | 2.9 | 3.7 |
-| tripmm | 80 | 2.8 | 2.8 | 3.9 |
-| model | 5 | 2.5 | | |
-| flow | 1 | 1.4 | | |
-| standby | 2 | 0.9 | 0.9 | 1.3 |
-| seq, reset | 2 | 0.0 | | |
-| total | | 209.7 | 175.8 | 253.5 |
+| Bench | Runs | CPU minutes, c54c2b1 | CPU minutes, 91e7d5d | CPU minutes, 2798cff | CPU minutes, e7a17a5 |
+|---|---|---|---|---|---|
+| lot | 205 | 62.3 | 63.5 | 48.9 | 76.8 |
+| array | 5 | 43.8 | 43.0 | 33.1 | 46.5 |
+| array40 | 5 | 26.4 | 27.1 | 25.7 | 35.4 |
+| dac | 5 | 21.4 | 23.8 | 21.4 | 30.9 |
+| spread | 80 | 21.1 | 22.0 | 21.2 | 28.0 |
+| trip | 5 | 5.4 | 5.7 | 5.2 | 7.1 |
+| pulse | 5 | 5.0 | 5.6 | 5.5 | 7.8 |
+| wake | 2 | 6.6 | 5.0 | 5.3 | 8.1 |
+| delay | 5 | 3.0 | 3.2 | 2.9 | 3.9 |
+| access | 5 | 2.7 | 3.1 | 2.9 | 3.7 |
+| tripmm | 80 | 2.8 | 2.8 | 2.8 | 3.9 |
+| model | 5 | 2.6 | 2.5 | | |
+| flow | 1 | 1.5 | 1.4 | | |
+| standby | 2 | 0.8 | 0.9 | 0.9 | 1.3 |
+| seq, reset | 2 | 0.0 | 0.0 | | |
+| total | | 205.5 | 209.7 | 175.8 | 253.5 |
 
-The run of commit 2798cff, on a machine with nothing else running, took 25:17 and 175.8 CPU minutes, within the budget, and the benches added since take about 4 CPU minutes. The same benches took up to 31% more CPU time from one run to the next as the load of the machine varied (lot took 30% more in the run of 91e7d5d than in that of 2798cff), so the budget is met on a quiet machine and missed on a loaded one.
+The run of commit 2798cff took 25:17 and 175.8 CPU minutes, within the budget, before the model, flow and sequencer benches were added. The same benches take up to 31% more CPU time from one run to the next (lot took 27% more in the run of c54c2b1 than in that of 2798cff, both on a quiet machine), so the budget is missed in most runs.
 
 ### Mismatch of one column
 

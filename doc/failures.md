@@ -103,7 +103,7 @@ The CI run of commit 656476f, before the array40 step limit, took 238.4 CPU minu
 - lot at every corner: 12% less CPU time at tt, but read 3 of sf sample 12 captured a 1 with its bitline 400 mV below the trip voltage, where gear reads right. The failure was not reproduced in a rerun of that deck with more nodes saved, which drew other values, so its cause is not known.
 - wake: no gain, and the fs wake time moved from 1.91 to 2.41 us, one read later.
 
-With the lot clock built as in the array benches, the CI run of commit 2798cff took 175.8 CPU minutes in the nouread benches, 25:17 of wall time on 8 cores, within the budget; the run of commit b4b791b, with the same benches, had taken 216.3. The budget is met on a quiet machine and can be missed on a loaded one.
+With the lot clock built as in the array benches, the CI run of commit 2798cff took 175.8 CPU minutes in the nouread benches, 25:17 of wall time on 8 cores, within the budget; the run of commit b4b791b, with the same benches, had taken 216.3. The CI run of commit c54c2b1, which adds the model, flow and sequencer benches (about 4 CPU minutes) and the one-shot repair, took 205.5 CPU minutes with nothing else running on the machine, lot alone 62.3 against 48.9 in the run of 2798cff. The budget is therefore missed again, and the run of 2798cff was the low end of the spread rather than the usual figure.
 
 After these runs the waveforms of the two benches whose steps had changed were read at tt. The delay bench gives three pulses at each setting, its tap clears each one, and no pulse follows the clock edge with RE low. With steps of up to 50 ps the supply current of the pulse generator rings from step to step for about 20 ns after each edge of RE and EN, which it did only faintly with 10 ps steps; the average read current moved by 0.6% and the standby current by 1.5%, and neither is a row of that bench. The array40 bench at tt reads the checkerboard with each 1 bitline at 1.4 V when RP falls and each 0 bitline near ground, and its supply current shows a few steps of ringing at each RP edge that die out within 2 ns.
 
