@@ -79,7 +79,7 @@ The stretch row standby_hot is missed (3.27 uA at ff, mostly wordline-driver and
 
 ### CI time
 
-The CI run of commit c54c2b1, with nothing else running on the machine, took 30:03 of wall time on 8 cores, and its nouread benches took 205.5 CPU minutes, over the budget of 200 CPU minutes (30 minutes on 8 cores, 100 on 2). Its figures are those of the run of 91e7d5d apart from the CPU times, and it ended in SIGNOFF OPEN for nouread (bias_kick) and SIGNOFF PASS for colcore. The run of 91e7d5d took 33:38 and 209.7 CPU minutes with a transistor start-up run (doc/startup.md) on one core beside it; `make test` of that commit printed 205.7, because its total left out the command benches (model, flow, seq and reset, 4.0 CPU minutes together), which it now counts. The budget stands open in `signoff/pending` (ci_cpu_time). The drawn core's own configuration (colcore) adds under a minute.
+The CI run of commit c54c2b1, with nothing else running on the machine, took 30:03 of wall time on 8 cores, and its nouread benches took 205.5 CPU minutes, over the budget of 200 CPU minutes (30 minutes on 8 cores, 100 on 2). Its figures are those of the run of 91e7d5d apart from the CPU times, and it ended in SIGNOFF OPEN for nouread (bias_kick) and SIGNOFF PASS for colcore. The run of 91e7d5d took 33:38 and 209.7 CPU minutes with a transistor start-up run (doc/startup.md) on one core beside it; `make test` of that commit printed 205.7, because its total left out the command benches (model, flow, seq and reset, 4.0 CPU minutes together), which it now counts. The CI run of commit 3990d60, which changes only documents and the pending list, took 24:26 and 167.8 CPU minutes with the same verdicts, so the same benches gave 167.8 and 205.5 in two runs on a quiet machine. The budget stands open in `signoff/pending` (ci_cpu_time) until runs meet it reliably. The drawn core's own configuration (colcore) adds under a minute.
 
 | Bench | Runs | CPU minutes, c54c2b1 | CPU minutes, 91e7d5d | CPU minutes, 2798cff | CPU minutes, e7a17a5 |
 |---|---|---|---|---|---|
