@@ -1,7 +1,6 @@
 from pathlib import Path
 
-from dacpulse import CODES, REFERENCE, SETTLE, mean_between, pulse, report
-from readcheck import WaveformError, read_waveforms
+from dacpulse import CODES, REFERENCE, SETTLE, mean_between, report, pulse_run
 
 LEVELS = tuple(range(0, 1301, 100))
 PULSE = 2
@@ -15,16 +14,8 @@ def curves(folder, vdd):
     table = {}
     for code in CODES:
         for level in LEVELS:
-            name = f"curves_code{code}_bl{level}.txt"
-            waves = read_waveforms(folder / name)
-            for vector in ("rp", "i(vbl)", "i(vibias)"):
-                if vector not in waves:
-                    raise WaveformError(f"{name}: vector {vector} missing")
-            time = waves["time"]
-            rise, fall = pulse(time, waves["rp"], vdd, PULSE)
-            bias = mean_between(time, [1e6 * abs(i) for i in waves["i(vibias)"]], rise, fall)
-            current = mean_between(time, [1e6 * i for i in waves["i(vbl)"]], rise + SETTLE, fall)
-            table[(code, level)] = current * REFERENCE / bias
+            time, current, rise, fall, bias = pulse_run(folder, f"curves_code{code}_bl{level}.txt", vdd, PULSE)
+            table[(code, level)] = mean_between(time, current, rise + SETTLE, fall) * REFERENCE / bias
     return table
 
 

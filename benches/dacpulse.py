@@ -113,6 +113,18 @@ def worst_window(time, values, start, stop, target):
     return worst
 
 
+def pulse_run(folder, name, vdd, number):
+    """Time, bitline current in uA, the pulse's rise and fall and the mean bias current in uA of one run."""
+    waves = read_waveforms(Path(folder) / name)
+    for vector in ("rp", "i(vbl)", "i(vibias)"):
+        if vector not in waves:
+            raise WaveformError(f"{name}: vector {vector} missing")
+    time = waves["time"]
+    rise, fall = pulse(time, waves["rp"], vdd, number)
+    bias = mean_between(time, [1e6 * abs(i) for i in waves["i(vibias)"]], rise, fall)
+    return time, [1e6 * i for i in waves["i(vbl)"]], rise, fall, bias
+
+
 def least_in_pulses(time, values, rp, vdd):
     """Least value while RP is above mid-supply."""
     high = [v for v, r in zip(values, rp) if r > vdd / 2]

@@ -1,8 +1,6 @@
 from pathlib import Path
 
-from dacpulse import (CODES, LEVELS, SETTLE, code_error, mean_between, nominal, pulse, read_dc, report,
-                      worst_window)
-from readcheck import WaveformError, read_waveforms
+from dacpulse import CODES, LEVELS, SETTLE, code_error, nominal, read_dc, report, pulse_run, worst_window
 
 PULSE = 2
 
@@ -22,15 +20,7 @@ def figures(folder, vdd):
             current, bias = dc[(code, level)]
             found.append(current * 2 / bias)
             dc_worst = max(dc_worst, code_error(current, code, bias))
-            name = f"spread_code{code}_bl{level}.txt"
-            waves = read_waveforms(folder / name)
-            for vector in ("rp", "i(vbl)", "i(vibias)"):
-                if vector not in waves:
-                    raise WaveformError(f"{name}: vector {vector} missing")
-            time = waves["time"]
-            rise, fall = pulse(time, waves["rp"], vdd, PULSE)
-            bias = mean_between(time, [1e6 * abs(i) for i in waves["i(vibias)"]], rise, fall)
-            current = [1e6 * i for i in waves["i(vbl)"]]
+            time, current, rise, fall, bias = pulse_run(folder, f"spread_code{code}_bl{level}.txt", vdd, PULSE)
             average = worst_window(time, current, rise + SETTLE, fall, nominal(code, bias))
             found.append(average * 2 / bias)
             pulse_worst = max(pulse_worst, code_error(average, code, bias))
