@@ -2,7 +2,7 @@
 * Each device is one column's device with m set to the number of columns it stands for, so the
 * lump carries their current and loads every shared line as they do. mult gives the lump the
 * mismatch of the average of those devices. The select sources meet at F, which the macro
-* benches ground, and the global wire estimates stay in nr_ctrl.
+* benches ground, and the wiring outside the cores stays in nr_ctrl.
 .subckt nr_colload VBP VBC VCL RP RPB T1 T2 T3 T4 TB1 TB2 TB3 TB4 DIS CAPCLK
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + F VDD VSS cols=15

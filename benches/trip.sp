@@ -133,7 +133,7 @@ Xsel sel_in 0 0 vdd vdd sel sky130_fd_sc_hd__buf_2
 Vwlen wlen_in 0 pwl(0 0 5n 0 5.1n {vdd} 20n {vdd} 20.1n 0)
 Xwlen wlen_in 0 0 vdd vdd wlen sky130_fd_sc_hd__buf_2
 Xdriver sel wlen wl vdd 0 nr_wldrv
-Cwire wl 0 20f
+Cwire wl 0 42f   $ extracted wordline over sixteen cores, 40 to 43 fF
 Xload0 wl wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bl_load0 wl_on 0 nr_colsel
 Xload1 wl wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off

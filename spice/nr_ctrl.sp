@@ -69,7 +69,7 @@ xwl15 SEL15 WLEN WL15 VDD VSS nr_wldrv
 
 * WORDLINE-READY REPLICA
 * A dummy driver with one row's gate load, sixteen select devices as in the columns,
-* so RP rises only once a real wordline is up
+* and one wordline's wiring, so RP rises only once a real wordline is up
 xwldummy VDD WLEN WLD VDD VSS nr_wldrv
 xwlload0 VSS WLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xwlload1 VSS WLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
@@ -87,6 +87,7 @@ xwlload12 VSS WLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 nf=1 ad=0.232 as=
 xwlload13 VSS WLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xwlload14 VSS WLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xwlload15 VSS WLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+cwire_wld WLD VSS 42f   $ extracted wordline over sixteen cores, 40 to 43 fF
 xwlrdy WLD VSS VSS VDD VDD WLRDY sky130_fd_sc_hd__buf_1
 
 * READ PULSE DRIVERS
@@ -119,34 +120,21 @@ xt2 TB2 VSS VSS VDD VDD T2 sky130_fd_sc_hd__inv_2
 xt3 TB3 VSS VSS VDD VDD T3 sky130_fd_sc_hd__inv_2
 xt4 TB4 VSS VSS VDD VDD T4 sky130_fd_sc_hd__inv_2
 
-* ESTIMATED WIRING
-* Lines across 16 columns of about 20 um each, about 0.15 fF/um with neighbours
-cwire_rp RP VSS 50f
-cwire_rpb RPB VSS 50f
-cwire_dis DIS VSS 50f
+* WIRING OUTSIDE THE CORES
+* The extracted cores carry every line across the array, so only the runs from the control
+* to column 0's edge (about 40 um of metal3 at 0.15 fF/um) and the capture clock along the
+* row of flops under the cores (about 330 um) are estimated here. The wordline drivers abut
+* column 0, so the wordlines carry no wiring outside the cores.
+cwire_rp RP VSS 6f
+cwire_rpb RPB VSS 6f
+cwire_dis DIS VSS 6f
 cwire_capclk CAPCLK VSS 50f
-cwire_t1 T1 VSS 50f
-cwire_t2 T2 VSS 50f
-cwire_t3 T3 VSS 50f
-cwire_t4 T4 VSS 50f
-cwire_tb1 TB1 VSS 50f
-cwire_tb2 TB2 VSS 50f
-cwire_tb3 TB3 VSS 50f
-cwire_tb4 TB4 VSS 50f
-cwire_wl0 WL0 VSS 50f
-cwire_wl1 WL1 VSS 50f
-cwire_wl2 WL2 VSS 50f
-cwire_wl3 WL3 VSS 50f
-cwire_wl4 WL4 VSS 50f
-cwire_wl5 WL5 VSS 50f
-cwire_wl6 WL6 VSS 50f
-cwire_wl7 WL7 VSS 50f
-cwire_wl8 WL8 VSS 50f
-cwire_wl9 WL9 VSS 50f
-cwire_wl10 WL10 VSS 50f
-cwire_wl11 WL11 VSS 50f
-cwire_wl12 WL12 VSS 50f
-cwire_wl13 WL13 VSS 50f
-cwire_wl14 WL14 VSS 50f
-cwire_wl15 WL15 VSS 50f
+cwire_t1 T1 VSS 6f
+cwire_t2 T2 VSS 6f
+cwire_t3 T3 VSS 6f
+cwire_t4 T4 VSS 6f
+cwire_tb1 TB1 VSS 6f
+cwire_tb2 TB2 VSS 6f
+cwire_tb3 TB3 VSS 6f
+cwire_tb4 TB4 VSS 6f
 .ends nr_ctrl
