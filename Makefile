@@ -7,7 +7,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 PYTHON ?= python3
 READ_LOG := build/signoff/nouread.sim.array/spec/array/tt/post.log
 
-.PHONY: all netlists cases layout png read unit test clean
+.PHONY: all netlists cases layout png read unit test check clean
 
 all: netlists cases layout
 
@@ -121,17 +121,22 @@ unit:
 	$(PYTHON) -m unittest discover -s tests -v
 
 # The CPU time of each bench run is printed after the verdict, from the runs' logs. Command
-# benches print theirs in command.log.
-test: all unit
+# benches print theirs in command.log. The last line gives the CPU time of everything that
+# the target ran: the build, the unit tests, both configurations and their faults.
+test:
+	@$(PYTHON) tools/cputotal.py $(MAKE) --no-print-directory check
+
+check: all unit
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	@signoff run signoff/colcore.toml; core=$$?; \
 	  signoff run signoff/nouread.toml; status=$$?; \
-	  echo "== CPU time of each run"; \
+	  echo "== CPU time of each bench of nouread, all its runs"; \
 	  grep -H '^cpu_s = ' build/signoff/nouread/spec/*/*/run.log build/signoff/nouread/spec/*/*/command.log \
-	    | sed 's|build/signoff/nouread/spec/||; s|/run.log:| |; s|/command.log:| |'; \
-	  grep -h '^cpu_s = ' build/signoff/nouread/spec/*/*/run.log build/signoff/nouread/spec/*/*/command.log \
-	    | awk '{ total += $$3 } END { printf "total: %.1f CPU minutes in the benches of nouread\n", total / 60 }'; \
+	    | sed 's|build/signoff/nouread/spec/||; s|/.*= | |' \
+	    | awk '{ runs[$$1]++; cpu[$$1] += $$2; total += $$2 } \
+	      END { for (b in runs) printf "%-10s %4d runs %7.1f CPU minutes\n", b, runs[b], cpu[b] / 60; \
+	            printf "benches: %.1f CPU minutes in the benches of nouread\n", total / 60 }' | sort -k4 -rn; \
 	  [ $$core -ne 0 ] && exit $$core; exit $$status
 
 clean:

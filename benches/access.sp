@@ -8,6 +8,7 @@ Access time and pulse pairing, one unprogrammed cell in a loaded column
 .include spice/nr_column.sp
 .include benches/column_loads.sp
 .include benches/lot_macro.sp
+.include benches/row_loads.sp
 .include benches/standin_macro.sp
 
 * STIMULUS

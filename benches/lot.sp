@@ -6,6 +6,7 @@ Lot tracking: 20 kohm and 300 kohm cells at code 10 uA, consecutive reads in bot
 .include spice/nr_column.sp
 .include benches/column_loads.sp
 .include benches/lot_macro.sp
+.include benches/row_loads.sp
 .include benches/standin_macro.sp
 
 * STIMULUS
@@ -24,7 +25,9 @@ Vp0 psel0_in 0 {vdd}
 Vp1 psel1_in 0 {vdd}
 
 * TRIP REPLICA
-* The sense stage's schematic, since the drawn core is extracted flat
+* The margins are taken against the trip of this schematic sense stage, which draws its
+* own mismatch, not against column 0's, since the drawn core is extracted flat. They are
+* printed beside the error count and judge nothing.
 .include build/xschem/nr_sense.spice
 Vramp ramp 0 pwl(0 0 165n 1.4)
 xreplica ramp so_replica vdd 0 nr_sense
@@ -33,23 +36,25 @@ xreplica ramp so_replica vdd 0 nr_sense
 set num_threads=1
 option klu
 option method=gear
+* Bypassing unchanged devices moved no figure by more than 0.5% against 0.1 ns steps
+option bypass=1
 save v(vdd) v(clk) v(q0) v(xmacro.capclk) v(xmacro.xcol0.bl) v(ramp) v(so_replica)
 tran 0.2n 165n
 
 let half = v(vdd)[0] / 2
 let failures = 0
-let vt = -1
+let vt_replica = -1
 meas tran t_trip when v(so_replica)=half rise=1
 if t_trip > 0
-  meas tran vt find v(ramp) at=t_trip
+  meas tran vt_replica find v(ramp) at=t_trip
 else
   let failures = failures + 1
 end
 
 * READS
 let errors = 0
-let zero_margin_mv = 1e6
-let one_margin_mv = 1e6
+let zero_margin_replica_mv = 1e6
+let one_margin_replica_mv = 1e6
 let k = 1
 dowhile k <= 3
   let t_cap = -1
@@ -67,15 +72,15 @@ dowhile k <= 3
       let bit = 1
     end
     if k = 1 | k = 3
-      let margin = (vt - bl_cap) * 1000
-      if margin < zero_margin_mv
-        let zero_margin_mv = margin
+      let margin = (vt_replica - bl_cap) * 1000
+      if margin < zero_margin_replica_mv
+        let zero_margin_replica_mv = margin
       end
       let errors = errors + bit
     else
-      let margin = (bl_cap - vt) * 1000
-      if margin < one_margin_mv
-        let one_margin_mv = margin
+      let margin = (bl_cap - vt_replica) * 1000
+      if margin < one_margin_replica_mv
+        let one_margin_replica_mv = margin
       end
       let errors = errors + 1 - bit
     end
@@ -86,7 +91,7 @@ end
 
 * FIGURES
 if failures = 0
-  print errors zero_margin_mv one_margin_mv vt
+  print errors zero_margin_replica_mv one_margin_replica_mv vt_replica
 else
   print failures
 end

@@ -7,6 +7,7 @@ Access time of the macro for the model: code 10 uA, setting 3, one unprogrammed 
 .include spice/nr_column.sp
 .include benches/column_loads.sp
 .include benches/lot_macro.sp
+.include benches/row_loads.sp
 .include benches/standin_macro.sp
 
 * STIMULUS

@@ -8,6 +8,7 @@ Pulse fit and one-shot re-arm, three back-to-back reads per setting in a loaded 
 .include spice/nr_column.sp
 .include benches/column_loads.sp
 .include benches/lot_macro.sp
+.include benches/row_loads.sp
 .include benches/standin_macro.sp
 
 * STIMULUS

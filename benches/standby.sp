@@ -7,6 +7,7 @@ Standby current with the clock running, entered by EN falling in the middle of a
 .include spice/nr_column.sp
 .include benches/column_loads.sp
 .include benches/lot_macro.sp
+.include benches/row_whole.sp
 .include benches/standin_macro.sp
 
 * STIMULUS

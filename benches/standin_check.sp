@@ -9,6 +9,7 @@ Stand-in check: edges and bias excursions of the whole macro and the lot macro, 
 .include benches/column_macro.sp
 .include benches/column_loads.sp
 .include benches/lot_macro.sp
+.include benches/row_loads.sp
 
 * STIMULUS
 * The lot bench's: code 0 (10 uA), pulse setting 3, edges 1, 2 and 3 read rows 0, 1 and 0
@@ -54,7 +55,10 @@ save v(xmacro.rp) v(xmacro.rpb) v(xmacro.dis) v(xmacro.capclk) v(xmacro.wl0) v(x
 save v(xstandin.rp) v(xstandin.rpb) v(xstandin.dis) v(xstandin.capclk) v(xstandin.wl0) v(xstandin.wl1)
 save v(xmacro.vcl) v(xmacro.vbp) v(xstandin.vcl) v(xstandin.vbp)
 save v(xmacro.xcol0.bl) v(xstandin.xcol0.bl) v(xmacro.xcol1.bl) v(xstandin.xloads.bl)
-tran 0.2n 215n
+save v(xmacro.xctrl.wlen) v(xstandin.wlen) v(xmacro.xctrl.aq0) v(xstandin.aq0) v(xmacro.xctrl.an0) v(xstandin.an0)
+save v(xmacro.wl2) v(xstandin.wl2) v(xmacro.wl3) v(xstandin.wl3)
+* Steps of 0.05 ns, because an edge of 0.4 ns spans only two steps of 0.2 ns
+tran 0.05n 215n
 wrdata standin_waves.txt v(clk) v(xmacro.rp) v(xstandin.rp) v(xmacro.capclk) v(xstandin.capclk) v(xmacro.wl0) v(xstandin.wl0) v(xmacro.vcl) v(xstandin.vcl) v(xmacro.vbp) v(xstandin.vbp) v(xmacro.xcol1.bl) v(xstandin.xloads.bl) v(xmacro.xcol0.bl) v(xstandin.xcol0.bl)
 
 let half = v(vdd)[0] / 2
@@ -83,7 +87,12 @@ dowhile k <= 3
   if k = 2
     set wordline = wl1
   end
-  foreach line rp rpb dis capclk $wordline
+  foreach line rp rpb dis capclk $wordline wlen
+    set whole_node = xmacro.$line
+    strcmp inner $line wlen
+    if $inner = 0
+      set whole_node = xmacro.xctrl.$line
+    end
     let whole_rise = -1
     let whole_fall = -1
     let whole_up = -1
@@ -92,10 +101,10 @@ dowhile k <= 3
     let standin_fall = -1
     let standin_up = -1
     let standin_down = -1
-    meas tran whole_rise trig v(xmacro.$line) val=$&low rise=1 td=$&t_edge targ v(xmacro.$line) val=$&high rise=1 td=$&t_edge
-    meas tran whole_fall trig v(xmacro.$line) val=$&high fall=1 td=$&t_edge targ v(xmacro.$line) val=$&low fall=1 td=$&t_edge
-    meas tran whole_up when v(xmacro.$line)=half rise=1 td=$&t_edge
-    meas tran whole_down when v(xmacro.$line)=half fall=1 td=$&t_edge
+    meas tran whole_rise trig v($whole_node) val=$&low rise=1 td=$&t_edge targ v($whole_node) val=$&high rise=1 td=$&t_edge
+    meas tran whole_fall trig v($whole_node) val=$&high fall=1 td=$&t_edge targ v($whole_node) val=$&low fall=1 td=$&t_edge
+    meas tran whole_up when v($whole_node)=half rise=1 td=$&t_edge
+    meas tran whole_down when v($whole_node)=half fall=1 td=$&t_edge
     meas tran standin_rise trig v(xstandin.$line) val=$&low rise=1 td=$&t_edge targ v(xstandin.$line) val=$&high rise=1 td=$&t_edge
     meas tran standin_fall trig v(xstandin.$line) val=$&high fall=1 td=$&t_edge targ v(xstandin.$line) val=$&low fall=1 td=$&t_edge
     meas tran standin_up when v(xstandin.$line)=half rise=1 td=$&t_edge
@@ -138,9 +147,49 @@ dowhile k <= 3
     end
   end
 
+* ADDRESS LINES
+* A0 rises before read 2 and falls before read 3, so each line has one edge in each
+  if k > 1
+    foreach line aq0 an0
+      let whole_cross = -1
+      let standin_cross = -1
+      let whole_edge = -1
+      let standin_edge = -1
+      set direction = rise
+      strcmp falling $line an0
+      if k = 3
+        set direction = fall
+      end
+      if $falling = 0 & k = 2
+        set direction = fall
+      end
+      if $falling = 0 & k = 3
+        set direction = rise
+      end
+      meas tran whole_cross when v(xmacro.xctrl.$line)=half $direction=1 td=$&t_edge
+      meas tran standin_cross when v(xstandin.$line)=half $direction=1 td=$&t_edge
+      if whole_cross < t_edge | standin_cross < t_edge | whole_cross > t_end | standin_cross > t_end
+        echo "error: read $&k: the edge of $line missing"
+        let failures = failures + 1
+      else
+        let whole_edge = (whole_cross - whole_clock) * 1e12
+        let standin_edge = (standin_cross - standin_clock) * 1e12
+        let ratio = standin_edge / whole_edge
+        let deviation = 100 * abs(ratio - 1)
+        if deviation > worst_edge_pct
+          let worst_edge_pct = deviation
+        end
+        if deviation > 5
+          let outside = outside + 1
+        end
+        echo "read $&k $line delay ps: $&whole_edge $&standin_edge ratio $&ratio"
+      end
+    end
+  end
+
 * BIAS EXCURSIONS
 * Largest departure from the level at the clock edge, up to the next edge
-  foreach line vcl vbp
+  foreach line vcl vbp wl2 wl3
     meas tran whole_start find v(xmacro.$line) at=$&whole_clock
     meas tran whole_top max v(xmacro.$line) from=$&whole_clock to=$&t_end
     meas tran whole_bottom min v(xmacro.$line) from=$&whole_clock to=$&t_end

@@ -13,11 +13,23 @@ Xflop 0 so 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
 
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
 save v(vdd) v(bl) v(so)
-dc Vbl 0 1.2 0.5m
-wrdata tripmm_sweep.txt v(so)
+
+* COARSE SWEEP
+* A 10 mV sweep finds the trip, and a 0.25 mV sweep 30 mV either side of it resolves the
+* 4 to 5 mV transition
+dc Vbl 0 1.2 10m
+let supply = v(vdd)[0]
+let half = supply / 2
+let bl_coarse = -1
+meas dc bl_coarse when v(so)=$&half rise=1
+if bl_coarse < 0
+  echo "error: sense output never crossed in the coarse sweep"
+  let bl_coarse = 0.6
+end
+let bl_from = bl_coarse - 0.03
+let bl_to = bl_coarse + 0.03
+dc Vbl $&bl_from $&bl_to 0.25m
 
 * TRIP AND TRANSITION
 let supply = v(vdd)[0]

@@ -7,6 +7,7 @@ Wake-up from standby: one column's read current and the pulse width settling aft
 .include spice/nr_column.sp
 .include benches/column_loads.sp
 .include benches/lot_macro.sp
+.include benches/row_loads.sp
 .include benches/standin_macro.sp
 
 * STIMULUS

@@ -4,6 +4,41 @@
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + VDD VSS
 
+* TIMING AND BIAS
+xcore IBIAS EN CLK RE A0 A1 A2 A3 ICODE0 ICODE1 ICODE2 PSEL0 PSEL1
++ VBP VBC VCL RP RPB DIS CAPCLK T1 T2 T3 T4 TB1 TB2 TB3 TB4
++ AQ0 AQ1 AQ2 AQ3 AN0 AN1 AN2 AN3 WLEN VDD VSS nr_ctrlcore
+
+* ROWS
+xrow0 AN0 AN1 AN2 AN3 WLEN WL0 VDD VSS nr_row
+xrow1 AQ0 AN1 AN2 AN3 WLEN WL1 VDD VSS nr_row
+xrow2 AN0 AQ1 AN2 AN3 WLEN WL2 VDD VSS nr_row
+xrow3 AQ0 AQ1 AN2 AN3 WLEN WL3 VDD VSS nr_row
+xrow4 AN0 AN1 AQ2 AN3 WLEN WL4 VDD VSS nr_row
+xrow5 AQ0 AN1 AQ2 AN3 WLEN WL5 VDD VSS nr_row
+xrow6 AN0 AQ1 AQ2 AN3 WLEN WL6 VDD VSS nr_row
+xrow7 AQ0 AQ1 AQ2 AN3 WLEN WL7 VDD VSS nr_row
+xrow8 AN0 AN1 AN2 AQ3 WLEN WL8 VDD VSS nr_row
+xrow9 AQ0 AN1 AN2 AQ3 WLEN WL9 VDD VSS nr_row
+xrow10 AN0 AQ1 AN2 AQ3 WLEN WL10 VDD VSS nr_row
+xrow11 AQ0 AQ1 AN2 AQ3 WLEN WL11 VDD VSS nr_row
+xrow12 AN0 AN1 AQ2 AQ3 WLEN WL12 VDD VSS nr_row
+xrow13 AQ0 AN1 AQ2 AQ3 WLEN WL13 VDD VSS nr_row
+xrow14 AN0 AQ1 AQ2 AQ3 WLEN WL14 VDD VSS nr_row
+xrow15 AQ0 AQ1 AQ2 AQ3 WLEN WL15 VDD VSS nr_row
+.ends nr_ctrl
+
+* nr_row: one row's address decoder and wordline driver
+.subckt nr_row A0 A1 A2 A3 WLEN WL VDD VSS
+xdec A0 A1 A2 A3 VSS VSS VDD VDD SEL sky130_fd_sc_hd__and4_1
+xdrv SEL WLEN WL VDD VSS nr_wldrv
+.ends nr_row
+
+* nr_ctrlcore: clock gate, input registers, bias, pulse, line drivers and code decoder
+.subckt nr_ctrlcore IBIAS EN CLK RE A0 A1 A2 A3 ICODE0 ICODE1 ICODE2 PSEL0 PSEL1
++ VBP VBC VCL RP RPB DIS CAPCLK T1 T2 T3 T4 TB1 TB2 TB3 TB4
++ AQ0 AQ1 AQ2 AQ3 AN0 AN1 AN2 AN3 WLEN VDD VSS
+
 * CLOCK GATE
 * A plain AND cell, because a latch-based clock gate draws clock power in standby
 xclkg CLK EN VSS VSS VDD VDD CLKG sky130_fd_sc_hd__and2_1
@@ -21,24 +56,6 @@ xareg1 CLKG A1 VSS VSS VDD VDD AQ1 AN1 sky130_fd_sc_hd__dfxbp_1
 xareg2 CLKG A2 VSS VSS VDD VDD AQ2 AN2 sky130_fd_sc_hd__dfxbp_1
 xareg3 CLKG A3 VSS VSS VDD VDD AQ3 AN3 sky130_fd_sc_hd__dfxbp_1
 
-* ROW DECODER
-xdec0 AN0 AN1 AN2 AN3 VSS VSS VDD VDD SEL0 sky130_fd_sc_hd__and4_1
-xdec1 AQ0 AN1 AN2 AN3 VSS VSS VDD VDD SEL1 sky130_fd_sc_hd__and4_1
-xdec2 AN0 AQ1 AN2 AN3 VSS VSS VDD VDD SEL2 sky130_fd_sc_hd__and4_1
-xdec3 AQ0 AQ1 AN2 AN3 VSS VSS VDD VDD SEL3 sky130_fd_sc_hd__and4_1
-xdec4 AN0 AN1 AQ2 AN3 VSS VSS VDD VDD SEL4 sky130_fd_sc_hd__and4_1
-xdec5 AQ0 AN1 AQ2 AN3 VSS VSS VDD VDD SEL5 sky130_fd_sc_hd__and4_1
-xdec6 AN0 AQ1 AQ2 AN3 VSS VSS VDD VDD SEL6 sky130_fd_sc_hd__and4_1
-xdec7 AQ0 AQ1 AQ2 AN3 VSS VSS VDD VDD SEL7 sky130_fd_sc_hd__and4_1
-xdec8 AN0 AN1 AN2 AQ3 VSS VSS VDD VDD SEL8 sky130_fd_sc_hd__and4_1
-xdec9 AQ0 AN1 AN2 AQ3 VSS VSS VDD VDD SEL9 sky130_fd_sc_hd__and4_1
-xdec10 AN0 AQ1 AN2 AQ3 VSS VSS VDD VDD SEL10 sky130_fd_sc_hd__and4_1
-xdec11 AQ0 AQ1 AN2 AQ3 VSS VSS VDD VDD SEL11 sky130_fd_sc_hd__and4_1
-xdec12 AN0 AN1 AQ2 AQ3 VSS VSS VDD VDD SEL12 sky130_fd_sc_hd__and4_1
-xdec13 AQ0 AN1 AQ2 AQ3 VSS VSS VDD VDD SEL13 sky130_fd_sc_hd__and4_1
-xdec14 AN0 AQ1 AQ2 AQ3 VSS VSS VDD VDD SEL14 sky130_fd_sc_hd__and4_1
-xdec15 AQ0 AQ1 AQ2 AQ3 VSS VSS VDD VDD SEL15 sky130_fd_sc_hd__and4_1
-
 * WORDLINE TIMING
 * The wordline is held for two delay cells after DIS rises, so DIS clears the bitline first.
 * The kit's delay cells give only 0.2 to 0.4 ns each on a falling edge at tt.
@@ -48,24 +65,6 @@ xrpd3 RPD2 VSS VSS VDD VDD RPD3 sky130_fd_sc_hd__dlygate4sd3_1
 xrpd4 RPD3 VSS VSS VDD VDD RPD4 sky130_fd_sc_hd__dlygate4sd3_1
 xrpd5 RPD4 VSS VSS VDD VDD RPD5 sky130_fd_sc_hd__dlygate4sd3_1
 xwlen RP0 RPD5 VSS VSS VDD VDD WLEN sky130_fd_sc_hd__or2_2
-
-* WORDLINE DRIVERS
-xwl0 SEL0 WLEN WL0 VDD VSS nr_wldrv
-xwl1 SEL1 WLEN WL1 VDD VSS nr_wldrv
-xwl2 SEL2 WLEN WL2 VDD VSS nr_wldrv
-xwl3 SEL3 WLEN WL3 VDD VSS nr_wldrv
-xwl4 SEL4 WLEN WL4 VDD VSS nr_wldrv
-xwl5 SEL5 WLEN WL5 VDD VSS nr_wldrv
-xwl6 SEL6 WLEN WL6 VDD VSS nr_wldrv
-xwl7 SEL7 WLEN WL7 VDD VSS nr_wldrv
-xwl8 SEL8 WLEN WL8 VDD VSS nr_wldrv
-xwl9 SEL9 WLEN WL9 VDD VSS nr_wldrv
-xwl10 SEL10 WLEN WL10 VDD VSS nr_wldrv
-xwl11 SEL11 WLEN WL11 VDD VSS nr_wldrv
-xwl12 SEL12 WLEN WL12 VDD VSS nr_wldrv
-xwl13 SEL13 WLEN WL13 VDD VSS nr_wldrv
-xwl14 SEL14 WLEN WL14 VDD VSS nr_wldrv
-xwl15 SEL15 WLEN WL15 VDD VSS nr_wldrv
 
 * WORDLINE-READY REPLICA
 * A dummy driver with one row's gate load, sixteen select devices as in the columns,
@@ -137,4 +136,4 @@ cwire_tb1 TB1 VSS 6f
 cwire_tb2 TB2 VSS 6f
 cwire_tb3 TB3 VSS 6f
 cwire_tb4 TB4 VSS 6f
-.ends nr_ctrl
+.ends nr_ctrlcore
