@@ -118,12 +118,26 @@ def trip_voltage(waves, vdd):
     return value_at(time, column(waves, "ramp"), found[0])
 
 
+def q_settled(waves, vdd, start, stop):
+    """Last time any Q output crosses mid-supply between start and stop, or None."""
+    time = waves["time"]
+    last = None
+    for c in range(BITS):
+        values = column(waves, f"q{c}")
+        for rising in (True, False):
+            for t in crossings(time, values, vdd / 2, rising):
+                if start < t < stop and (last is None or t > last):
+                    last = t
+    return last
+
+
 def check_reads(waves, expected, vdd, trip):
     """Compare each captured word with its expected bits.
 
     Read k (1 to 16) is registered on clock edge k, reads word k-1 and is sampled just
     before edge k+1. Margins are each bitline against the trip voltage at the capture
-    edge, positive when the bit reads right.
+    edge, positive when the bit reads right. Q is valid once its last output has crossed
+    mid-supply after edge k, and q_valid is the latest of those times over the reads.
     """
     time = waves["time"]
     edges = clock_edges(waves, vdd)
@@ -131,7 +145,8 @@ def check_reads(waves, expected, vdd, trip):
     words = len(expected)
     if len(edges) < words + 2:
         raise WaveformError(f"{len(edges)} clock edges, {words + 2} needed")
-    result = {"errors": 0, "margin": None, "zero_margin": None, "wl_after": None, "words": []}
+    result = {"errors": 0, "margin": None, "zero_margin": None, "wl_after": None,
+              "q_valid": None, "words": []}
     for k in range(1, words + 1):
         start, sample = edges[k], edges[k + 1] - 0.3e-9
         capture = [t for t in captures if start < t < edges[k + 1]]
@@ -157,6 +172,12 @@ def check_reads(waves, expected, vdd, trip):
             raise WaveformError(f"read {k}: wordline {row} never fell after capture")
         after = falls[0] - capture[0]
         result["wl_after"] = after if result["wl_after"] is None else min(result["wl_after"], after)
+        settled = q_settled(waves, vdd, start, edges[k + 1])
+        if settled is not None:
+            worst = result["q_valid"]
+            result["q_valid"] = settled - start if worst is None else max(worst, settled - start)
+    if result["q_valid"] is None:
+        raise WaveformError("no Q output changed in any read")
     result["idd"] = -average(time, column(waves, "i(vddm)"), edges[1], edges[words + 1])
     return result
 
@@ -194,6 +215,7 @@ def figures(folder, pattern, vdd):
         "zero_margin_mv": 1e3 * min(read["zero_margin"] for read in reads),
         "vt_v": trip,
         "wl_after_capture_ns": 1e9 * min(read["wl_after"] for read in reads),
+        "q_valid_ns": 1e9 * max(read["q_valid"] for read in reads),
         "idd_ua": 1e6 * idd,
         "power_mw": 1e3 * idd * vdd,
         "rp_ones_ns": 1e9 * ones,

@@ -31,18 +31,21 @@ def square(time, rises, width, high=VDD):
 
 
 def synthetic_run(expected, one_level=1.0, zero_level=0.1, wrong=None, idd=250e-6,
-                  wl_delay=2e-9, capture_delay=12e-9):
+                  wl_delay=2e-9, capture_delay=12e-9, late=None):
     """Waveforms of 16 reads with known answers.
 
     Edge k is at 10 ns + k periods, the capture edge capture_delay after it, and the
     wordline of the row read falls wl_delay after the capture edge. Q is set right after
-    each capture. wrong = (read, column) flips one captured bit.
+    each capture. wrong = (read, column) flips one captured bit, and late = (read, delay)
+    moves that read's Q change by delay.
     """
     words = len(expected)
     stop = 10e-9 + (words + 1.5) * PERIOD
     time = [i * STEP for i in range(int(stop / STEP))]
     edges = [10e-9 + k * PERIOD for k in range(words + 2)]
     captures = [edges[k] + capture_delay for k in range(1, words + 1)]
+    changes = [capture + (late[1] if late and late[0] == k else 0.0)
+               for k, capture in enumerate(captures, start=1)]
     waves = {"time": time, "clk": square(time, edges, PERIOD / 2)}
     waves["xmacro.capclk"] = square(time, captures, 5e-9)
     waves["i(vddm)"] = [-idd] * len(time)
@@ -55,7 +58,7 @@ def synthetic_run(expected, one_level=1.0, zero_level=0.1, wrong=None, idd=250e-
     for c in range(16):
         q, line = [], []
         for t in time:
-            k = max([i for i, capture in enumerate(captures, start=1) if capture <= t], default=0)
+            k = max([i for i, change in enumerate(changes, start=1) if change <= t], default=0)
             bit = expected[k - 1][c] if k else 0
             if wrong and wrong[0] == k and wrong[1] == c:
                 bit = 1 - bit
@@ -120,6 +123,32 @@ class Reads(unittest.TestCase):
                                0.1, delta=0.01)
         self.assertAlmostEqual(readcheck.check_reads(high_zeros, expected, VDD, 0.6)["margin"],
                                0.15, delta=0.01)
+
+    def test_q_valid_after_the_edge(self):
+        expected = checkerboard()
+        result = readcheck.check_reads(synthetic_run(expected), expected, VDD, 0.6)
+        self.assertAlmostEqual(result["q_valid"], 12e-9, delta=0.2e-9)
+        later = synthetic_run(expected, capture_delay=20e-9)
+        self.assertAlmostEqual(readcheck.check_reads(later, expected, VDD, 0.6)["q_valid"],
+                               20e-9, delta=0.2e-9)
+
+    def test_q_valid_is_the_latest_read(self):
+        expected = checkerboard()
+        for read in (2, 15):
+            late = synthetic_run(expected, late=(read, 3e-9))
+            early = synthetic_run(expected, late=(read, -3e-9))
+            self.assertAlmostEqual(readcheck.check_reads(late, expected, VDD, 0.6)["q_valid"],
+                                   15e-9, delta=0.2e-9)
+            self.assertAlmostEqual(readcheck.check_reads(early, expected, VDD, 0.6)["q_valid"],
+                                   12e-9, delta=0.2e-9)
+
+    def test_q_that_never_changes_fails(self):
+        expected = checkerboard()
+        waves = synthetic_run(expected)
+        for c in range(16):
+            waves[f"q{c}"] = [0.0] * len(waves["time"])
+        with self.assertRaises(readcheck.WaveformError):
+            readcheck.check_reads(waves, expected, VDD, 0.6)
 
     def test_wordline_before_capture_fails(self):
         expected = checkerboard()
