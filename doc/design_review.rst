@@ -179,3 +179,38 @@ Findings of the review of the first whole circuit
      - The README states that the macro has no feedback amplifier and no self-biased
        node. The boost added to nr_bias is a timed switch, not a loop.
      - wake bench, row ``wake_time``.
+
+Findings of the review of the drawn core, model and sequencer
+-------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test
+   * - R16
+     - Of the planted analog faults, two edited the drawing of the column core and one
+       a schematic that only LVS saw. No slip in a circuit was caught by a bench, and
+       none moved a figure of the model.
+     - Blocks the specification's faults
+     - Two slips in the xschem schematics are planted in ``signoff/nouread.toml`` and
+       rebuilt by ``make netlists``. The first delay-line MIM capacitor of nr_pulse at
+       half its area shortens every read pulse, and the pulse widths are parameters of
+       the model. The sense PMOS drawn at the size of its NMOS loses the skew of
+       nr_sense.
+     - ``tests/faults/delay_cap_half.patch``: access bench, row ``pulse_pairing``,
+       1.07 at fs against at least 1.3. ``tests/faults/sense_skew_lost.patch``: trip
+       bench, row ``sense_trip``, 0.81 V at tt, 0.88 V at ff and 0.83 V at fs against
+       at most 0.80 V.
+   * - R18
+     - The flow gave the sequencer's Q input a 5 ns input delay, while Q settles about
+       16 ns after the registering clock edge at PSEL 1 and ss.
+     - Minor
+     - The setup-side input delay of Q is the Q-valid time that the array40 bench
+       measures at ss, 15.92 ns.
+     - array40 bench, figure ``q_valid_ns``. flow bench, rows ``flow_setup`` and
+       ``flow_hold``.

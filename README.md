@@ -213,7 +213,7 @@ rtl/nouread_seq.sv reads the whole store after reset and shifts it out to the ac
 N_WAKE (256 by default) must be at least twice the worst wake time that the wake bench measures, 2.91 us at ss, so at least 117 cycles at 20 MHz and 233 at 40 MHz.
 
 - The seq bench (benches/tb_seq.sv) runs the sequencer on the model with the tt parameters (tests/cases/model_tt.params) and a pseudo-random pattern (tests/cases/seq_pattern.txt), and compares every word shifted out (rows seq_bench and seq_walk). The reset bench (benches/tb_reset.sv) counts unknown outputs from reset to past EN rising (row seq_reset). `make seq` and `make reset` run them.
-- `make flow` runs the stock OpenROAD flow of $FLOW_HOME on the sequencer (flow/config.mk, platform sky130hd, corners slow and fast, a 25 ns clock and a 5% derate) into build/flow, and benches/flow.py reads the route violations and the worst setup and hold slack of each corner (rows flow_route, flow_setup and flow_hold). The routed netlist is build/flow/results/sky130hd/nouread_seq/base/6_final.v.
+- `make flow` runs the stock OpenROAD flow of $FLOW_HOME on the sequencer (flow/config.mk, platform sky130hd, corners slow and fast, a 25 ns clock and a 5% derate) into build/flow, and benches/flow.py reads the route violations and the worst setup and hold slack of each corner (rows flow_route, flow_setup and flow_hold). The routed netlist is build/flow/results/sky130hd/nouread_seq/base/6_final.v. Q arrives with the macro's Q-valid time as its setup-side input delay, 15.92 ns, which the array40 bench prints as q_valid_ns at ss (PSEL 1, the slowest setting at 40 MHz). The other inputs and the outputs keep a budget of a fifth of the clock.
 - `make startup` routes a copy of the sequencer with N_WAKE = 100, converts its routed netlist to kit cells (tools/verilog_spice.py) and runs it with the macro on transistors at tt from standby through the walk. All sixteen words matched, in about 99 CPU minutes (doc/startup.md).
 
 ## Building and testing
@@ -226,6 +226,21 @@ The project needs the sky130A kit in `$PDK_ROOT`, xschem, ngspice, Magic, Netgen
 - `signoff sim crossings/nouread_crossings.toml BENCH --corner C` runs a bench at the crossing corners that the sign-off corners leave out (doc/crossings.md).
 - `make plots` runs the curves bench at tt and the access and delay benches at every corner into build/plots, and draws doc/code_current.png, doc/access_time.png, doc/pulse_width.png and, from the thresholds of `make model-records`, doc/threshold.png (tools/plots.py, which needs matplotlib).
 - `make test` runs the unit tests of the project's measurement scripts, prints `signoff/pending`, runs `signoff run signoff/colcore.toml` and `signoff run signoff/nouread.toml` whole, and prints the CPU time of each bench run and their total. CI (`.ci/run`) runs the same with an empty HOME.
+
+### Planted faults
+
+Each planted fault is a patch in tests/faults/ whose first lines say what it breaks. signoff applies it to a copy of the project, runs the build step of its entry and reruns the named row or check at every corner of that row, and the fault must make it fail.
+
+| Patch | Configuration | Slip | Caught by |
+|---|---|---|---|
+| select_via_missing | colcore | the via from the select drains up to the bitline left out of the drawing | lvs |
+| unit_always_on | colcore | the sixth DAC unit's gate on VBP in the schematic | lvs |
+| unit_source_short | colcore | the unit source drawn 1 um long instead of 2 um | read_current, about 34 uA at code 14 |
+| delay_cap_half | nouread | the first delay-line MIM capacitor of nr_pulse at half its area (1.69 by 0.845 um) | pulse_pairing, 1.07 at fs |
+| sense_skew_lost | nouread | the sense PMOS drawn at the size of its NMOS (W=2 L=0.15) | sense_trip, 0.81 V at tt, 0.88 V at ff and 0.83 V at fs |
+| seq_last_word | nouread | the walk ends after fifteen words | seq_walk |
+
+The delay-line slip shortens every read pulse by 2.2 to 3.6 ns over the corners, so it also moves the pulse widths that the model takes as its parameters. The figures of the two schematic slips come from the access and trip benches on a patched copy of commit 56cbfd2, where the same benches read 1.84 and 0.58 to 0.61 V without them.
 
 | Path | Contents |
 |---|---|

@@ -110,3 +110,11 @@ After these runs the waveforms of the two benches whose steps had changed were r
 ## One-shot cleared by a runt
 
 In the CI run of commit 2798cff the access bench at sf read a 17.3 ns pulse at code 18 uA on setting 0, where code 16 uA on the same setting read 10.0 ns. The waveforms showed the tap of the delay line high for only about 0.2 ns: it cleared RP0, RP0 reset the delay line at once, and the tap fell again before both latches of the one-shot flop (sky130_fd_sc_hd__dfrtp_1) had reset. With CLK still high the slave followed the master back to 1, the line ran a second time, and its second tap ended the pulse. The same deck run without signoff's `ngbehavior=hsa` gave 10.0 ns, so the case sat on a knife edge. The clear now goes through an AND gate with a delayed copy of itself (sky130_fd_sc_hd__dlygate4sd3_1), so the flop's reset stays low about 0.4 ns past the tap's fall, for 0.93 ns in all at that corner. The code 18 pulse at sf now reads 10.1 ns, the pulse widths of the delay bench moved by about 0.1 ns, and clear_after_line, clear_release, width_repeat and pulse_fit are still met at every corner (1.02 ns, 9.13 ns, 1.09% and 28.8 ns at their worst).
+
+## Flow timed Q against a fixed budget
+
+The flow gave every input of the sequencer, Q among them, an input delay of a fifth of the 25 ns clock (5 ns). On the array40 bench at ss (PSEL 1, code 14 uA, run of this branch at 06ee67e) the last Q output crosses mid-supply 15.92 ns after the clock edge that registers the read, so the setup check on Q was about 11 ns optimistic. The array benches now print that time as q_valid_ns, and flow/constraint.sdc takes it as the setup-side input delay of Q. The hold side keeps 5 ns, because Q holds its old word until RP falls, 7.7 ns after the edge at the earliest (PSEL 0 at fs on the access bench). A run of `make flow` on this branch at 31e72a6 gave no route violation, a setup slack of 8.04 ns at the slow corner, on the path from q[2] to the shift register, and a hold slack of 0.093 ns at the fast corner, on a path from the shift register to itself.
+
+## Planted sense slip inside the row
+
+The first slip planted in nr_sense for sense_trip was its PMOS at minimum length (W=0.42 L=0.15). The trip bench read 0.72 V at tt and 0.69 V at sf, inside the 0.40 to 0.80 V of the row, because the W=2 NMOS still outweighs the narrow PMOS. The planted slip is now the PMOS drawn at the size of its NMOS (W=2 L=0.15), which reads 0.81 V at tt, 0.88 V at ff and 0.83 V at fs. For the delay line, the first capacitor at half its area (1.69 by 0.845 um) took setting 0 at fs to 1.07 times the access time, and a quarter of its area to 0.78, so the half-area slip was kept.
