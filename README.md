@@ -240,7 +240,7 @@ Each planted fault is a patch in tests/faults/ whose first lines say what it bre
 | sense_skew_lost | nouread | the sense PMOS drawn at the size of its NMOS (W=2 L=0.15) | sense_trip, 0.81 V at tt, 0.88 V at ff and 0.83 V at fs |
 | seq_last_word | nouread | the walk ends after fifteen words | seq_walk |
 
-The delay-line slip shortens every read pulse by 2.2 to 3.6 ns over the corners, so it also moves the pulse widths that the model takes as its parameters. The figures of the two schematic slips come from the access and trip benches on a patched copy of commit 56cbfd2, where the same benches read 1.84 and 0.58 to 0.61 V without them.
+The delay-line slip shortens every read pulse by 2.2 to 3.6 ns over the corners, so it also moves the pulse widths that the model takes as its parameters. The figures of the two schematic slips come from the access and trip benches on a patched copy of commit 56cbfd2, where the same benches read 1.84 and 0.58 to 0.61 V without them. On a machine loaded by other runs, signoff's own run of delay_cap_half took 334 CPU s over the five corners of the access bench, and the trip bench took 84 to 120 CPU s a corner under sense_skew_lost.
 
 | Path | Contents |
 |---|---|
