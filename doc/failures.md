@@ -118,3 +118,13 @@ The flow gave every input of the sequencer, Q among them, an input delay of a fi
 ## Planted sense slip inside the row
 
 The first slip planted in nr_sense for sense_trip was its PMOS at minimum length (W=0.42 L=0.15). The trip bench read 0.72 V at tt and 0.69 V at sf, inside the 0.40 to 0.80 V of the row, because the W=2 NMOS still outweighs the narrow PMOS. The planted slip is now the PMOS drawn at the size of its NMOS (W=2 L=0.15), which reads 0.81 V at tt, 0.88 V at ff and 0.83 V at fs. For the delay line, the first capacitor at half its area (1.69 by 0.845 um) took setting 0 at fs to 1.07 times the access time, and a quarter of its area to 0.78, so the half-area slip was kept.
+
+## CI over its CPU budget on a slower machine
+
+On another machine the CI run of commit 6d13cfb took 308.8 CPU minutes in the nouread benches, where the runs of the same commits here gave 167.8 to 205.5, and array_cpu failed. The budget is now 120 CPU minutes for everything that `make test` runs, in the slower of two runs. A copy of each long deck with `rusage all` after every transient, run at tt on commit 6d13cfb, showed that device evaluation takes about 70% of every run and that the benches at 0.2 ns steps are bound by that step limit: the lot bench's 165 ns took 1283 time points, 25 in every 5 ns of the run and about 40 more around each edge. The changes below were each compared with the same deck at half its step limit, at tt and at the bench's slowest corner.
+
+1. The lot bench (and the access, pulse and wake benches, which use the same macro) held all sixteen rows of the control, though rows 2 to 15 never rise. They now stand in as lumps of their decoders and driver input stages, with an output stage for each idle wordline (doc/standin.md). The lot deck fell from 5489 to 4433 equations and, run beside the old one, from 20.7 to 16.4 s of analysis. A first stand-in that shared one node among seven idle wordlines was not kept, since the wordline next to the read row moved by a seventh of what it does in the whole macro.
+2. The lot bench now bypasses devices whose terminal voltages have not moved (`option bypass=1`), which cut its analysis time by a further 35 to 40%. On the nominal runs of this change the figures at tt were 411.97 mV, 831.76 mV and 0.62945 V (zero margin, one margin and replica trip), against 412.71 mV, 836.76 mV and 0.62942 V at 0.1 ns steps (0.6% at most) and 412.91 mV, 837.16 mV and 0.62947 V without the bypass. At ss they were 424.50, 751.35 and 0.63985 against 424.82, 750.87 and 0.63986 at 0.1 ns steps. The same option was tried on other benches and not kept: on the access bench it moved the access time at 10 uA by 1.0% and the width at setting 1 by 1.3%, on the pulse bench it moved width_repeat from 0.51% to 1.44%, on the dac bench current_accuracy from 6.07% to 6.58%, on the spread bench the in-pulse error from 5.35% to 5.59% with no gain, and on the array bench the supply current by 2.4%. Bypassed devices keep their last currents, so currents and sharp timing move.
+3. Larger steps on the lot bench were tried and not kept. With a 0.5 ns limit and the bypass the run took 935 points in place of 1305, but the one margin read 828.8 mV against 842.0 mV at 0.25 ns (1.6%), because the capture edge moved by 0.47 ns with the pulse generator's ramps while the 300 kohm bitline still rose at about 28 mV/ns. A lower truncation tolerance with 1 ns steps (trtol 1, 2 or 3) took 1211 to 2032 points and more iterations, so it saved nothing.
+4. The trip bench swept BL in 1 mV steps and took 5 ps transient steps, 64 to 88 CPU s a corner. It now sweeps in 10 mV steps and takes 20 ps steps. At tt every figure was within 0.45% of the same deck at 5 mV and 10 ps, and at ss within 0.15%, apart from the select device's off current per device (1.2 to 1.3 fA), which lies below the simulator's absolute current tolerance of 1 pA and moves by up to 6% between any two step settings. The run took 16 to 19 CPU s.
+5. The tripmm bench swept BL from 0 to 1.2 V in 0.5 mV steps. It now finds the trip in a 10 mV sweep and resolves the transition in a 0.25 mV sweep 30 mV either side of it. At tt the trip reads 0.60969 V as before and the transition width 4.476 mV against 4.468 mV in the old sweep and 4.461 mV in a whole sweep at 0.25 mV; a whole sweep at 1 mV would have read 4.66 mV. At fs the new sweep reads 0.5962 V and 4.838 mV, and with a 0.125 mV fine sweep 0.5962 V and 4.834 mV.
