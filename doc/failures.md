@@ -128,3 +128,22 @@ On another machine the CI run of commit 6d13cfb took 308.8 CPU minutes in the no
 3. Larger steps on the lot bench were tried and not kept. With a 0.5 ns limit and the bypass the run took 935 points in place of 1305, but the one margin read 828.8 mV against 842.0 mV at 0.25 ns (1.6%), because the capture edge moved by 0.47 ns with the pulse generator's ramps while the 300 kohm bitline still rose at about 28 mV/ns. A lower truncation tolerance with 1 ns steps (trtol 1, 2 or 3) took 1211 to 2032 points and more iterations, so it saved nothing.
 4. The trip bench swept BL in 1 mV steps and took 5 ps transient steps, 64 to 88 CPU s a corner. It now sweeps in 10 mV steps and takes 20 ps steps. At tt every figure was within 0.45% of the same deck at 5 mV and 10 ps, and at ss within 0.15%, apart from the select device's off current per device (1.2 to 1.3 fA), which lies below the simulator's absolute current tolerance of 1 pA and moves by up to 6% between any two step settings. The run took 16 to 19 CPU s.
 5. The tripmm bench swept BL from 0 to 1.2 V in 0.5 mV steps. It now finds the trip in a 10 mV sweep and resolves the transition in a 0.25 mV sweep 30 mV either side of it. At tt the trip reads 0.60969 V as before and the transition width 4.476 mV against 4.468 mV in the old sweep and 4.461 mV in a whole sweep at 0.25 mV; a whole sweep at 1 mV would have read 4.66 mV. At fs the new sweep reads 0.5962 V and 4.838 mV, and with a 0.125 mV fine sweep 0.5962 V and 4.834 mV.
+
+## Wiring counted twice
+
+spice/nr_ctrl.sp added 50 fF to RP, RPB, DIS, T1 to T4, TB1 to TB4 and every wordline, an estimate of sixteen 20 um crossings, after the extracted cores already carried those crossings (RP 263 fF and each wordline 40 to 43 fF over sixteen cores). Each wordline carried about twice its drawn load, and the wordline-ready replica carried none, so RP could rise before the addressed wordline was fully up. nr_ctrl now keeps only the wiring outside the cores, 6 fF on each line from the control to column 0 (about 40 um) and 50 fF on CAPCLK along the row of flops (about 330 um), and the replica carries 42 fF, one extracted wordline. The trip bench's wordline carries the same 42 fF in place of a 20 fF estimate. The rows that moved, from runs of every corner on commit 6d13cfb (before) and commit 56cbfd2 (after), with the array, dac, access, pulse and trip benches as they stood then:
+
+| Row | Before, tt / ss / ff / sf / fs | After, tt / ss / ff / sf / fs |
+|---|---|---|
+| access_time (ns) | 2.963 / 3.138 / 2.839 / 2.155 / 4.033 | 3.010 / 3.206 / 2.890 / 2.148 / 4.081 |
+| pulse_pairing (ratio) | 3.331 / 4.350 / 2.973 / 5.793 / 1.928 | 3.344 / 4.080 / 2.824 / 5.452 / 1.839 |
+| pulse_fit (ns) | 22.63 / 28.82 / 20.18 / 27.95 / 17.58 | 22.47 / 28.58 / 20.09 / 27.83 / 17.44 |
+| read_power (mW) | 0.5521 / 0.4730 / 0.6596 / 0.6281 / 0.4872 | 0.5432 / 0.4653 / 0.6493 / 0.6176 / 0.4799 |
+| supply_current (uA, row at tt) | 306.7 / 292.0 / 333.1 / 317.2 / 300.7 | 301.8 / 287.2 / 327.9 / 311.9 / 296.3 |
+| current_accuracy (%) | 6.072 / 7.170 / 7.848 / 6.174 / 9.016 | 6.146 / 6.887 / 6.975 / 5.876 / 8.443 |
+| bias_kick (mV) | 3.801 / 3.788 / 2.975 / 4.071 / 2.224 | 3.801 / 3.788 / 2.900 / 4.071 / 2.109 |
+| pattern_pulse (%) | 0.538 / 0.045 / 0.284 / 0.291 / 0.038 | 0.460 / 0.004 / 1.169 / 0.174 / 0.113 |
+| wordline_hold (ns) | 2.108 / 2.758 / 1.673 / 1.913 / 2.744 | 1.937 / 2.588 / 1.530 / 1.775 / 2.470 |
+| wordline_rise (ns) | 0.339 / 0.456 / 0.286 / 0.348 / 0.336 | 0.530 / 0.719 / 0.445 / 0.542 / 0.526 |
+
+The supply falls by about 5 uA, the share of the 50 fF lines' charge. The wordline rise grows with its doubled wire, and each read starts about 0.05 ns later because the replica now waits for a loaded wordline, which shortens wordline_hold. Every row is still met, and bias_kick stays open.
