@@ -146,4 +146,4 @@ spice/nr_ctrl.sp added 50 fF to RP, RPB, DIS, T1 to T4, TB1 to TB4 and every wor
 | wordline_hold (ns) | 2.108 / 2.758 / 1.673 / 1.913 / 2.744 | 1.937 / 2.588 / 1.530 / 1.775 / 2.470 |
 | wordline_rise (ns) | 0.339 / 0.456 / 0.286 / 0.348 / 0.336 | 0.530 / 0.719 / 0.445 / 0.542 / 0.526 |
 
-The supply falls by about 5 uA, the share of the 50 fF lines' charge. The wordline rise grows with its doubled wire, and each read starts about 0.05 ns later because the replica now waits for a loaded wordline, which shortens wordline_hold. Every row is still met, and bias_kick stays open.
+The supply falls by about 5 uA, the share of the 50 fF lines' charge. The trip bench's wordline rise grows with its doubled wire. In the macro each wordline now carries half the load it did, so it falls sooner after the capture edge and wordline_hold shrinks by 0.14 to 0.27 ns. Every row is still met, and bias_kick stays open.
