@@ -89,8 +89,9 @@ model-records:
 # START-UP ON TRANSISTORS
 # The routed sequencer wakes the macro from standby and walks every word at tt, outside CI
 # (doc/startup.md). At N_WAKE = 256 the run would take almost three CPU hours, so a copy
-# with a shorter wait is routed by the same flow script into build/startup/flow.
-STARTUP_WAKE := 100
+# with a shorter wait is routed by the same flow script into build/startup/flow. 120 cycles
+# at 20 MHz keep N_WAKE's rule, twice the wake time of 2.91 us at ss.
+STARTUP_WAKE := 120
 STARTUP_ROUTED := build/startup/flow/results/sky130hd/nouread_seq/base/6_final.v
 STARTUP_STAMP := build/startup/flow/n_wake_$(STARTUP_WAKE)
 STARTUP_RUN := build/startup/sim/spec/startup/tt

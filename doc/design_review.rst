@@ -36,8 +36,8 @@ Findings of the first review
      - Blocks the start-up walk
      - A 4 us wake budget, and a sequencer wait of at least twice the measured wake
        time. A timed boost in nr_bias pulls VBP and VBC down for about 1 us after EN
-       rises, and the reference diode sets the final values. The sequencer is not
-       built yet.
+       rises, and the reference diode sets the final values. The sequencer
+       (rtl/nouread_seq.sv) waits N_WAKE cycles after EN rises.
      - wake bench at ss and fs, code 18 uA, row ``wake_time``.
    * - R3
      - tt, EN low. With VBP tied high while the reference still takes IBIAS, the
@@ -102,9 +102,10 @@ Cases of the second reading
        read on the next clock.
      - Risks reads after a code change
      - ICODE may change only while EN is low, so the wake-up wait always follows a
-       code change. The port table states it. The model, which must hold Q invalid
-       after such a change, is not built yet.
-     - Listed in ``signoff/pending`` until the model exists.
+       code change. The port table states it. The model holds Q unknown for its wake
+       time after an ICODE change with EN high.
+     - The model's port-rule test (tests/cases/tb_model_rules.sv, run by
+       tests/test_nouread_model.py).
    * - C2
      - fs, 1.62 V, 100 C. The plan left 40 mV for the dump to take over a unit's
        current at 1.1 V, against over 100 mV needed.
@@ -121,7 +122,8 @@ Cases of the second reading
        in column 0 and the other select sources grounded, so RP, DIS, the capture
        clock, the wordlines and VBP carry all sixteen columns. The lot bench keeps the
        control and column 0 whole and lumps the other fifteen columns' devices into
-       one stand-in, whose edges and bias excursions match the whole macro's
+       one stand-in, and stands in for the decoders and driver input stages of the
+       idle rows 2 to 15; the edges and bias excursions match the whole macro's
        (doc/standin.md).
      - lot, access, pulse, standby and wake benches.
 
