@@ -54,8 +54,9 @@ read: all
 reset:
 	$(PYTHON) benches/logic.py reset
 
+# The seq bench runs the model's block simulations at tt for its parameters
 seq:
-	$(PYTHON) benches/logic.py seq
+	signoff sim signoff/nouread.toml seq --corner tt --out build/logic/seq
 
 # Routed netlist: build/flow/results/sky130hd/nouread_seq/base/6_final.v
 flow:

@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import model
+
 ROOT = Path(__file__).resolve().parent.parent
 
 BENCHES = {
@@ -17,8 +19,9 @@ BENCHES = {
     "seq": {
         "top": "tb_seq",
         "sources": ["benches/tb_seq.sv", "rtl/nouread_seq.sv", "model/nouread_model.sv"],
-        "plusargs": ["+params=tests/cases/model_tt.params", "+pattern=tests/cases/seq_pattern.txt"],
-        "figures": ["failures", "words_checked"],
+        "plusargs": ["+pattern=tests/cases/seq_pattern.txt"],
+        "figures": ["failures", "words_checked", "n_wake", "n_wake_least"],
+        "model": True,
     },
 }
 
@@ -60,7 +63,7 @@ def run(command, log):
     return done.stdout
 
 
-def simulate(name, folder, sources=None):
+def simulate(name, folder, sources=None, plusargs=()):
     """Compile and run one Icarus bench in folder, and return its output and figures."""
     bench = BENCHES[name]
     sources = sources or bench["sources"]
@@ -68,8 +71,25 @@ def simulate(name, folder, sources=None):
     image = folder / f"{name}.vvp"
     with open(folder / f"{name}.log", "w") as log:
         run(["iverilog", "-g2012", "-s", bench["top"], "-o", str(image)] + [str(s) for s in sources], log)
-        output = run(["vvp", "-n", str(image)] + bench["plusargs"], log)
+        output = run(["vvp", "-n", str(image)] + bench["plusargs"] + list(plusargs), log)
     return output, read_figures(output, bench["figures"])
+
+
+def model_parameters(folder):
+    """The model's parameter file, from the block runs of the model bench in this run."""
+    try:
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        raise BenchError(f"no corner to simulate the blocks at: {error}") from None
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        values, _ = model.block_runs(folder, header, netlist, vdd)
+    except (model.BenchError, OSError) as error:
+        raise BenchError(str(error)) from None
+    params = folder / "model.params"
+    model.write_parameters(params, values, f"Block runs of bench seq at corner {corner}")
+    return params
 
 
 def main(argv):
@@ -79,11 +99,13 @@ def main(argv):
     name = argv[1]
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic" / name))
     try:
-        output, _ = simulate(name, folder)
+        plusargs = [f"+params={model_parameters(folder)}"] if BENCHES[name].get("model") else []
+        output, _ = simulate(name, folder, plusargs=plusargs)
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(output, end="")
+    model.print_deck_cpu()
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
     return 0

@@ -1,7 +1,11 @@
-Access time of the macro for the model: code 10 uA, setting 3, one unprogrammed cell
+Access and threshold runs of the macro for the model, each code on its setting
 
-.param period=50n r_row0=1G r_row1=1G
-.param p={period}
+* The model bench gives the run length of each code (stop10 to stop18). With access = 1 the
+* deck reads an unprogrammed cell at every code, and with sweep = 1 it searches each swept
+* code's threshold grid, given by its least resistance (base10, base18), the ratio between
+* steps and the number of points.
+.param r_row0=1G r_row1=1G
+.param ic0=0 ic1=0 ic2=0 ps0=1 ps1=1
 .include benches/common.sp
 .include spice/nr_ctrl.sp
 .include spice/nr_column.sp
@@ -10,56 +14,140 @@ Access time of the macro for the model: code 10 uA, setting 3, one unprogrammed 
 .include benches/standin_macro.sp
 
 * STIMULUS
-* As the first run of the access bench: edge 0 flushes the one-shot and edge 1 reads row 0
-Vclk clk_in 0 pulse(0 {vdd} {0.2*p} 100p 100p {0.5*p-100p} {p})
-Vre re_in 0 pwl(0 0 {0.7*p} 0 {0.7*p+100p} {vdd})
+* The edge at 3 ns registers RE low from the operating point and the edge at 10 ns reads
+* row 0. The clock then stays high, so the run ends after one capture.
+Vclk clk_in 0 pwl(0 0 3n 0 3.1n {vdd} 6n {vdd} 6.1n 0 10n 0 10.1n {vdd})
+Vre re_in 0 pwl(0 0 6n 0 6.1n {vdd})
 Ven en_in 0 {vdd}
 Va0 a0_in 0 0
-Vi0 icode0_in 0 0
-Vi1 icode1_in 0 0
-Vi2 icode2_in 0 0
-Vp0 psel0_in 0 {vdd}
-Vp1 psel1_in 0 {vdd}
+Vi0 icode0_in 0 {ic0*vdd}
+Vi1 icode1_in 0 {ic1*vdd}
+Vi2 icode2_in 0 {ic2*vdd}
+Vp0 psel0_in 0 {ps0*vdd}
+Vp1 psel1_in 0 {ps1*vdd}
+.csparam supply={vdd}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option klu
-option method=gear
-save v(vdd) v(clk) v(xmacro.xctrl.rp0) v(xmacro.rp) v(xmacro.xcol0.bl) v(xmacro.xcol0.so)
-tran 0.2n 115n
-
-let half = v(vdd)[0] / 2
 let failures = 0
-let t_clock = -1
-let t_rise = -1
-let t_fall = -1
-let t_so = -1
-let tp_rp0 = -1
-meas tran t_clock when v(clk)=half rise=2
-meas tran t_rise when v(xmacro.rp)=half rise=1 td=55n
-if t_rise > 0
-  meas tran t_fall when v(xmacro.rp)=half fall=1 td=$&t_rise
-  meas tran t_so when v(xmacro.xcol0.so)=half rise=1 td=$&t_rise
+let half = supply / 2
+
+* ACCESS
+* An unprogrammed cell at every code on its paired setting, pulse start to SO at mid-supply
+if access = 1
+  foreach code 10 12 14 16 18
+    let n = ($code - 10) / 2
+    let b0 = n - 2 * floor(n / 2)
+    let b1 = floor(n / 2) - 2 * floor(n / 4)
+    let b2 = floor(n / 4)
+    let s = 3 - n
+    if s < 0
+      let s = 0
+    end
+    let s0 = s - 2 * floor(s / 2)
+    let s1 = floor(s / 2)
+    let stop = stop{$code}
+    alterparam ic0 = $&b0
+    alterparam ic1 = $&b1
+    alterparam ic2 = $&b2
+    alterparam ps0 = $&s0
+    alterparam ps1 = $&s1
+    alterparam r_row0 = 1e9
+    reset
+    option klu
+    option method=gear
+    save v(xmacro.rp) v(xmacro.capclk) v(xmacro.xcol0.bl) v(xmacro.xcol0.so) v(q0)
+    tran 0.2n $&stop
+    let t_rise = -1
+    let t_cap = -1
+    let t_so = -1
+    meas tran t_rise when v(xmacro.rp)=half rise=1 td=9n
+    if t_rise > 0
+      meas tran t_cap when v(xmacro.capclk)=half rise=1 td=$&t_rise
+      meas tran t_so when v(xmacro.xcol0.so)=half rise=1 td=$&t_rise
+    end
+    let t_q = t_cap + 1n
+    if t_rise < 0 | t_so < t_rise | t_cap < t_rise | t_q > stop
+      echo "error: code $code: pulse, sense or capture edge missing"
+      let failures = failures + 1
+    else
+      meas tran q_read find v(q0) at=$&t_q
+      if q_read < half
+        echo "error: code $code: the unprogrammed cell read 0"
+        let failures = failures + 1
+      end
+      let access_ns = (t_so - t_rise) * 1e9
+      echo "access{$code}_ns = $&access_ns"
+      wrdata model_access_code{$code}.txt v(xmacro.rp) v(xmacro.xcol0.bl)
+    end
+    destroy all
+  end
 end
-if t_clock > 0
-  meas tran tp_rp0 trig v(xmacro.xctrl.rp0) val=$&half td=$&t_clock rise=1 targ v(xmacro.xctrl.rp0) val=$&half td=$&t_clock fall=1
+
+* THRESHOLD SWEEP
+* Bisection on each code's grid for the first resistance that reads 1. The bench checks
+* from the printed reads that the grid reads 0 below it and 1 from it.
+if sweep = 1
+  foreach code 10 18
+    let n = ($code - 10) / 2
+    let b0 = n - 2 * floor(n / 2)
+    let b1 = floor(n / 2) - 2 * floor(n / 4)
+    let b2 = floor(n / 4)
+    let s = 3 - n
+    if s < 0
+      let s = 0
+    end
+    let s0 = s - 2 * floor(s / 2)
+    let s1 = floor(s / 2)
+    let stop = stop{$code}
+    let base = base{$code}
+    alterparam ic0 = $&b0
+    alterparam ic1 = $&b1
+    alterparam ic2 = $&b2
+    alterparam ps0 = $&s0
+    alterparam ps1 = $&s1
+    let low = -1
+    let high = points
+    dowhile high - low > 1
+      let middle = floor((low + high) / 2)
+      let ohms = base * ratio ^ middle
+      alterparam r_row0 = $&ohms
+      reset
+      option klu
+      option method=gear
+      save v(xmacro.rp) v(xmacro.capclk) v(q0)
+      tran 0.2n $&stop
+      let t_rise = -1
+      let t_cap = -1
+      meas tran t_rise when v(xmacro.rp)=half rise=1 td=9n
+      if t_rise > 0
+        meas tran t_cap when v(xmacro.capclk)=half rise=1 td=$&t_rise
+      end
+      let t_q = t_cap + 1n
+      if t_rise < 0 | t_cap < t_rise | t_q > stop
+        echo "error: code $code, point $&middle: pulse or capture edge missing"
+        let failures = failures + 1
+        let low = high
+      else
+        meas tran q_read find v(q0) at=$&t_q
+        let bit = 0
+        if q_read > half
+          let bit = 1
+          let high = middle
+        else
+          let low = middle
+        end
+        set point = "$&middle"
+        echo "sweep{$code}_point{$point}_ohm = $&ohms"
+        echo "sweep{$code}_point{$point}_bit = $&bit"
+      end
+      destroy all
+    end
+  end
 end
-if t_clock < 0 | t_rise < t_clock | t_fall < t_rise | t_so < t_rise | tp_rp0 <= 0
-  echo "error: clock, pulse or sense edge missing"
-  let failures = failures + 1
-else
-  let access_ns = (t_so - t_rise) * 1e9
-  let t_rp_ns = (t_rise - t_clock) * 1e9
-  let tp_ns = (t_fall - t_rise) * 1e9
-  let tp_rp0_ns = tp_rp0 * 1e9
-  echo "access_10ua_ns = $&access_ns"
-  echo "t_rp_ns = $&t_rp_ns"
-  echo "tp_10ua_ns = $&tp_ns"
-  echo "tp_rp0_ns = $&tp_rp0_ns"
-  wrdata model_access_bitline.txt v(xmacro.rp) v(xmacro.xcol0.bl) v(xmacro.xcol0.so)
-end
+
 echo "failures = $&failures"
 .endc
 .end

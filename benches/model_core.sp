@@ -1,4 +1,4 @@
-Model parameters of the column core: code currents, bitline capacitance, clamp and sense delay
+Model parameters of the column core: code currents, clamp and the open bitline of each code
 
 .include benches/common.sp
 .include benches/column_loads.sp
@@ -58,7 +58,7 @@ Xdis disn 0 0 vdd vdd dis sky130_fd_sc_hd__buf_4
 * BIAS AND CORES
 * The held core's bitline sits on a source at 0.3 V, halfway to the trip, where the code
 * current is taken. The open core reads an unprogrammed cell on row 0, and its bitline
-* ramp gives the capacitance, the clamp and the sense delay.
+* ramp gives the step, the capacitances below and above the knee and the clamp.
 Xbias ibias en enb vbp vbc vcl vbnd vdd 0 nr_bias
 Xheld vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 dis
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
@@ -80,21 +80,23 @@ Xloads vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 dis capclk
 + wl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 vdd 0 nr_colload cols=14
 
-* ESTIMATED WIRING
-* The global wire estimates of nr_ctrl
-Cwire_rp rp 0 50f
-Cwire_rpb rpb 0 50f
-Cwire_dis dis 0 50f
+* WIRING OUTSIDE THE CORES
+* As in nr_ctrl: the runs from the control to column 0 (about 40 um of metal3), the capture
+* clock along the row of flops (about 330 um) and one wordline across sixteen cores (320 um)
+* on the ready replica. The extracted cores carry every line across the array.
+Cwire_rp rp 0 6f
+Cwire_rpb rpb 0 6f
+Cwire_dis dis 0 6f
 Cwire_capclk capclk 0 50f
-Cwire_t1 t1 0 50f
-Cwire_t2 t2 0 50f
-Cwire_t3 t3 0 50f
-Cwire_t4 t4 0 50f
-Cwire_tb1 tb1 0 50f
-Cwire_tb2 tb2 0 50f
-Cwire_tb3 tb3 0 50f
-Cwire_tb4 tb4 0 50f
-Cwire_wl wl 0 50f
+Cwire_t1 t1 0 6f
+Cwire_t2 t2 0 6f
+Cwire_t3 t3 0 6f
+Cwire_t4 t4 0 6f
+Cwire_tb1 tb1 0 6f
+Cwire_tb2 tb2 0 6f
+Cwire_tb3 tb3 0 6f
+Cwire_tb4 tb4 0 6f
+Cwire_wld wld 0 42f
 
 .control
 set num_threads=1
@@ -118,8 +120,10 @@ foreach code 10 12 14 16 18
     end
     let k = k + 1
   end
-  save v(vdd) v(rp) v(bl_open) v(so_open) i(vheld) i(vibias)
-  tran 0.02n 30n 0 0.05n
+  save v(vdd) v(rp) v(bl_open) i(vheld) i(vibias)
+  * Steps of up to 0.1 ns move the step by 2 mV and the capacitances by 0.4% against
+  * 0.05 ns at tt
+  tran 0.05n 30n 0 0.1n
   let t_rise = -1
   let t_fall = -1
   meas tran t_rise when v(rp)=half rise=1
@@ -141,39 +145,9 @@ foreach code 10 12 14 16 18
     echo "i_bias{$code}_ua = $&i_bias_ua"
     echo "v_clamp{$code}_v = $&v_clamp_v"
 
-    * BITLINE RAMP
-    * The open bitline jumps by about 0.2 V in the first half nanosecond, as the steer nodes
-    * share their charge with it, and then rises at the code current over its capacitance.
-    * The model's capacitance is the chord instead: the held core's current times the time
-    * from RP rising to the trip crossing, over the trip voltage, so that the model's ramp
-    * from 0 V crosses the trip when the bitline does. The slope from 0.3 to 0.5 V is printed
-    * beside it.
-    let t_low = -1
-    let t_high = -1
-    let t_cross = -1
-    let t_so = -1
-    meas tran t_low when v(bl_open)=0.3 rise=1 td=$&t_rise
-    meas tran t_high when v(bl_open)=0.5 rise=1 td=$&t_rise
-    meas tran t_cross when v(bl_open)=$&v_trip rise=1 td=$&t_rise
-    meas tran t_so when v(so_open)=half rise=1 td=$&t_rise
-    if t_low < 0 | t_high < t_low | t_cross < 0 | t_so < t_cross
-      echo "error: code $code: the open bitline did not ramp through the trip"
-      let failures = failures + 1
-    else
-      let c_bl_ff = i_read * (t_cross - t_rise) / v_trip * 1e15
-      let c_slope_ff = i_read * (t_high - t_low) / 0.2 * 1e15
-      let t_sense_ns = (t_so - t_cross) * 1e9
-      let t_cross_ns = (t_cross - t_rise) * 1e9
-      let t_access_ns = (t_so - t_rise) * 1e9
-      echo "c_bl{$code}_ff = $&c_bl_ff"
-      echo "c_slope{$code}_ff = $&c_slope_ff"
-      echo "t_sense{$code}_ns = $&t_sense_ns"
-      echo "t_cross{$code}_ns = $&t_cross_ns"
-      echo "t_access{$code}_ns = $&t_access_ns"
-    end
-    if $code = 10
-      wrdata model_core_bitline.txt v(rp) v(bl_open) v(so_open)
-    end
+    * OPEN BITLINE
+    * The step, the slopes below and above the knee are read from this trace
+    wrdata model_core_code{$code}.txt v(rp) v(bl_open)
   end
   destroy all
 end

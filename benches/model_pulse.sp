@@ -1,14 +1,12 @@
-Model parameters of the read pulse: one pulse at each setting
+Model parameters of the read pulse: RP width at each setting and its delay from CLK
 
 .include benches/common.sp
+.include spice/nr_ctrl.sp
+.include benches/column_loads.sp
 
-* SUPPLY AND BIAS
+* SUPPLY AND BIAS SINK
 VDD vdd 0 {vdd}
-xsink ibias 0 nr_sink
-Xbias ibias en enb vbp vbc vcl vbnd vdd 0 nr_bias
-Ven en_in 0 {vdd}
-Xen en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
-Xenb en_in 0 0 vdd vdd enb sky130_fd_sc_hd__inv_2
+Xsink ibias 0 nr_sink
 
 * DRIVERS
 * The edge at 5 ns registers RE low from the operating point. The edges at 10, 45, 80 and
@@ -16,48 +14,59 @@ Xenb en_in 0 0 vdd vdd enb sky130_fd_sc_hd__inv_2
 Vclk clk_in 0 pwl(0 0 5n 0 5.05n {vdd} 7n {vdd} 7.05n 0
 + 10n 0 10.05n {vdd} 20n {vdd} 20.05n 0 45n 0 45.05n {vdd} 55n {vdd} 55.05n 0
 + 80n 0 80.05n {vdd} 90n {vdd} 90.05n 0 115n 0 115.05n {vdd} 125n {vdd} 125.05n 0)
-Xclk clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 Vre re_in 0 pwl(0 0 8n 0 8.05n {vdd})
-Xre re_in 0 0 vdd vdd re sky130_fd_sc_hd__buf_2
+Ven en_in 0 {vdd}
 Vpsel0 psel0_in 0 pwl(0 0 35n 0 35.05n {vdd} 70n {vdd} 70.05n 0 105n 0 105.05n {vdd})
 Vpsel1 psel1_in 0 pwl(0 0 70n 0 70.05n {vdd})
-Xpsel0 psel0_in 0 0 vdd vdd psel0 sky130_fd_sc_hd__buf_2
-Xpsel1 psel1_in 0 0 vdd vdd psel1 sky130_fd_sc_hd__buf_2
+Xdclk clk_in clk vdd 0 nr_drive
+Xdre re_in re vdd 0 nr_drive
+Xden en_in en vdd 0 nr_drive
+Xdp0 psel0_in psel0 vdd 0 nr_drive
+Xdp1 psel1_in psel1 vdd 0 nr_drive
 
-* PULSE GENERATOR
-Xpulse clk re en psel0 psel1 vbnd rp0 tap vdd 0 nr_pulse
+* CONTROL
+* The macro's own control at code 10 uA, reading row 0, so RP has the gates and the
+* wordline-ready replica of the macro
+Xctrl ibias en clk re 0 0 0 0 0 0 0 psel0 psel1
++ vbp vbc vcl rp rpb dis capclk t1 t2 t3 t4 tb1 tb2 tb3 tb4
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ vdd 0 nr_ctrl
 
-* RP0 LOAD
-* As on the delay bench
-Xload_or rp0 0 0 0 vdd vdd load_or sky130_fd_sc_hd__or2_2
-Xload_and rp0 vdd 0 0 vdd vdd load_and sky130_fd_sc_hd__and2_1
-Xload_nor rp0 0 0 0 vdd vdd load_nor sky130_fd_sc_hd__nor2_1
-Xload_dly rp0 0 0 vdd vdd load_dly sky130_fd_sc_hd__dlygate4sd1_1
-Cwire rp0 0 20f
+* COLUMNS
+* The stand-in carries all sixteen columns, with every select source grounded
+Xcolumns vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 dis capclk
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ 0 vdd 0 nr_colload cols=16
 
 .control
 set num_threads=1
 option klu
 option method=gear
-save v(vdd) v(rp0)
-* Steps of up to 50 ps, as on the delay bench
-tran 10p 155n 0 50p
+save v(vdd) v(clk) v(rp)
+* Steps of up to 0.1 ns. The widths are within 0.5% of those with 50 ps steps at tt.
+tran 20p 155n 0 100p
 
 let half = v(vdd)[0] / 2
 let failures = 0
+let t_rp = 0
 let k = 0
 dowhile k < 4
-  let n = k + 1
   let start = 10n + k * 35n - 1n
-  let width = -1
-  meas tran width trig v(rp0) val=$&half td=$&start rise=1 targ v(rp0) val=$&half td=$&start fall=1
-  if width <= 0 | width > 34n
+  let t_clock = -1
+  let t_rise = -1
+  let t_fall = -1
+  meas tran t_clock when v(clk)=half rise=1 td=$&start
+  meas tran t_rise when v(rp)=half rise=1 td=$&start
+  meas tran t_fall when v(rp)=half fall=1 td=$&start
+  if t_clock < 0 | t_rise < t_clock | t_fall < t_rise | t_fall > start + 34n
     echo "error: setting $&k: no complete read pulse"
     let failures = failures + 1
   else
-    let width_ns = width * 1e9
+    let width_ns = (t_fall - t_rise) * 1e9
+    let delay_ns = (t_rise - t_clock) * 1e9
     set setting = "$&k"
     echo "tp{$setting}_ns = $&width_ns"
+    echo "t_rp{$setting}_ns = $&delay_ns"
   end
   let k = k + 1
 end

@@ -3,6 +3,7 @@
 module tb_seq;
 
   localparam realtime PERIOD = 50.0;  // 20 MHz
+  localparam realtime FASTEST_PERIOD = 25.0;  // 40 MHz
   localparam int N_WAKE = 256;
   localparam int TIMEOUT = N_WAKE + 17 * 16 + 64;
   localparam real PROGRAMMED_OHM = 150.0;
@@ -95,6 +96,17 @@ module tb_seq;
         macro.set_cell(row, column, pattern[row][column] ? UNPROGRAMMED_OHM : PROGRAMMED_OHM);
   end
 
+  // WAKE-UP WAIT
+  // N_WAKE must cover twice the model's wake time at the fastest clock
+  int n_wake_least;
+  initial begin
+    #1;
+    n_wake_least = $rtoi($ceil(2.0 * macro.t_wake * 1e9 / FASTEST_PERIOD));
+    if (N_WAKE < n_wake_least)
+      fail($sformatf("N_WAKE = %0d cycles, at least %0d needed for a wake time of %.3f us at 40 MHz",
+                     N_WAKE, n_wake_least, macro.t_wake * 1e6));
+  end
+
   // RESET AND WALK
   initial begin
     #1 rst_n = 1'b0;
@@ -116,6 +128,8 @@ module tb_seq;
 
     $display("failures = %0d", failures);
     $display("words_checked = %0d", words_checked);
+    $display("n_wake = %0d", N_WAKE);
+    $display("n_wake_least = %0d", n_wake_least);
     $finish;
   end
 

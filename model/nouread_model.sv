@@ -22,22 +22,27 @@ module nouread_model (
   localparam real NEVER = -1.0;
 
   // PARAMETERS
-  localparam int PARAMETERS = 15;
-  string parameter_names [0:PARAMETERS-1] = '{
-    "i_code10", "i_code12", "i_code14", "i_code16", "i_code18",
-    "c_bl", "v_trip", "v_clamp", "t_sense",
-    "t_pulse0", "t_pulse1", "t_pulse2", "t_pulse3",
-    "t_wake", "t_rp"};
+  // Each code has its own current, bitline step, capacitances, knee and sense delay
+  localparam int CODES = 5;
+  localparam int PER_CODE = 6;
+  localparam int PARAMETERS = PER_CODE * CODES + 8;
+  string code_names [0:PER_CODE-1] = '{"i_code", "v_step", "c_low", "v_knee", "c_high", "t_sense"};
+  string other_names [0:7] = '{"v_trip", "v_clamp", "t_pulse0", "t_pulse1", "t_pulse2", "t_pulse3",
+                               "t_wake", "t_rp"};
+  string parameter_names [0:PARAMETERS-1];
   real parameter_values [0:PARAMETERS-1];
 
-  real i_code [0:4];    // A at the nominal bias, codes 10 to 18 uA
-  real c_bl;            // F
-  real v_trip;          // V
-  real v_clamp;         // V
-  real t_sense;         // s
-  real t_pulse [0:3];   // s
-  real t_wake;          // s
-  real t_rp;            // s
+  real i_code [0:CODES-1];    // A at the nominal bias, codes 10 to 18 uA
+  real v_step [0:CODES-1];    // V, the ramp after the step taken back to RP rising
+  real c_low [0:CODES-1];     // F, below the knee
+  real v_knee [0:CODES-1];    // V
+  real c_high [0:CODES-1];    // F, above the knee
+  real t_sense [0:CODES-1];   // s, trip crossing to SO on the code's own ramp
+  real v_trip;                // V
+  real v_clamp;               // V
+  real t_pulse [0:3];         // s
+  real t_wake;                // s
+  real t_rp;                  // s
 
   // CELLS
   // A cell that set_cell has not written is unprogrammed. The flags start at 0 before any
@@ -53,6 +58,7 @@ module nouread_model (
   logic        spoiled;               // something the read depends on moved during it
   real         read_start;            // s, RP rising
   real         read_current;          // A
+  int          read_code;             // 0 to 4, codes 10 to 18 uA
   logic [3:0]  read_row;
 
   initial Q = 'x;
@@ -62,6 +68,13 @@ module nouread_model (
   endfunction
 
   // PARAMETER FILE
+  function automatic void name_parameters();
+    for (int p = 0; p < PER_CODE; p++)
+      for (int k = 0; k < CODES; k++)
+        parameter_names[p * CODES + k] = $sformatf("%s%0d", code_names[p], 10 + 2 * k);
+    for (int k = 0; k < 8; k++) parameter_names[PER_CODE * CODES + k] = other_names[k];
+  endfunction
+
   function automatic int parameter_index(input string name);
     for (int k = 0; k < PARAMETERS; k++)
       if (parameter_names[k] == name) return k;
@@ -74,6 +87,7 @@ module nouread_model (
     real value;
     bit seen [0:PARAMETERS-1];
 
+    name_parameters();
     if (!$value$plusargs("params=%s", path))
       $fatal(1, "nouread_model: no parameter file, give +params=FILE");
     file = $fopen(path, "r");
@@ -94,8 +108,10 @@ module nouread_model (
         $fatal(1, "nouread_model: %s:%0d: unknown parameter %s", path, number, name);
       if (seen[index])
         $fatal(1, "nouread_model: %s:%0d: %s given twice", path, number, name);
-      if (!(value > 0.0 && value < 1.0e30))
-        $fatal(1, "nouread_model: %s:%0d: %s must be positive and finite", path, number, name);
+      // The step may be negative, where RP's edge pulls the bitline below ground
+      if (name.substr(0, 5) == "v_step" ? !(value > -1.0e30 && value < 1.0e30) : !(value > 0.0 && value < 1.0e30))
+        $fatal(1, "nouread_model: %s:%0d: %s must be %s", path, number, name,
+               name.substr(0, 5) == "v_step" ? "finite" : "positive and finite");
       parameter_values[index] = value;
       seen[index] = 1'b1;
     end
@@ -105,14 +121,19 @@ module nouread_model (
       if (!seen[k])
         $fatal(1, "nouread_model: %s: parameter %s missing", path, parameter_names[k]);
 
-    for (int k = 0; k < 5; k++) i_code[k] = parameter_values[k];
-    c_bl = parameter_values[5];
-    v_trip = parameter_values[6];
-    v_clamp = parameter_values[7];
-    t_sense = parameter_values[8];
-    for (int k = 0; k < 4; k++) t_pulse[k] = parameter_values[9 + k];
-    t_wake = parameter_values[13];
-    t_rp = parameter_values[14];
+    for (int k = 0; k < CODES; k++) begin
+      i_code[k] = parameter_values[k];
+      v_step[k] = parameter_values[CODES + k];
+      c_low[k] = parameter_values[2 * CODES + k];
+      v_knee[k] = parameter_values[3 * CODES + k];
+      c_high[k] = parameter_values[4 * CODES + k];
+      t_sense[k] = parameter_values[5 * CODES + k];
+    end
+    v_trip = parameter_values[PER_CODE * CODES];
+    v_clamp = parameter_values[PER_CODE * CODES + 1];
+    for (int k = 0; k < 4; k++) t_pulse[k] = parameter_values[PER_CODE * CODES + 2 + k];
+    t_wake = parameter_values[PER_CODE * CODES + 6];
+    t_rp = parameter_values[PER_CODE * CODES + 7];
   endtask
 
   // CELL ACCESS
@@ -130,37 +151,65 @@ module nouread_model (
   endfunction
 
   // BITLINE
-  // During the pulse a bitline charges from 0 V through its cell:
-  // v(t) = I R (1 - exp(-t / (R C))), held at the clamp of the DAC.
-  function automatic real charge(input real ohms, input real amps, input real seconds);
-    real v;
-    v = amps * ohms * (1.0 - $exp(-seconds / (ohms * c_bl)));
+  // During the pulse dv/dt = (I - v / R) / C from v_step when RP rises, with C = c_low below
+  // the knee and c_high above it, and v held at the clamp of the DAC.
+  function automatic real settle(input real start, input real target, input real tau, input real seconds);
+    return target + (start - target) * $exp(-seconds / tau);
+  endfunction
+
+  // Time to rise from start to level on the way to target, NEVER if it stays below
+  function automatic real reach(input real start, input real level, input real target, input real tau);
+    if (start >= level) return 0.0;
+    if (target <= level) return NEVER;
+    return -tau * $ln((target - level) / (target - start));
+  endfunction
+
+  function automatic real charge(input real ohms, input real amps, input int code, input real seconds);
+    real v, knee_time;
+    v = v_step[code];
+    knee_time = reach(v, v_knee[code], amps * ohms, ohms * c_low[code]);
+    if (v >= v_knee[code])
+      v = settle(v, amps * ohms, ohms * c_high[code], seconds);
+    else if (knee_time == NEVER || seconds <= knee_time)
+      v = settle(v, amps * ohms, ohms * c_low[code], seconds);
+    else
+      v = settle(v_knee[code], amps * ohms, ohms * c_high[code], seconds - knee_time);
     return v < v_clamp ? v : v_clamp;
   endfunction
 
   // Time from RP rising to the bitline crossing the trip, NEVER if it stays below
-  function automatic real crossing(input real ohms, input real amps);
-    if (v_clamp <= v_trip || amps * ohms <= v_trip) return NEVER;
-    return -ohms * c_bl * $ln(1.0 - v_trip / (amps * ohms));
+  function automatic real crossing(input real ohms, input real amps, input int code);
+    real knee_time, rest;
+    if (v_clamp <= v_trip) return NEVER;
+    if (v_step[code] >= v_knee[code] || v_trip <= v_knee[code])
+      return reach(v_step[code], v_trip, amps * ohms,
+                   ohms * (v_step[code] < v_knee[code] ? c_low[code] : c_high[code]));
+    knee_time = reach(v_step[code], v_knee[code], amps * ohms, ohms * c_low[code]);
+    rest = reach(v_knee[code], v_trip, amps * ohms, ohms * c_high[code]);
+    return knee_time == NEVER || rest == NEVER ? NEVER : knee_time + rest;
   endfunction
 
-  // Time from RP rising to the sense output flipping, NEVER if it does not
-  function automatic real sense_flip(input real ohms, input real amps);
-    real t;
-    t = crossing(ohms, amps);
-    return t == NEVER ? NEVER : t + t_sense;
+  // A bit reads 1 when the bitline is above the trip a sense delay before the capture, and
+  // its sense output flips a sense delay after the crossing
+  function automatic logic sensed(input real ohms, input real amps, input int code, input real width);
+    return width > t_sense[code] && charge(ohms, amps, code, width - t_sense[code]) >= v_trip;
   endfunction
 
   // Bitline voltage of a column of the word being read, 0 V once the discharge has cleared it
   function automatic real bitline(input int column);
     if (!rp) return 0.0;
-    return charge(cell_ohms(read_row, column), read_current, now() - read_start);
+    return charge(cell_ohms(read_row, column), read_current, read_code, now() - read_start);
+  endfunction
+
+  // Codes 5 to 7 give 18 uA
+  function automatic int code_index(input logic [2:0] code);
+    return code > 3'd4 ? 4 : code;
   endfunction
 
   // Current of a code at the bias that the pin sinks, NEVER for an unknown code
   function automatic real code_current(input logic [2:0] code);
     if ($isunknown(code)) return NEVER;
-    return i_code[code > 3'd4 ? 4 : code] * IBIAS / NOMINAL_BIAS;
+    return i_code[code_index(code)] * IBIAS / NOMINAL_BIAS;
   endfunction
 
   // BIAS
@@ -208,7 +257,7 @@ module nouread_model (
 
   // READ
   always @(request) begin : read
-    real width, flip, slowest;
+    real width, flip, slowest, ohms;
     logic [15:0] word;
     logic valid;
 
@@ -219,6 +268,7 @@ module nouread_model (
 
     read_start = now();
     read_current = code_current(ICODE);
+    read_code = $isunknown(ICODE) ? 0 : code_index(ICODE);
     valid = !$isunknown(read_row) && !$isunknown(PSEL) && read_current > 0.0
             && VDD - VSS >= SUPPLY_LOW && VDD - VSS <= SUPPLY_HIGH;
     width = $isunknown(PSEL) ? 0.0 : t_pulse[PSEL];
@@ -231,9 +281,10 @@ module nouread_model (
     word = '0;
     if (valid) begin
       for (int c = 0; c < 16; c++) begin
-        flip = sense_flip(cell_ohms(read_row, c), read_current);
-        if (flip != NEVER && flip <= width) begin
+        ohms = cell_ohms(read_row, c);
+        if (sensed(ohms, read_current, read_code, width)) begin
           word[c] = 1'b1;
+          flip = crossing(ohms, read_current, read_code) + t_sense[read_code];
           if (flip > slowest) slowest = flip;
         end
       end

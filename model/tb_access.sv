@@ -1,4 +1,4 @@
-// Reads one word of unprogrammed cells at code 10 uA and setting 3 and prints the access time.
+// Reads one word of unprogrammed cells at one code and setting and prints the access time.
 module tb_access;
   timeunit 1ns;
   timeprecision 1fs;
@@ -11,11 +11,13 @@ module tb_access;
   logic        clk = 1'b0;
   logic        re = 1'b0;
   logic [3:0]  address = 4'd0;
+  logic [2:0]  icode = 3'd0;
+  logic [1:0]  psel = 2'd3;
   logic [15:0] q;
 
   nouread_model dut (
     .VDD(vdd), .VSS(0.0), .IBIAS(ibias), .EN(en), .CLK(clk), .RE(re), .A(address),
-    .ICODE(3'd0), .PSEL(2'd3), .Q(q)
+    .ICODE(icode), .PSEL(psel), .Q(q)
   );
 
   task automatic clock_edge();
@@ -41,8 +43,14 @@ module tb_access;
 
   initial begin
     string path;
+    int code, setting;
     if (!$value$plusargs("vdd=%f", vdd)) $fatal(1, "tb_access: give +vdd=VOLTS");
     if (!$value$plusargs("ibias=%f", ibias)) $fatal(1, "tb_access: give +ibias=AMPS");
+    if (!$value$plusargs("code=%d", code) || code < 0 || code > 7) $fatal(1, "tb_access: give +code=0..7");
+    if (!$value$plusargs("setting=%d", setting) || setting < 0 || setting > 3)
+      $fatal(1, "tb_access: give +setting=0..3");
+    icode = code;
+    psel = setting;
     if ($value$plusargs("bitline=%s", path))
       fork
         trace(path);

@@ -58,6 +58,42 @@ class ResetBench(unittest.TestCase):
             logic.simulate("reset", Path(folder), [str(CASES / "no_such_bench.sv")])
 
 
+class SeqBench(unittest.TestCase):
+    """The sequencer on the model, with a parameter file written here."""
+
+    def simulate(self, wake_us):
+        with tempfile.TemporaryDirectory() as folder:
+            params = Path(folder) / "case.params"
+            lines = [f"t_wake {wake_us * 1e-6:g}" if line.startswith("t_wake ") else line
+                     for line in (CASES / "model_tt.params").read_text().splitlines()]
+            params.write_text("\n".join(lines) + "\n")
+            return logic.simulate("seq", Path(folder), plusargs=[f"+params={params}"])
+
+    def test_walk_within_the_wake_rule(self):
+        output, figures = self.simulate(1.7)
+        self.assertEqual(figures["failures"], 0, output)
+        self.assertEqual(figures["words_checked"], 16)
+        # 2 x 1.7 us at 40 MHz is 136 cycles
+        self.assertEqual(figures["n_wake_least"], 136)
+        self.assertEqual(figures["n_wake"], 256)
+
+    def test_wake_time_past_the_rule_fails(self):
+        # 2 x 3.3 us at 40 MHz is 264 cycles, more than N_WAKE
+        output, figures = self.simulate(3.3)
+        self.assertEqual(figures["failures"], 1, output)
+        self.assertEqual(figures["n_wake_least"], 264)
+        self.assertEqual(figures["words_checked"], 16)
+
+    def test_without_a_corner_fails(self):
+        environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF")}
+        with tempfile.TemporaryDirectory() as folder:
+            environment["SIGNOFF_DIR"] = folder
+            done = subprocess.run([sys.executable, str(ROOT / "benches" / "logic.py"), "seq"],
+                                  capture_output=True, text=True, env=environment)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertNotIn("words_checked", done.stdout)
+
+
 class Command(unittest.TestCase):
     def run_script(self, argv, path):
         with tempfile.TemporaryDirectory() as folder:

@@ -1,3 +1,4 @@
+import math
 import os
 import subprocess
 import sys
@@ -11,20 +12,54 @@ import model  # noqa: E402
 from model import BenchError  # noqa: E402
 
 CODES = (10, 12, 14, 16, 18)
+RISE = 5e-9
+VDD = 1.8
+
+
+# OPEN BITLINE TRACES
+def open_trace(step=0.2, c_low=50e-15, knee=0.85, c_high=150e-15, clamp=1.6, amps=10e-6,
+               fall=25e-9, stop=30e-9, sample=0.02e-9):
+    """RP crossing mid-supply at RISE, and a bitline that jumps to the line through step at
+    RISE within about 0.5 ns, follows it to the knee, then rises at amps over c_high to the clamp."""
+    low_slope, high_slope = amps / c_low, amps / c_high
+    knee_time = RISE + (knee - step) / low_slope
+    time, rp, bitline = [], [], []
+    for i in range(int(stop / sample) + 1):
+        t = i * sample
+        time.append(t)
+        rp.append(VDD * min(1.0, max(0.0, (t - RISE) / 0.2e-9 + 0.5)) * (t < fall))
+        if t < RISE:
+            bitline.append(0.0)
+            continue
+        line = min(step + low_slope * (t - RISE), knee + high_slope * (t - knee_time), clamp)
+        bitline.append(line - step * math.exp(-(t - RISE) / 0.1e-9))
+    return {"time": time, "rp": rp, "bl_open": bitline}
+
+
+def fitted(**changes):
+    values = dict(step=0.2, c_low=50e-15, knee=0.85, c_high=150e-15, clamp=1.6, amps=10e-6)
+    values.update(changes)
+    waves = open_trace(**values)
+    return model.open_bitline(waves, VDD, values["clamp"], values["amps"], "trace")
 
 
 # BLOCK FIGURES
-def block_figures(clamps=(1.50, 1.52, 1.55, 1.53, 1.51)):
+def block_figures(clamps=(1.50, 1.52, 1.55, 1.53, 1.51), delays=(1.6, 1.7, 1.65, 1.62)):
     trip = {"v_trip_v": 0.6, "failures": 0}
-    core = {"failures": 0, "c_bl10_ff": 40.0, "c_slope10_ff": 52.0, "t_sense10_ns": 0.8, "t_sense18_ns": 0.6}
+    core = {"failures": 0}
     for code, clamp in zip(CODES, clamps):
         core[f"i_code{code}_ua"] = code * 0.8
         core[f"i_bias{code}_ua"] = 1.6
         core[f"v_clamp{code}_v"] = clamp
-    pulse = {"tp0_ns": 9.0, "tp1_ns": 11.0, "tp2_ns": 15.0, "tp3_ns": 21.0, "failures": 0}
+    bitlines = {code: {"v_step": 0.2 - code / 1000, "c_low": (40 + code) * 1e-15, "v_knee": 0.8 + code / 1000,
+                       "c_high": 10 * code * 1e-15} for code in CODES}
+    sense = {f"t_sense{code}_ns": 1.0 - code / 100 for code in CODES}
+    sense["failures"] = 0
+    pulse = {"tp0_ns": 8.0, "tp1_ns": 10.0, "tp2_ns": 14.0, "tp3_ns": 20.0, "failures": 0}
+    for setting, delay in enumerate(delays):
+        pulse[f"t_rp{setting}_ns"] = delay
     wake = {"wake_us": 2.5, "failures": 0}
-    access = {"access_10ua_ns": 3.0, "t_rp_ns": 1.5, "tp_10ua_ns": 20.0, "tp_rp0_ns": 21.0, "failures": 0}
-    return trip, core, pulse, wake, access
+    return trip, core, bitlines, sense, pulse, wake
 
 
 def edge(t, rise):
@@ -65,31 +100,84 @@ class ReadFigures(unittest.TestCase):
             model.check_failures({}, "deck")
 
 
+class OpenBitline(unittest.TestCase):
+    def test_line_fit(self):
+        slope, intercept = model.fit_line([1.0, 2.0, 3.0, 4.0], [0.5, 0.3, 0.1, -0.1])
+        self.assertAlmostEqual(slope, -0.2)
+        self.assertAlmostEqual(intercept, 0.7)
+        for times, volts in (([1.0, 2.0], [0.0, 1.0]), ([1.0, 1.0, 1.0], [0.0, 1.0, 2.0])):
+            with self.assertRaises(BenchError):
+                model.fit_line(times, volts)
+
+    def test_known_step_capacitances_and_knee(self):
+        found = fitted()
+        self.assertAlmostEqual(found["v_step"], 0.2, delta=1e-3)
+        self.assertAlmostEqual(found["c_low"] / 50e-15, 1, delta=0.002)
+        self.assertAlmostEqual(found["v_knee"], 0.85, delta=2e-3)
+        self.assertAlmostEqual(found["c_high"] / 150e-15, 1, delta=0.005)
+        self.assertAlmostEqual(found["slope"], 10e-6 / 50e-15, delta=0.002 * 2e8)
+
+    def test_other_values_and_a_negative_step(self):
+        found = fitted(step=-0.05, c_low=100e-15, knee=0.7, c_high=200e-15, clamp=1.4, amps=18e-6)
+        self.assertAlmostEqual(found["v_step"], -0.05, delta=1e-3)
+        self.assertAlmostEqual(found["c_low"] / 100e-15, 1, delta=0.002)
+        self.assertAlmostEqual(found["v_knee"], 0.7, delta=2e-3)
+        self.assertAlmostEqual(found["c_high"] / 200e-15, 1, delta=0.005)
+
+    def test_capacitance_follows_the_current_given(self):
+        waves = open_trace()
+        doubled = model.open_bitline(waves, VDD, 1.6, 20e-6, "trace")
+        self.assertAlmostEqual(doubled["c_low"] / 100e-15, 1, delta=0.002)
+        self.assertAlmostEqual(doubled["c_high"] / 300e-15, 1, delta=0.005)
+
+    def test_missing_vector_or_pulse_fails(self):
+        waves = open_trace()
+        del waves["bl_open"]
+        with self.assertRaises(BenchError):
+            model.open_bitline(waves, VDD, 1.6, 10e-6, "trace")
+        waves = open_trace()
+        waves["rp"] = [0.0] * len(waves["time"])
+        with self.assertRaises(BenchError):
+            model.open_bitline(waves, VDD, 1.6, 10e-6, "trace")
+
+    def test_short_run_or_no_knee_fails(self):
+        with self.assertRaises(BenchError):
+            model.open_bitline(open_trace(stop=5.5e-9), VDD, 1.6, 10e-6, "trace")
+        # A straight ramp to the clamp has no points above the knee's window
+        with self.assertRaises(BenchError):
+            model.open_bitline(open_trace(knee=1.7, c_high=50e-15), VDD, 1.6, 10e-6, "trace")
+        # A ramp that steepens above the knee
+        with self.assertRaises(BenchError):
+            fitted(c_high=40e-15)
+
+
 class Parameters(unittest.TestCase):
     def test_known_answers(self):
         values = model.parameters(*block_figures())
         # 8 uA at a 1.6 uA bias is 10 uA at the nominal 2 uA
         self.assertAlmostEqual(values["i_code10"], 10e-6, delta=1e-12)
         self.assertAlmostEqual(values["i_code18"], 18e-6, delta=1e-12)
-        self.assertAlmostEqual(values["c_bl"], 40e-15, delta=1e-20)
+        self.assertAlmostEqual(values["v_step12"], 0.188)
+        self.assertAlmostEqual(values["c_low14"], 54e-15, delta=1e-20)
+        self.assertAlmostEqual(values["v_knee16"], 0.816)
+        self.assertAlmostEqual(values["c_high18"], 180e-15, delta=1e-20)
+        self.assertAlmostEqual(values["t_sense10"], 0.9e-9, delta=1e-15)
+        self.assertAlmostEqual(values["t_sense18"], 0.82e-9, delta=1e-15)
         self.assertAlmostEqual(values["v_trip"], 0.6)
-        self.assertAlmostEqual(values["t_sense"], 0.8e-9, delta=1e-15)
+        self.assertAlmostEqual(values["t_pulse2"], 14e-9, delta=1e-15)
         self.assertAlmostEqual(values["t_wake"], 2.5e-6, delta=1e-12)
-        self.assertAlmostEqual(values["t_rp"], 1.5e-9, delta=1e-15)
 
-    def test_pulses_lose_what_rp_loses_against_rp0(self):
-        values = model.parameters(*block_figures())
-        for setting, width in enumerate((8.0, 10.0, 14.0, 20.0)):
-            self.assertAlmostEqual(values[f"t_pulse{setting}"], width * 1e-9, delta=1e-15)
-
-    def test_clamp_is_the_highest_of_the_codes_in_either_order(self):
+    def test_clamp_and_delay_are_the_highest_in_either_order(self):
         for clamps in ((1.50, 1.52, 1.55, 1.53, 1.51), (1.55, 1.52, 1.50, 1.53, 1.51),
                        (1.50, 1.52, 1.51, 1.53, 1.55)):
             self.assertAlmostEqual(model.parameters(*block_figures(clamps))["v_clamp"], 1.55)
+        for delays in ((1.6, 1.7, 1.65, 1.62), (1.7, 1.6, 1.65, 1.62), (1.6, 1.62, 1.65, 1.7)):
+            values = model.parameters(*block_figures(delays=delays))
+            self.assertAlmostEqual(values["t_rp"], 1.7e-9, delta=1e-15)
 
     def test_missing_or_negative_figure_fails(self):
-        for index, name in ((0, "v_trip_v"), (1, "i_bias14_ua"), (1, "c_bl10_ff"), (2, "tp2_ns"),
-                            (3, "wake_us"), (4, "tp_rp0_ns"), (4, "t_rp_ns")):
+        for index, name in ((0, "v_trip_v"), (1, "i_bias14_ua"), (1, "v_clamp12_v"), (3, "t_sense16_ns"),
+                            (4, "tp2_ns"), (4, "t_rp3_ns"), (5, "wake_us")):
             figures = block_figures()
             del figures[index][name]
             with self.assertRaises(BenchError, msg=name):
@@ -98,6 +186,16 @@ class Parameters(unittest.TestCase):
             figures[index][name] = -1.0
             with self.assertRaises(BenchError, msg=name):
                 model.parameters(*figures)
+
+    def test_missing_bitline_figure_fails(self):
+        figures = block_figures()
+        del figures[2][14]
+        with self.assertRaises(BenchError):
+            model.parameters(*figures)
+        figures = block_figures()
+        del figures[2][16]["v_knee"]
+        with self.assertRaises(BenchError):
+            model.parameters(*figures)
 
     def test_clamp_below_trip_fails(self):
         figures = block_figures(clamps=(0.5,) * 5)
@@ -113,7 +211,38 @@ class Parameters(unittest.TestCase):
         self.assertEqual(lines[0], "# block runs at tt")
         read = {name: float(value) for name, value in (line.split() for line in lines[1:])}
         self.assertEqual(set(read), set(values))
-        self.assertAlmostEqual(read["c_bl"], 40e-15, delta=1e-20)
+        self.assertAlmostEqual(read["c_low10"], 50e-15, delta=1e-20)
+
+    def test_run_lengths(self):
+        values = model.parameters(*block_figures())
+        lines = model.run_lengths(values)
+        # 10 ns, then 1.7 ns to RP and the setting's pulse, and 3 ns more
+        self.assertIn(".csparam stop10=3.47e-08", lines)
+        self.assertIn(".csparam stop16=2.27e-08", lines)
+        self.assertEqual(len(lines), 5)
+
+
+class CapacitanceMovesTheModel(unittest.TestCase):
+    """Twice the bitline capacitance in the block run must move the model's access time."""
+
+    def access_ns(self, folder, binary, scale):
+        trip, core, _, sense, pulse, wake = block_figures()
+        bitlines = {}
+        for code in CODES:
+            amps = core[f"i_code{code}_ua"] * 1e-6
+            waves = open_trace(step=0.15, c_low=53e-15 * scale, c_high=150e-15 * scale, amps=amps)
+            bitlines[code] = model.open_bitline(waves, VDD, 1.6, amps, f"code {code}")
+        values = model.parameters(trip, core, bitlines, sense, pulse, wake)
+        params = Path(folder) / f"scale{scale}.params"
+        model.write_parameters(params, values, "synthetic block runs")
+        return model.model_access(folder, binary, params, 2e-6, 1.8, 10)
+
+    def test_doubled_capacitance_moves_access_by_more_than_15_percent(self):
+        with tempfile.TemporaryDirectory() as folder:
+            binary = model.compile_model(folder, "tb_access")
+            single = self.access_ns(folder, binary, 1)
+            double = self.access_ns(folder, binary, 2)
+        self.assertGreater(double / single, 1.15)
 
 
 class AccessError(unittest.TestCase):
@@ -127,6 +256,96 @@ class AccessError(unittest.TestCase):
             model.access_error_pct(3.0, 0.0)
         with self.assertRaises(BenchError):
             model.access_error_pct(-1.0, 3.0)
+
+    def test_worst_code_in_either_order(self):
+        transistors = {code: 3.0 for code in CODES}
+        for worst_code in (10, 14, 18):
+            modelled = {code: 3.0 * (1.12 if code == worst_code else 1.01) for code in CODES}
+            errors, worst = model.compare(modelled, transistors)
+            self.assertAlmostEqual(worst, 12.0)
+            self.assertAlmostEqual(errors[worst_code], 12.0)
+        with self.assertRaises(BenchError):
+            model.compare({10: 3.0}, {12: 3.0})
+
+
+class Thresholds(unittest.TestCase):
+    def output(self, value="59556.7"):
+        return (f"threshold code 10 setting 3 = {value} ohm\nthreshold code 18 setting 0 = 34006.7 ohm\n"
+                "tb_threshold.sv:78: $finish called at 93351000000 (1fs)\n")
+
+    def test_known_values(self):
+        found = model.read_thresholds(self.output(), [(10, 3), (18, 0)])
+        self.assertAlmostEqual(found[(10, 3)], 59556.7)
+        self.assertAlmostEqual(found[(18, 0)], 34006.7)
+
+    def test_missing_or_garbled_fails(self):
+        with self.assertRaises(BenchError):
+            model.read_thresholds(self.output(), [(10, 3), (12, 2)])
+        for value in ("6e4x", "-5000", "0", "nan"):
+            with self.assertRaises(BenchError, msg=value):
+                model.read_thresholds(self.output(value), [(10, 3)])
+        with self.assertRaises(BenchError):
+            model.read_thresholds(self.output() + "threshold code 10 setting 3 ohm\n", [(10, 3)])
+
+    def test_grid_from_10_kohm_around_the_model(self):
+        for ohms in (34006.7, 59556.7, 123456.0):
+            base = model.sweep_grid(ohms)
+            exponent = math.log(base / 10e3) / math.log(1.03)
+            self.assertAlmostEqual(exponent, round(exponent), places=6)
+            middle = base * 1.03 ** 7
+            self.assertLess(abs(math.log(middle / ohms)), math.log(1.03) / 2 + 1e-9)
+
+
+class Sweep(unittest.TestCase):
+    BASE = 40e3
+
+    def figures(self, threshold_point, points, code=10):
+        """Reads of a bisection: every point at or above threshold_point reads 1."""
+        figures = {"failures": 0}
+        for point in points:
+            figures[f"sweep{code}_point{point}_ohm"] = self.BASE * 1.03 ** point
+            figures[f"sweep{code}_point{point}_bit"] = 1 if point >= threshold_point else 0
+        return figures
+
+    def test_first_one_of_a_bisection(self):
+        figures = self.figures(9, (7, 11, 9, 8))
+        self.assertAlmostEqual(model.first_one(figures, 10, self.BASE), self.BASE * 1.03 ** 9)
+        figures.update(self.figures(4, (7, 3, 5, 4), code=18))
+        self.assertAlmostEqual(model.first_one(figures, 18, self.BASE), self.BASE * 1.03 ** 4)
+        self.assertAlmostEqual(model.first_one(figures, 10, self.BASE), self.BASE * 1.03 ** 9)
+
+    def test_a_one_below_a_zero_fails(self):
+        figures = self.figures(9, (7, 11, 9, 8))
+        figures["sweep10_point7_bit"] = 1
+        figures["sweep10_point8_bit"] = 0
+        with self.assertRaises(BenchError):
+            model.first_one(figures, 10, self.BASE)
+
+    def test_threshold_outside_the_grid_fails(self):
+        with self.assertRaises(BenchError):
+            model.first_one(self.figures(15, (7, 11, 13, 14)), 10, self.BASE)
+        with self.assertRaises(BenchError):
+            model.first_one(self.figures(0, (7, 3, 1, 0)), 10, self.BASE)
+
+    def test_point_below_not_read_fails(self):
+        with self.assertRaises(BenchError):
+            model.first_one(self.figures(9, (7, 11, 9)), 10, self.BASE)
+
+    def test_garbled_or_missing_reads_fail(self):
+        with self.assertRaises(BenchError):
+            model.first_one({"failures": 0}, 10, self.BASE)
+        figures = self.figures(9, (7, 11, 9, 8))
+        figures["sweep10_point8_bit"] = 0.5
+        with self.assertRaises(BenchError):
+            model.first_one(figures, 10, self.BASE)
+        figures = self.figures(9, (7, 11, 9, 8))
+        del figures["sweep10_point8_ohm"]
+        with self.assertRaises(BenchError):
+            model.first_one(figures, 10, self.BASE)
+        figures = self.figures(9, (7, 11, 9, 8))
+        figures["sweep10_point9_ohm"] *= 1.03
+        with self.assertRaises(BenchError):
+            model.first_one(figures, 10, self.BASE)
 
 
 class Traces(unittest.TestCase):
@@ -201,6 +420,12 @@ class Decks(unittest.TestCase):
             self.assertEqual((Path(folder) / "run.log").read_text(), "partial\n")
             with self.assertRaises(OSError):
                 model.run(["no-such-simulator"], folder, "run.log")
+
+    def test_unknown_bench_fails(self):
+        done = subprocess.run([sys.executable, str(ROOT / "benches" / "model.py"), "nobench"], capture_output=True,
+                              text=True, cwd=ROOT)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("error: usage", done.stdout)
 
     def test_command_without_its_run_folder_fails_and_prints_cpu_time(self):
         environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF")}

@@ -72,10 +72,10 @@ class CommandLog(unittest.TestCase):
     def test_figures_and_missing_ones(self):
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "command.log"
-            lines = ["bitline 0.5 ns after RP rising: model 0.139 V, transistors 0.261 V"]
+            lines = ["code 10: bitline 0.5 ns after RP rising: model 0.139 V, transistors 0.261 V"]
             lines += [f"{name} = 1.5" for name in model_records.PARAMETER_FIGURES]
-            lines += ["model_access_ns = 3.0109", "transistor_access_ns = 2.9794",
-                      "access_error_pct = 1.06", "cpu_s = 32.5"]
+            lines += [f"{name} = 2.5" for name in model_records.COMMAND_FIGURES[:-2]]
+            lines += ["access_error_pct = 1.06", "cpu_s = 32.5"]
             path.write_text("\n".join(lines) + "\n")
             self.assertAlmostEqual(model_records.read_command_log(path)["access_error_pct"], 1.06)
             path.write_text("\n".join(lines[:-1]) + "\n")
@@ -96,15 +96,15 @@ class Tables(unittest.TestCase):
         thresholds = {"tt": model_records.read_thresholds(threshold_output()),
                       "ss": model_records.read_thresholds(threshold_output(value=50e3))}
         patterns = {"tt": {code: 0 for code in CODES}, "ss": {code: 2 if code == 14 else 0 for code in CODES}}
-        access = {corner: {"model_access_ns": 3.0, "transistor_access_ns": 2.9, "access_error_pct": 3.4,
-                           "cpu_s": 30} for corner in ("tt", "ss")}
-        for corner, wake in (("tt", 1.7), ("ss", 2.4)):
-            access[corner].update({name: 1.0 for name in model_records.PARAMETER_FIGURES})
-            access[corner]["t_wake_us"] = wake
+        access = {}
+        for corner, wake, error in (("tt", 1.7, 3.4), ("ss", 2.4, 5.6)):
+            access[corner] = {name: 1.0 for name in model_records.PARAMETER_FIGURES + model_records.COMMAND_FIGURES}
+            access[corner].update({"t_wake_us": wake, "access_error_pct": error, "access_error18_pct": error / 2})
         text = model_records.report(["tt", "ss"], access, thresholds, patterns)
         self.assertIn("| 10 | 3 | 63.0 | 50.0 |", text)
         self.assertIn("| 14 | 1 | 0 | 2 |", text)
-        self.assertIn("| access_error_pct | 3.4 | 3.4 |", text)
+        self.assertIn("| access_error_pct | 3.4 | 5.6 |", text)
+        self.assertIn("| access_error18_pct | 1.7 | 2.8 |", text)
         self.assertIn("| t_wake_us | 1.7 | 2.4 |", text)
 
     def test_unknown_corner_fails(self):

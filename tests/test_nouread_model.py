@@ -20,16 +20,42 @@ def read_params(path):
     return values
 
 
-def crossing(values, ohms, amps):
-    return -ohms * values["c_bl"] * math.log(1 - values["v_trip"] / (amps * ohms))
+def settle(start, target, tau, seconds):
+    return target + (start - target) * math.exp(-seconds / tau)
 
 
-def threshold(values, amps, width):
-    """Resistance whose sense output flips exactly as the pulse ends."""
-    low, high = values["v_trip"] / amps * (1 + 1e-9), 1e9
+def charge(values, code, ohms, amps, seconds):
+    """The bitline from the step through the knee, held at the clamp."""
+    start, knee = values[f"v_step{code}"], values[f"v_knee{code}"]
+    low, high = ohms * values[f"c_low{code}"], ohms * values[f"c_high{code}"]
+    if start >= knee:
+        v = settle(start, amps * ohms, high, seconds)
+    elif amps * ohms <= knee or seconds <= -low * math.log((amps * ohms - knee) / (amps * ohms - start)):
+        v = settle(start, amps * ohms, low, seconds)
+    else:
+        knee_time = -low * math.log((amps * ohms - knee) / (amps * ohms - start))
+        v = settle(knee, amps * ohms, high, seconds - knee_time)
+    return min(v, values["v_clamp"])
+
+
+def crossing(values, code, ohms, amps):
+    """Time from RP rising to the trip, found on the bitline by bisection."""
+    low, high = 0.0, 1e-6
+    for _ in range(200):
+        middle = (low + high) / 2
+        if charge(values, code, ohms, amps, middle) >= values["v_trip"]:
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def threshold(values, code, amps, width):
+    """Resistance whose bitline is at the trip a sense delay before the pulse ends."""
+    low, high = 1e3, 1e9
     for _ in range(200):
         middle = math.sqrt(low * high)
-        if crossing(values, middle, amps) + values["t_sense"] <= width:
+        if charge(values, code, middle, amps, width - values[f"t_sense{code}"]) >= values["v_trip"]:
             high = middle
         else:
             low = middle
@@ -48,7 +74,7 @@ class PortRules(unittest.TestCase):
     def setUpClass(cls):
         cls.values = read_params(PARAMS)
         cls.amps = cls.values["i_code10"]
-        cls.threshold = threshold(cls.values, cls.amps, cls.values["t_pulse3"])
+        cls.threshold = threshold(cls.values, 10, cls.amps, cls.values["t_pulse3"])
         with tempfile.TemporaryDirectory() as folder:
             binary = compile_bench(folder, RULES)
             done = subprocess.run(["vvp", "-n", str(binary), f"+params={PARAMS}",
@@ -82,7 +108,7 @@ class PortRules(unittest.TestCase):
         self.assertLess(self.threshold, 300e3)
 
     def test_access_time_is_crossing_plus_sense(self):
-        expected = crossing(self.values, 1e9, self.amps) + self.values["t_sense"]
+        expected = crossing(self.values, 10, 1e9, self.amps) + self.values["t_sense10"]
         self.assertAlmostEqual(float(self.q("access_ns")), expected * 1e9, delta=1e-4)
         self.assertLess(float(self.q("access_programmed_ns")), 0)
 
@@ -136,13 +162,26 @@ class ParameterFile(unittest.TestCase):
         return self.run_bench(f"+params={path}")
 
     def run_bench(self, *arguments):
-        return subprocess.run(["vvp", "-n", str(self.binary), "+vdd=1.8", f"+ibias={IBIAS}", *arguments],
+        return subprocess.run(["vvp", "-n", str(self.binary), "+vdd=1.8", f"+ibias={IBIAS}", "+code=0",
+                               "+setting=3", *arguments],
                               capture_output=True, text=True)
 
     def test_example_file_reads(self):
         done = self.run_bench(f"+params={PARAMS}")
         self.assertEqual(done.returncode, 0, done.stdout + done.stderr)
         self.assertRegex(done.stdout, r"(?m)^model_access_ns = [0-9.]+$")
+
+    def test_negative_step_reads(self):
+        lines = ["v_step18 -0.05" if line.startswith("v_step18 ") else line
+                 for line in PARAMS.read_text().splitlines()]
+        done = self.run_with("\n".join(lines) + "\n")
+        self.assertEqual(done.returncode, 0, done.stdout + done.stderr)
+
+    def test_missing_code_or_setting_stops(self):
+        for arguments in (("+code=0",), ("+setting=3",), ("+code=8", "+setting=3"), ("+code=0", "+setting=4")):
+            done = subprocess.run(["vvp", "-n", str(self.binary), "+vdd=1.8", f"+ibias={IBIAS}",
+                                   f"+params={PARAMS}", *arguments], capture_output=True, text=True)
+            self.assertNotEqual(done.returncode, 0, arguments)
 
     def test_missing_file_stops(self):
         self.assertNotEqual(self.run_bench().returncode, 0)
@@ -152,12 +191,15 @@ class ParameterFile(unittest.TestCase):
         text = PARAMS.read_text()
         lines = text.splitlines()
         cases = {
-            "garbled number": text.replace("\nc_bl ", "\nc_bl x"),
+            "garbled number": text.replace("\nc_low10 ", "\nc_low10 x"),
+            "garbled step": text.replace("\nv_step12 ", "\nv_step12 x"),
             "trailing text": "\n".join(line + " V" if line.startswith("v_trip") else line for line in lines),
             "missing line": "\n".join(line for line in lines if not line.startswith("t_wake")),
+            "missing code": "\n".join(line for line in lines if not line.startswith("v_knee16")),
             "unknown name": text + "v_bogus 1.0\n",
-            "given twice": text + "c_bl 1e-14\n",
-            "negative": text.replace("\nt_sense ", "\nt_sense -"),
+            "given twice": text + "c_high18 1e-14\n",
+            "negative": text.replace("\nt_sense14 ", "\nt_sense14 -"),
+            "negative capacitance": text.replace("\nc_low18 ", "\nc_low18 -"),
             "name alone": text + "t_rp\n",
         }
         for case, content in cases.items():

@@ -7,6 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 from model import BenchError, read_figures  # noqa: E402
+from model import read_thresholds as read_model_thresholds  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "nouread.limits.toml"
 BUILD = ROOT / "build" / "model"
@@ -15,12 +16,14 @@ SETTINGS = (0, 1, 2, 3)
 PAIRED = {10: 3, 12: 2, 14: 1, 16: 0, 18: 0}
 BITS = 256
 IBIAS = 2e-6
-THRESHOLD = re.compile(r"^threshold code (\d+) setting (\d) = (\S+) ohm$")
 PATTERN = re.compile(r"^pattern code (\d+) setting (\d): (\d+) wrong bits of (\d+)$")
-COMMAND_FIGURES = ("model_access_ns", "transistor_access_ns", "access_error_pct", "cpu_s")
-PARAMETER_FIGURES = ("i_code10_ua", "i_code12_ua", "i_code14_ua", "i_code16_ua", "i_code18_ua", "c_bl_ff",
-                     "v_trip_v", "v_clamp_v", "t_sense_ns", "t_pulse0_ns", "t_pulse1_ns", "t_pulse2_ns",
-                     "t_pulse3_ns", "t_wake_us", "t_rp_ns")
+COMMAND_FIGURES = tuple(f"{kind}{code}_{unit}" for code in CODES
+                        for kind, unit in (("model_access", "ns"), ("transistor_access", "ns"),
+                                           ("access_error", "pct"))) + ("access_error_pct", "cpu_s")
+PARAMETER_FIGURES = tuple(f"{name}{code}_{unit}" for name, unit in (("i_code", "ua"), ("v_step", "v"),
+                          ("c_low", "ff"), ("v_knee", "v"), ("c_high", "ff"), ("t_sense", "ns"))
+                          for code in CODES) + (
+    "v_trip_v", "v_clamp_v", "t_pulse0_ns", "t_pulse1_ns", "t_pulse2_ns", "t_pulse3_ns", "t_wake_us", "t_rp_ns")
 
 
 class RecordError(Exception):
@@ -30,24 +33,10 @@ class RecordError(Exception):
 # OUTPUTS
 def read_thresholds(text):
     """Threshold resistance in ohms of every code and setting."""
-    found = {}
-    for line in text.splitlines():
-        match = THRESHOLD.match(line.strip())
-        if match:
-            code, setting, field = match.groups()
-            try:
-                ohms = float(field)
-            except ValueError:
-                raise RecordError(f"threshold not a number: {line.strip()}") from None
-            if not ohms > 0:
-                raise RecordError(f"threshold not positive: {line.strip()}")
-            found[(int(code), int(setting))] = ohms
-        elif line.startswith("threshold"):
-            raise RecordError(f"unread line: {line.strip()}")
-    missing = [(code, setting) for code in CODES for setting in SETTINGS if (code, setting) not in found]
-    if missing:
-        raise RecordError(f"no threshold for code {missing[0][0]} at setting {missing[0][1]}")
-    return found
+    try:
+        return read_model_thresholds(text, [(code, setting) for code in CODES for setting in SETTINGS])
+    except BenchError as problem:
+        raise RecordError(str(problem)) from None
 
 
 def read_pattern(text):
@@ -130,7 +119,7 @@ def report(corners, access, thresholds, patterns):
         "Parameters",
         table(["Parameter", *corners],
               [[name, *(f"{access[c][name]:.4g}" for c in corners)] for name in PARAMETER_FIGURES]),
-        "Access at code 10 uA and setting 3",
+        "Access of each code on its paired setting",
         table(["Figure", *corners], [[name, *(f"{access[c][name]:.4g}" for c in corners)] for name in COMMAND_FIGURES]),
         "Threshold at the paired setting, kohm",
         table(["Code (uA)", "Setting", *corners],
