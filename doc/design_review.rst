@@ -179,3 +179,78 @@ Findings of the review of the first whole circuit
      - The README states that the macro has no feedback amplifier and no self-biased
        node. The boost added to nr_bias is a timed switch, not a loop.
      - wake bench, row ``wake_time``.
+
+Findings of the review of the drawn core, model and sequencer
+-------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test
+   * - R14
+     - tt, code 10 on setting 3. The model's capacitance was the chord of one core run
+       (its current times the time to the trip, over the trip) and its sense delay that
+       run's SO edge less its trip crossing, so the model's access time was that run's
+       for any current, capacitance or trip. With the 49.4 fF slope of the same run it
+       read 3.75 ns against 2.96 ns. The bitline switches hold the steer nodes near
+       0.9 V, so the bitline takes a step when RPB falls and holds about 55 fF below the
+       knee and 150 to 200 fF above it.
+     - Blocks the model as evidence of the access time
+     - Each parameter has its own block run, and none is taken from a run that the
+       model is compared with: the code current into a held bitline, the step,
+       capacitances and knee of each code from lines fitted to an open bitline, the DC
+       trip, each code's sense delay on a ramp, the RP widths and delay from the
+       control, and the wake time from the bias. The model follows
+       dv/dt = (I - v / R) / C(v) from the step.
+     - model bench: every code on its setting against access runs of the macro at
+       every corner, row ``model_access`` (14.75% at fs, at most 6.5% elsewhere, on
+       commit 5b61aa1). threshold bench at tt, row ``model_threshold`` (1.7%). A unit
+       test doubles the capacitance of the block run and sees the model's access time
+       move by more than 15%.
+   * - R15
+     - The seq bench ran on a parameter file committed in tests/cases, so seq_bench
+       and seq_walk passed whatever the circuit's current or wake time became.
+     - Major
+     - The seq bench runs the model's block simulations at tt in its own run and
+       reads its own parameter file. It counts a failure when N_WAKE is below twice the
+       measured wake time at 40 MHz. The committed file is a unit-test input only.
+     - seq bench, rows ``seq_bench`` and ``seq_walk`` (at least 138 cycles needed at
+       tt, 256 given). A unit test with a 3.3 us wake time fails the seq bench.
+
+Findings of the review of the changed plan
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test
+   * - R21
+     - sf, code 10. The bitline reaches 0.40 V 0.5 ns after RP rises, so a model that
+       starts from that level when RP rises is 23% early, and 30% at code 18. The
+       step differs from code to code.
+     - Risks model_access
+     - Each code has its own step, the value at RP's mid-supply crossing of the line
+       fitted to the open bitline from 1 to 2 ns after RP rises, and its own
+       capacitance below the knee from that line's slope.
+     - model bench, row ``model_access``. The bench prints the model's and the
+       transistors' bitlines at 0.5, 1, 2 and 3 ns after RP rises for every code; at 1
+       and 2 ns they agree within 15 mV at every corner.
+   * - R22
+     - ss, code 10. On the real ramp of about 0.2 V/ns the sense delay is 1.31 ns of a
+       3.14 ns access, while a skewed inverter driven by a step switches in a few gate
+       delays, so a step delay makes the model 28 to 35% early.
+     - Risks model_access
+     - Each code's sense delay is taken on five extracted cores with every switch
+       open, each bitline driven by a ramp at that code's current over its capacitance
+       below the knee (1.25 ns at ss and code 10).
+     - model bench, row ``model_access`` (0.98% at ss and code 10).

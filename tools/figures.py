@@ -23,6 +23,7 @@ VIEWS = {
     "tripmm": "schematic leaf cells",
     "delay": "schematic",
     "model": "model against the extraction",
+    "threshold": "model against the extraction",
     "seq": "model and RTL",
     "reset": "RTL",
     "flow": "routed netlist",

@@ -75,7 +75,7 @@ The figures below come from `.ci/run` on a clean clone of commit 91e7d5d, which 
 | array_cpu | 554 s (at most 600) at sf; 5 values from 466 to 554 | pass | array | extraction, 16 cores |
 | pulse_pairing | 1.92816 ratio (at least 1.3) at fs; 5 values from 1.9282 to 5.7928 | pass | access | extraction of column 0, stand-in columns |
 
-The stretch row standby_hot is missed (3.27 uA at ff, mostly wordline-driver and column leakage) and gates nothing, and the stretch row read_40mhz is met at every corner. The model_access row compares the model with one transistor access run at the same corner; seq_bench, seq_walk and seq_reset run in Icarus, and the flow rows come from the OpenROAD flow's slow and fast corners. The stability and start-up checks have nothing to judge (see Bias, stability and start-up).
+The stretch row standby_hot is missed (3.27 uA at ff, mostly wordline-driver and column leakage) and gates nothing, and the stretch row read_40mhz is met at every corner. In the run of 91e7d5d the model_access row compared the model with one transistor access run whose capacitance and sense delay it had been fitted to. The model now takes every parameter from block runs and is compared at every code and, in the new row model_threshold, at its thresholds (see Model). seq_bench, seq_walk and seq_reset run in Icarus, and the flow rows come from the OpenROAD flow's slow and fast corners. The stability and start-up checks have nothing to judge (see Bias, stability and start-up).
 
 ### CI time
 
@@ -101,6 +101,8 @@ The CI run of commit c54c2b1, with nothing else running on the machine, took 30:
 | total | | 205.5 | 209.7 | 175.8 | 253.5 |
 
 The run of commit 2798cff took 25:17 and 175.8 CPU minutes, within the budget, before the model, flow and sequencer benches were added. The same benches take up to 31% more CPU time from one run to the next (lot took 27% more in the run of c54c2b1 than in that of 2798cff, both on a quiet machine), so the budget is missed in most runs.
+
+The model, threshold and seq benches of commit 5b61aa1 have not been through CI. In runs of `signoff sim` on a machine shared with other runs, the model bench took 73 to 102 CPU s a corner, the threshold bench 110 s and the seq bench 63 s, about 10 CPU minutes together against 2.6 for the model and seq benches in the runs above.
 
 ### Mismatch of one column
 
@@ -183,13 +185,24 @@ The code current is held against the bias current that the bench actually sinks 
 
 ## Model
 
-model/nouread_model.sv is a real-valued SystemVerilog model of the macro for system simulation in Icarus Verilog. It has the macro's pins, with the cells set by resistance through the task `set_cell(row, column, ohms)` in place of the F pins, and it reads its parameters for one corner from a file given as `+params=FILE`. During the pulse each bitline of the addressed word follows
+model/nouread_model.sv is a real-valued SystemVerilog model of the macro for system simulation in Icarus Verilog. It has the macro's pins, with the cells set by resistance through the task `set_cell(row, column, ohms)` in place of the F pins, and it reads its parameters for one corner from a file given as `+params=FILE`. While RP is high, each bitline of the addressed word follows
 
-    v(t) = I R (1 - exp(-t / (R C)))
+    dv/dt = (I - v / R) / C(v),   v = V_0 when RP rises
 
-held at the DAC's clamp. The sense output flips a sense delay after v crosses the trip voltage, Q is captured when the pulse falls, and the discharge clears the bitline. Q is unknown for the wake time after EN rises and after an ICODE change with EN high, and after a read that EN interrupts.
+with C = C_lo below the knee V_knee and C_hi above it, held at the DAC's clamp. I, V_0, C_lo, V_knee, C_hi and the sense delay are those of the code being read. A bit reads 1 when v is above the trip voltage a sense delay before RP falls, Q is captured when the pulse falls, and the discharge clears the bitline. Q is unknown for the wake time after EN rises and after an ICODE change with EN high, and after a read that EN interrupts.
 
-The model bench (`benches/model.py`, bench `model`) measures the parameters at each corner in block runs on the extracted core, nr_bias and nr_pulse, runs one transistor access run (code 10 uA, PSEL 3, unprogrammed cell), writes the parameter file, reads the same word with the model in Icarus and prints the two access times (row model_access). The bitline capacitance of the model is an effective one, the charge to the trip voltage over the trip voltage at code 10, because the open bitline first jumps by 0.1 to 0.4 V as it shares charge with the steer nodes. doc/model_records.md describes each parameter, its run, the model's limits and the long records.
+| Parameter | Block run |
+|---|---|
+| I_k | current into a bitline held at 0.3 V during a pulse, extracted core with nr_bias and the control's RP gates |
+| V_0, C_lo (each code) | the line fitted to an open bitline from 1 to 2 ns after RP rises: its value at RP's mid-supply crossing, and I_k over its slope |
+| C_hi, V_knee (each code) | I_k over the slope of the line fitted 0.55 to 0.25 V below the clamp, and where the two lines meet |
+| V_clamp | highest open bitline in a 20 ns pulse |
+| V_T | DC trip of the core's sense stage |
+| t_sense (each code) | the core's sense stage on a ramp at I_k / C_lo, from the trip to SO at mid-supply |
+| T_P, t_rp | RP width at each setting and CLK to RP, nr_ctrl with the stand-in columns |
+| t_wake | EN rising to the bias within 1%, nr_bias with the stand-in columns |
+
+No parameter comes from a run that the model is compared with. The model bench (`benches/model.py`, bench `model`, row model_access) runs the block simulations at each corner, writes the parameter file, and reads a word of unprogrammed cells at every code on its paired setting, with the model and with the macro (control, extracted column 0 and stand-in columns). model_access is the worst access-time error over the five codes. The threshold bench (bench `threshold`, row model_threshold, tt only) runs the same block simulations and compares the model's threshold resistance at codes 10 and 18 with a bisection on the macro over a 3% grid. On commit 5b61aa1 the worst access error was 14.75% at fs (code 10) and at most 6.5% at the other corners, and the thresholds were within 1.7% at tt. The model bench took 73 to 102 CPU s a corner and the threshold bench 110 CPU s. At fs and ff the trip lies in the soft knee of the bitline, so the model is early there (doc/model_records.md). doc/model_records.md describes each parameter, its run, the model's limits and the long records.
 
 - `signoff sim signoff/nouread.toml model --corner tt --out build/model/tt` writes build/model/tt/spec/model/tt/model.params and prints the access times.
 - `make model-records` runs the model bench at every corner that has no parameter file yet, then the threshold resistance of every code at every pulse setting and a random 256-bit pattern in Icarus at every corner, and prints the tables that doc/model_records.md holds.
@@ -212,7 +225,7 @@ rtl/nouread_seq.sv reads the whole store after reset and shifts it out to the ac
 
 N_WAKE (256 by default) must be at least twice the worst wake time that the wake bench measures, 2.91 us at ss, so at least 117 cycles at 20 MHz and 233 at 40 MHz.
 
-- The seq bench (benches/tb_seq.sv) runs the sequencer on the model with the tt parameters (tests/cases/model_tt.params) and a pseudo-random pattern (tests/cases/seq_pattern.txt), and compares every word shifted out (rows seq_bench and seq_walk). The reset bench (benches/tb_reset.sv) counts unknown outputs from reset to past EN rising (row seq_reset). `make seq` and `make reset` run them.
+- The seq bench (benches/tb_seq.sv) runs the model's block simulations at tt, writes the model's parameters in its own run folder, then runs the sequencer on the model with a pseudo-random pattern (tests/cases/seq_pattern.txt) and compares every word shifted out (rows seq_bench and seq_walk). It counts a failure when N_WAKE is below twice the measured wake time at 40 MHz (138 cycles at tt on commit 5b61aa1, in 63 CPU s). The reset bench (benches/tb_reset.sv) counts unknown outputs from reset to past EN rising (row seq_reset). `make seq` and `make reset` run them.
 - `make flow` runs the stock OpenROAD flow of $FLOW_HOME on the sequencer (flow/config.mk, platform sky130hd, corners slow and fast, a 25 ns clock and a 5% derate) into build/flow, and benches/flow.py reads the route violations and the worst setup and hold slack of each corner (rows flow_route, flow_setup and flow_hold). The routed netlist is build/flow/results/sky130hd/nouread_seq/base/6_final.v.
 - `make startup` routes a copy of the sequencer with N_WAKE = 100, converts its routed netlist to kit cells (tools/verilog_spice.py) and runs it with the macro on transistors at tt from standby through the walk. All sixteen words matched, in about 99 CPU minutes (doc/startup.md).
 

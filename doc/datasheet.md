@@ -124,4 +124,12 @@ The curves come from `make plots` and `make model-records` on the commit that th
 
 ## Model
 
-The model reads like the circuit: during the pulse each bitline follows v(t) = I R (1 - exp(-t / (R C))), held at the DAC's clamp, and the sense output flips a sense delay after v crosses the trip voltage. Its parameters come from block runs on the extracted core at the same corner (doc/model_records.md). Its access time matches the transistors' within the 15% of row model_access.
+The model reads like the circuit. During the pulse each bitline follows dv/dt = (I - v / R) / C(v) from the step that the steer nodes give it when RP rises, with a capacitance of 53 to 62 fF below the knee (0.62 V at fs to 1.08 V at sf) and 130 to 210 fF above it, held at the DAC's clamp. A bit reads 1 when the bitline is above the trip voltage a sense delay before RP falls. The current, step, capacitances, knee and sense delay are taken for each code, and every parameter comes from its own block run at the same corner (doc/model_records.md).
+
+| Row | Model | Transistors | Error | Limit |
+|---|---|---|---|---|
+| model_access, every code on its setting | 2.20 to 3.48 ns at code 10 | 2.21 to 4.08 ns at code 10 | 14.75% at fs, code 10; at most 6.5% at the other corners | 15% |
+| model_threshold, code 10 on setting 3, tt | 59.6 kohm | 57.2 to 58.9 kohm | 1.1% | 10% |
+| model_threshold, code 18 on setting 0, tt | 34.0 kohm | 33.6 to 34.6 kohm | 1.7% | 10% |
+
+These come from runs of the model and threshold benches on commit 5b61aa1, not from the CI run that the table of figures quotes. The model is early where the trip lies in the soft knee of the bitline (fs and ff).

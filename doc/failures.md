@@ -110,3 +110,19 @@ After these runs the waveforms of the two benches whose steps had changed were r
 ## One-shot cleared by a runt
 
 In the CI run of commit 2798cff the access bench at sf read a 17.3 ns pulse at code 18 uA on setting 0, where code 16 uA on the same setting read 10.0 ns. The waveforms showed the tap of the delay line high for only about 0.2 ns: it cleared RP0, RP0 reset the delay line at once, and the tap fell again before both latches of the one-shot flop (sky130_fd_sc_hd__dfrtp_1) had reset. With CLK still high the slave followed the master back to 1, the line ran a second time, and its second tap ended the pulse. The same deck run without signoff's `ngbehavior=hsa` gave 10.0 ns, so the case sat on a knife edge. The clear now goes through an AND gate with a delayed copy of itself (sky130_fd_sc_hd__dlygate4sd3_1), so the flop's reset stays low about 0.4 ns past the tap's fall, for 0.93 ns in all at that corner. The code 18 pulse at sf now reads 10.1 ns, the pulse widths of the delay bench moved by about 0.1 ns, and clear_after_line, clear_release, width_repeat and pulse_fit are still met at every corner (1.02 ns, 9.13 ns, 1.09% and 28.8 ns at their worst).
+
+## Model fitted to the run it was compared with
+
+The model bench took the bitline capacitance of the model from the chord of one core run (its current times the time from RP rising to the trip crossing, over the trip) and the sense delay from the same run's SO edge. The model's access time at code 10 was therefore that run's, whatever the current, capacitance or trip, and model_access (1.6% at tt) compared one transistor run with another. With the capacitance from the slope of the same run (49.4 fF) the model read 3.75 ns against 2.96 ns at tt. The cause is in the circuit. Each PMOS bitline switch, its gate at 0 V, holds its steer node near 0.9 V until the bitline passes it, so the open bitline takes a step when RPB falls, holds 53 to 62 fF below the knee and 130 to 210 fF above it, and the knee lies between 0.62 V (fs) and 1.08 V (sf).
+
+The model now has a step, two capacitances and a knee for each code, fitted to the open bitline of the core run, a sense delay for each code from a ramp on the sense stage, and RP's widths and delay from the control. It is compared with access runs of the macro at every code and with a threshold sweep at tt, which none of its parameters use. Its worst access error is 14.75% at fs and code 10, where the trip lies in the bend of the knee, and the thresholds of codes 10 and 18 are within 1.7% at tt (commit 5b61aa1). Five changes to the benches were tried along the way:
+
+1. RP's widths and delay from nr_ctrl with the stand-in columns took 26 CPU s at tt with 50 ps steps. With 0.1 ns steps the run took 15 s and the widths moved by under 0.5%. Kept.
+2. The widths from nr_pulse alone, shortened by what RP loses against RP0 in a short run of nr_ctrl, took 13 CPU s and came within 1.1% of the direct run. Not kept, because the direct run gives RP itself.
+3. The core run with 0.1 ns steps in place of 0.05 ns took 15.6 CPU s in place of 20.4 s at tt, and moved the capacitances by 0.4% and the step by 2 mV. Kept.
+4. The threshold sweep inside the model bench at tt only. `signoff sim` at the other corners reported model_threshold as not measured, so the sweep has its own bench, which repeats the block runs at tt.
+5. A sweep grid of 25 points (0.70 to 1.43 times the model's threshold, five reads a code). The grid now has 15 points (0.81 to 1.23 times) and takes four reads a code.
+
+## Sequencer bench on a committed parameter file
+
+The seq bench ran the sequencer on the model with a parameter file committed in tests/cases, so seq_bench and seq_walk would have passed whatever the circuit's current or wake time became. It now runs the model's block simulations at tt in its own run folder and uses the file that they write. It also counts a failure when N_WAKE is below twice the measured wake time at 40 MHz (138 cycles at tt, against the 256 that the sequencer waits). The committed file stays as the input of the model's unit tests.
