@@ -171,6 +171,19 @@ class ParameterFile(unittest.TestCase):
         self.assertEqual(done.returncode, 0, done.stdout + done.stderr)
         self.assertRegex(done.stdout, r"(?m)^model_access_ns = [0-9.]+$")
 
+    def test_doubled_capacitance_moves_the_access_time(self):
+        def access_ns(factor):
+            lines = []
+            for line in PARAMS.read_text().splitlines():
+                name, _, value = line.partition(" ")
+                if name.startswith(("c_low", "c_high")):
+                    line = f"{name} {float(value) * factor:g}"
+                lines.append(line)
+            done = self.run_with("\n".join(lines) + "\n")
+            self.assertEqual(done.returncode, 0, done.stdout + done.stderr)
+            return float(done.stdout.split("model_access_ns = ")[1].split()[0])
+        self.assertGreater(access_ns(2) / access_ns(1), 1.15)
+
     def test_negative_step_reads(self):
         lines = ["v_step18 -0.05" if line.startswith("v_step18 ") else line
                  for line in PARAMS.read_text().splitlines()]
