@@ -23,6 +23,8 @@ save v(clk) v(xmacro.rp) v(xmacro.capclk) v(xmacro.dis) i(VDDM) v(so_replica) v(
 + v(xmacro.xcol0.bl) v(xmacro.xcol1.bl) v(xmacro.xcol2.bl) v(xmacro.xcol3.bl) v(xmacro.xcol4.bl) v(xmacro.xcol5.bl) v(xmacro.xcol6.bl) v(xmacro.xcol7.bl) v(xmacro.xcol8.bl) v(xmacro.xcol9.bl) v(xmacro.xcol10.bl) v(xmacro.xcol11.bl) v(xmacro.xcol12.bl) v(xmacro.xcol13.bl) v(xmacro.xcol14.bl) v(xmacro.xcol15.bl)
 + v(xmacro.wl0) v(xmacro.wl1) v(xmacro.wl2) v(xmacro.wl3) v(xmacro.wl4) v(xmacro.wl5) v(xmacro.wl6) v(xmacro.wl7) v(xmacro.wl8) v(xmacro.wl9) v(xmacro.wl10) v(xmacro.wl11) v(xmacro.wl12) v(xmacro.wl13) v(xmacro.wl14) v(xmacro.wl15)
 tran 0.2n 820n
+let points = length(time)
+set pattern_points = "$&points"
 wrdata array_pattern.txt v(clk) v(xmacro.rp) v(xmacro.capclk) v(xmacro.dis) i(VDDM) v(so_replica) v(ramp) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xmacro.xcol0.bl) v(xmacro.xcol1.bl) v(xmacro.xcol2.bl) v(xmacro.xcol3.bl) v(xmacro.xcol4.bl) v(xmacro.xcol5.bl) v(xmacro.xcol6.bl) v(xmacro.xcol7.bl) v(xmacro.xcol8.bl) v(xmacro.xcol9.bl) v(xmacro.xcol10.bl) v(xmacro.xcol11.bl) v(xmacro.xcol12.bl) v(xmacro.xcol13.bl) v(xmacro.xcol14.bl) v(xmacro.xcol15.bl) v(xmacro.wl0) v(xmacro.wl1) v(xmacro.wl2) v(xmacro.wl3) v(xmacro.wl4) v(xmacro.wl5) v(xmacro.wl6) v(xmacro.wl7) v(xmacro.wl8) v(xmacro.wl9) v(xmacro.wl10) v(xmacro.wl11) v(xmacro.wl12) v(xmacro.wl13) v(xmacro.wl14) v(xmacro.wl15)
 
 * INVERSE
@@ -36,6 +38,8 @@ save v(clk) v(xmacro.rp) v(xmacro.capclk) v(xmacro.dis) i(VDDM) v(so_replica) v(
 + v(xmacro.xcol0.bl) v(xmacro.xcol1.bl) v(xmacro.xcol2.bl) v(xmacro.xcol3.bl) v(xmacro.xcol4.bl) v(xmacro.xcol5.bl) v(xmacro.xcol6.bl) v(xmacro.xcol7.bl) v(xmacro.xcol8.bl) v(xmacro.xcol9.bl) v(xmacro.xcol10.bl) v(xmacro.xcol11.bl) v(xmacro.xcol12.bl) v(xmacro.xcol13.bl) v(xmacro.xcol14.bl) v(xmacro.xcol15.bl)
 + v(xmacro.wl0) v(xmacro.wl1) v(xmacro.wl2) v(xmacro.wl3) v(xmacro.wl4) v(xmacro.wl5) v(xmacro.wl6) v(xmacro.wl7) v(xmacro.wl8) v(xmacro.wl9) v(xmacro.wl10) v(xmacro.wl11) v(xmacro.wl12) v(xmacro.wl13) v(xmacro.wl14) v(xmacro.wl15)
 tran 0.2n 820n
+let points = length(time)
+set inverse_points = "$&points"
 wrdata array_inverse.txt v(clk) v(xmacro.rp) v(xmacro.capclk) v(xmacro.dis) i(VDDM) v(so_replica) v(ramp) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xmacro.xcol0.bl) v(xmacro.xcol1.bl) v(xmacro.xcol2.bl) v(xmacro.xcol3.bl) v(xmacro.xcol4.bl) v(xmacro.xcol5.bl) v(xmacro.xcol6.bl) v(xmacro.xcol7.bl) v(xmacro.xcol8.bl) v(xmacro.xcol9.bl) v(xmacro.xcol10.bl) v(xmacro.xcol11.bl) v(xmacro.xcol12.bl) v(xmacro.xcol13.bl) v(xmacro.xcol14.bl) v(xmacro.xcol15.bl) v(xmacro.wl0) v(xmacro.wl1) v(xmacro.wl2) v(xmacro.wl3) v(xmacro.wl4) v(xmacro.wl5) v(xmacro.wl6) v(xmacro.wl7) v(xmacro.wl8) v(xmacro.wl9) v(xmacro.wl10) v(xmacro.wl11) v(xmacro.wl12) v(xmacro.wl13) v(xmacro.wl14) v(xmacro.wl15)
 
 * ALL-ONES AND ALL-ZEROS WORDS
@@ -50,7 +54,13 @@ save v(clk) v(xmacro.rp) v(xmacro.capclk) v(xmacro.dis) i(VDDM) v(so_replica) v(
 + v(xmacro.xcol0.bl) v(xmacro.xcol1.bl) v(xmacro.xcol2.bl) v(xmacro.xcol3.bl) v(xmacro.xcol4.bl) v(xmacro.xcol5.bl) v(xmacro.xcol6.bl) v(xmacro.xcol7.bl) v(xmacro.xcol8.bl) v(xmacro.xcol9.bl) v(xmacro.xcol10.bl) v(xmacro.xcol11.bl) v(xmacro.xcol12.bl) v(xmacro.xcol13.bl) v(xmacro.xcol14.bl) v(xmacro.xcol15.bl)
 + v(xmacro.wl0) v(xmacro.wl1) v(xmacro.wl2) v(xmacro.wl3) v(xmacro.wl4) v(xmacro.wl5) v(xmacro.wl6) v(xmacro.wl7) v(xmacro.wl8) v(xmacro.wl9) v(xmacro.wl10) v(xmacro.wl11) v(xmacro.wl12) v(xmacro.wl13) v(xmacro.wl14) v(xmacro.wl15)
 tran 0.2n 120n
+let points = length(time)
+set rows_points = "$&points"
 wrdata array_rows.txt v(clk) v(xmacro.rp) v(xmacro.capclk) v(xmacro.dis) i(VDDM) v(so_replica) v(ramp) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xmacro.xcol0.bl) v(xmacro.xcol1.bl) v(xmacro.xcol2.bl) v(xmacro.xcol3.bl) v(xmacro.xcol4.bl) v(xmacro.xcol5.bl) v(xmacro.xcol6.bl) v(xmacro.xcol7.bl) v(xmacro.xcol8.bl) v(xmacro.xcol9.bl) v(xmacro.xcol10.bl) v(xmacro.xcol11.bl) v(xmacro.xcol12.bl) v(xmacro.xcol13.bl) v(xmacro.xcol14.bl) v(xmacro.xcol15.bl) v(xmacro.wl0) v(xmacro.wl1) v(xmacro.wl2) v(xmacro.wl3) v(xmacro.wl4) v(xmacro.wl5) v(xmacro.wl6) v(xmacro.wl7) v(xmacro.wl8) v(xmacro.wl9) v(xmacro.wl10) v(xmacro.wl11) v(xmacro.wl12) v(xmacro.wl13) v(xmacro.wl14) v(xmacro.wl15)
+
+* BENCH SIZE
+let time_points = $pattern_points + $inverse_points + $rows_points
+print time_points
 shell sh $ROOT/benches/cputime.sh
 .endc
 .end
