@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 PYTHON ?= python3
-READ_LOG := build/signoff/nouread.sim.array/spec/array/tt/post.log
+READ_RUN := build/signoff/read
 
 .PHONY: all netlists cases layout png read unit test clean
 
@@ -44,9 +44,18 @@ build/cases/array_cells.sp: tests/cases/checkerboard.txt tools/cells.py
 	$(PYTHON) tools/cells.py $< $@
 
 # READ ON TRANSISTORS
+# The word tables are printed whatever the rows say, and each row that missed after them.
 read: all
-	signoff sim signoff/nouread.toml array --corner tt
-	@grep -A16 '^pattern words' $(READ_LOG)
+	@echo "== reading the checkerboard and its inverse at tt, about 9 CPU minutes"
+	@signoff sim signoff/nouread.toml array --corner tt --out $(READ_RUN) > build/read.log 2>&1; status=$$?; \
+	  grep -h -A16 ' words, Q15 to Q0$$' $(READ_RUN)/spec/array/tt/post.log 2>/dev/null \
+	    || { echo "no word table in $(READ_RUN)/spec/array/tt/post.log"; [ $$status -ne 0 ] || status=1; }; \
+	  grep -h '^cpu_s = \|^time_points = ' $(READ_RUN)/spec/array/tt/run.log 2>/dev/null; \
+	  if [ $$status -ne 0 ]; then \
+	    echo "== the read run failed (status $$status)"; \
+	    grep '^row .*, missed' build/read.log || tail -20 build/read.log; \
+	  fi; \
+	  exit $$status
 
 # SEQUENCER
 .PHONY: reset seq flow
