@@ -10,6 +10,9 @@ set wr_singlescale
 set wr_vecnames
 option klu
 option method=gear
+* Every operating point of this bench ends in gmin stepping, so the direct Newton
+* iterations before it are skipped
+option noopiter
 op
 let vsup = v(vdd)
 set supply = "$&vsup"
@@ -40,7 +43,8 @@ foreach code 10 12 14 16 18
 
     * TWO READ PULSES
     save v(rp) i(vbl) i(vibias)
-    tran 0.1n 45n 0 0.1n
+    * The second pulse falls at about 40.5 ns at tt
+    tran 0.1n 42n 0 0.1n
     wrdata spread_code{$code}_bl{$level}.txt v(rp) i(vbl) i(vibias)
     destroy all
   end
