@@ -30,7 +30,7 @@ SKY130 has no antifuse, so the cell is a bench model (benches/common.sp), a resi
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 91e7d5d, which ended in SIGNOFF OPEN for nouread and SIGNOFF PASS for colcore, with the three planted faults of colcore and the sequencer fault of nouread caught. bias_kick is the only row of the specification in `signoff/pending`, beside the CI-time budget (ci_cpu_time). array_cpu is met (466 to 554 s), but it read 615 s at ff in the CI run of commit e7a17a5 on a more loaded machine, so its figure moves by about a quarter with the load (doc/failures.md). The commits after 91e7d5d change only documents, the pending list and the CPU-time total that `make test` prints, and the CI run of c54c2b1 gave the same figures. The macro benches simulate the drawn column core as Magic extracts it (capacitance only). The array benches hold sixteen extracted cores, the dac bench three extracted cores beside one stand-in for the other thirteen columns, and the lot, access, pulse, standby and wake benches an extracted column 0 beside the stand-in for columns 1 to 15 (doc/standin.md). The control, bias and pulse generator are schematics, and the rows of the trip, tripmm and delay benches and the saturation margins of the dac bench are taken on schematics of the leaf cells. Each result gives the worst figure over the corners, the corner, and the range over all runs. signoff labels every row of a configuration of kind models "on the schematic", also where the netlist it simulates for nr_colcore is the extraction.
+The figures below come from `.ci/run` on a clean clone of commit 91e7d5d, which ended in SIGNOFF OPEN for nouread and SIGNOFF PASS for colcore, with the three planted faults of colcore and the sequencer fault of nouread caught. bias_kick is the only row of the specification in `signoff/pending`, beside the CI-time budget (ci_cpu_time). The array bench's size is held by its count of time points (array_points), not by its CPU time, which moved by about a quarter with the load of the machine (doc/failures.md). The figure of array_points comes from runs of the array bench at commit 62d0fd4. The commits after 91e7d5d change only documents, the pending list and the CPU-time total that `make test` prints, and the CI run of c54c2b1 gave the same figures. The macro benches simulate the drawn column core as Magic extracts it (capacitance only). The array benches hold sixteen extracted cores, the dac bench three extracted cores beside one stand-in for the other thirteen columns, and the lot, access, pulse, standby and wake benches an extracted column 0 beside the stand-in for columns 1 to 15 (doc/standin.md). The control, bias and pulse generator are schematics, and the rows of the trip, tripmm and delay benches and the saturation margins of the dac bench are taken on schematics of the leaf cells. Each result gives the worst figure over the corners, the corner, and the range over all runs. signoff labels every row of a configuration of kind models "on the schematic", also where the netlist it simulates for nr_colcore is the extraction.
 
 | Row | Result | Status | Bench | View |
 |---|---|---|---|---|
@@ -72,7 +72,7 @@ The figures below come from `.ci/run` on a clean clone of commit 91e7d5d, which 
 | source_headroom | 138.6989 mV (at least 50) at sf; 5 values from 138.7 to 177.06 | pass | dac | schematic DAC |
 | cascode_headroom | 93.99828 mV (at least 0) at fs; 5 values from 93.998 to 515.36 | pass | dac | schematic DAC |
 | switch_drop | 23.63394 mV (at most 30) at sf; 5 values from 5.3619 to 23.634 | pass | dac | schematic DAC |
-| array_cpu | 554 s (at most 600) at sf; 5 values from 466 to 554 | pass | array | extraction, 16 cores |
+| array_points | 10273 points (at most 11500) at ff; 5 values from 9685 to 10273 | pass | array | extraction, 16 cores |
 | pulse_pairing | 1.92816 ratio (at least 1.3) at fs; 5 values from 1.9282 to 5.7928 | pass | access | extraction of column 0, stand-in columns |
 
 The stretch row standby_hot is missed (3.27 uA at ff, mostly wordline-driver and column leakage) and gates nothing, and the stretch row read_40mhz is met at every corner. The model_access row compares the model with one transistor access run at the same corner; seq_bench, seq_walk and seq_reset run in Icarus, and the flow rows come from the OpenROAD flow's slow and fast corners. The stability and start-up checks have nothing to judge (see Bias, stability and start-up).
@@ -220,7 +220,7 @@ N_WAKE (256 by default) must be at least twice the worst wake time that the wake
 
 The project needs the sky130A kit in `$PDK_ROOT`, xschem, ngspice, Magic, Netgen, Icarus Verilog, Yosys, OpenROAD with its flow scripts in `$FLOW_HOME`, Python 3 and make, and the sign-off command `signoff`, which is installed on the design machines and is not part of this repository. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stay in `signoff/pending`, the verdict is SIGNOFF OPEN.
 
-- `make read` netlists the schematics, writes the cell models of the checkerboard (tools/cells.py from tests/cases/checkerboard.txt), reads the checkerboard and its inverse on transistors at the typical corner, and prints the 16 words of each.
+- `make read` netlists the schematics, writes the cell models of the checkerboard (tools/cells.py from tests/cases/checkerboard.txt), reads the checkerboard and its inverse on transistors at the typical corner, and prints the 16 words of each whatever the rows say, followed by each row that missed. It takes about 9 CPU minutes.
 - `make layout` draws the column core into build/layout and writes its schematic for LVS. `signoff run signoff/colcore.toml` signs the core off in under a minute.
 - `signoff sim signoff/nouread.toml standin --corner tt` compares the stand-in macro's edges and bias excursions with the whole macro's. No row uses it, so CI does not run it. `python3 tools/standin_wiring.py EXTRACTED.spice` writes the stand-in's wiring from an extracted core.
 - `signoff sim crossings/nouread_crossings.toml BENCH --corner C` runs a bench at the crossing corners that the sign-off corners leave out (doc/crossings.md).

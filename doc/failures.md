@@ -110,3 +110,58 @@ After these runs the waveforms of the two benches whose steps had changed were r
 ## One-shot cleared by a runt
 
 In the CI run of commit 2798cff the access bench at sf read a 17.3 ns pulse at code 18 uA on setting 0, where code 16 uA on the same setting read 10.0 ns. The waveforms showed the tap of the delay line high for only about 0.2 ns: it cleared RP0, RP0 reset the delay line at once, and the tap fell again before both latches of the one-shot flop (sky130_fd_sc_hd__dfrtp_1) had reset. With CLK still high the slave followed the master back to 1, the line ran a second time, and its second tap ended the pulse. The same deck run without signoff's `ngbehavior=hsa` gave 10.0 ns, so the case sat on a knife edge. The clear now goes through an AND gate with a delayed copy of itself (sky130_fd_sc_hd__dlygate4sd3_1), so the flop's reset stays low about 0.4 ns past the tap's fall, for 0.93 ns in all at that corner. The code 18 pulse at sf now reads 10.1 ns, the pulse widths of the delay bench moved by about 0.1 ns, and clear_after_line, clear_release, width_repeat and pulse_fit are still met at every corner (1.02 ns, 9.13 ns, 1.09% and 28.8 ns at their worst).
+
+## CPU row judged in seconds
+
+The own row array_cpu held one array run to 600 CPU s. The same commit read 466 to 554 s on one machine and 545 to 661 s on a slower one, so CI failed there on the machine rather than on the design, and `make read` stopped before its word tables. The row is replaced by array_points, a count that holds the bench's size: the time points of its three runs (`length(time)` after each transient). The runs of commit 62d0fd4 gave 9685 (ss) to 10273 (ff) over the corners, and the row allows at most 11500. The CPU time is still printed as cpu_s and summed by `make test`, but no row reads it. `make read` now prints the word tables whatever the rows say and then names each row that missed.
+
+## CPU time of the array benches
+
+Two changes were tried at tt on commit 56cbfd2, and neither was kept.
+
+1. Skipping the evaluation of devices whose terminals have not moved (`option bypass=1`) cut the load time of each Newton iteration by about a fifth on the whole bench, but the supply current then climbed from read to read, from 300 to 314 uA over the checkerboard, where it stays between 300 and 303 uA without it. idd_ua read 307.5 uA against 301.8 uA (1.9%), power_mw with it, and the other figures moved by up to 0.7%, apart from rp_spread_pct, a difference of two widths (0.17% against 0.46%).
+2. Steps and tolerances were compared on the all-ones and all-zeros run alone (120 ns, two reads). The table gives the time points, Newton iterations, the widths of the two read pulses, the least wordline hold after capture and the mean supply current.
+
+| Setting | Points | Iterations | Widths (ns) | Hold (ns) | Supply (uA) |
+|---|---|---|---|---|---|
+| damped trapezoidal, 0.2 ns (the bench) | 707 | 2750 | 10.313, 10.266 | 1.95 | 291.3 |
+| damped trapezoidal, 0.1 ns | 1269 | 3999 | 10.539, 10.553 | 2.30 | 290.7 |
+| damped trapezoidal, 0.05 ns | 2454 | 6683 | 10.517, 10.534 | 2.22 | 290.5 |
+| damped trapezoidal, 0.4 ns | 450 | 2145 | 9.561, 9.671 | 1.71 | 289.7 |
+| damped trapezoidal, 0.4 ns, trtol=1 | 851 | 4788 | 10.526, 10.514 | 2.21 | 290.4 |
+| damped trapezoidal, 1 ns, trtol=1 | 724 | 4748 | 10.600, 10.253 | 2.21 | 290.5 |
+| damped trapezoidal, 0.2 ns, reltol=2e-3, bypass | 682 | 2557 | 10.446, 10.254 | 2.05 | 291.4 |
+| undamped trapezoidal, 0.2 ns | 713 | 3200 | 10.404, 10.538 | 2.28 | 291.3 |
+| undamped trapezoidal, 1 ns, trtol=1 | 746 | 4766 | 10.536, 10.560 | 2.25 | 290.3 |
+| gear, 0.2 ns | 835 | 3629 | 10.368, 10.261 | 2.27 | 290.1 |
+| gear, 0.1 ns | 1353 | 4687 | 10.567, 10.569 | 2.29 | 290.4 |
+| gear, 1 ns, trtol=1 | 1117 | 6911 | 10.478, 10.481 | 2.23 | 290.0 |
+
+Without bypass, no setting took fewer iterations than the bench without moving a width by more than 1%. The settings that agree with the 0.05 ns run within 1% take 1.7 and 2.5 times the iterations (damped trapezoidal at 0.4 ns and gear at 1 ns, both with trtol=1). Beside bypass, abstol=1e-10 and vntol=1e-5 moved no figure by more than 0.1% and changed the iterations by -1% and +7%. Note that the bench itself is not within 1% of its half-step rerun: at 0.2 ns its widths read 2% short and the wordline hold 0.3 ns short. Both errors are on the safe side of their rows (pattern_pulse compares two widths from the same run, and at tt the hold is longer with finer steps), so the array and array40 benches keep damped trapezoidal steps of 0.2 ns. The CPU time of a run on this machine moved by up to 30% with the load of the other runs (the same all-ones run took 18 and 25 s), so the comparison uses iterations.
+
+## Fewer reads in the dac bench
+
+Each code of the dac bench is read eight times back to back at 40 MHz and measured on the last read. Three reads would take the in-pulse runs from 200 to about 70 ns. We compared the worst 1 ns window of the third read with that of the eighth in the same run of commit 56cbfd2, at every corner. They do not agree within 0.2%, so the bench keeps its eight reads.
+
+| Corner | Largest difference of a code's current, read 3 against read 8 | current_accuracy from read 3 | current_accuracy from read 8 |
+|---|---|---|---|
+| tt | 1.04% (code 10, 1.1 V) | 6.16% | 6.15% |
+| ss | 5.98% (code 16, 0.55 V) | 6.46% | 6.89% |
+| ff | 0.80% (code 10, 1.1 V) | 7.08% | 6.98% |
+| sf | 0.48% | 6.10% | 5.88% |
+| fs | 0.59% | 8.73% | 8.44% |
+
+At 0 and 0.55 V the current of code 10 falls by 0.17% from the third read to the fourth and still by 0.05% a read at the eighth, so it has not settled by the third read (0.45% above the eighth at tt). At 1.1 V the window current moves by up to 1% from one read to the next in either direction, and at ss the worst window of code 16 at 0.55 V lies 2.9% high in the third read and 3.0% low in the eighth. Two step settings were also tried on the code 10 run at tt and not kept. `itl4=30` changed nothing, so the rejected steps (24% of them) fail on their truncation error and not on Newton's iteration limit. trtol=14 took 25% fewer points and 16% fewer iterations but moved the 1.1 V current by 0.6%, which is about ten times as much on the error figure. Halving the step limit to 0.2 ns moved the same current by 0.75% and the pulse width by 3%.
+
+## CPU time of the spread bench
+
+Four changes were tried on two samples at tt on commit 56cbfd2. Two are kept, and they leave every figure of both samples unchanged in all printed digits.
+
+1. Steps of up to 0.2 ns in place of 0.1 ns took 38% fewer points, but the worst code error of sample 1 read 8.00% against 6.95%. Not kept.
+2. The pulse runs now stop at 42 ns instead of 45 ns, since the second pulse falls at 40.5 ns at tt. This takes about 6% of the points. Kept.
+3. One DC sweep of the bitline per code in place of three operating points gave the same DC currents and saved nothing measurable. Not kept.
+4. Every operating point of the bench, the fifteen DC points and the start of each of the fifteen pulse runs, failed its direct Newton iterations and ended in dynamic gmin stepping. With `option noopiter` the direct iterations are skipped. The DC points come out the same to every printed digit, and a sample takes 11% fewer Newton iterations. Kept.
+
+With both changes, the spread bench at commit 8dc9daa gave the same range, sigma and worst sample of code_spread over its 80 samples as the CI run of commit 91e7d5d: from 2.60 to 11.65% at tt (sigma 2.01, worst 11.6536% in sample 17) and from 3.35 to 9.60% at fs (sigma 1.45). Sample 1 at tt takes 7470 time points in place of 7920 and 24939 Newton iterations in place of 29107, 14% fewer. Its CPU time on this machine, shared with other runs, was 13 to 20 s a sample.
+
+The bench was rerun at half its step limit (0.05 ns) on samples 1 and 2 at tt and at fs. The worst code errors read 6.82, 7.78, 5.50 and 9.50% against 6.95, 7.70, 5.52 and 9.60%, so they move by up to 1.9%, as they did before these changes (6.82 and 7.78% at 0.05 ns on commit 56cbfd2). The worst current of code 14 in fs sample 1 moved by 4.4%, because the worst of its six values changed from a low one to a high one of about the same size. The figures of the spread bench are therefore within about 2% of a half-step run, not 1%, with or without these changes.
