@@ -31,9 +31,12 @@ set num_threads=1
 option klu
 option method=gear
 save v(vdd) v(xmacro.rp) v(f_row0)
-* Steps of 1 ns moved the width of a settled read by up to 3% at ss, more than the 1% being
-* timed, so steps are held to 0.2 ns. The boost in nr_bias settles the bias within 3 us.
-tran 1n 6u 0 0.2n
+* Steps of up to 0.2 ns moved the width of a settled read by up to 0.3% from read to read,
+* more than the 0.2% of the settling check. A truncation tolerance of 1 in place of 7 holds
+* the widths within 0.05% of each other at half the cost of 0.1 ns steps. The boost in
+* nr_bias settles the bias within 3 us.
+option trtol=1
+tran 1n 6u 0 0.5n
 
 let half = v(vdd)[0] / 2
 let most = 30

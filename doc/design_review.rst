@@ -194,28 +194,6 @@ Findings of the review of the drawn core, model and sequencer
      - Severity
      - Fix
      - Test
-   * - R16
-     - Of the planted analog faults, two edited the drawing of the column core and one
-       a schematic that only LVS saw. No slip in a circuit was caught by a bench, and
-       none moved a figure of the model.
-     - Blocks the specification's faults
-     - Two slips in the xschem schematics are planted in ``signoff/nouread.toml`` and
-       rebuilt by ``make netlists``. The first delay-line MIM capacitor of nr_pulse at
-       half its area shortens every read pulse, and the pulse widths are parameters of
-       the model. The sense PMOS drawn at the size of its NMOS loses the skew of
-       nr_sense.
-     - ``tests/faults/delay_cap_half.patch``: access bench, row ``pulse_pairing``,
-       1.07 at fs against at least 1.3. ``tests/faults/sense_skew_lost.patch``: trip
-       bench, row ``sense_trip``, 0.81 V at tt, 0.88 V at ff and 0.83 V at fs against
-       at most 0.80 V.
-   * - R18
-     - The flow gave the sequencer's Q input a 5 ns input delay, while Q settles about
-       16 ns after the registering clock edge at PSEL 1 and ss.
-     - Minor
-     - The setup-side input delay of Q is the Q-valid time that the array40 bench
-       measures at ss, 15.92 ns.
-     - array40 bench, figure ``q_valid_ns``. flow bench, rows ``flow_setup`` and
-       ``flow_hold``.
    * - R14
      - tt, code 10 on setting 3. The model's capacitance was the chord of one core run
        (its current times the time to the trip, over the trip) and its sense delay that
@@ -245,6 +223,49 @@ Findings of the review of the drawn core, model and sequencer
        measured wake time at 40 MHz. The committed file is a unit-test input only.
      - seq bench, rows ``seq_bench`` and ``seq_walk`` (at least 138 cycles needed at
        tt, 256 given). A unit test with a 3.3 us wake time fails the seq bench.
+
+   * - R16
+     - Of the planted analog faults, two edited the drawing of the column core and one
+       a schematic that only LVS saw. No slip in a circuit was caught by a bench, and
+       none moved a figure of the model.
+     - Blocks the specification's faults
+     - Two slips in the xschem schematics are planted in ``signoff/nouread.toml`` and
+       rebuilt by ``make netlists``. The first delay-line MIM capacitor of nr_pulse at
+       half its area shortens every read pulse, and the pulse widths are parameters of
+       the model. The sense PMOS drawn at the size of its NMOS loses the skew of
+       nr_sense.
+     - ``tests/faults/delay_cap_half.patch``: access bench, row ``pulse_pairing``,
+       1.07 at fs against at least 1.3. ``tests/faults/sense_skew_lost.patch``: trip
+       bench, row ``sense_trip``, 0.81 V at tt, 0.88 V at ff and 0.83 V at fs against
+       at most 0.80 V.
+   * - R17
+     - spice/nr_ctrl.sp added 50 fF to RP, RPB, DIS, T1 to T4, TB1 to TB4 and each
+       wordline, an estimate of sixteen 20 um crossings that the extracted cores
+       already carry (RP 263 fF, each wordline 40 to 43 fF), and the wordline-ready
+       replica carried no wire, so RP could rise before the addressed wordline was up.
+     - Major
+     - nr_ctrl keeps only the wiring outside the cores, 6 fF from the control to
+       column 0 on each line and 50 fF on CAPCLK along the flops, each with its length.
+       The replica carries 42 fF, one extracted wordline.
+     - Rows before and after on every corner (doc/failures.md, "Wiring counted
+       twice"); every row is still met.
+   * - R18
+     - The flow gave the sequencer's Q input a 5 ns input delay, while Q settles about
+       16 ns after the registering clock edge at PSEL 1 and ss.
+     - Minor
+     - The setup-side input delay of Q is the Q-valid time that the array40 bench
+       measures at ss, 15.92 ns.
+     - array40 bench, figure ``q_valid_ns``. flow bench, rows ``flow_setup`` and
+       ``flow_hold``.
+   * - R19
+     - array_cpu held one array run to 600 CPU s. The same commit read 466 to 554 s on
+       one machine and 545 to 661 s on another, so CI failed on the machine, and
+       ``make read`` stopped before its word tables.
+     - Blocks landing
+     - No row is judged in seconds. array_points holds the array bench's size by the
+       time points of its three runs. ``make read`` prints its word tables whatever
+       the rows say and then names each row that missed.
+     - array bench, row ``array_points``.
 
 Findings of the review of the changed plan
 ------------------------------------------

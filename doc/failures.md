@@ -124,7 +124,7 @@ The first slip planted in nr_sense for sense_trip was its PMOS at minimum length
 On another machine the CI run of commit 6d13cfb took 308.8 CPU minutes in the nouread benches, where the runs of the same commits here gave 167.8 to 205.5, and array_cpu failed. The budget is now 120 CPU minutes for everything that `make test` runs, in the slower of two runs. A copy of each long deck with `rusage all` after every transient, run at tt on commit 6d13cfb, showed that device evaluation takes about 70% of every run and that the benches at 0.2 ns steps are bound by that step limit: the lot bench's 165 ns took 1283 time points, 25 in every 5 ns of the run and about 40 more around each edge. The changes below were each compared with the same deck at half its step limit, at tt and at the bench's slowest corner.
 
 1. The lot bench (and the access, pulse and wake benches, which use the same macro) held all sixteen rows of the control, though rows 2 to 15 never rise. They now stand in as lumps of their decoders and driver input stages, with an output stage for each idle wordline (doc/standin.md). The lot deck fell from 5489 to 4433 equations and, run beside the old one, from 20.7 to 16.4 s of analysis. A first stand-in that shared one node among seven idle wordlines was not kept, since the wordline next to the read row moved by a seventh of what it does in the whole macro.
-2. The lot bench now bypasses devices whose terminal voltages have not moved (`option bypass=1`), which cut its analysis time by a further 35 to 40%. On the nominal runs of this change the figures at tt were 411.97 mV, 831.76 mV and 0.62945 V (zero margin, one margin and replica trip), against 412.71 mV, 836.76 mV and 0.62942 V at 0.1 ns steps (0.6% at most) and 412.91 mV, 837.16 mV and 0.62947 V without the bypass. At ss they were 424.50, 751.35 and 0.63985 against 424.82, 750.87 and 0.63986 at 0.1 ns steps. The same option was tried on other benches and not kept: on the access bench it moved the access time at 10 uA by 1.0% and the width at setting 1 by 1.3%, on the pulse bench it moved width_repeat from 0.51% to 1.44%, on the dac bench current_accuracy from 6.07% to 6.58%, on the spread bench the in-pulse error from 5.35% to 5.59% with no gain, and on the array bench the supply current by 2.4%. Bypassed devices keep their last currents, so currents and sharp timing move.
+2. The lot bench now bypasses devices whose terminal voltages have not moved (`option bypass=1`) and takes a relative tolerance of 2e-3 in place of 1e-3. On an otherwise idle machine the nominal run at tt took 22.4 CPU s before this change, 17.4 s with the stand-in rows, 9.7 s with the bypass as well and 8.3 s with the tolerance too. With both settings the figures at tt were 412.82 mV, 836.94 mV and 0.62942 V (zero margin, one margin and replica trip), against 411.24 mV, 840.37 mV and 0.62942 V with the same settings at 0.1 ns steps (0.4% at most) and 412.91 mV, 837.16 mV and 0.62947 V without either setting. At ss they were 422.51, 750.94 and 0.63983 against 424.12, 749.24 and 0.63986 at 0.1 ns steps and 424.88, 751.43 and 0.63990 without the settings. The same option was tried on other benches and not kept: on the access bench it moved the access time at 10 uA by 1.0% and the width at setting 1 by 1.3%, on the pulse bench it moved width_repeat from 0.51% to 1.44%, on the dac bench current_accuracy from 6.07% to 6.58%, on the spread bench the in-pulse error from 5.35% to 5.59% with no gain, and on the array bench the supply current by 2.4%. Bypassed devices keep their last currents, so currents and sharp timing move.
 3. Larger steps on the lot bench were tried and not kept. With a 0.5 ns limit and the bypass the run took 935 points in place of 1305, but the one margin read 828.8 mV against 842.0 mV at 0.25 ns (1.6%), because the capture edge moved by 0.47 ns with the pulse generator's ramps while the 300 kohm bitline still rose at about 28 mV/ns. A lower truncation tolerance with 1 ns steps (trtol 1, 2 or 3) took 1211 to 2032 points and more iterations, so it saved nothing.
 4. The trip bench swept BL in 1 mV steps and took 5 ps transient steps, 64 to 88 CPU s a corner. It now sweeps in 10 mV steps and takes 20 ps steps. At tt every figure was within 0.45% of the same deck at 5 mV and 10 ps, and at ss within 0.15%, apart from the select device's off current per device (1.2 to 1.3 fA), which lies below the simulator's absolute current tolerance of 1 pA and moves by up to 6% between any two step settings. The run took 16 to 19 CPU s.
 5. The tripmm bench swept BL from 0 to 1.2 V in 0.5 mV steps. It now finds the trip in a 10 mV sweep and resolves the transition in a 0.25 mV sweep 30 mV either side of it. At tt the trip reads 0.60969 V as before and the transition width 4.476 mV against 4.468 mV in the old sweep and 4.461 mV in a whole sweep at 0.25 mV; a whole sweep at 1 mV would have read 4.66 mV. At fs the new sweep reads 0.5962 V and 4.838 mV, and with a 0.125 mV fine sweep 0.5962 V and 4.834 mV.
@@ -218,3 +218,7 @@ Four changes were tried on two samples at tt on commit 56cbfd2. Two are kept, an
 With both changes, the spread bench at commit 8dc9daa gave the same range, sigma and worst sample of code_spread over its 80 samples as the CI run of commit 91e7d5d: from 2.60 to 11.65% at tt (sigma 2.01, worst 11.6536% in sample 17) and from 3.35 to 9.60% at fs (sigma 1.45). Sample 1 at tt takes 7470 time points in place of 7920 and 24939 Newton iterations in place of 29107, 14% fewer. Its CPU time on this machine, shared with other runs, was 13 to 20 s a sample.
 
 The bench was rerun at half its step limit (0.05 ns) on samples 1 and 2 at tt and at fs. The worst code errors read 6.82, 7.78, 5.50 and 9.50% against 6.95, 7.70, 5.52 and 9.60%, so they move by up to 1.9%, as they did before these changes (6.82 and 7.78% at 0.05 ns on commit 56cbfd2). The worst current of code 14 in fs sample 1 moved by 4.4%, because the worst of its six values changed from a low one to a high one of about the same size. The figures of the spread bench are therefore within about 2% of a half-step run, not 1%, with or without these changes.
+
+## Wake bench not settled at ss
+
+In the CI run of commit c69e1d2 the wake bench read 5.41 us at ss against the 4 us of wake_time, with the note that the run had not settled. The read current had settled to 0.01%, but the widths of the last seven reads wandered between 9.860 and 9.910 ns, and the last two differed by 0.27%, more than the 0.2% of the bench's settling check, so the bench printed the run's end as a lower bound. The same deck with the idle rows whole gave the same 5.41 us, so the stand-in rows were not the cause. The wander comes from the 0.2 ns step limit: at 0.1 ns the last five widths lie within 0.04% (9.908 to 9.911 ns) and the wake time reads 2.91 us, as in earlier CI runs. A truncation tolerance of 1 in place of 7 with steps of up to 0.5 ns gives the same smooth widths (9.889 to 9.893 ns) and 2.91 us, in 116 CPU s against 155 s for the 0.2 ns bench and 429 s at 0.1 ns, so the bench now takes those settings. Rerun at a 0.25 ns limit with the same tolerance, the settled width and current moved by 0.10% and 0.02% at ss and by 0.14% and 0.00% at tt. The wake time itself moved by one read at ss (2.41 us against 2.91 us), because the read at 2.5 us lies 1.0% from the settled width, at the edge of the row's 1% criterion; at tt it read 1.91 us in both. At 0.05 ns steps the wake time at ss also reads 2.41 us.
