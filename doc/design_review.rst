@@ -251,12 +251,20 @@ Findings of the review of the drawn core, model and sequencer
        twice"); every row is still met.
    * - R18
      - The flow gave the sequencer's Q input a 5 ns input delay, while Q settles about
-       16 ns after the registering clock edge at PSEL 1 and ss.
+       16 ns after the registering clock edge at PSEL 1 and ss. The transistor
+       start-up run predated the one-shot repair and used N_WAKE = 100, below the
+       rule's 117. The lot bench's margins came from a replica sense stage with its own
+       mismatch draw, unlabelled, and the README described an older circuit.
      - Minor
      - The setup-side input delay of Q is the Q-valid time that the array40 bench
-       measures at ss, 15.92 ns.
+       measures at ss, 15.92 ns. The start-up copy is routed with N_WAKE = 120 and run
+       on the circuit of commit d0b70a3, where it read word 4 wrong (three capture
+       flops kept the 1 of word 3); that miss is open in ``signoff/pending``
+       (startup_walk). The lot bench prints its margins as the
+       replica's. The README's wiring table, standby row and commit notes are
+       rewritten.
      - array40 bench, figure ``q_valid_ns``. flow bench, rows ``flow_setup`` and
-       ``flow_hold``.
+       ``flow_hold``. ``make startup`` (doc/startup.md).
    * - R19
      - array_cpu held one array run to 600 CPU s. The same commit read 466 to 554 s on
        one machine and 545 to 661 s on another, so CI failed on the machine, and
@@ -266,6 +274,19 @@ Findings of the review of the drawn core, model and sequencer
        time points of its three runs. ``make read`` prints its word tables whatever
        the rows say and then names each row that missed.
      - array bench, row ``array_points``.
+   * - R20
+     - The CI run of commit 6d13cfb took 308.8 CPU minutes on a slower machine, where
+       the same benches had taken 167.8 to 205.5, so CI would run about 155 minutes on
+       two such cores.
+     - Blocks landing on 2 cores
+     - Each long bench was profiled. The lot, access, pulse and wake benches stand in
+       for the idle rows, the lot bench bypasses unchanged devices with a relative
+       tolerance of 2e-3, and the trip and tripmm benches sweep in fewer points. The
+       array, array40, dac and spread benches could not be shortened without moving a
+       figure by more than 1%. The budget is not met and stands in
+       ``signoff/pending`` (ci_cpu_time).
+     - The CI runs of commits c69e1d2 (198.6 CPU minutes) and d0b70a3 (278.0), with
+       each bench's CPU time, in the README.
 
 Findings of the review of the changed plan
 ------------------------------------------
@@ -299,3 +320,17 @@ Findings of the review of the changed plan
        open, each bitline driven by a ramp at that code's current over its capacitance
        below the knee (1.25 ns at ss and code 10).
      - model bench, row ``model_access`` (0.98% at ss and code 10).
+   * - R25
+     - 130 CPU minutes in one run may read 159 in the next, and 1.51 times that on a
+       slower machine over 2 cores is 120 to 128 minutes, before the build, unit tests
+       and configurations that the figure left out. A step limit loosened to save
+       time once moved pattern_pulse from 1.6% to 9.0%.
+     - Blocks landing on 2 cores
+     - The budget is 120 CPU minutes for everything that ``make test`` runs, in the
+       slower of two runs, and ``make test`` prints that total (tools/cputotal.py).
+       Every shortened bench was rerun, at its nominal point, at half its step limit at
+       tt and at its slowest corner, with its figures within 1% apart from two that
+       doc/failures.md names: the wake time, which moves by one read at ss, and an off
+       current below the simulator's 1 pA tolerance.
+     - The last line of ``make test``. The two CI runs gave 198.6 and 278.0 CPU
+       minutes, so the budget is missed (``signoff/pending``, ci_cpu_time).

@@ -30,83 +30,100 @@ SKY130 has no antifuse, so the cell is a bench model (benches/common.sp), a resi
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 91e7d5d, which ended in SIGNOFF OPEN for nouread and SIGNOFF PASS for colcore, with the three planted faults of colcore and the sequencer fault of nouread caught. bias_kick is the only row of the specification in `signoff/pending`, beside the CI-time budget (ci_cpu_time). The array bench's size is held by its count of time points (array_points), not by its CPU time, which moved by about a quarter with the load of the machine (doc/failures.md). The figure of array_points comes from runs of the array bench at commit 62d0fd4. The commits after 91e7d5d change only documents, the pending list and the CPU-time total that `make test` prints, and the CI run of c54c2b1 gave the same figures. The macro benches simulate the drawn column core as Magic extracts it (capacitance only). The array benches hold sixteen extracted cores, the dac bench three extracted cores beside one stand-in for the other thirteen columns, and the lot, access, pulse, standby and wake benches an extracted column 0 beside the stand-in for columns 1 to 15 (doc/standin.md). The control, bias and pulse generator are schematics, and the rows of the trip, tripmm and delay benches and the saturation margins of the dac bench are taken on schematics of the leaf cells. Each result gives the worst figure over the corners, the corner, and the range over all runs. signoff labels every row of a configuration of kind models "on the schematic", also where the netlist it simulates for nr_colcore is the extraction.
+The figures below come from `.ci/run` on a clean clone of commit d0b70a3, which ended in SIGNOFF OPEN for nouread and SIGNOFF PASS for colcore, with the three planted faults of each configuration caught. bias_kick is the only row of the specification in `signoff/pending`, beside the CI-time budget (ci_cpu_time). The macro benches simulate the drawn column core as Magic extracts it, capacitance only and from one corner, so the extracted wiring is the same at every corner of a run. The array benches hold sixteen extracted cores, the dac bench three extracted cores beside one stand-in for the other thirteen columns, and the lot, access, pulse, standby and wake benches an extracted column 0 beside the stand-in for columns 1 to 15 (doc/standin.md). The lot, access, pulse and wake benches also stand in for the decoders and driver input stages of rows 2 to 15, which they never read, and the standby bench holds those rows whole. The control, bias and pulse generator are schematics, and the rows of the trip, tripmm and delay benches and the saturation margins of the dac bench are taken on schematics of the leaf cells. Each result gives the worst figure over the corners, the corner, and the range over all runs. signoff labels every row of a configuration of kind models "on the schematic", also where the netlist it simulates for nr_colcore is the extraction.
 
 | Row | Result | Status | Bench | View |
 |---|---|---|---|---|
 | read_tt | 0 bits (at most 0) at tt | pass | array | extraction, 16 cores |
 | read_pattern | 0 bits (at most 0) at tt; 5 values from 0 to 0 | pass | array | extraction, 16 cores |
-| read_power | 0.659597 mW (at most 0.7) at ff; 5 values from 0.47304 to 0.6596 | pass | array | extraction, 16 cores |
-| lot_tracking | 0 reads (at most 0) at tt; 5 values from 0 to 0 | pass | lot | extraction of column 0, stand-in columns |
-| lot_mismatch | 0 reads (at most 0) at tt sample 1; 200 values from 0 to 0 | pass | lot | extraction of column 0, stand-in columns |
-| current_accuracy | 9.01606 % (at most 12) at fs; 5 values from 6.0716 to 9.0161 | pass | dac | extraction, 3 cores and stand-in columns |
-| access_time | 4.03322 ns (at most 35) at fs; 5 values from 2.1551 to 4.0332 | pass | access | extraction of column 0, stand-in columns |
-| pulse_fit | 28.8166 ns (at most 50) at ss; 5 values from 17.583 to 28.817 | pass | pulse | extraction of column 0, stand-in columns |
-| supply_current | 306.705 uA (at most 350) at tt | pass | array | extraction, 16 cores |
-| standby | 52.07369 nA (at most 100) at tt | 0.8 | pass | standby | extraction of column 0, stand-in columns |
-| model_access | 1.615 % (at most 15) at tt; 5 values from 0.05545 to 1.615 | pass | model | model against extraction of column 0, stand-in columns |
-| seq_bench | 0 checks (at most 0) at tt | pass | seq | RTL on the model, tt parameters |
-| seq_walk | 16 words (at least 16) at tt | pass | seq | RTL on the model, tt parameters |
+| read_power | 0.64915 mW (at most 0.7) at ff; 5 values from 0.46528 to 0.64915 | pass | array | extraction, 16 cores |
+| lot_tracking | 0 reads (at most 0) at tt; 5 values from 0 to 0 | pass | lot | extraction of column 0, stand-in columns and idle rows |
+| lot_mismatch | 0 reads (at most 0) at tt sample 1; 200 values from 0 to 0 | pass | lot | extraction of column 0, stand-in columns and idle rows |
+| current_accuracy | 8.46549 % (at most 12) at fs; 5 values from 5.8712 to 8.4655 | pass | dac | extraction, 3 cores and stand-in columns |
+| access_time | 4.08023 ns (at most 35) at fs; 5 values from 2.1714 to 4.0802 | pass | access | extraction of column 0, stand-in columns and idle rows |
+| pulse_fit | 28.5816 ns (at most 50) at ss; 5 values from 17.438 to 28.582 | pass | pulse | extraction of column 0, stand-in columns and idle rows |
+| supply_current | 301.889 uA (at most 350) at tt | pass | array | extraction, 16 cores |
+| standby | 52.07608 nA (at most 100) at tt | 1.9 | pass | standby | extraction of column 0, stand-in columns |
+| model_access | 14.76 % (at most 15) at fs; 5 values from 1.072 to 14.76 | pass | model | model against the extraction |
+| seq_bench | 0 checks (at most 0) at tt | pass | seq | model and RTL |
+| seq_walk | 16 words (at least 16) at tt | pass | seq | model and RTL |
 | seq_reset | 0 outputs (at most 0) at tt | pass | reset | RTL |
 | flow_route | 0 violations (at most 0) at tt | pass | flow | routed netlist |
-| flow_setup | 17.8322 ns (at least 0) at tt | pass | flow | routed netlist |
-| flow_hold | 0.096 ns (at least 0) at tt | pass | flow | routed netlist |
-| sense_trip | 0.5806016 V (at least 0.4, at most 0.8) at ss; 9 values from 0.5806 to 0.60909 | pass | trip | schematic leaf cells |
+| flow_setup | 8.0406 ns (at least 0) at tt | pass | flow | routed netlist |
+| flow_hold | 0.0932 ns (at least 0) at tt | pass | flow | routed netlist |
+| model_threshold | 1.769 % (at most 10) at tt | pass | threshold | model against the extraction |
+| sense_trip | 0.580692 V (at least 0.4, at most 0.8) at ss; 8 values from 0.58069 to 0.60917 | pass | trip | schematic leaf cells |
 | select_resistance | 1.934632 kohm (at most 2) at fs; 5 values from 1.1163 to 1.9346 | pass | trip | schematic leaf cells |
-| discharge_time | 0.9194094 ns (at most 2) at fs; 5 values from 0.47383 to 0.91941 | pass | trip | schematic leaf cells |
-| wordline_rise | 0.4556413 ns (at most 1) at ss; 5 values from 0.28611 to 0.45564 | pass | trip | schematic leaf cells |
+| discharge_time | 0.9186014 ns (at most 2) at fs; 5 values from 0.47478 to 0.9186 | pass | trip | schematic leaf cells |
+| wordline_rise | 0.7193437 ns (at most 1) at ss; 5 values from 0.44459 to 0.71934 | pass | trip | schematic leaf cells |
 | clear_after_line | 1.02372 ns (at most 1.5) at ss; 5 values from 0.29937 to 1.0237 | pass | delay | schematic |
 | delay_bench | 0 checks (at most 0) at tt; 5 values from 0 to 0 | pass | delay | schematic |
 | code_spread | 11.6536 % (at most 12) at tt sample 17; 80 values from 2.5954 to 11.654 | pass | spread | extraction, 1 core |
-| trip_spread | 0.5713475 V (at least 0.4, at most 0.8) at fs sample 18; 80 values from 0.57135 to 0.62731 | pass | tripmm | schematic |
-| trip_sigma | 0.009538895 V (at most 0.01) at tt, sigma of 40 samples; 2 values from 0.0093495 to 0.0095389 | pass | tripmm | schematic |
-| clear_release | 9.12961 ns (at least 2) at ss; 5 values from 9.1296 to 15.48 | pass | pulse | extraction of column 0, stand-in columns |
-| width_repeat | 1.085458 % (at most 2) at ff; 5 values from 0.61459 to 1.0855 | pass | pulse | extraction of column 0, stand-in columns |
-| wake_time | 2.912621 us (at most 4) at ss; 2 values from 1.912 to 2.9126 | pass | wake | extraction of column 0, stand-in columns |
-| standby_reference | 0.004018353 nA (at most 10) at tt; 2 values from 0.0038866 to 0.0040184 | pass | standby | extraction of column 0, stand-in columns |
+| trip_spread | 0.5713477 V (at least 0.4, at most 0.8) at fs sample 18; 80 values from 0.57135 to 0.62732 | pass | tripmm | schematic leaf cells |
+| trip_sigma | 0.00953895 V (at most 0.01) at tt, sigma of 40 samples; 2 values from 0.0093495 to 0.0095389 | pass | tripmm | schematic leaf cells |
+| clear_release | 9.11892 ns (at least 2) at ss; 5 values from 9.1189 to 15.481 | pass | pulse | extraction of column 0, stand-in columns and idle rows |
+| width_repeat | 1.085512 % (at most 2) at ss; 5 values from 0.50899 to 1.0855 | pass | pulse | extraction of column 0, stand-in columns and idle rows |
+| wake_time | 2.912782 us (at most 4) at ss; 2 values from 1.9121 to 2.9128 | pass | wake | extraction of column 0, stand-in columns and idle rows |
+| standby_reference | 0.00401835 nA (at most 10) at tt; 2 values from 0.0038866 to 0.0040184 | pass | standby | extraction of column 0, stand-in columns |
 | line_parked | 0 nodes (at most 0) at tt; 2 values from 0 to 0 | pass | standby | extraction of column 0, stand-in columns |
-| pattern_pulse | 0.537833 % (at most 2) at tt; 5 values from 0.038199 to 0.53783 | pass | array | extraction, 16 cores |
-| bias_kick | 4.0707 mV (at most 2) at sf; 5 values from 2.2243 to 4.0707, 5 outside | fail | dac | extraction, 3 cores and stand-in columns |
-| wordline_hold | 1.67306 ns (at least 1) at ff; 5 values from 1.6731 to 2.7576 | pass | array | extraction, 16 cores |
-| zero_margin | 577.565 mV (at least 200) at fs; 5 values from 577.57 to 598.15 | pass | array | extraction, 16 cores |
+| pattern_pulse | 1.16894 % (at most 2) at ff; 5 values from 0.0043825 to 1.1689 | pass | array | extraction, 16 cores |
+| bias_kick | 4.0707 mV (at most 2) at sf; 5 values from 2.1087 to 4.0707, 5 outside | open | dac | extraction, 3 cores and stand-in columns |
+| wordline_hold | 1.55179 ns (at least 1) at ff; 5 values from 1.5518 to 2.5882 | pass | array | extraction, 16 cores |
+| zero_margin | 577.559 mV (at least 200) at fs; 5 values from 577.56 to 598.02 | pass | array | extraction, 16 cores |
 | source_headroom | 138.6989 mV (at least 50) at sf; 5 values from 138.7 to 177.06 | pass | dac | schematic DAC |
 | cascode_headroom | 93.99828 mV (at least 0) at fs; 5 values from 93.998 to 515.36 | pass | dac | schematic DAC |
 | switch_drop | 23.63394 mV (at most 30) at sf; 5 values from 5.3619 to 23.634 | pass | dac | schematic DAC |
-| array_points | 10273 points (at most 11500) at ff; 5 values from 9685 to 10273 | pass | array | extraction, 16 cores |
-| pulse_pairing | 1.92816 ratio (at least 1.3) at fs; 5 values from 1.9282 to 5.7928 | pass | access | extraction of column 0, stand-in columns |
+| array_points | 10284 points (at most 11500) at ff; 5 values from 9685 to 10284 | pass | array | extraction, 16 cores |
+| pulse_pairing | 1.83885 ratio (at least 1.3) at fs; 5 values from 1.8389 to 5.3018 | pass | access | extraction of column 0, stand-in columns and idle rows |
 
-The stretch row standby_hot is missed (3.27 uA at ff, mostly wordline-driver and column leakage) and gates nothing, and the stretch row read_40mhz is met at every corner. In the run of 91e7d5d the model_access row compared the model with one transistor access run whose capacitance and sense delay it had been fitted to. The model now takes every parameter from block runs and is compared at every code and, in the new row model_threshold, at its thresholds (see Model). seq_bench, seq_walk and seq_reset run in Icarus, and the flow rows come from the OpenROAD flow's slow and fast corners. The stability and start-up checks have nothing to judge (see Bias, stability and start-up).
+The stretch row standby_hot is missed (3.27 uA at ff, mostly wordline-driver and column leakage) and gates nothing, and the stretch row read_40mhz is met at every corner. model_access is the worst over every code on its paired setting, from parameters that no access run fits (see Model). The margins that the lot bench prints beside its error count are taken against a replica sense stage with its own mismatch draw, not against column 0's own trip. seq_bench, seq_walk and seq_reset run in Icarus, and the flow rows come from the OpenROAD flow's slow and fast corners. The stability and start-up checks have nothing to judge (see Bias, stability and start-up).
 
 ### CI time
 
-The CI run of commit c54c2b1, with nothing else running on the machine, took 30:03 of wall time on 8 cores, and its nouread benches took 205.5 CPU minutes, over the budget of 200 CPU minutes (30 minutes on 8 cores, 100 on 2). Its figures are those of the run of 91e7d5d apart from the CPU times, and it ended in SIGNOFF OPEN for nouread (bias_kick) and SIGNOFF PASS for colcore. The run of 91e7d5d took 33:38 and 209.7 CPU minutes with a transistor start-up run (doc/startup.md) on one core beside it; `make test` of that commit printed 205.7, because its total left out the command benches (model, flow, seq and reset, 4.0 CPU minutes together), which it now counts. The CI run of commit 3990d60, which changes only documents and the pending list, took 24:26 and 167.8 CPU minutes with the same verdicts, so the same benches gave 167.8 and 205.5 in two runs on a quiet machine. The budget stands open in `signoff/pending` (ci_cpu_time) until runs meet it reliably. The drawn core's own configuration (colcore) adds under a minute.
+The budget is 120 CPU minutes for everything that `make test` runs (the build, the unit tests, both configurations and their planted faults), in the slower of two CI runs, which `make test` prints as its last line. It is not met, and ci_cpu_time stands open in `signoff/pending`. The CI run of commit c69e1d2 took 198.6 CPU minutes and 29:23 of wall time on 8 cores, and failed on the wake bench, which commit d0b70a3 mended (doc/failures.md). The CI run of commit d0b70a3 took 278.0 CPU minutes and 41:04 with nothing else running on the machine, every bench 1.2 to 1.6 times slower than in the run before. The CI run of commit c54c2b1, before this work, took 205.5 CPU minutes in its benches alone. The CI run of commit 988f73b, whose circuits and benches are those of d0b70a3, took 263.9 CPU minutes and 42:35 of wall time, with a transistor run of the start-up bench on one thread beside it, and ended as the run of d0b70a3 did.
 
-| Bench | Runs | CPU minutes, c54c2b1 | CPU minutes, 91e7d5d | CPU minutes, 2798cff | CPU minutes, e7a17a5 |
+| Bench | Runs | CPU minutes, 988f73b | CPU minutes, d0b70a3 | CPU minutes, c69e1d2 | CPU minutes, c54c2b1 |
 |---|---|---|---|---|---|
-| lot | 205 | 62.3 | 63.5 | 48.9 | 76.8 |
-| array | 5 | 43.8 | 43.0 | 33.1 | 46.5 |
-| array40 | 5 | 26.4 | 27.1 | 25.7 | 35.4 |
-| dac | 5 | 21.4 | 23.8 | 21.4 | 30.9 |
-| spread | 80 | 21.1 | 22.0 | 21.2 | 28.0 |
-| trip | 5 | 5.4 | 5.7 | 5.2 | 7.1 |
-| pulse | 5 | 5.0 | 5.6 | 5.5 | 7.8 |
-| wake | 2 | 6.6 | 5.0 | 5.3 | 8.1 |
-| delay | 5 | 3.0 | 3.2 | 2.9 | 3.9 |
-| access | 5 | 2.7 | 3.1 | 2.9 | 3.7 |
-| tripmm | 80 | 2.8 | 2.8 | 2.8 | 3.9 |
-| model | 5 | 2.6 | 2.5 | | |
-| flow | 1 | 1.5 | 1.4 | | |
-| standby | 2 | 0.8 | 0.9 | 0.9 | 1.3 |
-| seq, reset | 2 | 0.0 | 0.0 | | |
-| total | | 205.5 | 209.7 | 175.8 | 253.5 |
+| array | 5 | 50.4 | 51.2 | 40.3 | 43.8 |
+| dac | 5 | 42.3 | 47.1 | 29.2 | 21.4 |
+| lot | 205 | 44.2 | 45.1 | 30.8 | 62.3 |
+| array40 | 5 | 41.7 | 44.2 | 33.4 | 26.4 |
+| spread | 80 | 30.5 | 30.6 | 25.5 | 21.1 |
+| pulse | 5 | 9.3 | 9.6 | 4.4 | 5.0 |
+| model | 5 | 7.9 | 7.4 | 5.6 | 2.6 |
+| wake | 2 | 5.5 | 7.3 | 5.3 | 6.6 |
+| access | 5 | 4.1 | 4.7 | 2.5 | 2.7 |
+| delay | 5 | 4.6 | 4.3 | 3.8 | 3.0 |
+| standby | 2 | 1.9 | 2.1 | 1.1 | 0.8 |
+| flow | 1 | 2.0 | 2.0 | 1.7 | 1.5 |
+| threshold | 1 | 1.9 | 1.8 | 1.1 | |
+| trip | 5 | 1.6 | 1.6 | 1.2 | 5.4 |
+| seq, reset | 2 | 0.9 | 1.3 | 0.8 | 0.0 |
+| tripmm | 80 | 0.5 | 0.4 | 0.1 | 2.8 |
+| benches | | 249.3 | 260.8 | 186.7 | 205.5 |
+| everything that `make test` ran | | 263.9 | 278.0 | 198.6 | |
 
-The run of commit 2798cff took 25:17 and 175.8 CPU minutes, within the budget, before the model, flow and sequencer benches were added. The same benches take up to 31% more CPU time from one run to the next (lot took 27% more in the run of c54c2b1 than in that of 2798cff, both on a quiet machine), so the budget is missed in most runs.
+The lot bench fell to about half, with the idle rows stood in and unchanged devices bypassed, and the trip and tripmm benches to a fifth, with shorter sweeps. The array, array40, dac and spread benches, two thirds of the total, could not be shortened: their figures are not within 1% of a rerun at half their step limit even at their present steps, and bypass moves their currents by 2 to 8% (doc/failures.md, "CPU time of the array benches", "Fewer reads in the dac bench" and "CPU time of the spread bench"). The profile below comes from copies of the decks of the CI run of d0b70a3 with `rusage all` after each transient, run at tt beside the transistor start-up run, and from the same copies of commit 6d13cfb run at tt; devices are the MOSFETs that `show m` lists at the operating point.
 
-The model, threshold and seq benches of commit 5b61aa1 have not been through CI. In runs of `signoff sim` on a machine shared with other runs, the model bench took 73 to 102 CPU s a corner, the threshold bench 110 s and the seq bench 63 s, about 10 CPU minutes together against 2.6 for the model and seq benches in the runs above.
+| Bench, one run at tt | Devices | Equations | Time points (rejected) | Newton iterations | CPU s | Before: devices, time points, iterations, CPU s |
+|---|---|---|---|---|---|---|
+| array | 2644 | 50.4 | 14355 | 10263 (354) | 38326 | 560 | 2644, 10542, 39706, 453 |
+| array40 | 2644 | 41.7 | 14355 | 5950 (337) | 28091 | 402 | 2644, 6260, 30177, 337 |
+| dac | 1408 | 42.3 | 7583 | 11012 (2551) | 59967 | 450 | 1408, 10762, 58759, 323 |
+| lot, nominal | 852 | 4565 | 1105 (85) | 4390 | 12 | 1020, 1283, 5215, 22 |
+| spread, sample 1 | 289 | 1543 | 7930 (460) | 21660 | 19 | 289, 8520, 22947, 15 |
+| wake (fs; before, tt) | 848 | 4539 | 17286 (1658) | 47528 | 136 | 1016, 31581, 71645, 238 |
+| pulse | 848 | 9.3 | 4539 | 9229 (248) | 19688 | 69 | 1016, 9155, 26714, 67 |
+| access | 848 | 4.1 | 4539 | 2486 (235) | 11434 | 47 | |
+| delay | 196 | 4.6 | 1075 | 23140 (4) | 52065 | 46 | 196, 23140, 52065, 37 |
+| standby | 1016 | 1.9 | 5463 | 3256 (103) | 9249 | 37 | |
+| trip | 523 | 1.6 | 2774 | 2020 (0) | 5299 | 13 | 523, 8020, 18154, 64 |
+
+Device evaluation takes about 70% of every run. The array benches are bound by their 0.2 ns step limit, and the dac bench rejects a quarter of its steps on their truncation error. The CPU seconds of the two columns come from different loads of the machine (the lot figure before was taken alone, on an idle machine), so the counts compare the work and the seconds only roughly.
 
 ### Mismatch of one column
 
-Two light benches hold the mismatch of a single column over 40 fixed-seed samples at tt and fs. The spread bench drives nr_bias and one extracted nr_colcore through kit cells as nr_ctrl does, and reads each code at the bitline held at 0, 0.55 and 1.1 V, in DC and as the worst 1 ns average in the second of two pulses at 40 MHz, against the bias current that the bench sinks from IBIAS. The tripmm bench sweeps BL on one nr_sense schematic with a capture flop on SO. The figures come from the CI run of commit 91e7d5d.
+Two light benches hold the mismatch of a single column over 40 fixed-seed samples at tt and fs. The spread bench drives nr_bias and one extracted nr_colcore through kit cells as nr_ctrl does, and reads each code at the bitline held at 0, 0.55 and 1.1 V, in DC and as the worst 1 ns average in the second of two pulses at 40 MHz, against the bias current that the bench sinks from IBIAS. The tripmm bench sweeps BL on one nr_sense schematic with a capture flop on SO. The figures come from the CI run of commit d0b70a3, and the same runs of commit 91e7d5d gave the same figures.
 
 | Row | Figure | Limit | tt, least to largest (sigma) | fs, least to largest (sigma) |
 |---|---|---|---|---|
@@ -122,7 +139,7 @@ The column core nr_colcore is drawn by one Magic script, layout/nr_colcore.tcl, 
 
 The wordlines, DIS, T1 to T4 and TB1 to TB4 cross the strip on metal3 and are labelled at its left edge. F0 to F15 leave on metal1 at the right edge. The bias lines, the bitline, the unit gates of units 6 to 9 and TB1 to TB4 run along the strip on metal2. RP runs between the VDD2 and VSS trunks, so that its edges reach neither VCL nor the TB lines, and each dump switch has its gate contact on that side. Each TB line reaches its code switch gate on a short metal3 jog, because the dump switch blocks metal1 on that side. The code switches sit in one block between the select devices and the units rather than beside each unit, because their NMOS pass gates need substrate outside the unit well.
 
-signoff/colcore.toml checks the core's DRC, LVS and capacitance extraction and simulates the read current on the extraction (benches/colcore.sp, with nr_bias and kit cells). The bench makes RP and RPB from kit gates as nr_ctrl does, so each bitline switch closes before its dump switch opens and opens after it closes. The current is averaged from 1 ns after RP rises through mid-supply to RP falling through mid-supply. Its run on this layout in the CI run of commit 91e7d5d ended in SIGNOFF PASS. Three planted faults are caught: a missing bitline via and a DAC unit gate tied to VBP in the schematic by LVS, and a unit source drawn 1 um long instead of 2 um by read_current (about 34 uA at code 14).
+signoff/colcore.toml checks the core's DRC, LVS and capacitance extraction and simulates the read current on the extraction (benches/colcore.sp, with nr_bias and kit cells). The bench makes RP and RPB from kit gates as nr_ctrl does, so each bitline switch closes before its dump switch opens and opens after it closes. The current is averaged from 1 ns after RP rises through mid-supply to RP falling through mid-supply. Its run on this layout in the CI run of commit d0b70a3 ended in SIGNOFF PASS. Three planted faults are caught: a missing bitline via and a DAC unit gate tied to VBP in the schematic by LVS, and a unit source drawn 1 um long instead of 2 um by read_current (about 34 uA at code 14).
 
 | Row | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -130,22 +147,24 @@ signoff/colcore.toml checks the core's DRC, LVS and capacitance extraction and s
 
 At tt the current is 14.3 uA at the start of the window and settles to 14.0 uA by its end, and the schematic gives the same shape. The enabled thermometer units no longer have to charge their sel nodes when RP rises, so the slow start of the earlier order (11.0 uA, flat only after about 2.5 ns) is gone. The least value in the window (11.2 uA at tt) comes from its last 0.2 ns, where RP falls and kicks the held bitline through the dump switch gates and the RP wiring; it was 8.3 uA before RP was moved between the supply trunks. The largest (14.5 uA) is at the start of the window.
 
-The extracted wiring of one core is listed below, with the total over sixteen columns for the lines that cross the macro.
+The extracted wiring of one core is listed below, with the total over sixteen columns for the lines that cross the macro. The SPICE levels hold no estimate of any of it. spice/nr_ctrl.sp adds only the wiring outside the cores: 6 fF on each line from the control to column 0 (about 40 um), 50 fF on CAPCLK along the row of flops, and one extracted wordline (42 fF) on the wordline-ready replica.
 
-| Net | Per column | Of which to the supplies | Sixteen columns | Estimate |
-|---|---|---|---|---|
-| BL | 24.4 fF | 9.0 fF | | 15 fF (spice/nr_colcore.sp) |
-| VBP | 25.8 fF | 11.5 fF | 412 fF | |
-| VBC | 16.4 fF | 6.4 fF | 262 fF | |
-| VCL | 15.6 fF | 8.0 fF | 250 fF | |
-| RP | 16.5 fF | 14.2 fF | 263 fF | 50 fF (spice/nr_ctrl.sp) |
-| RPB | 11.9 fF | 6.6 fF | 190 fF | 50 fF (spice/nr_ctrl.sp) |
-| TB1 | 7.7 fF | 3.1 fF | 123 fF | 50 fF (spice/nr_ctrl.sp) |
-| TB2 | 8.4 fF | 2.8 fF | 135 fF | 50 fF (spice/nr_ctrl.sp) |
-| TB3 | 10.4 fF | 2.5 fF | 167 fF | 50 fF (spice/nr_ctrl.sp) |
-| TB4 | 12.0 fF | 2.2 fF | 191 fF | 50 fF (spice/nr_ctrl.sp) |
+| Net | Per column | Of which to the supplies | Sixteen columns |
+|---|---|---|---|
+| BL | 24.4 fF | 9.0 fF | |
+| VBP | 25.8 fF | 11.5 fF | 412 fF |
+| VBC | 16.4 fF | 6.4 fF | 262 fF |
+| VCL | 15.6 fF | 8.0 fF | 250 fF |
+| RP | 16.5 fF | 14.2 fF | 263 fF |
+| RPB | 11.9 fF | 6.6 fF | 190 fF |
+| DIS | 3.1 fF | | 49 fF |
+| WL0 | 2.5 fF | | 40 fF |
+| TB1 | 7.7 fF | 3.1 fF | 123 fF |
+| TB2 | 8.4 fF | 2.8 fF | 135 fF |
+| TB3 | 10.4 fF | 2.5 fF | 167 fF |
+| TB4 | 12.0 fF | 2.2 fF | 191 fF |
 
-The bitline couples mainly to the nine steer nodes (4.3 fF), the F pins (3.6 fF), the four sel nodes (2.6 fF) and the wordlines (2.1 fF), so its estimate is low by about 9 fF. RP and RPB carry about four times the wiring that nr_ctrl assumes, because each column adds a trunk along the unit rows and the gate wires of nine switches to its 20 um crossing. VCL couples 3.0 fF to TB4 and 0.27 fF to RP in each column, and RP couples 1.38 fF to the nine steer nodes, where its trunk crosses their metal1. The TB lines are static during reads, but their load over sixteen columns is up to four times the estimate in nr_ctrl. doc/nr_colcore.png shows the drawing (`make png`).
+The bitline couples mainly to the nine steer nodes (4.3 fF), the F pins (3.6 fF), the four sel nodes (2.6 fF) and the wordlines (2.1 fF). RP and RPB carry about five times the 50 fF that nr_ctrl once estimated for sixteen crossings, because each column adds a trunk along the unit rows and the gate wires of nine switches to its 20 um crossing. VCL couples 3.0 fF to TB4 and 0.27 fF to RP in each column, and RP couples 1.38 fF to the nine steer nodes, where its trunk crosses their metal1. doc/nr_colcore.png shows the drawing (`make png`).
 
 ## Ports
 
@@ -202,7 +221,17 @@ with C = C_lo below the knee V_knee and C_hi above it, held at the DAC's clamp. 
 | T_P, t_rp | RP width at each setting and CLK to RP, nr_ctrl with the stand-in columns |
 | t_wake | EN rising to the bias within 1%, nr_bias with the stand-in columns |
 
-No parameter comes from a run that the model is compared with. The model bench (`benches/model.py`, bench `model`, row model_access) runs the block simulations at each corner, writes the parameter file, and reads a word of unprogrammed cells at every code on its paired setting, with the model and with the macro (control, extracted column 0 and stand-in columns). model_access is the worst access-time error over the five codes. The threshold bench (bench `threshold`, row model_threshold, tt only) runs the same block simulations and compares the model's threshold resistance at codes 10 and 18 with a bisection on the macro over a 3% grid. On commit 5b61aa1 the worst access error was 14.75% at fs (code 10) and at most 6.5% at the other corners, and the thresholds were within 1.7% at tt. The model bench took 73 to 102 CPU s a corner and the threshold bench 110 CPU s. At fs and ff the trip lies in the soft knee of the bitline, so the model is early there (doc/model_records.md). doc/model_records.md describes each parameter, its run, the model's limits and the long records.
+No parameter comes from a run that the model is compared with. The model bench (`benches/model.py`, bench `model`, row model_access) runs the block simulations at each corner, writes the parameter file, and reads a word of unprogrammed cells at every code on its paired setting, with the model and with the macro (control, extracted column 0 and stand-in columns). model_access is the worst access-time error over the five codes. The threshold bench (bench `threshold`, row model_threshold, tt only) runs the same block simulations and compares the model's threshold resistance at codes 10 and 18 with a bisection on the macro over a 3% grid. In the CI run of commit d0b70a3 the access errors of each code on its setting were:
+
+| Corner | 10 uA, PSEL 3 | 12 uA, PSEL 2 | 14 uA, PSEL 1 | 16 uA, PSEL 0 | 18 uA, PSEL 0 |
+|---|---|---|---|---|---|
+| tt | 0.78% | 0.96% | 0.00% | 1.07% | 0.66% |
+| ss | 0.33% | 0.61% | 1.14% | 0.07% | 0.51% |
+| ff | 6.49% | 5.40% | 3.84% | 2.44% | 2.57% |
+| sf | 2.40% | 1.28% | 0.38% | 0.08% | 1.38% |
+| fs | 14.76% | 13.06% | 11.58% | 10.71% | 9.76% |
+
+model_access (14.76% at fs, code 10) lies 0.24 points inside its limit. At fs and ff the trip lies in the soft knee of the bitline, which the model draws as two straight segments, so the model is early there (doc/model_records.md). In the same run the threshold bench gave 59.6 kohm (model) against 58.9 kohm (transistors) at code 10 and 34.0 against 34.6 kohm at code 18, 1.77% at worst. The model bench took 78 to 99 CPU s a corner and the threshold bench 106 CPU s. doc/model_records.md describes each parameter, its run, the model's limits and the long records.
 
 - `signoff sim signoff/nouread.toml model --corner tt --out build/model/tt` writes build/model/tt/spec/model/tt/model.params and prints the access times.
 - `make model-records` runs the model bench at every corner that has no parameter file yet, then the threshold resistance of every code at every pulse setting and a random 256-bit pattern in Icarus at every corner, and prints the tables that doc/model_records.md holds.
@@ -225,9 +254,9 @@ rtl/nouread_seq.sv reads the whole store after reset and shifts it out to the ac
 
 N_WAKE (256 by default) must be at least twice the worst wake time that the wake bench measures, 2.91 us at ss, so at least 117 cycles at 20 MHz and 233 at 40 MHz.
 
-- The seq bench (benches/tb_seq.sv) runs the model's block simulations at tt, writes the model's parameters in its own run folder, then runs the sequencer on the model with a pseudo-random pattern (tests/cases/seq_pattern.txt) and compares every word shifted out (rows seq_bench and seq_walk). It counts a failure when N_WAKE is below twice the measured wake time at 40 MHz (138 cycles at tt on commit 5b61aa1, in 63 CPU s). The reset bench (benches/tb_reset.sv) counts unknown outputs from reset to past EN rising (row seq_reset). `make seq` and `make reset` run them.
+- The seq bench (benches/tb_seq.sv) runs the model's block simulations at tt, writes the model's parameters in its own run folder, then runs the sequencer on the model with a pseudo-random pattern (tests/cases/seq_pattern.txt) and compares every word shifted out (rows seq_bench and seq_walk). It counts a failure when N_WAKE is below twice the measured wake time at 40 MHz (138 cycles at tt in the CI run of commit d0b70a3, against 256 given). The reset bench (benches/tb_reset.sv) counts unknown outputs from reset to past EN rising (row seq_reset). `make seq` and `make reset` run them.
 - `make flow` runs the stock OpenROAD flow of $FLOW_HOME on the sequencer (flow/config.mk, platform sky130hd, corners slow and fast, a 25 ns clock and a 5% derate) into build/flow, and benches/flow.py reads the route violations and the worst setup and hold slack of each corner (rows flow_route, flow_setup and flow_hold). The routed netlist is build/flow/results/sky130hd/nouread_seq/base/6_final.v. Q arrives with the macro's Q-valid time as its setup-side input delay, 15.92 ns, which the array40 bench prints as q_valid_ns at ss (PSEL 1, the slowest setting at 40 MHz). The other inputs and the outputs keep a budget of a fifth of the clock.
-- `make startup` routes a copy of the sequencer with N_WAKE = 100, converts its routed netlist to kit cells (tools/verilog_spice.py) and runs it with the macro on transistors at tt from standby through the walk. All sixteen words matched, in about 99 CPU minutes (doc/startup.md).
+- `make startup` routes a copy of the sequencer with N_WAKE = 120, the least multiple of ten that keeps N_WAKE's rule at 20 MHz, converts its routed netlist to kit cells (tools/verilog_spice.py) and runs it with the macro on transistors at tt from standby through the walk (doc/startup.md). Its run on commit d0b70a3 read word 4 wrong, three bits that had been 1 in word 3 and kept their 1, and the other fifteen words right, in 127 CPU minutes; in the time step across the capture edge the master latch of column 0's flop lost the 0 that it held, which points at the solver's 0.2 ns step rather than the circuit, not yet confirmed by a run with shorter steps, and the miss stands in `signoff/pending` (startup_walk).
 
 ## Building and testing
 
@@ -235,10 +264,10 @@ The project needs the sky130A kit in `$PDK_ROOT`, xschem, ngspice, Magic, Netgen
 
 - `make read` netlists the schematics, writes the cell models of the checkerboard (tools/cells.py from tests/cases/checkerboard.txt), reads the checkerboard and its inverse on transistors at the typical corner, and prints the 16 words of each whatever the rows say, followed by each row that missed. It takes about 9 CPU minutes.
 - `make layout` draws the column core into build/layout and writes its schematic for LVS. `signoff run signoff/colcore.toml` signs the core off in under a minute.
-- `signoff sim signoff/nouread.toml standin --corner tt` compares the stand-in macro's edges and bias excursions with the whole macro's. No row uses it, so CI does not run it. `python3 tools/standin_wiring.py EXTRACTED.spice` writes the stand-in's wiring from an extracted core.
+- `signoff sim signoff/nouread.toml standin --corner tt` compares the stand-in macro's edges and bias excursions, and those of its stand-in idle rows, with the whole macro's. No row uses it, so CI does not run it. `python3 tools/standin_wiring.py EXTRACTED.spice` writes the stand-in's wiring from an extracted core.
 - `signoff sim crossings/nouread_crossings.toml BENCH --corner C` runs a bench at the crossing corners that the sign-off corners leave out (doc/crossings.md).
 - `make plots` runs the curves bench at tt and the access and delay benches at every corner into build/plots, and draws doc/code_current.png, doc/access_time.png, doc/pulse_width.png and, from the thresholds of `make model-records`, doc/threshold.png (tools/plots.py, which needs matplotlib).
-- `make test` runs the unit tests of the project's measurement scripts, prints `signoff/pending`, runs `signoff run signoff/colcore.toml` and `signoff run signoff/nouread.toml` whole, and prints the CPU time of each bench run and their total. CI (`.ci/run`) runs the same with an empty HOME.
+- `make test` runs the unit tests of the project's measurement scripts, prints `signoff/pending`, runs `signoff run signoff/colcore.toml` and `signoff run signoff/nouread.toml` whole, prints the CPU time of each bench of nouread over all its runs, and ends with the CPU time of everything that it ran (tools/cputotal.py). CI (`.ci/run`) runs the same with an empty HOME.
 
 ### Planted faults
 

@@ -222,3 +222,8 @@ The bench was rerun at half its step limit (0.05 ns) on samples 1 and 2 at tt an
 ## Wake bench not settled at ss
 
 In the CI run of commit c69e1d2 the wake bench read 5.41 us at ss against the 4 us of wake_time, with the note that the run had not settled. The read current had settled to 0.01%, but the widths of the last seven reads wandered between 9.860 and 9.910 ns, and the last two differed by 0.27%, more than the 0.2% of the bench's settling check, so the bench printed the run's end as a lower bound. The same deck with the idle rows whole gave the same 5.41 us, so the stand-in rows were not the cause. The wander comes from the 0.2 ns step limit: at 0.1 ns the last five widths lie within 0.04% (9.908 to 9.911 ns) and the wake time reads 2.91 us, as in earlier CI runs. A truncation tolerance of 1 in place of 7 with steps of up to 0.5 ns gives the same smooth widths (9.889 to 9.893 ns) and 2.91 us, in 116 CPU s against 155 s for the 0.2 ns bench and 429 s at 0.1 ns, so the bench now takes those settings. Rerun at a 0.25 ns limit with the same tolerance, the settled width and current moved by 0.10% and 0.02% at ss and by 0.14% and 0.00% at tt. The wake time itself moved by one read at ss (2.41 us against 2.91 us), because the read at 2.5 us lies 1.0% from the settled width, at the edge of the row's 1% criterion; at tt it read 1.91 us in both. At 0.05 ns steps the wake time at ss also reads 2.41 us.
+
+## Capture flop lost its state in one time step
+
+The transistor start-up run of commit d0b70a3 read word 4 with three bits wrong: the capture flops of columns 0, 2 and 9 kept the 1 of word 3. A rerun of the same deck up to word 4, saving the nodes of column 0's flop, showed SO low through the whole pulse and the master latch holding it while CAPCLK was low. In the one 0.18 ns step in which CAPCLK rose, the master node fell from 1.80 to 0.29 V while its input stage drove it high, and the latch kept the old 1. The bench takes trapezoidal steps of up to 0.2 ns with xmu = 0.4, the settings of the array benches, so the suspected cause is the step across the clock edge. No fix has been made: a rerun with shorter steps, which would confirm the cause, takes over two CPU hours and has not been run. The miss stands in signoff/pending (startup_walk).
+

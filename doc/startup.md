@@ -1,6 +1,6 @@
 # Start-up on transistors
 
-The sequencer and the macro are simulated together on transistors at tt, from reset through the whole walk. The sequencer is its routed gate netlist, each cell being the kit's transistor-level subcircuit of sky130_fd_sc_hd. The macro is spice/nouread.sp with sixteen extracted column cores, built as the array benches build it. The run takes over an hour and a half of CPU time, so CI does not run it. `make startup` routes the netlist, converts it, runs the bench and checks the words.
+The sequencer and the macro are simulated together on transistors at tt, from reset through the whole walk. The sequencer is its routed gate netlist, each cell being the kit's transistor-level subcircuit of sky130_fd_sc_hd. The macro is spice/nouread.sp with sixteen extracted column cores, built as the array benches build it. The run takes about two hours of CPU time, so CI does not run it. `make startup` routes the netlist, converts it, runs the bench and checks the words.
 
 ## Bench
 
@@ -19,37 +19,41 @@ benches/startupcheck.py reads the waveforms, takes sdo 1 ns before every rising 
 
 tools/verilog_spice.py turns the flat gate-level Verilog into the subcircuit nouread_seq. Each instance gets its pins in the order of the cell's .subckt line in the kit's SPICE files, with VPWR and VPB on VDD and VGND and VNB on VSS. Cells with no devices (fill and tap) are dropped and decap cells are kept. Assigns join nets, a constant on a cell pin goes to the supply and a constant on a port gets a conb_1. An unknown cell or pin, an open input, two ports joined by an assign or a line that does not parse stops it with a non-zero exit. We wrote our own converter rather than use Yosys's write_spice or OpenROAD's write_cdl, so that the pin order is read from the kit's subcircuits themselves and every case above is covered by unit tests (tests/test_verilog_spice.py).
 
-At N_WAKE = 256 the walk ends 263 + N_WAKE cycles after reset, 26.1 us into the run. A 40-cycle piece of the bench took 771 CPU seconds for 2 us (with an interim Yosys netlist of a stand-in sequencer with N_WAKE = 8), which puts the whole run near 170 CPU minutes. We therefore route a copy of the sequencer with N_WAKE = 100, so the walk ends at 18.15 us.
+At N_WAKE = 256 the walk ends 263 + N_WAKE cycles after reset, 26.1 us into the run. A 40-cycle piece of the bench took 771 CPU seconds for 2 us (with an interim Yosys netlist of a stand-in sequencer with N_WAKE = 8), which puts the whole run near 170 CPU minutes. We therefore route a copy of the sequencer with N_WAKE = 120, the least multiple of ten above the 117 cycles that N_WAKE's rule asks at 20 MHz, so the walk ends at 19.15 us.
 
-The macro wakes in 1.9 us at fs and 2.9 us at ss (wake_time). At tt we ran the wake bench's deck for 12 us, longer than its own 6 us. The column current was within 1% of its final 18.30 uA from the read 1.9 us after EN. From then on the pulse width moved between 7.95 and 8.21 ns from read to read with no trend, so the bench's settling test (0.2% between the last two reads) never holds at tt and the bench gives only a lower bound there. 100 cycles (5 us) cover twice the tt figure and 1.7 times the ss one.
+The macro wakes in 1.9 us at fs and 2.9 us at ss (wake_time, CI run of commit d0b70a3). 120 cycles (6 us) cover twice the ss figure. An earlier run of the wake bench's deck at tt, with steps of up to 0.2 ns, could not settle, because the pulse width then moved by up to 3% from read to read; with the wake bench's present steps it reads 1.91 us at tt (doc/failures.md, "Wake bench not settled at ss").
 
 | Item | Value |
 |---|---|
-| RTL | rtl/nouread_seq.sv, N_WAKE = 100 |
-| Flow | flow/run.sh with `VERILOG_TOP_PARAMS="N_WAKE 100"` into build/startup/flow |
-| Route | 0 violations; worst slack 17.88 ns setup (slow), 0.095 ns hold (fast) |
-| Cells | 211, of which 42 flops, 5 clkbuf_16 of the clock tree and 25 clkdlybuf4s15_1 of the hold repair |
+| RTL | rtl/nouread_seq.sv, N_WAKE = 120 |
+| Flow | flow/run.sh with `VERILOG_TOP_PARAMS="N_WAKE 120"` into build/startup/flow |
+| Route | 0 violations; worst slack 8.00 ns setup (slow), 0.095 ns hold (fast), with Q's input delay of 15.92 ns |
+| Cells | 219 after conversion, of which 42 flops |
 | Wiring | none; the gate netlist carries no extracted parasitics |
 
 ## Result
 
-The run of `signoff sim signoff/nouread.toml startup --corner tt --out build/startup/sim` read every word right.
+The run of `make startup` on a clean clone of commit d0b70a3 read fifteen of the sixteen words right and word 4 wrong, so `make startup` exits non-zero.
 
 | Figure | Value |
 |---|---|
 | words checked | 16 |
-| failures | 0 |
+| failures | 1 (word 4) |
+| word 4 read | 1110111100111111 |
+| word 4 stored | 1110110100111010 |
 | EN rising | 0.201 us |
-| first read pulse | 5.302 us |
-| done rising, EN falling | 18.151 us |
-| CPU time | 5936 s (98.9 minutes), one thread |
+| first read pulse | 6.302 us |
+| done rising, EN falling | 19.151 us |
+| CPU time | 7642 s (127.4 minutes), one thread |
 
-We looked at the saved waveforms before taking the result. VBP leaves VDD when EN rises and holds at 0.651 V from about 2 us, and the macro then draws 234 uA between reads. The first read comes 5.1 us after EN, and the three first reads give read pulses of 10.28 to 10.32 ns. At their capture edges the bitlines of columns 0 and 5 were 0.017 V for a 0 and 1.41 to 1.44 V for a 1, each as stored. There are exactly 16 read pulses and 16 capture edges, one for each RE, and done rises on the same edge on which EN falls.
+Columns 0, 2 and 9 gave 1 where word 4 stores 0. Each of them had read a 1 in word 3 and kept it: their capture flops did not change at word 4's capture edge. Columns 7 and 12, which also went from 1 in word 3 to 0 in word 4, were captured right, and so were the four columns that went from 0 to 1.
+
+We looked at the saved waveforms of the run. VBP leaves VDD when EN rises and holds at 0.651 V through the walk. There are exactly 16 read pulses and 16 capture edges, one for each RE, the first 6.1 us after EN, and done rises on the same edge on which EN falls. The read pulses are 10.15 to 10.39 ns wide, and CAPCLK rises 10.01 to 10.31 ns after RP. At every capture edge the bitlines of columns 0 and 5, the two that the run saves, were 0.016 or 0.017 V for a 0 and 1.41 to 1.45 V for a 1, each as stored. At word 4 the bitline of column 0 stayed between -0.02 and 0.05 V through the whole pulse and was 0.017 V when CAPCLK rose through mid-supply, yet Q0 stayed at 1.80 V; at word 5, with the same bitline and an edge of the same shape, Q0 fell to 0 within 0.2 ns of the edge. The run saves neither SO nor the flop's internal nodes, so the deck was run again, with the same spinit as signoff's run, up to 9.535 us, saving SO and the internal nodes of column 0's flop (sky130_fd_sc_hd__dfxtp_1), in 3712 CPU s. It gave the same waveforms and the same failure. SO of column 0 was low through the whole of word 4's pulse, and while CAPCLK was low the master latch took it: its inverted node (a_466_413) rose to 1.80 V. In the single time step in which CAPCLK rose, from 9.891 to 10.075 ns after RP, 0.18 ns long, CAPCLK went from 0.19 to 1.15 V, the flop's inner clocks switched, and the master node fell from 1.80 to 0.29 V while the input stage still drove it from 1.80 V (a_381_47). The latch then held the 1 of word 3. No path in the cell pulls that node low while D is low. The suspect is therefore the solver's step across the clock edge (steps of up to 0.2 ns, trapezoidal with xmu = 0.4, as in the array benches) rather than the circuit, but no run with shorter steps has been made to confirm it. The miss stands in `signoff/pending` (startup_walk).
+
+The earlier run of this bench, on the one-shot before its clear was held past the tap's fall and with N_WAKE = 100, read all sixteen words right in 98.9 CPU minutes.
 
 ## Not run
 
-- The run was made on the one-shot as it was before its clear was held past the tap's fall (doc/failures.md, "One-shot cleared by a runt"), because it had started before that change. It has not been repeated with the change, which adds two gates on the one-shot's clear path and moved the pulse widths by about 0.1 ns.
 - Other corners, supplies and temperatures, and mismatch.
 - The routed netlist at N_WAKE = 256 in build/flow, which is the same RTL with a longer wait counter.
 - The parasitics of the sequencer's routing.
-- `make startup` in one go: the netlist was built by its rule, and the simulation and the check were run by the same commands as its recipe.
