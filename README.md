@@ -103,21 +103,21 @@ The budget is 120 CPU minutes for everything that `make test` runs (the build, t
 | benches | | 249.3 | 260.8 | 186.7 | 205.5 |
 | everything that `make test` ran | | 263.9 | 278.0 | 198.6 | |
 
-The lot bench fell to about half, with the idle rows stood in and unchanged devices bypassed, and the trip and tripmm benches to a fifth, with shorter sweeps. The array, array40, dac and spread benches, two thirds of the total, could not be shortened: their figures are not within 1% of a rerun at half their step limit even at their present steps, and bypass moves their currents by 2 to 8% (doc/failures.md, "CPU time of the array benches", "Fewer reads in the dac bench" and "CPU time of the spread bench"). The profile below comes from copies of the decks of the CI run of d0b70a3 with `rusage all` after each transient, run at tt beside the transistor start-up run, and from the same copies of commit 6d13cfb run at tt; devices are the MOSFETs that `show m` lists at the operating point.
+The lot bench fell to about half, with the idle rows stood in and unchanged devices bypassed, and the trip and tripmm benches to a fifth, with shorter sweeps. The array, array40, dac and spread benches, two thirds of the total, could not be shortened: their figures are not within 1% of a rerun at half their step limit even at their present steps, and bypass moves their currents by 2 to 8% (doc/failures.md, "CPU time of the array benches", "Fewer reads in the dac bench" and "CPU time of the spread bench"). The budget is out of reach of these benches: in the quietest run, that of c69e1d2, the array, array40, lot, dac and spread benches alone took 159.2 CPU minutes, and the two array benches, which hold read_pattern, read_power and read_40mhz on all sixteen extracted columns at five corners, 73.7. Steps set by the truncation error with a charge tolerance low enough to follow the flops' nodes take 2.0 to 3.7 times the iterations of the array bench's 0.2 ns limit, and the same deck takes about a third more CPU time when eight runs share the machine than when it runs alone, which is why the same benches vary from one CI run to the next (doc/failures.md, "CPU budget out of reach of the benches"). The profile below comes from copies of the decks of the CI run of d0b70a3 with `rusage all` after each transient, run at tt beside the transistor start-up run, and from the same copies of commit 6d13cfb run at tt; devices are the MOSFETs that `show m` lists at the operating point.
 
 | Bench, one run at tt | Devices | Equations | Time points (rejected) | Newton iterations | CPU s | Before: devices, time points, iterations, CPU s |
 |---|---|---|---|---|---|---|
-| array | 2644 | 50.4 | 14355 | 10263 (354) | 38326 | 560 | 2644, 10542, 39706, 453 |
-| array40 | 2644 | 41.7 | 14355 | 5950 (337) | 28091 | 402 | 2644, 6260, 30177, 337 |
-| dac | 1408 | 42.3 | 7583 | 11012 (2551) | 59967 | 450 | 1408, 10762, 58759, 323 |
+| array | 2644 | 14355 | 10263 (354) | 38326 | 560 | 2644, 10542, 39706, 453 |
+| array40 | 2644 | 14355 | 5950 (337) | 28091 | 402 | 2644, 6260, 30177, 337 |
+| dac | 1408 | 7583 | 11012 (2551) | 59967 | 450 | 1408, 10762, 58759, 323 |
 | lot, nominal | 852 | 4565 | 1105 (85) | 4390 | 12 | 1020, 1283, 5215, 22 |
 | spread, sample 1 | 289 | 1543 | 7930 (460) | 21660 | 19 | 289, 8520, 22947, 15 |
 | wake (fs; before, tt) | 848 | 4539 | 17286 (1658) | 47528 | 136 | 1016, 31581, 71645, 238 |
-| pulse | 848 | 9.3 | 4539 | 9229 (248) | 19688 | 69 | 1016, 9155, 26714, 67 |
-| access | 848 | 4.1 | 4539 | 2486 (235) | 11434 | 47 | |
-| delay | 196 | 4.6 | 1075 | 23140 (4) | 52065 | 46 | 196, 23140, 52065, 37 |
-| standby | 1016 | 1.9 | 5463 | 3256 (103) | 9249 | 37 | |
-| trip | 523 | 1.6 | 2774 | 2020 (0) | 5299 | 13 | 523, 8020, 18154, 64 |
+| pulse | 848 | 4539 | 9229 (248) | 19688 | 69 | 1016, 9155, 26714, 67 |
+| access | 848 | 4539 | 2486 (235) | 11434 | 47 | |
+| delay | 196 | 1075 | 23140 (4) | 52065 | 46 | 196, 23140, 52065, 37 |
+| standby | 1016 | 5463 | 3256 (103) | 9249 | 37 | |
+| trip | 523 | 2774 | 2020 (0) | 5299 | 13 | 523, 8020, 18154, 64 |
 
 Device evaluation takes about 70% of every run. The array benches are bound by their 0.2 ns step limit, and the dac bench rejects a quarter of its steps on their truncation error. The CPU seconds of the two columns come from different loads of the machine (the lot figure before was taken alone, on an idle machine), so the counts compare the work and the seconds only roughly.
 

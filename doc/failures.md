@@ -227,3 +227,23 @@ In the CI run of commit c69e1d2 the wake bench read 5.41 us at ss against the 4 
 
 The transistor start-up run of commit d0b70a3 read word 4 with three bits wrong: the capture flops of columns 0, 2 and 9 kept the 1 of word 3. A rerun of the same deck up to word 4, saving the nodes of column 0's flop, showed SO low through the whole pulse and the master latch holding it while CAPCLK was low. In the one 0.18 ns step in which CAPCLK rose, the master node fell from 1.80 to 0.29 V while its input stage drove it high, and the latch kept the old 1. The bench takes trapezoidal steps of up to 0.2 ns with xmu = 0.4, the settings of the array benches, so the suspected cause is the step across the clock edge. No fix has been made: a rerun with shorter steps, which would confirm the cause, takes over two CPU hours and has not been run. The miss stands in signoff/pending (startup_walk).
 
+
+## CPU budget out of reach of the benches
+
+Two more trials were made on commit f81b043, and neither was kept.
+
+1. The array bench's all-ones and all-zeros run (120 ns, two reads) at tt was taken with steps chosen by the truncation error alone, with a charge tolerance low enough to hold the flops' femtofarad nodes. With the default charge tolerance of 1e-14 C, larger than the whole charge of such a node, only the 0.2 ns step limit holds the steps at their edges. The table gives the width of the second read pulse and its capture edge, the fall of wordline 0 after the first read, and the mean supply current.
+
+| Setting | Points | Iterations | Width (ns) | Capture at (ns) | WL0 falls at (ns) | Supply (uA) | CPU s |
+|---|---|---|---|---|---|---|---|
+| damped trapezoidal, 0.2 ns (the bench) | 707 | 2750 | 10.27 | 76.68 | 28.65 | 302.1 | 48 |
+| damped trapezoidal, 0.05 ns | 2456 | 6687 | 10.53 | 76.97 | 29.19 | 301.5 | 103 |
+| damped trapezoidal, 1 ns, chgtol=1e-16 | 1021 | 5485 | 9.06 | 75.75 | 28.62 | 300.0 | 82 |
+| damped trapezoidal, 1 ns, chgtol=1e-17 | 1730 | 8653 | 9.92 | 76.36 | 29.06 | 301.0 | 126 |
+| gear, 1 ns, chgtol=1e-16 | 2047 | 10159 | 10.53 | 76.97 | 29.21 | 300.9 | 145 |
+
+Gear with the lower charge tolerance matches the 0.05 ns run, but takes 3.7 times the bench's iterations; no setting took fewer. The CPU seconds were read with up to eight runs on the machine.
+
+2. The lot deck at tt took 7.4 CPU s when run alone, 9.0 to 11.6 s for each of seven copies run at once beside one other run, and 6.5 to 7.7 s for each of three. Each device of the kit's models carries its own copy of its model cards (they sit inside the device's subcircuit with parameters taken from the instance), and each adds three body nodes, so the lot deck holds 600 MB and the runs share the machine's cache and memory. This is why the same benches take 1.2 to 1.6 times as long from one CI run to the next. Running fewer benches at once would lower the total by up to about a quarter, not to the budget, and lengthen CI's wall time, so CI keeps one bench on each core.
+
+The budget therefore stays out of reach with these benches. In the quietest CI run (commit c69e1d2) the array, array40, lot, dac and spread benches alone took 159.2 CPU minutes, more than the 120 of the whole budget. The array and array40 benches (73.7 of those minutes) hold read_pattern, read_power and read_40mhz on all sixteen extracted columns at five corners, and their steps cannot be lengthened (above). The lot bench makes the 205 runs that lot_mismatch and lot_tracking ask for. The dac and spread benches could not be shortened without moving their figures by more than 1% (the entries above).
