@@ -4,6 +4,7 @@ DAC current in DC and during the read pulse, sixteen columns
 .include spice/nr_ctrl.sp
 .include build/xschem/nr_dac.spice
 .include benches/column_loads.sp
+.include benches/row_loads.sp
 
 * SUPPLY AND BIAS SINKS
 VDD vdd 0 {vdd}
@@ -67,10 +68,14 @@ xdp0 psel0_in psel0 vdd 0 nr_drive
 xdp1 psel1_in psel1 vdd 0 nr_drive
 
 * CONTROL
+* Rows 0 and 1 are whole; rows 2 to 15 never rise and stand in (benches/row_loads.sp)
 xctrl ibias en clk re a0 a1 a2 a3 icode0 icode1 icode2 psel0 psel1
 + vbp vbc vcl rp rpb dis capclk t1 t2 t3 t4 tb1 tb2 tb3 tb4
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ vdd 0 nr_ctrl
++ aq0 aq1 aq2 aq3 an0 an1 an2 an3 wlen vdd 0 nr_ctrlcore
+xrow0 an0 an1 an2 an3 wlen wl0 vdd 0 nr_row
+xrow1 aq0 an1 an2 an3 wlen wl1 vdd 0 nr_row
+xidle aq0 aq1 aq2 aq3 an0 an1 an2 an3 wlen
++ wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 nr_idlerows
 
 * COLUMNS
 * Columns 0 to 2 are extracted cores. The other thirteen stand in as one lump of their

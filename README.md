@@ -30,7 +30,7 @@ SKY130 has no antifuse, so the cell is a bench model (benches/common.sp), a resi
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit d0b70a3, which ended in SIGNOFF OPEN for nouread and SIGNOFF PASS for colcore, with the three planted faults of each configuration caught. bias_kick is the only row of the specification in `signoff/pending`, beside the CI-time budget (ci_cpu_time). The macro benches simulate the drawn column core as Magic extracts it, capacitance only and from one corner, so the extracted wiring is the same at every corner of a run. The array benches hold sixteen extracted cores, the dac bench three extracted cores beside one stand-in for the other thirteen columns, and the lot, access, pulse, standby and wake benches an extracted column 0 beside the stand-in for columns 1 to 15 (doc/standin.md). The lot, access, pulse and wake benches also stand in for the decoders and driver input stages of rows 2 to 15, which they never read, and the standby bench holds those rows whole. The control, bias and pulse generator are schematics, and the rows of the trip, tripmm and delay benches and the saturation margins of the dac bench are taken on schematics of the leaf cells. Each result gives the worst figure over the corners, the corner, and the range over all runs. signoff labels every row of a configuration of kind models "on the schematic", also where the netlist it simulates for nr_colcore is the extraction.
+The figures below come from `.ci/run` on a clean clone of commit d0b70a3, which ended in SIGNOFF OPEN for nouread and SIGNOFF PASS for colcore, with the three planted faults of each configuration caught. bias_kick is the only row of the specification in `signoff/pending`, beside the CI-time budget (ci_cpu_time). The macro benches simulate the drawn column core as Magic extracts it, capacitance only and from one corner, so the extracted wiring is the same at every corner of a run. The array benches hold sixteen extracted cores, the dac bench three extracted cores beside one stand-in for the other thirteen columns, and the lot, access, pulse, standby and wake benches an extracted column 0 beside the stand-in for columns 1 to 15 (doc/standin.md). The lot, access, pulse, wake and dac benches also stand in for the decoders and driver input stages of rows 2 to 15, which they never read, and the standby bench holds those rows whole. The control, bias and pulse generator are schematics, and the rows of the trip, tripmm and delay benches and the saturation margins of the dac bench are taken on schematics of the leaf cells. Each result gives the worst figure over the corners, the corner, and the range over all runs. signoff labels every row of a configuration of kind models "on the schematic", also where the netlist it simulates for nr_colcore is the extraction.
 
 | Row | Result | Status | Bench | View |
 |---|---|---|---|---|

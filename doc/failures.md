@@ -247,3 +247,14 @@ Gear with the lower charge tolerance matches the 0.05 ns run, but takes 3.7 time
 2. The lot deck at tt took 7.4 CPU s when run alone, 9.0 to 11.6 s for each of seven copies run at once beside one other run, and 6.5 to 7.7 s for each of three. Each device of the kit's models carries its own copy of its model cards (they sit inside the device's subcircuit with parameters taken from the instance), and each adds three body nodes, so the lot deck holds 600 MB and the runs share the machine's cache and memory. This is why the same benches take 1.2 to 1.6 times as long from one CI run to the next. Running fewer benches at once would lower the total by up to about a quarter, not to the budget, and lengthen CI's wall time, so CI keeps one bench on each core.
 
 The budget therefore stays out of reach with these benches. In the quietest CI run (commit c69e1d2) the array, array40, lot, dac and spread benches alone took 159.2 CPU minutes, more than the 120 of the whole budget. The array and array40 benches (73.7 of those minutes) hold read_pattern, read_power and read_40mhz on all sixteen extracted columns at five corners, and their steps cannot be lengthened (above). The lot bench makes the 205 runs that lot_mismatch and lot_tracking ask for. The dac and spread benches could not be shortened without moving their figures by more than 1% (the entries above).
+
+## Idle rows of the dac bench
+
+The dac bench reads row 0 alone, yet it held all sixteen rows of the control. It now takes rows 2 to 15 from the stand-in of the one-column benches (benches/row_loads.sp, doc/standin.md), which drops about 170 of its 1408 transistors. Run at tt and at fs on commit 78e70d2, each corner's two decks side by side:
+
+| Corner | CPU s, whole rows / stand-in | error_pct | vbp_kick_mv | Margins and switch drop |
+|---|---|---|---|---|
+| tt | 345 / 290 (not side by side) | 6.14801 / 6.14285 | 3.8014 / 3.7974 | the same |
+| fs | 300 / 253 | 8.46549 / 8.53242 | 2.1087 / 2.1087 | the same |
+
+Every figure moved by less than 1% (0.79% for error_pct at fs), and the DC figures, which the rows do not reach, not at all. The change is kept.

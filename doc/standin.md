@@ -2,7 +2,7 @@
 
 The lot bench reads cells in column 0 only, yet the other fifteen columns load every line that the control drives. We keep the control's timing core and column 0 whole and replace columns 1 to 15 with one stand-in, nr_colload (benches/column_loads.sp). The lot macro, nr_lotmacro (benches/lot_macro.sp), wires them together as spice/nouread.sp wires the whole macro, and benches/standin_macro.sp places it on the bench as benches/column_macro.sp places the whole macro. The lot, access, pulse and wake benches use it, and the model's access run too.
 
-The one-column benches also read only rows 0 and 1, with A1 to A3 held low. nr_ctrl is therefore split into its timing core (nr_ctrlcore: clock gate, input registers, bias, pulse generator, line drivers and code decoder) and sixteen rows (nr_row: one decoder and one wordline driver). The lot macro holds the core and rows 0 and 1 whole and takes rows 2 to 15 from one of two definitions of nr_idlerows. benches/row_loads.sp stands in for them: the decoders and the driver input stages of the seven even rows and of the seven odd rows are each one lump of their transistors with m=7, so WLEN, AQ0 and AN0 carry the gates of all fourteen rows, and every idle wordline keeps its own output stage. benches/row_whole.sp holds the fourteen rows themselves, and the standby bench uses it, because its row counts leakage.
+The one-column benches also read only rows 0 and 1, with A1 to A3 held low. nr_ctrl is therefore split into its timing core (nr_ctrlcore: clock gate, input registers, bias, pulse generator, line drivers and code decoder) and sixteen rows (nr_row: one decoder and one wordline driver). The lot macro holds the core and rows 0 and 1 whole and takes rows 2 to 15 from one of two definitions of nr_idlerows. benches/row_loads.sp stands in for them: the decoders and the driver input stages of the seven even rows and of the seven odd rows are each one lump of their transistors with m=7, so WLEN, AQ0 and AN0 carry the gates of all fourteen rows, and every idle wordline keeps its own output stage. benches/row_whole.sp holds the fourteen rows themselves, and the standby bench uses it, because its row counts leakage. The dac bench, which reads row 0 on three extracted cores beside thirteen stand-in columns, takes its control in the same way, with rows 0 and 1 whole and rows 2 to 15 from benches/row_loads.sp.
 
 ## The stand-in
 
