@@ -17,7 +17,7 @@ VIEWS = {
     "pulse": "extraction of column 0, stand-in columns and idle rows",
     "standby": "extraction of column 0, stand-in columns",
     "wake": "extraction of column 0, stand-in columns and idle rows",
-    "dac": "extraction, 3 cores and stand-in columns",
+    "dac": "extraction, 3 cores, stand-in columns and idle rows",
     "spread": "extraction, 1 core",
     "trip": "schematic leaf cells",
     "tripmm": "schematic leaf cells",

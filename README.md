@@ -30,7 +30,7 @@ SKY130 has no antifuse, so the cell is a bench model (benches/common.sp), a resi
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit d0b70a3, which ended in SIGNOFF OPEN for nouread and SIGNOFF PASS for colcore, with the three planted faults of each configuration caught. bias_kick is the only row of the specification in `signoff/pending`, beside the CI-time budget (ci_cpu_time). The macro benches simulate the drawn column core as Magic extracts it, capacitance only and from one corner, so the extracted wiring is the same at every corner of a run. The array benches hold sixteen extracted cores, the dac bench three extracted cores beside one stand-in for the other thirteen columns, and the lot, access, pulse, standby and wake benches an extracted column 0 beside the stand-in for columns 1 to 15 (doc/standin.md). The lot, access, pulse, wake and dac benches also stand in for the decoders and driver input stages of rows 2 to 15, which they never read, and the standby bench holds those rows whole. The control, bias and pulse generator are schematics, and the rows of the trip, tripmm and delay benches and the saturation margins of the dac bench are taken on schematics of the leaf cells. Each result gives the worst figure over the corners, the corner, and the range over all runs. signoff labels every row of a configuration of kind models "on the schematic", also where the netlist it simulates for nr_colcore is the extraction.
+The figures below come from `.ci/run` on a clean clone of commit 6353516, which ended in SIGNOFF OPEN for nouread and SIGNOFF PASS for colcore, with the three planted faults of each configuration caught. bias_kick is the only row of the specification in `signoff/pending`, beside the CI-time budget (ci_cpu_time). The macro benches simulate the drawn column core as Magic extracts it, capacitance only and from one corner, so the extracted wiring is the same at every corner of a run. The array benches hold sixteen extracted cores, the dac bench three extracted cores beside one stand-in for the other thirteen columns, and the lot, access, pulse, standby and wake benches an extracted column 0 beside the stand-in for columns 1 to 15 (doc/standin.md). The lot, access, pulse, wake and dac benches also stand in for the decoders and driver input stages of rows 2 to 15, which they never read, and the standby bench holds those rows whole. The control, bias and pulse generator are schematics, and the rows of the trip, tripmm and delay benches and the saturation margins of the dac bench are taken on schematics of the leaf cells. Each result gives the worst figure over the corners, the corner, and the range over all runs. signoff labels every row of a configuration of kind models "on the schematic", also where the netlist it simulates for nr_colcore is the extraction.
 
 | Row | Result | Status | Bench | View |
 |---|---|---|---|---|
@@ -39,11 +39,11 @@ The figures below come from `.ci/run` on a clean clone of commit d0b70a3, which 
 | read_power | 0.64915 mW (at most 0.7) at ff; 5 values from 0.46528 to 0.64915 | pass | array | extraction, 16 cores |
 | lot_tracking | 0 reads (at most 0) at tt; 5 values from 0 to 0 | pass | lot | extraction of column 0, stand-in columns and idle rows |
 | lot_mismatch | 0 reads (at most 0) at tt sample 1; 200 values from 0 to 0 | pass | lot | extraction of column 0, stand-in columns and idle rows |
-| current_accuracy | 8.46549 % (at most 12) at fs; 5 values from 5.8712 to 8.4655 | pass | dac | extraction, 3 cores and stand-in columns |
+| current_accuracy | 8.53242 % (at most 12) at fs; 5 values from 5.8841 to 8.5324 | pass | dac | extraction, 3 cores, stand-in columns and idle rows |
 | access_time | 4.08023 ns (at most 35) at fs; 5 values from 2.1714 to 4.0802 | pass | access | extraction of column 0, stand-in columns and idle rows |
 | pulse_fit | 28.5816 ns (at most 50) at ss; 5 values from 17.438 to 28.582 | pass | pulse | extraction of column 0, stand-in columns and idle rows |
 | supply_current | 301.889 uA (at most 350) at tt | pass | array | extraction, 16 cores |
-| standby | 52.07608 nA (at most 100) at tt | 1.9 | pass | standby | extraction of column 0, stand-in columns |
+| standby | 52.07608 nA (at most 100) at tt | pass | standby | extraction of column 0, stand-in columns |
 | model_access | 14.76 % (at most 15) at fs; 5 values from 1.072 to 14.76 | pass | model | model against the extraction |
 | seq_bench | 0 checks (at most 0) at tt | pass | seq | model and RTL |
 | seq_walk | 16 words (at least 16) at tt | pass | seq | model and RTL |
@@ -67,7 +67,7 @@ The figures below come from `.ci/run` on a clean clone of commit d0b70a3, which 
 | standby_reference | 0.00401835 nA (at most 10) at tt; 2 values from 0.0038866 to 0.0040184 | pass | standby | extraction of column 0, stand-in columns |
 | line_parked | 0 nodes (at most 0) at tt; 2 values from 0 to 0 | pass | standby | extraction of column 0, stand-in columns |
 | pattern_pulse | 1.16894 % (at most 2) at ff; 5 values from 0.0043825 to 1.1689 | pass | array | extraction, 16 cores |
-| bias_kick | 4.0707 mV (at most 2) at sf; 5 values from 2.1087 to 4.0707, 5 outside | open | dac | extraction, 3 cores and stand-in columns |
+| bias_kick | 4.0706 mV (at most 2) at sf; 5 values from 2.1087 to 4.0706, 5 outside | open | dac | extraction, 3 cores, stand-in columns and idle rows |
 | wordline_hold | 1.55179 ns (at least 1) at ff; 5 values from 1.5518 to 2.5882 | pass | array | extraction, 16 cores |
 | zero_margin | 577.559 mV (at least 200) at fs; 5 values from 577.56 to 598.02 | pass | array | extraction, 16 cores |
 | source_headroom | 138.6989 mV (at least 50) at sf; 5 values from 138.7 to 177.06 | pass | dac | schematic DAC |
@@ -80,28 +80,28 @@ The stretch row standby_hot is missed (3.27 uA at ff, mostly wordline-driver and
 
 ### CI time
 
-The budget is 120 CPU minutes for everything that `make test` runs (the build, the unit tests, both configurations and their planted faults), in the slower of two CI runs, which `make test` prints as its last line. It is not met, and ci_cpu_time stands open in `signoff/pending`. The CI run of commit c69e1d2 took 198.6 CPU minutes and 29:23 of wall time on 8 cores, and failed on the wake bench, which commit d0b70a3 mended (doc/failures.md). The CI run of commit d0b70a3 took 278.0 CPU minutes and 41:04 with nothing else running on the machine, every bench 1.2 to 1.6 times slower than in the run before. The CI run of commit c54c2b1, before this work, took 205.5 CPU minutes in its benches alone. The CI run of commit 988f73b, whose circuits and benches are those of d0b70a3, took 263.9 CPU minutes and 42:35 of wall time, with a transistor run of the start-up bench on one thread beside it, and ended as the run of d0b70a3 did.
+The budget is 120 CPU minutes for everything that `make test` runs (the build, the unit tests, both configurations and their planted faults), in the slower of two CI runs, which `make test` prints as its last line. It is not met, and ci_cpu_time stands open in `signoff/pending`. The CI run of commit c69e1d2 took 198.6 CPU minutes and 29:23 of wall time on 8 cores, and failed on the wake bench, which commit d0b70a3 mended (doc/failures.md). The CI run of commit d0b70a3 took 278.0 CPU minutes and 41:04 with nothing else running on the machine, every bench 1.2 to 1.6 times slower than in the run before. The CI run of commit c54c2b1, before this work, took 205.5 CPU minutes in its benches alone. The CI run of commit 988f73b, whose circuits and benches are those of d0b70a3, took 263.9 CPU minutes and 42:35 of wall time, with a transistor run of the start-up bench on one thread beside it, and ended as the run of d0b70a3 did. The CI run of commit 6353516, whose dac bench stands in for the idle rows of the control (doc/failures.md, "Idle rows of the dac bench"), took 172.97 CPU minutes and 32:10 of wall time on a freshly started machine of the same kind, with CI held to six cores by `taskset` and two transistor runs of the start-up bench on the other two, and ended as the run of d0b70a3 did.
 
-| Bench | Runs | CPU minutes, 988f73b | CPU minutes, d0b70a3 | CPU minutes, c69e1d2 | CPU minutes, c54c2b1 |
-|---|---|---|---|---|---|
-| array | 5 | 50.4 | 51.2 | 40.3 | 43.8 |
-| dac | 5 | 42.3 | 47.1 | 29.2 | 21.4 |
-| lot | 205 | 44.2 | 45.1 | 30.8 | 62.3 |
-| array40 | 5 | 41.7 | 44.2 | 33.4 | 26.4 |
-| spread | 80 | 30.5 | 30.6 | 25.5 | 21.1 |
-| pulse | 5 | 9.3 | 9.6 | 4.4 | 5.0 |
-| model | 5 | 7.9 | 7.4 | 5.6 | 2.6 |
-| wake | 2 | 5.5 | 7.3 | 5.3 | 6.6 |
-| access | 5 | 4.1 | 4.7 | 2.5 | 2.7 |
-| delay | 5 | 4.6 | 4.3 | 3.8 | 3.0 |
-| standby | 2 | 1.9 | 2.1 | 1.1 | 0.8 |
-| flow | 1 | 2.0 | 2.0 | 1.7 | 1.5 |
-| threshold | 1 | 1.9 | 1.8 | 1.1 | |
-| trip | 5 | 1.6 | 1.6 | 1.2 | 5.4 |
-| seq, reset | 2 | 0.9 | 1.3 | 0.8 | 0.0 |
-| tripmm | 80 | 0.5 | 0.4 | 0.1 | 2.8 |
-| benches | | 249.3 | 260.8 | 186.7 | 205.5 |
-| everything that `make test` ran | | 263.9 | 278.0 | 198.6 | |
+| Bench | Runs | CPU minutes, 6353516 | CPU minutes, 988f73b | CPU minutes, d0b70a3 | CPU minutes, c69e1d2 | CPU minutes, c54c2b1 |
+|---|---|---|---|---|---|---|
+| array | 5 | 38.6 | 50.4 | 51.2 | 40.3 | 43.8 |
+| dac | 5 | 23.9 | 42.3 | 47.1 | 29.2 | 21.4 |
+| lot | 205 | 30.0 | 44.2 | 45.1 | 30.8 | 62.3 |
+| array40 | 5 | 30.1 | 41.7 | 44.2 | 33.4 | 26.4 |
+| spread | 80 | 16.2 | 30.5 | 30.6 | 25.5 | 21.1 |
+| pulse | 5 | 4.8 | 9.3 | 9.6 | 4.4 | 5.0 |
+| model | 5 | 4.7 | 7.9 | 7.4 | 5.6 | 2.6 |
+| wake | 2 | 3.7 | 5.5 | 7.3 | 5.3 | 6.6 |
+| access | 5 | 2.4 | 4.1 | 4.7 | 2.5 | 2.7 |
+| delay | 5 | 2.7 | 4.6 | 4.3 | 3.8 | 3.0 |
+| standby | 2 | 1.2 | 1.9 | 2.1 | 1.1 | 0.8 |
+| flow | 1 | 1.5 | 2.0 | 2.0 | 1.7 | 1.5 |
+| threshold | 1 | 1.2 | 1.9 | 1.8 | 1.1 |  |
+| trip | 5 | 0.9 | 1.6 | 1.6 | 1.2 | 5.4 |
+| seq, reset | 2 | 0.6 | 0.9 | 1.3 | 0.8 | 0.0 |
+| tripmm | 80 | 0.0 | 0.5 | 0.4 | 0.1 | 2.8 |
+| benches |  | 162.5 | 249.3 | 260.8 | 186.7 | 205.5 |
+| everything that `make test` ran |  | 173.0 | 263.9 | 278.0 | 198.6 |  |
 
 The lot bench fell to about half, with the idle rows stood in and unchanged devices bypassed, and the trip and tripmm benches to a fifth, with shorter sweeps. The array, array40, dac and spread benches, two thirds of the total, could not be shortened: their figures are not within 1% of a rerun at half their step limit even at their present steps, and bypass moves their currents by 2 to 8% (doc/failures.md, "CPU time of the array benches", "Fewer reads in the dac bench" and "CPU time of the spread bench"). The budget is out of reach of these benches: in the quietest run, that of c69e1d2, the array, array40, lot, dac and spread benches alone took 159.2 CPU minutes, and the two array benches, which hold read_pattern, read_power and read_40mhz on all sixteen extracted columns at five corners, 73.7. Steps set by the truncation error with a charge tolerance low enough to follow the flops' nodes take 2.0 to 3.7 times the iterations of the array bench's 0.2 ns limit, and the same deck takes about a third more CPU time when eight runs share the machine than when it runs alone, which is why the same benches vary from one CI run to the next (doc/failures.md, "CPU budget out of reach of the benches"). The profile below comes from copies of the decks of the CI run of d0b70a3 with `rusage all` after each transient, run at tt beside the transistor start-up run, and from the same copies of commit 6d13cfb run at tt; devices are the MOSFETs that `show m` lists at the operating point.
 

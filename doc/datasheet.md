@@ -59,7 +59,7 @@ Each setting is paired with the codes whose access time it covers by at least 1.
 Every row of the specification and of the project's own configuration, with the view that it is simulated on. "extraction" means the drawn column core as Magic extracts it, capacitance only and from one corner, so the extracted wiring is the same at every corner; the control, bias and pulse generator are schematics. "Stand-in columns and idle rows" means that columns 1 to 15 and the decoders and driver input stages of rows 2 to 15 are lumps of their own kit devices (doc/standin.md). "model" means the real-valued model of model/nouread_model.sv.
 
 <!-- figures: begin -->
-Written by tools/figures.py from the values of the CI run of commit d0b70a3. Min and max are taken over every corner and mismatch sample that the row runs; typ is the value at tt, or the median of the tt samples.
+Written by tools/figures.py from the values of the CI run of commit 6353516. Min and max are taken over every corner and mismatch sample that the row runs; typ is the value at tt, or the median of the tt samples.
 
 | Row | Figure | Limit | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|---|
@@ -68,7 +68,7 @@ Written by tools/figures.py from the values of the CI run of commit d0b70a3. Min
 | read_power | average supply power over the reads of read_pattern | at most 0.7 | 0.4653 | 0.5434 | 0.6492 | mW | extraction, 16 cores, array bench |
 | lot_tracking | code 10 uA: a 20 kohm cell reads 0 and a 300 kohm cell reads 1 | at most 0 | 0 | 0 | 0 | reads | extraction of column 0, stand-in columns and idle rows, lot bench |
 | lot_mismatch | lot_tracking over 40 fixed-seed mismatch samples at each corner | at most 0 | 0 | 0 | 0 | reads | extraction of column 0, stand-in columns and idle rows, lot bench |
-| current_accuracy | worst error of each code against its nominal current, bitline 0 to 1.1 V, untrimmed | at most 12 | 5.871 | 6.148 | 8.465 | % | extraction, 3 cores and stand-in columns, dac bench |
+| current_accuracy | worst error of each code against its nominal current, bitline 0 to 1.1 V, untrimmed | at most 12 | 5.884 | 6.143 | 8.532 | % | extraction, 3 cores, stand-in columns and idle rows, dac bench |
 | access_time | pulse start to sense output at mid-supply, code 10 uA, unprogrammed cell | at most 35 | 2.171 | 3.005 | 4.08 | ns | extraction of column 0, stand-in columns and idle rows, access bench |
 | pulse_fit | clock edge to bitline cleared below 0.1 V after the longest pulse | at most 50 | 17.44 | 22.47 | 28.58 | ns | extraction of column 0, stand-in columns and idle rows, pulse bench |
 | supply_current | average supply current over the reads of read_pattern | at most 350 | 301.9 | 301.9 | 301.9 | uA | extraction, 16 cores, array bench |
@@ -98,7 +98,7 @@ Written by tools/figures.py from the values of the CI run of commit d0b70a3. Min
 | standby_reference | current drawn through IBIAS by the bench's mirror in standby | at most 10 | 0.003887 | 0.004018 | 0.004018 | nA | extraction of column 0, stand-in columns, standby bench |
 | line_parked | delay-line nodes not at VDD after EN falls in the middle of a pulse | at most 0 | 0 | 0 | 0 | nodes | extraction of column 0, stand-in columns, standby bench |
 | pattern_pulse | read pulse of an all-ones word against an all-zeros word | at most 2 | 0.004382 | 0.4602 | 1.169 | % | extraction, 16 cores, array bench |
-| bias_kick | VBP movement while 15 bitlines rise at code 18 uA | at most 2 | 2.109 | 3.801 | 4.071 | mV | extraction, 3 cores and stand-in columns, dac bench |
+| bias_kick | VBP movement while 15 bitlines rise at code 18 uA | at most 2 | 2.109 | 3.797 | 4.071 | mV | extraction, 3 cores, stand-in columns and idle rows, dac bench |
 | wordline_hold | wordline fall after the capture edge, least over the reads | at least 1 | 1.552 | 1.937 | 2.588 | ns | extraction, 16 cores, array bench |
 | zero_margin | least margin of a 0 bitline below the trip voltage at capture | at least 200 | 577.6 | 598 | 598 | mV | extraction, 16 cores, array bench |
 | source_headroom | unit source Vds beyond Vdsat, bitline 1.1 V, code 18 uA | at least 50 | 138.7 | 152.2 | 177.1 | mV | schematic DAC, dac bench |
