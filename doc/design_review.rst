@@ -285,8 +285,8 @@ Findings of the review of the drawn core, model and sequencer
        array, array40, dac and spread benches could not be shortened without moving a
        figure by more than 1%. The budget is not met and stands in
        ``signoff/pending`` (ci_cpu_time).
-     - The CI runs of commits c69e1d2 (198.6 CPU minutes) and d0b70a3 (278.0), with
-       each bench's CPU time, in the README.
+     - The CI runs of commits c69e1d2 (198.6 CPU minutes), d0b70a3 (278.0), 988f73b
+       (263.9) and 6353516 (172.97), with each bench's CPU time, in the README.
 
 Findings of the review of the changed plan
 ------------------------------------------
@@ -332,5 +332,5 @@ Findings of the review of the changed plan
        tt and at its slowest corner, with its figures within 1% apart from two that
        doc/failures.md names: the wake time, which moves by one read at ss, and an off
        current below the simulator's 1 pA tolerance.
-     - The last line of ``make test``. The two CI runs gave 198.6 and 278.0 CPU
-       minutes, so the budget is missed (``signoff/pending``, ci_cpu_time).
+     - The last line of ``make test``. The CI runs gave 198.6, 278.0, 263.9 and 172.97
+       CPU minutes, so the budget is missed (``signoff/pending``, ci_cpu_time).
