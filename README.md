@@ -80,7 +80,7 @@ The stretch row standby_hot is missed (3.27 uA at ff, mostly wordline-driver and
 
 ### CI time
 
-The budget is 120 CPU minutes for everything that `make test` runs (the build, the unit tests, both configurations and their planted faults), in the slower of two CI runs, which `make test` prints as its last line. It is not met, and ci_cpu_time stands open in `signoff/pending`. The CI run of commit c69e1d2 took 198.6 CPU minutes and 29:23 of wall time on 8 cores, and failed on the wake bench, which commit d0b70a3 mended (doc/failures.md). The CI run of commit d0b70a3 took 278.0 CPU minutes and 41:04 with nothing else running on the machine, every bench 1.2 to 1.6 times slower than in the run before. The CI run of commit c54c2b1, before this work, took 205.5 CPU minutes in its benches alone. The CI run of commit 988f73b, whose circuits and benches are those of d0b70a3, took 263.9 CPU minutes and 42:35 of wall time, with a transistor run of the start-up bench on one thread beside it, and ended as the run of d0b70a3 did. The CI run of commit 6353516, whose dac bench stands in for the idle rows of the control (doc/failures.md, "Idle rows of the dac bench"), took 172.97 CPU minutes and 32:10 of wall time on a freshly started machine of the same kind, with CI held to six cores by `taskset` and two transistor runs of the start-up bench on the other two, and ended as the run of d0b70a3 did.
+The budget is 120 CPU minutes for everything that `make test` runs (the build, the unit tests, both configurations and their planted faults), in the slower of two CI runs, which `make test` prints as its last line. It is not met, and ci_cpu_time stands open in `signoff/pending`. The CI run of commit c69e1d2 took 198.6 CPU minutes and 29:23 of wall time on 8 cores, and failed on the wake bench, which commit d0b70a3 mended (doc/failures.md). The CI run of commit d0b70a3 took 278.0 CPU minutes and 41:04 with nothing else running on the machine, every bench 1.2 to 1.6 times slower than in the run before. The CI run of commit c54c2b1, before the stand-in rows and the shorter sweeps, took 205.5 CPU minutes in its benches alone. The CI run of commit 988f73b, whose circuits and benches are those of d0b70a3, took 263.9 CPU minutes and 42:35 of wall time, with a transistor run of the start-up bench on one thread beside it, and ended as the run of d0b70a3 did. The CI run of commit 6353516, whose dac bench stands in for the idle rows of the control (doc/failures.md, "Idle rows of the dac bench"), took 172.97 CPU minutes and 32:10 of wall time on a freshly started machine of the same kind, with CI held to six cores by `taskset` and two transistor runs of the start-up bench on the other two, and ended as the run of d0b70a3 did.
 
 | Bench | Runs | CPU minutes, 6353516 | CPU minutes, 988f73b | CPU minutes, d0b70a3 | CPU minutes, c69e1d2 | CPU minutes, c54c2b1 |
 |---|---|---|---|---|---|---|
