@@ -84,9 +84,9 @@ option xmu=0.4
 save v(clk) v(rst_n) v(en) v(re) v(sdo) v(sdo_valid) v(done) i(VDDM)
 + v(xmacro.rp) v(xmacro.capclk) v(xmacro.vbp) v(xmacro.xcol0.bl) v(xmacro.xcol5.bl)
 + v(q0) v(q5)
-* Steps stay at 0.2 ns, as in the array benches. A trial run at 1 ns steps launched the
-* first read four cycles early and read a wrong word.
-tran 0.2n $&walk_stop
+* Steps of up to 0.1 ns. At 0.2 ns, the array benches' limit, three capture flops took
+* the wrong state in the one step across a capture edge (doc/failures.md).
+tran 0.2n $&walk_stop 0 0.1n
 wrdata startup_waves.txt v(clk) v(rst_n) v(en) v(re) v(sdo) v(sdo_valid) v(done) i(VDDM) v(xmacro.rp) v(xmacro.capclk) v(xmacro.vbp) v(xmacro.xcol0.bl) v(xmacro.xcol5.bl) v(q0) v(q5)
 shell sh $ROOT/benches/cputime.sh
 .endc
