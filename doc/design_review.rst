@@ -286,7 +286,8 @@ Findings of the review of the drawn core, model and sequencer
        figure by more than 1%. The budget is not met and stands in
        ``signoff/pending`` (ci_cpu_time).
      - The CI runs of commits c69e1d2 (198.6 CPU minutes), d0b70a3 (278.0), 988f73b
-       (263.9) and 6353516 (172.97), with each bench's CPU time, in the README.
+       (263.9), 6353516 (172.97) and 2c9c705 (178.30), with each bench's CPU time, in
+       the README.
 
 Findings of the review of the changed plan
 ------------------------------------------
@@ -332,5 +333,5 @@ Findings of the review of the changed plan
        tt and at its slowest corner, with its figures within 1% apart from two that
        doc/failures.md names: the wake time, which moves by one read at ss, and an off
        current below the simulator's 1 pA tolerance.
-     - The last line of ``make test``. The CI runs gave 198.6, 278.0, 263.9 and 172.97
-       CPU minutes, so the budget is missed (``signoff/pending``, ci_cpu_time).
+     - The last line of ``make test``. The CI runs gave 198.6, 278.0, 263.9, 172.97 and
+       178.30 CPU minutes, so the budget is missed (``signoff/pending``, ci_cpu_time).
