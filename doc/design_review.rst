@@ -279,12 +279,12 @@ Findings of the review of the drawn core, model and sequencer
        the same benches had taken 167.8 to 205.5, so CI would run about 155 minutes on
        two such cores.
      - Blocks landing on 2 cores
-     - Each long bench was profiled. The lot, access, pulse and wake benches stand in
-       for the idle rows, the lot bench bypasses unchanged devices with a relative
+     - Each long bench was profiled. The lot, access, pulse, wake and dac benches stand
+       in for the idle rows, the lot bench bypasses unchanged devices with a relative
        tolerance of 2e-3, and the trip and tripmm benches sweep in fewer points. The
-       array, array40, dac and spread benches could not be shortened without moving a
-       figure by more than 1%. The budget is not met and stands in
-       ``signoff/pending`` (ci_cpu_time).
+       array, array40, dac and spread benches could not be shortened further without
+       moving a figure by more than 1%. The budget is out of reach of these benches and
+       stands in ``signoff/pending`` (ci_cpu_time).
      - The CI runs of commits c69e1d2 (198.6 CPU minutes), d0b70a3 (278.0), 988f73b
        (263.9), 6353516 (172.97) and 2c9c705 (178.30), with each bench's CPU time, in
        the README.
