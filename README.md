@@ -103,7 +103,7 @@ The budget is 120 CPU minutes for everything that `make test` runs (the build, t
 | benches |  | 168.4 | 162.5 | 249.3 | 260.8 | 186.7 | 205.5 |
 | everything that `make test` ran |  | 178.3 | 173.0 | 263.9 | 278.0 | 198.6 |  |
 
-The lot bench fell to about half, with the idle rows stood in and unchanged devices bypassed, and the trip and tripmm benches to a fifth, with shorter sweeps. The array, array40, dac and spread benches, two thirds of the total, could not be shortened: their figures are not within 1% of a rerun at half their step limit even at their present steps, and bypass moves their currents by 2 to 8% (doc/failures.md, "CPU time of the array benches", "Fewer reads in the dac bench" and "CPU time of the spread bench"). The budget is out of reach of these benches: in the quietest run, that of c69e1d2, the array, array40, lot, dac and spread benches alone took 159.2 CPU minutes, and the two array benches, which hold read_pattern, read_power and read_40mhz on all sixteen extracted columns at five corners, 73.7. Steps set by the truncation error with a charge tolerance low enough to follow the flops' nodes take 2.0 to 3.7 times the iterations of the array bench's 0.2 ns limit, and the same deck takes about a third more CPU time when eight runs share the machine than when it runs alone, which is why the same benches vary from one CI run to the next (doc/failures.md, "CPU budget out of reach of the benches"). The profile below comes from copies of the decks of the CI run of d0b70a3 with `rusage all` after each transient, run at tt beside the transistor start-up run, and from the same copies of commit 6d13cfb run at tt; devices are the MOSFETs that `show m` lists at the operating point.
+The lot bench fell to about half, with the idle rows stood in and unchanged devices bypassed, and the trip and tripmm benches to a fifth, with shorter sweeps. The dac bench took about a sixth less with its idle rows stood in. The array, array40, dac and spread benches, two thirds of the total, could not be shortened by their step or tolerance settings: their figures are not within 1% of a rerun at half their step limit even at their present steps, and bypass moves their currents by 2 to 8% (doc/failures.md, "CPU time of the array benches", "Fewer reads in the dac bench" and "CPU time of the spread bench"). The budget is out of reach of these benches: in the quietest run, that of c69e1d2, the array, array40, lot, dac and spread benches alone took 159.2 CPU minutes, and the two array benches, which hold read_pattern, read_power and read_40mhz on all sixteen extracted columns at five corners, 73.7. Steps set by the truncation error with a charge tolerance low enough to follow the flops' nodes take 2.0 to 3.7 times the iterations of the array bench's 0.2 ns limit, and the same deck takes about a third more CPU time when eight runs share the machine than when it runs alone, which is why the same benches vary from one CI run to the next (doc/failures.md, "CPU budget out of reach of the benches"). The profile below comes from copies of the decks of the CI run of d0b70a3 with `rusage all` after each transient, run at tt beside the transistor start-up run, and from the same copies of commit 6d13cfb run at tt; devices are the MOSFETs that `show m` lists at the operating point.
 
 | Bench, one run at tt | Devices | Equations | Time points (rejected) | Newton iterations | CPU s | Before: devices, time points, iterations, CPU s |
 |---|---|---|---|---|---|---|
