@@ -98,7 +98,7 @@ model-records:
 
 # START-UP ON TRANSISTORS
 # The routed sequencer wakes the macro from standby and walks every word at tt, outside CI
-# (doc/startup.md). At N_WAKE = 256 the run would take almost three CPU hours, so a copy
+# (doc/startup.md). At N_WAKE = 256 the run would take over four CPU hours at its 0.1 ns steps, so a copy
 # with a shorter wait is routed by the same flow script into build/startup/flow. 120 cycles
 # at 20 MHz keep N_WAKE's rule, twice the wake time of 2.91 us at ss.
 STARTUP_WAKE := 120
