@@ -20,15 +20,21 @@ build/xschem/%.spice: xschem/%.sch
 	  -n -s -q -x -o build/xschem $<
 	@grep -q '^\.subckt' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
-# COLUMN CORE LAYOUT
-# The drawing takes about a second, so it is redone on every call.
+# LAYOUT
+# Each drawing takes a few seconds, so all are redone on every call. Every script runs
+# in its own folder, because the kit's generators write one .mag file for each device.
+LAYOUTS := $(wildcard layout/*.tcl)
+
 layout: netlists build/colcore/nr_colcore.spice
 	@mkdir -p build/layout
-	rm -f build/layout/*.mag build/layout/*.gds
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/nr_colcore.tcl > magic.log 2>&1 \
-	  || { tail -20 magic.log; exit 1; }
-	@grep '^nr_colcore:' build/layout/magic.log
-	@test -s build/layout/nr_colcore.gds
+	rm -rf build/layout/*
+	@for script in $(LAYOUTS); do \
+	  name=$$(basename $$script .tcl); mkdir -p build/layout/$$name; \
+	  ( cd build/layout/$$name && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../$$script > magic.log 2>&1 ) \
+	    || { tail -20 build/layout/$$name/magic.log; exit 1; }; \
+	  grep "^$$name:" build/layout/$$name/magic.log || exit 1; \
+	  mv build/layout/$$name/$$name.gds build/layout/ && test -s build/layout/$$name.gds || exit 1; \
+	done
 
 build/colcore/nr_colcore.spice: build/xschem/nr_dac.spice build/xschem/nr_colsel.spice build/xschem/nr_sense.spice spice/nr_colcore.sp
 	@mkdir -p build/colcore
