@@ -23,9 +23,9 @@ build/xschem/%.spice: xschem/%.sch
 # LAYOUT
 # Each drawing takes a few seconds, so all are redone on every call. Every script runs
 # in its own folder, because the kit's generators write one .mag file for each device.
-LAYOUTS := $(wildcard layout/*.tcl)
+LAYOUTS := $(sort $(wildcard layout/*.tcl))
 
-layout: netlists build/colcore/nr_colcore.spice
+layout: netlists build/colcore/nr_colcore.spice build/wlstrip/nr_wlstrip.spice
 	@mkdir -p build/layout
 	rm -rf build/layout/*
 	@for script in $(LAYOUTS); do \
@@ -40,8 +40,13 @@ build/colcore/nr_colcore.spice: build/xschem/nr_dac.spice build/xschem/nr_colsel
 	@mkdir -p build/colcore
 	cat $^ > $@
 
+build/wlstrip/nr_wlstrip.spice: build/xschem/nr_wldrv.spice spice/nr_wlstrip.sp
+	@mkdir -p build/wlstrip
+	cat $^ > $@
+
 png: layout
 	$(PYTHON_EXE) tools/layout_png.py build/layout/nr_colcore.gds $(LYP) doc/nr_colcore.png
+	$(PYTHON_EXE) tools/layout_png.py build/layout/nr_wlstrip.gds $(LYP) doc/nr_wlstrip.png
 
 # ARRAY CELLS
 cases: build/cases/array_cells.sp
@@ -147,6 +152,7 @@ check: all unit
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	@signoff run signoff/colcore.toml; core=$$?; \
+	  signoff run signoff/wlstrip.toml; strip=$$?; \
 	  signoff run signoff/nouread.toml; status=$$?; \
 	  echo "== CPU time of each bench of nouread, all its runs"; \
 	  grep -H '^cpu_s = ' build/signoff/nouread/spec/*/*/run.log build/signoff/nouread/spec/*/*/command.log \
@@ -154,7 +160,7 @@ check: all unit
 	    | awk '{ runs[$$1]++; cpu[$$1] += $$2; total += $$2 } \
 	      END { for (b in runs) printf "%-10s %4d runs %7.1f CPU minutes\n", b, runs[b], cpu[b] / 60; \
 	            printf "benches: %.1f CPU minutes in the benches of nouread\n", total / 60 }' | sort -k4 -rn; \
-	  [ $$core -ne 0 ] && exit $$core; exit $$status
+	  [ $$core -ne 0 ] && exit $$core; [ $$strip -ne 0 ] && exit $$strip; exit $$status
 
 clean:
 	rm -rf build

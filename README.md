@@ -166,6 +166,18 @@ The extracted wiring of one core is listed below, with the total over sixteen co
 
 The bitline couples mainly to the nine steer nodes (4.3 fF), the F pins (3.6 fF), the four sel nodes (2.6 fF) and the wordlines (2.1 fF). RP and RPB carry about five times the 50 fF that nr_ctrl once estimated for sixteen crossings, because each column adds a trunk along the unit rows and the gate wires of nine switches to its 20 um crossing. VCL couples 3.0 fF to TB4 and 0.27 fF to RP in each column, and RP couples 1.38 fF to the nine steer nodes, where its trunk crosses their metal1. doc/nr_colcore.png shows the drawing (`make png`).
 
+## Wordline driver strip
+
+The sixteen wordline drivers (nr_wldrv) are drawn as one strip, nr_wlstrip, by layout/nr_wlstrip.tcl, with spice/nr_wlstrip.sp as its SPICE level. The strip is 12.09 um wide and as tall as the core (104.6 um), and it abuts the core's left edge. Each driver stands in one 2 um row centred on its wordline, with the NAND of SELk and WLEN and the output inverter side by side, and WLk leaves on metal3 at the y of the core's wordline track. SELk comes in on metal3 at the left edge on the same y, and WLEN on metal3 below the first row. The strip keeps the schematic's sizes.
+
+signoff/wlstrip.toml checks the strip's DRC, LVS and capacitance extraction, and benches/wlstrip.sp drives wordline 8 from its extracted driver into sixteen abutted extracted cores, with every other core pin at its level between reads. A planted fault, the via from driver 5's output up to its metal3 track left out (tests/faults/wordline_via_missing.patch), is caught by LVS. A run of `signoff run signoff/wlstrip.toml` on the files of the commit that added the strip ended in SIGNOFF PASS, with the bench at 33 to 35 CPU s a corner, and gave the figures below. The schematic drivers of the trip bench give 0.530, 0.719 and 0.445 ns at tt, ss and ff.
+
+| Row | Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| wordline_rise | wordline 8, 10% to 90%, extracted driver into sixteen extracted cores | at most 1 ns | 0.508 ns | 0.701 ns | 0.424 ns |
+
+The macro benches still simulate the schematic drivers with the wordline wiring that the extracted cores carry, and nr_bias and nr_pulse are not drawn yet (signoff/pending). doc/nr_wlstrip.png shows the drawing.
+
 ## Ports
 
 | Pin | Direction | Function |
@@ -263,11 +275,11 @@ N_WAKE (256 by default) must be at least twice the worst wake time that the wake
 The project needs the sky130A kit in `$PDK_ROOT`, xschem, ngspice, Magic, Netgen, Icarus Verilog, Yosys, OpenROAD with its flow scripts in `$FLOW_HOME`, Python 3 and make, and the sign-off command `signoff`, which is installed on the design machines and is not part of this repository. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stay in `signoff/pending`, the verdict is SIGNOFF OPEN.
 
 - `make read` netlists the schematics, writes the cell models of the checkerboard (tools/cells.py from tests/cases/checkerboard.txt), reads the checkerboard and its inverse on transistors at the typical corner, and prints the 16 words of each whatever the rows say, followed by each row that missed. It takes about 9 CPU minutes.
-- `make layout` draws the column core into build/layout and writes its schematic for LVS. `signoff run signoff/colcore.toml` signs the core off in under a minute.
+- `make layout` draws the column core and the wordline driver strip into build/layout and writes their schematics for LVS. `signoff run signoff/colcore.toml` signs the core off in under a minute, and `signoff run signoff/wlstrip.toml` the strip in about two CPU minutes.
 - `signoff sim signoff/nouread.toml standin --corner tt` compares the stand-in macro's edges and bias excursions, and those of its stand-in idle rows, with the whole macro's. No row uses it, so CI does not run it. `python3 tools/standin_wiring.py EXTRACTED.spice` writes the stand-in's wiring from an extracted core.
 - `signoff sim crossings/nouread_crossings.toml BENCH --corner C` runs a bench at the crossing corners that the sign-off corners leave out (doc/crossings.md).
 - `make plots` runs the curves bench at tt and the access and delay benches at every corner into build/plots, and draws doc/code_current.png, doc/access_time.png, doc/pulse_width.png and, from the thresholds of `make model-records`, doc/threshold.png (tools/plots.py, which needs matplotlib).
-- `make test` runs the unit tests of the project's measurement scripts, prints `signoff/pending`, runs `signoff run signoff/colcore.toml` and `signoff run signoff/nouread.toml` whole, prints the CPU time of each bench of nouread over all its runs, and ends with the CPU time of everything that it ran (tools/cputotal.py). CI (`.ci/run`) runs the same with an empty HOME.
+- `make test` runs the unit tests of the project's measurement scripts, prints `signoff/pending`, runs `signoff run signoff/colcore.toml`, `signoff run signoff/wlstrip.toml` and `signoff run signoff/nouread.toml` whole, prints the CPU time of each bench of nouread over all its runs, and ends with the CPU time of everything that it ran (tools/cputotal.py). CI (`.ci/run`) runs the same with an empty HOME.
 
 ### Planted faults
 
@@ -278,6 +290,7 @@ Each planted fault is a patch in tests/faults/ whose first lines say what it bre
 | select_via_missing | colcore | the via from the select drains up to the bitline left out of the drawing | lvs |
 | unit_always_on | colcore | the sixth DAC unit's gate on VBP in the schematic | lvs |
 | unit_source_short | colcore | the unit source drawn 1 um long instead of 2 um | read_current, about 34 uA at code 14 |
+| wordline_via_missing | wlstrip | the via from wordline driver 5's output up to its metal3 track left out | lvs |
 | delay_cap_half | nouread | the first delay-line MIM capacitor of nr_pulse at half its area (1.69 by 0.845 um) | pulse_pairing, 1.07 at fs |
 | sense_skew_lost | nouread | the sense PMOS drawn at the size of its NMOS (W=2 L=0.15) | sense_trip, 0.81 V at tt, 0.88 V at ff and 0.83 V at fs |
 | seq_last_word | nouread | the walk ends after fifteen words | seq_walk |
@@ -290,11 +303,11 @@ The delay-line slip shortens every read pulse by 2.2 to 3.6 ns over the corners,
 | rtl/ | the start-up sequencer nouread_seq |
 | model/ | the real-valued model and its Icarus benches |
 | flow/ | the OpenROAD flow settings and constraints of the sequencer |
-| spice/ | nr_colcore, nr_column, nr_ctrl and the macro nouread |
+| spice/ | nr_colcore, nr_column, nr_ctrl, the wordline driver strip nr_wlstrip and the macro nouread |
 | benches/ | ngspice benches, the cell model, the read check, the CPU-time probe, the lot macro with its stand-in columns, the model bench, the sequencer's Icarus benches and the flow's report reader |
 | signoff/ | the configurations of the macro and of the drawn core, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners, run by hand |
 | tools/ | the cell-model writer, the layout picture, the stand-in wiring, the netlist converter, the model records, the plots and the datasheet's table |
 | tests/ | unit tests, test cases and the planted faults |
-| layout/ | the Magic script of the drawn column core |
+| layout/ | the Magic scripts of the drawn column core and wordline driver strip |
 | doc/ | the datasheet, the design report, the design review table, the design failures, the stand-in columns, the crossing runs, the model records, the start-up run and the plots |

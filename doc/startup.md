@@ -52,6 +52,10 @@ We looked at the saved waveforms of the run. VBP leaves VDD when EN rises and ho
 
 The earlier run of this bench, on the one-shot before its clear was held past the tap's fall and with N_WAKE = 100, read all sixteen words right in 98.9 CPU minutes.
 
+## Netlist conversion
+
+We also wrote the routed netlist of this copy to SPICE with Yosys's `write_spice`, with the kit's powered cell Verilog (sky130_fd_sc_hd__blackbox_pp.v) read as blackboxes. The 219 cell instances came out with their pins in the order of the cells' Verilog ports, which is not the order of the kit's SPICE subcircuits (dfrtp_1 is Q CLK D RESET_B VPWR VGND VPB VNB in Verilog and CLK D RESET_B VGND VNB VPB VPWR Q in SPICE). Every instance also had its four supply pins left open, because the routed netlist holds no supply connections. The connectivity is therefore not the same, so tools/verilog_spice.py, which takes each cell's pins from the kit's SPICE and ties the supplies, stays with its tests.
+
 ## Not run
 
 - Other corners, supplies and temperatures, and mismatch.
