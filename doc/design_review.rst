@@ -260,9 +260,8 @@ Findings of the review of the drawn core, model and sequencer
        measures at ss, 15.92 ns. The start-up copy is routed with N_WAKE = 120 and run
        on the circuit of commit d0b70a3, where it read word 4 wrong (three capture
        flops kept the 1 of word 3, set by the solver's 0.2 ns step). The bench now
-       takes 0.1 ns steps, at which word 4 is captured right; the whole walk has not
-       been run to its end at that step, and the miss is open in ``signoff/pending``
-       (startup_walk). The lot bench prints its margins as the
+       takes 0.1 ns steps, and its whole walk on a clean clone of commit bedaefa read
+       all sixteen words right in 210 CPU minutes. The lot bench prints its margins as the
        replica's. The README's wiring table, standby row and commit notes are
        rewritten.
      - array40 bench, figure ``q_valid_ns``. flow bench, rows ``flow_setup`` and

@@ -268,7 +268,7 @@ N_WAKE (256 by default) must be at least twice the worst wake time that the wake
 
 - The seq bench (benches/tb_seq.sv) runs the model's block simulations at tt, writes the model's parameters in its own run folder, then runs the sequencer on the model with a pseudo-random pattern (tests/cases/seq_pattern.txt) and compares every word shifted out (rows seq_bench and seq_walk). It counts a failure when N_WAKE is below twice the measured wake time at 40 MHz (138 cycles at tt in the CI run of commit d0b70a3, against 256 given). The reset bench (benches/tb_reset.sv) counts unknown outputs from reset to past EN rising (row seq_reset). `make seq` and `make reset` run them.
 - `make flow` runs the stock OpenROAD flow of $FLOW_HOME on the sequencer (flow/config.mk, platform sky130hd, corners slow and fast, a 25 ns clock and a 5% derate) into build/flow, and benches/flow.py reads the route violations and the worst setup and hold slack of each corner (rows flow_route, flow_setup and flow_hold). The routed netlist is build/flow/results/sky130hd/nouread_seq/base/6_final.v. Q arrives with the macro's Q-valid time as its setup-side input delay, 15.92 ns, which the array40 bench prints as q_valid_ns at ss (PSEL 1, the slowest setting at 40 MHz). The other inputs and the outputs keep a budget of a fifth of the clock.
-- `make startup` routes a copy of the sequencer with N_WAKE = 120, the least multiple of ten that keeps N_WAKE's rule at 20 MHz, converts its routed netlist to kit cells (tools/verilog_spice.py) and runs it with the macro on transistors at tt from standby through the walk (doc/startup.md). Its run on commit d0b70a3 read word 4 wrong, three bits that had been 1 in word 3 and kept their 1, and the other fifteen words right, in 127 CPU minutes; in the 0.18 ns time step across the capture edge the solver put the master latch of column 0's flop in its other state. With steps of up to 0.1 ns the same deck captured word 4 right, so the bench now takes that step; a run of the whole walk at that step was stopped by the bench's 180-minute time-out, now 360 minutes, so it has not been run to its end, and the miss stands in `signoff/pending` (startup_walk).
+- `make startup` routes a copy of the sequencer with N_WAKE = 120, the least multiple of ten that keeps N_WAKE's rule at 20 MHz, converts its routed netlist to kit cells (tools/verilog_spice.py) and runs it with the macro on transistors at tt from standby through the walk (doc/startup.md). Its run on commit d0b70a3, with steps of up to 0.2 ns, read word 4 wrong, because in the 0.18 ns time step across the capture edge the solver put the master latch of column 0's flop in its other state. The bench now takes steps of up to 0.1 ns, and its run on a clean clone of commit bedaefa read all sixteen words right in 210 CPU minutes.
 
 ## Building and testing
 

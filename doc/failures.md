@@ -225,7 +225,7 @@ In the CI run of commit c69e1d2 the wake bench read 5.41 us at ss against the 4 
 
 ## Capture flop lost its state in one time step
 
-The transistor start-up run of commit d0b70a3 read word 4 with three bits wrong: the capture flops of columns 0, 2 and 9 kept the 1 of word 3. A rerun of the same deck up to word 4, saving the nodes of column 0's flop, showed SO low through the whole pulse and the master latch holding it while CAPCLK was low. In the one 0.18 ns step in which CAPCLK rose, the master node fell from 1.80 to 0.29 V while its input stage drove it high, and the latch kept the old 1. The bench took trapezoidal steps of up to 0.2 ns with xmu = 0.4, the settings of the array benches. No device of the cell pulls that node low while D is low: the clocked feedback would pull it low only through an inverter output that was itself low, so the solver found the latch's other stable state across a step in which both its loops switched. The same deck with steps of up to 0.1 ns, run to 9.6 us in 5841 CPU s, took 0.092 ns steps across every capture edge, and at word 4 Q0 fell from 1.80 to 0.00 V as stored. The two columns that the run saves, 0 and 5, read as stored in words 0 to 4. The start-up bench now takes steps of up to 0.1 ns. The array benches keep their 0.2 ns limit: a flop that keeps its old state reads wrong in the checkerboard, whose neighbouring words differ in every bit, so the same slip there would show as a bit error and cannot hide one, and none has occurred in their runs.
+The transistor start-up run of commit d0b70a3 read word 4 with three bits wrong: the capture flops of columns 0, 2 and 9 kept the 1 of word 3. A rerun of the same deck up to word 4, saving the nodes of column 0's flop, showed SO low through the whole pulse and the master latch holding it while CAPCLK was low. In the one 0.18 ns step in which CAPCLK rose, the master node fell from 1.80 to 0.29 V while its input stage drove it high, and the latch kept the old 1. The bench took trapezoidal steps of up to 0.2 ns with xmu = 0.4, the settings of the array benches. No device of the cell pulls that node low while D is low: the clocked feedback would pull it low only through an inverter output that was itself low, so the solver found the latch's other stable state across a step in which both its loops switched. The same deck with steps of up to 0.1 ns, run to 9.6 us in 5841 CPU s, took 0.092 ns steps across every capture edge, and at word 4 Q0 fell from 1.80 to 0.00 V as stored. The two columns that the run saves, 0 and 5, read as stored in words 0 to 4. The start-up bench now takes steps of up to 0.1 ns. The array benches keep their 0.2 ns limit: a flop that keeps its old state reads wrong in the checkerboard, whose neighbouring words differ in every bit, so the same slip there would show as a bit error and cannot hide one, and none has occurred in their runs. The whole start-up walk at 0.1 ns, on a clean clone of commit bedaefa, read all sixteen words right in 12608 CPU s.
 
 
 ## CPU budget out of reach of the benches
