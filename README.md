@@ -80,28 +80,28 @@ The stretch row standby_hot is missed (3.27 uA at ff, mostly wordline-driver and
 
 ### CI time
 
-The budget is 120 CPU minutes for everything that `make test` runs (the build, the unit tests, both configurations and their planted faults), in the slower of two CI runs, which `make test` prints as its last line. It is not met, and ci_cpu_time stands open in `signoff/pending`. The CI run of commit c69e1d2 took 198.6 CPU minutes and 29:23 of wall time on 8 cores, and failed on the wake bench, which commit d0b70a3 mended (doc/failures.md). The CI run of commit d0b70a3 took 278.0 CPU minutes and 41:04 with nothing else running on the machine, every bench 1.2 to 1.6 times slower than in the run before. The CI run of commit c54c2b1, before the stand-in rows and the shorter sweeps, took 205.5 CPU minutes in its benches alone. The CI run of commit 988f73b, whose circuits and benches are those of d0b70a3, took 263.9 CPU minutes and 42:35 of wall time, with a transistor run of the start-up bench on one thread beside it, and ended as the run of d0b70a3 did. The CI run of commit 6353516, whose dac bench stands in for the idle rows of the control (doc/failures.md, "Idle rows of the dac bench"), took 172.97 CPU minutes and 32:10 of wall time on a freshly started machine of the same kind, with CI held to six cores by `taskset` and two transistor runs of the start-up bench on the other two, and ended as the run of d0b70a3 did. The CI run of commit 2c9c705, with the same circuits and benches, took 178.30 CPU minutes and 32:12 in the same way, with one transistor run of the start-up bench beside it; it is the slower of the two runs on that machine.
+The budget is 120 CPU minutes for everything that `make test` runs (the build, the unit tests, both configurations and their planted faults), in the slower of two CI runs, which `make test` prints as its last line. It is not met, and ci_cpu_time stands open in `signoff/pending`. The CI run of commit c69e1d2 took 198.6 CPU minutes and 29:23 of wall time on 8 cores, and failed on the wake bench, which commit d0b70a3 mended (doc/failures.md). The CI run of commit d0b70a3 took 278.0 CPU minutes and 41:04 with nothing else running on the machine, every bench 1.2 to 1.6 times slower than in the run before. The CI run of commit c54c2b1, before the stand-in rows and the shorter sweeps, took 205.5 CPU minutes in its benches alone. The CI run of commit 988f73b, whose circuits and benches are those of d0b70a3, took 263.9 CPU minutes and 42:35 of wall time, with a transistor run of the start-up bench on one thread beside it, and ended as the run of d0b70a3 did. The CI run of commit 6353516, whose dac bench stands in for the idle rows of the control (doc/failures.md, "Idle rows of the dac bench"), took 172.97 CPU minutes and 32:10 of wall time on a freshly started machine of the same kind, with CI held to six cores by `taskset` and two transistor runs of the start-up bench on the other two, and ended as the run of d0b70a3 did. The CI run of commit 2c9c705, with the same circuits and benches, took 178.30 CPU minutes and 32:12 in the same way, with one transistor run of the start-up bench beside it; it is the slower of the two runs on that machine. The CI run of commit bedaefa, with the same circuits and benches, took 176.89 CPU minutes and 25:29 on all eight cores. The CI run of commit 600481f, which adds the wordline driver strip's configuration, took 184.46 CPU minutes and 31:45 on eight cores, beside a transistor run of the start-up bench and two sign-off runs of the layout configurations. Both ended in SIGNOFF PASS for colcore and wlstrip and SIGNOFF OPEN for nouread, with every planted fault caught.
 
-| Bench | Runs | CPU minutes, 2c9c705 | CPU minutes, 6353516 | CPU minutes, 988f73b | CPU minutes, d0b70a3 | CPU minutes, c69e1d2 | CPU minutes, c54c2b1 |
-|---|---|---|---|---|---|---|---|
-| array | 5 | 42.3 | 38.6 | 50.4 | 51.2 | 40.3 | 43.8 |
-| dac | 5 | 27.0 | 23.9 | 42.3 | 47.1 | 29.2 | 21.4 |
-| lot | 205 | 32.1 | 30.0 | 44.2 | 45.1 | 30.8 | 62.3 |
-| array40 | 5 | 31.1 | 30.1 | 41.7 | 44.2 | 33.4 | 26.4 |
-| spread | 80 | 13.4 | 16.2 | 30.5 | 30.6 | 25.5 | 21.1 |
-| pulse | 5 | 5.4 | 4.8 | 9.3 | 9.6 | 4.4 | 5.0 |
-| model | 5 | 4.5 | 4.7 | 7.9 | 7.4 | 5.6 | 2.6 |
-| wake | 2 | 2.3 | 3.7 | 5.5 | 7.3 | 5.3 | 6.6 |
-| access | 5 | 2.7 | 2.4 | 4.1 | 4.7 | 2.5 | 2.7 |
-| delay | 5 | 2.5 | 2.7 | 4.6 | 4.3 | 3.8 | 3.0 |
-| standby | 2 | 1.2 | 1.2 | 1.9 | 2.1 | 1.1 | 0.8 |
-| flow | 1 | 1.4 | 1.5 | 2.0 | 2.0 | 1.7 | 1.5 |
-| threshold | 1 | 1.1 | 1.2 | 1.9 | 1.8 | 1.1 |  |
-| trip | 5 | 0.9 | 0.9 | 1.6 | 1.6 | 1.2 | 5.4 |
-| seq, reset | 2 | 0.6 | 0.6 | 0.9 | 1.3 | 0.8 | 0.0 |
-| tripmm | 80 | 0.0 | 0.0 | 0.5 | 0.4 | 0.1 | 2.8 |
-| benches |  | 168.4 | 162.5 | 249.3 | 260.8 | 186.7 | 205.5 |
-| everything that `make test` ran |  | 178.3 | 173.0 | 263.9 | 278.0 | 198.6 |  |
+| Bench | Runs | CPU minutes, 600481f | CPU minutes, bedaefa | CPU minutes, 2c9c705 | CPU minutes, 6353516 | CPU minutes, 988f73b | CPU minutes, d0b70a3 | CPU minutes, c69e1d2 | CPU minutes, c54c2b1 |
+|---|---|---|---|---|---|---|---|---|---|
+| array | 5 | 39.4 | 39.8 | 42.3 | 38.6 | 50.4 | 51.2 | 40.3 | 43.8 |
+| dac | 5 | 25.1 | 25.9 | 27.0 | 23.9 | 42.3 | 47.1 | 29.2 | 21.4 |
+| lot | 205 | 34.5 | 32.2 | 32.1 | 30.0 | 44.2 | 45.1 | 30.8 | 62.3 |
+| array40 | 5 | 30.4 | 28.9 | 31.1 | 30.1 | 41.7 | 44.2 | 33.4 | 26.4 |
+| spread | 80 | 16.1 | 16.0 | 13.4 | 16.2 | 30.5 | 30.6 | 25.5 | 21.1 |
+| pulse | 5 | 5.2 | 5.2 | 5.4 | 4.8 | 9.3 | 9.6 | 4.4 | 5.0 |
+| model | 5 | 6.2 | 4.1 | 4.5 | 4.7 | 7.9 | 7.4 | 5.6 | 2.6 |
+| wake | 2 | 3.8 | 3.5 | 2.3 | 3.7 | 5.5 | 7.3 | 5.3 | 6.6 |
+| access | 5 | 2.8 | 3.0 | 2.7 | 2.4 | 4.1 | 4.7 | 2.5 | 2.7 |
+| delay | 5 | 2.5 | 2.6 | 2.5 | 2.7 | 4.6 | 4.3 | 3.8 | 3.0 |
+| standby | 2 | 1.2 | 1.2 | 1.2 | 1.2 | 1.9 | 2.1 | 1.1 | 0.8 |
+| flow | 1 | 1.4 | 1.4 | 1.4 | 1.5 | 2.0 | 2.0 | 1.7 | 1.5 |
+| threshold | 1 | 1.3 | 1.0 | 1.1 | 1.2 | 1.9 | 1.8 | 1.1 |  |
+| trip | 5 | 0.9 | 0.7 | 0.9 | 0.9 | 1.6 | 1.6 | 1.2 | 5.4 |
+| seq, reset | 2 | 0.9 | 0.5 | 0.6 | 0.6 | 0.9 | 1.3 | 0.8 | 0.0 |
+| tripmm | 80 | 0.0 | 0.0 | 0.0 | 0.0 | 0.5 | 0.4 | 0.1 | 2.8 |
+| benches |  | 171.6 | 166.1 | 168.4 | 162.5 | 249.3 | 260.8 | 186.7 | 205.5 |
+| everything that `make test` ran |  | 184.5 | 176.9 | 178.3 | 173.0 | 263.9 | 278.0 | 198.6 |  |
 
 The lot bench fell to about half, with the idle rows stood in and unchanged devices bypassed, and the trip and tripmm benches to a fifth, with shorter sweeps. The dac bench took about a sixth less with its idle rows stood in. The array, array40, dac and spread benches, two thirds of the total, could not be shortened by their step or tolerance settings: their figures are not within 1% of a rerun at half their step limit even at their present steps, and bypass moves their currents by 2 to 8% (doc/failures.md, "CPU time of the array benches", "Fewer reads in the dac bench" and "CPU time of the spread bench"). The budget is out of reach of these benches: in the quietest run, that of c69e1d2, the array, array40, lot, dac and spread benches alone took 159.2 CPU minutes, and the two array benches, which hold read_pattern, read_power and read_40mhz on all sixteen extracted columns at five corners, 73.7. Steps set by the truncation error with a charge tolerance low enough to follow the flops' nodes take 2.0 to 3.7 times the iterations of the array bench's 0.2 ns limit, and the same deck takes about a third more CPU time when eight runs share the machine than when it runs alone, which is why the same benches vary from one CI run to the next (doc/failures.md, "CPU budget out of reach of the benches"). The profile below comes from copies of the decks of the CI run of d0b70a3 with `rusage all` after each transient, run at tt beside the transistor start-up run, and from the same copies of commit 6d13cfb run at tt; devices are the MOSFETs that `show m` lists at the operating point.
 
