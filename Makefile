@@ -147,6 +147,7 @@ check: all unit
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	@signoff run signoff/colcore.toml; core=$$?; \
+	  signoff run signoff/bias.toml; bias=$$?; \
 	  signoff run signoff/nouread.toml; status=$$?; \
 	  echo "== CPU time of each bench of nouread, all its runs"; \
 	  grep -H '^cpu_s = ' build/signoff/nouread/spec/*/*/run.log build/signoff/nouread/spec/*/*/command.log \
@@ -154,7 +155,7 @@ check: all unit
 	    | awk '{ runs[$$1]++; cpu[$$1] += $$2; total += $$2 } \
 	      END { for (b in runs) printf "%-10s %4d runs %7.1f CPU minutes\n", b, runs[b], cpu[b] / 60; \
 	            printf "benches: %.1f CPU minutes in the benches of nouread\n", total / 60 }' | sort -k4 -rn; \
-	  [ $$core -ne 0 ] && exit $$core; exit $$status
+	  [ $$core -ne 0 ] && exit $$core; [ $$bias -ne 0 ] && exit $$bias; exit $$status
 
 clean:
 	rm -rf build

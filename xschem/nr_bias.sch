@@ -250,13 +250,20 @@ C {devices/lab_pin.sym} 1520 -890 0 0 {name=l114 lab=VSS}
 C {devices/lab_pin.sym} 1480 -920 0 0 {name=l115 lab=VBND}
 C {devices/lab_pin.sym} 1520 -950 0 0 {name=l116 lab=VBND}
 C {devices/lab_pin.sym} 1520 -920 0 0 {name=l117 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -1100 0 0 {name=C10 model=cap_mim_m3_1 W=42 L=42 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -1100 0 0 {name=C10 model=cap_mim_m3_1 W=30 L=29.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 -1130 0 0 {name=l300 lab=VBC}
 C {devices/lab_pin.sym} 1500 -1070 0 0 {name=l301 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 -1100 0 0 {name=C11 model=cap_mim_m3_1 W=42 L=42 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 -1100 0 0 {name=C11 model=cap_mim_m3_1 W=30 L=29.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1760 -1130 0 0 {name=l302 lab=VCL}
 C {devices/lab_pin.sym} 1760 -1070 0 0 {name=l303 lab=VSS}
 T {Hold VBC and VCL while 135 steer nodes rise} 1440 -1055 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -1280 0 0 {name=C12 model=cap_mim_m3_1 W=30 L=29.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 -1310 0 0 {name=l304 lab=VBC}
+C {devices/lab_pin.sym} 1500 -1250 0 0 {name=l305 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 -1280 0 0 {name=C13 model=cap_mim_m3_1 W=30 L=29.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1760 -1310 0 0 {name=l306 lab=VCL}
+C {devices/lab_pin.sym} 1760 -1250 0 0 {name=l307 lab=VSS}
+T {Two plates each, 30 um at most a side for the MIM generator} 1440 -1235 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 980 -1100 0 0 {name=M29 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
