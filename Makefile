@@ -47,6 +47,7 @@ build/wlstrip/nr_wlstrip.spice: build/xschem/nr_wldrv.spice spice/nr_wlstrip.sp
 png: layout
 	$(PYTHON_EXE) tools/layout_png.py build/layout/nr_colcore.gds $(LYP) doc/nr_colcore.png
 	$(PYTHON_EXE) tools/layout_png.py build/layout/nr_wlstrip.gds $(LYP) doc/nr_wlstrip.png
+	$(PYTHON_EXE) tools/layout_png.py build/layout/nr_bias.gds $(LYP) doc/nr_bias.png
 
 # ARRAY CELLS
 cases: build/cases/array_cells.sp
@@ -149,10 +150,12 @@ test:
 	@$(PYTHON) tools/cputotal.py $(MAKE) --no-print-directory check
 
 check: all unit
+	$(PYTHON) tools/capm_check.py --work build/capm build/layout/*.gds
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	@signoff run signoff/colcore.toml; core=$$?; \
 	  signoff run signoff/wlstrip.toml; strip=$$?; \
+	  signoff run signoff/bias.toml; bias=$$?; \
 	  signoff run signoff/nouread.toml; status=$$?; \
 	  echo "== CPU time of each bench of nouread, all its runs"; \
 	  grep -H '^cpu_s = ' build/signoff/nouread/spec/*/*/run.log build/signoff/nouread/spec/*/*/command.log \
@@ -160,7 +163,7 @@ check: all unit
 	    | awk '{ runs[$$1]++; cpu[$$1] += $$2; total += $$2 } \
 	      END { for (b in runs) printf "%-10s %4d runs %7.1f CPU minutes\n", b, runs[b], cpu[b] / 60; \
 	            printf "benches: %.1f CPU minutes in the benches of nouread\n", total / 60 }' | sort -k4 -rn; \
-	  [ $$core -ne 0 ] && exit $$core; [ $$strip -ne 0 ] && exit $$strip; exit $$status
+	  [ $$core -ne 0 ] && exit $$core; [ $$strip -ne 0 ] && exit $$strip; [ $$bias -ne 0 ] && exit $$bias; exit $$status
 
 clean:
 	rm -rf build

@@ -176,7 +176,19 @@ signoff/wlstrip.toml checks the strip's DRC, LVS and capacitance extraction, and
 |---|---|---|---|---|---|
 | wordline_rise | wordline 8, 10% to 90%, extracted driver into sixteen extracted cores | at most 1 ns | 0.508 ns | 0.701 ns | 0.424 ns |
 
-The macro benches still simulate the schematic drivers with the wordline wiring that the extracted cores carry, and nr_bias and nr_pulse are not drawn yet (signoff/pending). doc/nr_wlstrip.png shows the drawing.
+The macro benches still simulate the schematic drivers with the wordline wiring that the extracted cores carry, and nr_pulse is not drawn yet (signoff/pending). doc/nr_wlstrip.png shows the drawing.
+
+## Bias layout
+
+nr_bias is drawn by layout/nr_bias.tcl, 84.72 by 91.62 um. The reference source and cascode, the VBND sources and the mirror source stand in one line of units at the columns' 4.5 um pitch, each a W=6 L=2 source over a W=8 L=0.5 cascode drawn as in the column core, with dummies tied to VDD at both ends and between them. The other devices stand in two ladders below that line, with the kit's nor2_1 cell between them. The VBC, VCL and timer MIM capacitors stand beside the devices and never over them. VBC's and VCL's 3.5 pF are each two plates of 30 by 29.4 um in the schematic too, because the kit's generator clamps a plate to 30 um. In runs of the dac bench at tt on the commit that split the plates and on its parent, current_accuracy read 6.142% and 6.143%, and bias_kick 3.791 and 3.797 mV.
+
+signoff/bias.toml checks the drawing's DRC, LVS and capacitance extraction. Its bench (benches/bias.sp) biases one DAC unit from the extracted nr_bias, with the unit's drain at 0.55 V, and compares its current with the current in IBIAS at the DC operating point with EN high, since the figure is a DC one. A run of `signoff run signoff/bias.toml` on the files of the commit that added the drawing ended in SIGNOFF PASS.
+
+| Row | Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| unit_current | one unit's current against IBIAS | at most 3% | 0.113% | 0.129% | 0.089% |
+
+The kit's rule that a MIM plate must not straddle n-well, diffusion, tap, poly, li or metal1 (capm.10) is not in the decks that signoff runs, so `make test` runs those lines of the kit's KLayout deck on every drawn layout (tools/capm_check.py) and fails on any marker. doc/nr_bias.png shows the drawing. The macro benches still simulate the schematic nr_bias.
 
 ## Ports
 
@@ -275,11 +287,11 @@ N_WAKE (256 by default) must be at least twice the worst wake time that the wake
 The project needs the sky130A kit in `$PDK_ROOT`, xschem, ngspice, Magic, Netgen, Icarus Verilog, Yosys, OpenROAD with its flow scripts in `$FLOW_HOME`, Python 3 and make, and the sign-off command `signoff`, which is installed on the design machines and is not part of this repository. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stay in `signoff/pending`, the verdict is SIGNOFF OPEN.
 
 - `make read` netlists the schematics, writes the cell models of the checkerboard (tools/cells.py from tests/cases/checkerboard.txt), reads the checkerboard and its inverse on transistors at the typical corner, and prints the 16 words of each whatever the rows say, followed by each row that missed. It takes about 9 CPU minutes.
-- `make layout` draws the column core and the wordline driver strip into build/layout and writes their schematics for LVS. `signoff run signoff/colcore.toml` signs the core off in under a minute, and `signoff run signoff/wlstrip.toml` the strip in about two CPU minutes.
+- `make layout` draws the column core, the wordline driver strip and the bias into build/layout and writes their schematics for LVS. `signoff run signoff/colcore.toml` signs the core off in under a minute, `signoff run signoff/wlstrip.toml` the strip in about two CPU minutes, and `signoff run signoff/bias.toml` the bias in under a minute.
 - `signoff sim signoff/nouread.toml standin --corner tt` compares the stand-in macro's edges and bias excursions, and those of its stand-in idle rows, with the whole macro's. No row uses it, so CI does not run it. `python3 tools/standin_wiring.py EXTRACTED.spice` writes the stand-in's wiring from an extracted core.
 - `signoff sim crossings/nouread_crossings.toml BENCH --corner C` runs a bench at the crossing corners that the sign-off corners leave out (doc/crossings.md).
 - `make plots` runs the curves bench at tt and the access and delay benches at every corner into build/plots, and draws doc/code_current.png, doc/access_time.png, doc/pulse_width.png and, from the thresholds of `make model-records`, doc/threshold.png (tools/plots.py, which needs matplotlib).
-- `make test` runs the unit tests of the project's measurement scripts, prints `signoff/pending`, runs `signoff run signoff/colcore.toml`, `signoff run signoff/wlstrip.toml` and `signoff run signoff/nouread.toml` whole, prints the CPU time of each bench of nouread over all its runs, and ends with the CPU time of everything that it ran (tools/cputotal.py). CI (`.ci/run`) runs the same with an empty HOME.
+- `make test` runs the unit tests of the project's measurement scripts, runs the MIM straddle check on every drawn layout, prints `signoff/pending`, runs `signoff run signoff/colcore.toml`, `signoff/wlstrip.toml`, `signoff/bias.toml` and `signoff/nouread.toml` whole, prints the CPU time of each bench of nouread over all its runs, and ends with the CPU time of everything that it ran (tools/cputotal.py). CI (`.ci/run`) runs the same with an empty HOME.
 
 ### Planted faults
 
@@ -307,7 +319,7 @@ The delay-line slip shortens every read pulse by 2.2 to 3.6 ns over the corners,
 | benches/ | ngspice benches, the cell model, the read check, the CPU-time probe, the lot macro with its stand-in columns, the model bench, the sequencer's Icarus benches and the flow's report reader |
 | signoff/ | the configurations of the macro and of the drawn core, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners, run by hand |
-| tools/ | the cell-model writer, the layout picture, the stand-in wiring, the netlist converter, the model records, the plots and the datasheet's table |
+| tools/ | the cell-model writer, the MIM straddle check, the layout picture, the stand-in wiring, the netlist converter, the model records, the plots and the datasheet's table |
 | tests/ | unit tests, test cases and the planted faults |
-| layout/ | the Magic scripts of the drawn column core and wordline driver strip |
+| layout/ | the Magic scripts of the drawn column core, wordline driver strip and bias, and their shared drawing helpers |
 | doc/ | the datasheet, the design report, the design review table, the design failures, the stand-in columns, the crossing runs, the model records, the start-up run and the plots |
