@@ -76,37 +76,17 @@ snap internal
 addpath $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
 load nr_bias
 
-proc i {v} { return [expr {int(round($v * 200.0))}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [i $x1] [i $y1] [i $x2] [i $y2]
-    paint $layer
-}
-
-proc via1 {x y} {
-    box values [i [expr {$x - 0.13}]] [i [expr {$y - 0.13}]] [i [expr {$x + 0.13}]] [i [expr {$y + 0.13}]]
-    sky130::via1_draw
-}
-
-proc via2 {x y} {
-    box values [i [expr {$x - 0.14}]] [i [expr {$y - 0.14}]] [i [expr {$x + 0.14}]] [i [expr {$y + 0.14}]]
-    sky130::via2_draw
-}
+source [file join [file dirname [info script]] lib draw.tcl]
 
 proc via3 {x y} {
     box values [i [expr {$x - 0.2}]] [i [expr {$y - 0.2}]] [i [expr {$x + 0.2}]] [i [expr {$y + 0.2}]]
     sky130::via3_draw
 }
 
-proc tap {kind x y} {
-    if {$kind eq "n"} {set diff nsd; set cont nsc} else {set diff psd; set cont psc}
-    rect $diff [expr {$x - 0.205}] [expr {$y - 0.205}] [expr {$x + 0.205}] [expr {$y + 0.205}]
-    rect $cont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect li [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect m1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
-}
+# Tap pads 0.29 um square
+set tap_pad 0.145
 
+# The bias draws its pins and devices in its own way, so these replace the shared ones
 set ports {IBIAS EN ENB VBP VBC VCL VBND VDD VSS}
 proc pin {name layer x1 y1 x2 y2} {
     global ports
@@ -137,13 +117,6 @@ proc place {type w l x y} {
     box values 0 0 0 0
     getcell $cell 270 child 0 0 parent [i [expr {$x - $shift}]] [i $y]
     select clear
-}
-
-proc strip {l} { return [expr {$l / 2.0 + 0.145}] }
-proc halfdiff {l} { return [expr {$l / 2.0 + 0.29}] }
-proc padx {type w} {
-    if {$type eq "pfet"} {set g 0.32} else {set g 0.275}
-    return [expr {$w / 2.0 + $g}]
 }
 
 # Track spans, drawn at the end from the lowest to the highest point met

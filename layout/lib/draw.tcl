@@ -24,12 +24,14 @@ proc via12 {x y} {
 
 # Tap: diffusion, contact, local interconnect and a metal1 pad
 proc tap {kind x y} {
+    global tap_pad
+    if {![info exists tap_pad]} {set tap_pad 0.175}
     if {$kind eq "n"} {set diff nsd; set cont nsc} else {set diff psd; set cont psc}
     rect $diff [expr {$x - 0.205}] [expr {$y - 0.205}] [expr {$x + 0.205}] [expr {$y + 0.205}]
     rect $cont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     rect li [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
     rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect m1 [expr {$x - 0.175}] [expr {$y - 0.175}] [expr {$x + 0.175}] [expr {$y + 0.175}]
+    rect m1 [expr {$x - $tap_pad}] [expr {$y - $tap_pad}] [expr {$x + $tap_pad}] [expr {$y + $tap_pad}]
 }
 
 proc pin {name layer x1 y1 x2 y2 index} {
