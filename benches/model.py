@@ -290,14 +290,15 @@ def read_trace(path):
     return time, volts
 
 
-def compare_traces(model, waves, vdd, times_ns, label="model_access"):
-    """Lines giving both bitlines at each time after RP rising."""
+def compare_traces(model, waves, vdd, times_ns, label="model_access", pulse=0):
+    """Lines giving both bitlines at each time after RP rising in the pulse-th read."""
     model_time, model_volts = model
     try:
         time, rp, bitline = waves["time"], waves["xmacro.rp"], waves["xmacro.xcol0.bl"]
         rises = crossings(time, rp, vdd / 2, True)
-        if not rises:
-            raise BenchError(f"{label}: RP never rose")
+        if len(rises) <= pulse:
+            raise BenchError(f"{label}: RP rose {len(rises)} times, fewer than {pulse + 1}")
+        rises = rises[pulse:]
         lines = []
         for t in times_ns:
             if not model_time[0] <= t <= model_time[-1]:
@@ -373,11 +374,16 @@ def compile_model(folder, bench):
     return binary
 
 
-def model_access(folder, binary, params, ibias, vdd, code):
+def model_access(folder, binary, params, ibias, vdd, code, after_zero=False):
+    """The model's access time of code on its paired setting, as the first read after wake-up
+    or, with after_zero, as a read right after a programmed cell in the same column."""
     index = CODES.index(code)
-    output = run(["vvp", "-n", str(binary), f"+params={params}", f"+ibias={ibias:.6g}", f"+vdd={vdd:.6g}",
-                  f"+code={index}", f"+setting={PAIRED[code]}", f"+bitline=model_bitline{code}.txt"],
-                 folder, f"tb_access{code}.log")
+    name = "after" if after_zero else "access"
+    command = ["vvp", "-n", str(binary), f"+params={params}", f"+ibias={ibias:.6g}", f"+vdd={vdd:.6g}",
+               f"+code={index}", f"+setting={PAIRED[code]}", f"+bitline=model_{name}_bitline{code}.txt"]
+    if after_zero:
+        command.append("+after_zero")
+    output = run(command, folder, f"tb_{name}{code}.log")
     return positive(read_figures(output, "tb_access"), "model_access_ns", "tb_access")
 
 
@@ -427,23 +433,27 @@ def print_deck_cpu():
 def access_bench(folder, header, netlist, vdd, values, params, bias):
     """The model's access time of each code against the transistors'."""
     binary = compile_model(folder, "tb_access")
-    modelled = {code: model_access(folder, binary, params, bias, vdd, code) for code in CODES}
     extra = run_lengths(values) + [".csparam access=1", ".csparam sweep=0"]
     access = simulate("model_access", folder, header, netlist, extra)
 
-    transistors = {code: positive(access, f"access{code}_ns", "model_access") for code in CODES}
-    errors, worst = compare(modelled, transistors)
-    for code in CODES:
-        try:
-            waves = read_waveforms(folder / f"model_access_code{code}.txt")
-        except WaveformError as problem:
-            raise BenchError(f"model_access: {problem}") from None
-        for line in compare_traces(read_trace(folder / f"model_bitline{code}.txt"), waves, vdd, TRACE_TIMES_NS):
-            print(f"code {code}: {line}")
-        print(f"model_access{code}_ns = {modelled[code]:.5g}")
-        print(f"transistor_access{code}_ns = {transistors[code]:.5g}")
-        print(f"access_error{code}_pct = {errors[code]:.4g}")
-    print(f"access_error_pct = {worst:.4g}")
+    # FIRST READ AND READ AFTER A ZERO
+    # The second read's trace starts at the second RP rising of its run
+    for name, after_zero, pulse in (("access", False, 0), ("after", True, 1)):
+        modelled = {code: model_access(folder, binary, params, bias, vdd, code, after_zero) for code in CODES}
+        transistors = {code: positive(access, f"{name}{code}_ns", "model_access") for code in CODES}
+        errors, worst = compare(modelled, transistors)
+        for code in CODES:
+            try:
+                waves = read_waveforms(folder / f"model_{name}_code{code}.txt")
+            except WaveformError as problem:
+                raise BenchError(f"model_access: {problem}") from None
+            trace = read_trace(folder / f"model_{name}_bitline{code}.txt")
+            for line in compare_traces(trace, waves, vdd, TRACE_TIMES_NS, pulse=pulse):
+                print(f"code {code}, {name}: {line}")
+            print(f"model_{name}{code}_ns = {modelled[code]:.5g}")
+            print(f"transistor_{name}{code}_ns = {transistors[code]:.5g}")
+            print(f"{name}_error{code}_pct = {errors[code]:.4g}")
+        print(f"{name}_error_pct = {worst:.4g}")
 
 
 def threshold_bench(folder, header, netlist, vdd, values, params, bias):

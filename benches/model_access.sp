@@ -1,10 +1,11 @@
 Access and threshold runs of the macro for the model, each code on its setting
 
 * The model bench gives the run length of each code (stop10 to stop18). With access = 1 the
-* deck reads an unprogrammed cell at every code, and with sweep = 1 it searches each swept
+* deck reads an unprogrammed cell at every code, as the first read after wake-up and as a read
+* right after a programmed cell in the same column, and with sweep = 1 it searches each swept
 * code's threshold grid, given by its least resistance (base10, base18), the ratio between
 * steps and the number of points.
-.param r_row0=1G r_row1=1G
+.param r_row0=1G r_row1=1G first_row=0 period=50n
 .param ic0=0 ic1=0 ic2=0 ps0=1 ps1=1
 .include benches/common.sp
 .include spice/nr_ctrl.sp
@@ -16,17 +17,20 @@ Access and threshold runs of the macro for the model, each code on its setting
 
 * STIMULUS
 * The edge at 3 ns registers RE low from the operating point and the edge at 10 ns reads
-* row 0. The clock then stays high, so the run ends after one capture.
-Vclk clk_in 0 pwl(0 0 3n 0 3.1n {vdd} 6n {vdd} 6.1n 0 10n 0 10.1n {vdd})
+* first_row. A run that reads row 1 first reads row 0 on the edge a period later. The clock
+* then stays high, so each run ends after its last capture.
+Vclk clk_in 0 pwl(0 0 3n 0 3.1n {vdd} 6n {vdd} 6.1n 0 10n 0 10.1n {vdd}
++ {10n+period/2} {vdd} {10.1n+period/2} 0 {10n+period} 0 {10.1n+period} {vdd})
 Vre re_in 0 pwl(0 0 6n 0 6.1n {vdd})
 Ven en_in 0 {vdd}
-Va0 a0_in 0 0
+Va0 a0_in 0 pwl(0 {first_row*vdd} {10n+period/2} {first_row*vdd} {10.1n+period/2} 0)
 Vi0 icode0_in 0 {ic0*vdd}
 Vi1 icode1_in 0 {ic1*vdd}
 Vi2 icode2_in 0 {ic2*vdd}
 Vp0 psel0_in 0 {ps0*vdd}
 Vp1 psel1_in 0 {ps1*vdd}
 .csparam supply={vdd}
+.csparam period={period}
 
 .control
 set num_threads=1
@@ -83,6 +87,51 @@ if access = 1
       echo "access{$code}_ns = $&access_ns"
       wrdata model_access_code{$code}.txt v(xmacro.rp) v(xmacro.xcol0.bl)
     end
+    destroy all
+
+    * AFTER A ZERO
+    * A programmed cell on row 1, then the unprogrammed cell on row 0 a period later
+    let stop = stop{$code} + period
+    alterparam r_row1 = 170
+    alterparam first_row = 1
+    reset
+    option klu
+    option method=gear
+    save v(xmacro.rp) v(xmacro.capclk) v(xmacro.xcol0.bl) v(xmacro.xcol0.so) v(q0)
+    tran 0.2n $&stop
+    let t_first = -1
+    let t_rise = -1
+    let t_cap = -1
+    let t_so = -1
+    let t_next = 9n + period
+    meas tran t_first when v(xmacro.capclk)=half rise=1 td=9n
+    meas tran t_rise when v(xmacro.rp)=half rise=1 td=$&t_next
+    if t_rise > 0
+      meas tran t_cap when v(xmacro.capclk)=half rise=1 td=$&t_rise
+      meas tran t_so when v(xmacro.xcol0.so)=half rise=1 td=$&t_rise
+    end
+    let t_q0 = t_first + 1n
+    let t_q = t_cap + 1n
+    if t_first < 0 | t_first > t_next | t_rise < 0 | t_so < t_rise | t_cap < t_rise | t_q > stop
+      echo "error: code $code: pulse, sense or capture edge missing after a zero"
+      let failures = failures + 1
+    else
+      meas tran q_zero find v(q0) at=$&t_q0
+      meas tran q_read find v(q0) at=$&t_q
+      if q_zero > half
+        echo "error: code $code: the programmed cell read 1"
+        let failures = failures + 1
+      end
+      if q_read < half
+        echo "error: code $code: the unprogrammed cell read 0 after a zero"
+        let failures = failures + 1
+      end
+      let access_ns = (t_so - t_rise) * 1e9
+      echo "after{$code}_ns = $&access_ns"
+      wrdata model_after_code{$code}.txt v(xmacro.rp) v(xmacro.xcol0.bl)
+    end
+    alterparam r_row1 = 1e9
+    alterparam first_row = 0
     destroy all
   end
 end

@@ -26,13 +26,13 @@ module tb_access;
   endtask
 
   // BITLINE TRACE
-  // Column 0 every 50 ps from RP rising, in ns and V
-  task automatic trace(input string path);
+  // Column 0 every 50 ps from RP rising in the timed read, in ns and V
+  task automatic trace(input string path, input int pulse);
     int file;
     real start;
     file = $fopen(path, "w");
     if (file == 0) $fatal(1, "tb_access: cannot write %s", path);
-    @(posedge dut.rp);
+    repeat (pulse) @(posedge dut.rp);
     start = $realtime;
     while (dut.rp) begin
       $fwrite(file, "%.3f %.6f\n", $realtime - start, dut.bitline(0));
@@ -41,9 +41,20 @@ module tb_access;
     $fclose(file);
   endtask
 
+  task automatic read(input logic [3:0] row, input logic [15:0] expected);
+    address = row;
+    re = 1'b1;
+    clock_edge();
+    re = 1'b0;
+    clock_edge();
+    if (q !== expected) $fatal(1, "tb_access: read %h from row %0d, expected %h", q, row, expected);
+  endtask
+
+  // With +after_zero, row 1 holds programmed cells and is read right before row 0
   initial begin
     string path;
     int code, setting;
+    bit after_zero;
     if (!$value$plusargs("vdd=%f", vdd)) $fatal(1, "tb_access: give +vdd=VOLTS");
     if (!$value$plusargs("ibias=%f", ibias)) $fatal(1, "tb_access: give +ibias=AMPS");
     if (!$value$plusargs("code=%d", code) || code < 0 || code > 7) $fatal(1, "tb_access: give +code=0..7");
@@ -51,9 +62,12 @@ module tb_access;
       $fatal(1, "tb_access: give +setting=0..3");
     icode = code;
     psel = setting;
+    after_zero = $test$plusargs("after_zero");
+    if (after_zero)
+      for (int c = 0; c < 16; c++) dut.set_cell(1, c, 170.0);
     if ($value$plusargs("bitline=%s", path))
       fork
-        trace(path);
+        trace(path, after_zero ? 2 : 1);
       join_none
 
     // WAKE-UP
@@ -61,11 +75,8 @@ module tb_access;
     #(dut.t_wake * 1e9 + PERIOD);
 
     // READ
-    re = 1'b1;
-    clock_edge();
-    re = 1'b0;
-    clock_edge();
-    if (q !== 16'hffff) $fatal(1, "tb_access: read %h, expected ffff", q);
+    if (after_zero) read(4'd1, 16'h0000);
+    read(4'd0, 16'hffff);
     if (dut.access_time <= 0.0) $fatal(1, "tb_access: no access time");
     $display("model_access_ns = %.6f", dut.access_time * 1e9);
     $finish;

@@ -390,6 +390,14 @@ class Traces(unittest.TestCase):
         lines = model.compare_traces(([0.0, 2.0], [0.0, 0.6]), waves, 1.8, (1.0,))
         self.assertIn("transistors 0.200 V", lines[0])
 
+    def test_second_rp_rise_is_the_read_after_a_zero(self):
+        waves = self.transistors(rise=25e-9)
+        waves["xmacro.rp"] = [edge(t, 10e-9) - edge(t, 20e-9) + edge(t, 25e-9) for t in waves["time"]]
+        lines = model.compare_traces(([0.0, 2.0], [0.0, 0.6]), waves, 1.8, (1.0,), pulse=1)
+        self.assertIn("transistors 0.200 V", lines[0])
+        with self.assertRaises(BenchError):
+            model.compare_traces(([0.0, 2.0], [0.0, 0.6]), waves, 1.8, (1.0,), pulse=2)
+
     def test_missing_vector_or_pulse_fails(self):
         trace = ([0.0, 3.0], [0.0, 0.9])
         waves = self.transistors()

@@ -258,3 +258,7 @@ The dac bench reads row 0 alone, yet it held all sixteen rows of the control. It
 | fs | 300 / 253 | 8.46549 / 8.53242 | 2.1087 / 2.1087 | the same |
 
 Every figure moved by less than 1% (0.79% for error_pct at fs), and the DC figures, which the rows do not reach, not at all. The change is kept.
+
+## Model early on a read after a 0
+
+The model bench timed only the first read after wake-up. A 1 read right after a 0 in the same column is slower on the transistors, because the node between the code switch and the bitline switch of each disabled unit (sel6 to sel9) floats between reads and keeps the bitline level of that column's last read. After a 0 those nodes hold the bitline near ground when RPB falls, where a first read starts about 0.19 V higher at code 10. The model started every read from the step of the first read. The model bench now also reads a programmed cell on row 1 and then the unprogrammed cell on row 0 a period later at 20 MHz, each code on its paired setting, and row model_after_zero holds the model's access time of that second read within 15%. With the model as it was, the row read 39.2% at sf (code 10, model 2.20 ns against 3.62 ns), and 29.7, 27.5, 35.6 and 32.3% at tt, ss, ff and fs, all at code 10.
