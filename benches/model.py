@@ -31,6 +31,10 @@ LOW_WINDOW_NS = (1.0, 2.0)
 HIGH_WINDOW_V = (0.55, 0.25)
 KNEE_RATIO = 1.5   # least ratio of the two capacitances
 
+# The step and the capacitance below the knee of the first read after wake-up, of a read
+# right after a 1 and of a read right after a 0 in the same column
+BITLINE_NAMES = ("v_step", "v_step_one", "v_step_zero", "c_low", "c_low_one", "c_low_zero", "v_knee", "c_high")
+
 # The transistor threshold sweep steps by 3% on a grid from 10 kohm, and its 15 points
 # span 0.81 to 1.23 times the model's threshold.
 SWEEP_CODES = (10, 18)
@@ -108,26 +112,45 @@ def fit_line(times, volts):
     return slope, mean_v - slope * mean_t
 
 
+def pulse_edges(waves, vector, vdd, pulse, source):
+    """Time, bitline, and RP's rise and fall through mid-supply in the pulse-th read."""
+    try:
+        time, rp, bitline = waves["time"], waves["rp"], waves[vector]
+    except KeyError as missing:
+        raise BenchError(f"{source}: vector {missing} missing") from None
+    rises = crossings(time, rp, vdd / 2, True)
+    falls = crossings(time, rp, vdd / 2, False)
+    if len(rises) <= pulse:
+        raise BenchError(f"{source}: RP rose {len(rises)} times, fewer than {pulse + 1}")
+    rise = rises[pulse]
+    fall = next((t for t in falls if t > rise), time[-1])
+    return time, bitline, rise, fall
+
+
+def low_line(time, bitline, rise, source):
+    """Slope and intercept of the line fitted to the ramp after the step."""
+    start, end = (rise + ns * 1e-9 for ns in LOW_WINDOW_NS)
+    low = [(t, v) for t, v in zip(time, bitline) if start <= t <= end]
+    try:
+        slope, intercept = fit_line([t for t, _ in low], [v for _, v in low])
+    except BenchError as problem:
+        raise BenchError(f"{source}: {problem}") from None
+    if slope <= 0:
+        raise BenchError(f"{source}: the bitline does not rise after the step")
+    return slope, intercept
+
+
 def open_bitline(waves, vdd, clamp, amps, source):
-    """Step, capacitances, knee and low slope of an open bitline charged by amps.
+    """Step, capacitances, knee and low slope of an open bitline charged by amps, in the first
+    read after wake-up.
 
     The line fitted to the ramp after the step, taken back to RP's mid-supply crossing,
     gives the step v_step and its slope the capacitance c_low. The line fitted above the
     knee gives c_high, and the two lines meet at the knee.
     """
-    try:
-        time, rp, bitline = waves["time"], waves["rp"], waves["bl_open"]
-    except KeyError as missing:
-        raise BenchError(f"{source}: vector {missing} missing") from None
-    rises = crossings(time, rp, vdd / 2, True)
-    falls = crossings(time, rp, vdd / 2, False)
-    if not rises:
-        raise BenchError(f"{source}: RP never rose")
-    rise = rises[0]
-    fall = next((t for t in falls if t > rise), time[-1])
+    time, bitline, rise, fall = pulse_edges(waves, "bl_open", vdd, 0, source)
 
-    start, end = (rise + ns * 1e-9 for ns in LOW_WINDOW_NS)
-    low = [(t, v) for t, v in zip(time, bitline) if start <= t <= end]
+    end = rise + LOW_WINDOW_NS[1] * 1e-9
     bottom, top = (clamp - volts for volts in HIGH_WINDOW_V)
     high = []
     for t, v in zip(time, bitline):
@@ -137,12 +160,12 @@ def open_bitline(waves, vdd, clamp, amps, source):
             break
         if v >= bottom:
             high.append((t, v))
+    slope_low, intercept_low = low_line(time, bitline, rise, source)
     try:
-        slope_low, intercept_low = fit_line([t for t, _ in low], [v for _, v in low])
         slope_high, intercept_high = fit_line([t for t, _ in high], [v for _, v in high])
     except BenchError as problem:
         raise BenchError(f"{source}: {problem}") from None
-    if slope_low <= 0 or slope_high <= 0 or slope_high * KNEE_RATIO > slope_low:
+    if slope_high <= 0 or slope_high * KNEE_RATIO > slope_low:
         raise BenchError(f"{source}: slopes {slope_low:.4g} and {slope_high:.4g} V/s have no knee")
     knee_time = (intercept_high - intercept_low) / (slope_low - slope_high)
     step = intercept_low + slope_low * rise
@@ -151,6 +174,24 @@ def open_bitline(waves, vdd, clamp, amps, source):
         raise BenchError(f"{source}: knee at {knee:.3f} V is not between the step and the clamp")
     return {"v_step": step, "c_low": amps / slope_low, "v_knee": knee, "c_high": amps / slope_high,
             "slope": slope_low}
+
+
+def later_read(waves, vector, vdd, knee, trip, amps, source):
+    """Step and capacitance below the knee of a bitline in its second read.
+
+    The first read of the same column must have ended below the trip voltage on the zero
+    core and above it on the open core, so that the second read follows a known bit.
+    """
+    time, bitline, rise, _ = pulse_edges(waves, vector, vdd, 1, source)
+    first_time, first_line, first_rise, first_fall = pulse_edges(waves, vector, vdd, 0, source)
+    last = value_at(first_time, first_line, first_fall)
+    if (vector == "bl_zero") != (last < trip):
+        raise BenchError(f"{source}: the first read of {vector} ended at {last:.3f} V against a trip of {trip:.3f} V")
+    slope, intercept = low_line(time, bitline, rise, source)
+    step = intercept + slope * rise
+    if not step < knee:
+        raise BenchError(f"{source}: the step of {vector}, {step:.3f} V, is not below the knee at {knee:.3f} V")
+    return step, amps / slope
 
 
 # PARAMETERS
@@ -165,7 +206,7 @@ def parameters(trip, core, bitlines, sense, pulse, wake):
         current = positive(core, f"i_code{code}_ua", "model_core")
         bias = positive(core, f"i_bias{code}_ua", "model_core")
         values[f"i_code{code}"] = current * NOMINAL_BIAS_UA / bias * 1e-6
-    for name in ("v_step", "c_low", "v_knee", "c_high"):
+    for name in BITLINE_NAMES:
         for code in CODES:
             if code not in bitlines or name not in bitlines[code]:
                 raise BenchError(f"model_core: no {name} for code {code}")
@@ -357,6 +398,11 @@ def block_runs(folder, header, netlist, vdd):
             raise BenchError(f"{source}: {problem}") from None
         amps = positive(core, f"i_code{code}_ua", "model_core") * 1e-6
         bitlines[code] = open_bitline(waves, vdd, clamp, amps, source)
+        knee, v_trip = bitlines[code]["v_knee"], positive(trip, "v_trip_v", "model_trip")
+        for history, vector in (("one", "bl_open"), ("zero", "bl_zero")):
+            step, capacitance = later_read(waves, vector, vdd, knee, v_trip, amps, source)
+            bitlines[code][f"v_step_{history}"] = step
+            bitlines[code][f"c_low_{history}"] = capacitance
     ramps = [f".param v_trip={positive(trip, 'v_trip_v', 'model_trip'):.6g}"]
     ramps += [f".param slope{code}={bitlines[code]['slope']:.6g}" for code in CODES]
     sense = simulate("model_sense", folder, header, netlist, ramps)
@@ -382,7 +428,7 @@ def model_access(folder, binary, params, ibias, vdd, code, after_zero=False):
     command = ["vvp", "-n", str(binary), f"+params={params}", f"+ibias={ibias:.6g}", f"+vdd={vdd:.6g}",
                f"+code={index}", f"+setting={PAIRED[code]}", f"+bitline=model_{name}_bitline{code}.txt"]
     if after_zero:
-        command.append("+after_zero")
+        command.append("+after=zero")
     output = run(command, folder, f"tb_{name}{code}.log")
     return positive(read_figures(output, "tb_access"), "model_access_ns", "tb_access")
 
@@ -412,8 +458,10 @@ def cpu_seconds():
 def print_parameters(values):
     for code in CODES:
         print(f"i_code{code}_ua = {values[f'i_code{code}'] * 1e6:.5g}")
-        print(f"v_step{code}_v = {values[f'v_step{code}']:.4g}")
-        print(f"c_low{code}_ff = {values[f'c_low{code}'] * 1e15:.5g}")
+        for history in ("", "_one", "_zero"):
+            print(f"v_step{history}{code}_v = {values[f'v_step{history}{code}']:.4g}")
+        for history in ("", "_one", "_zero"):
+            print(f"c_low{history}{code}_ff = {values[f'c_low{history}{code}'] * 1e15:.5g}")
         print(f"v_knee{code}_v = {values[f'v_knee{code}']:.4g}")
         print(f"c_high{code}_ff = {values[f'c_high{code}'] * 1e15:.5g}")
         print(f"t_sense{code}_ns = {values[f't_sense{code}'] * 1e9:.5g}")

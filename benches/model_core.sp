@@ -1,4 +1,4 @@
-Model parameters of the column core: code currents, clamp and the open bitline of each code
+Model parameters of the column core: code currents, clamp and the open bitlines of each code
 
 .include benches/common.sp
 .include benches/column_loads.sp
@@ -29,11 +29,12 @@ Xtb2 t2_in 0 0 vdd vdd tb2 sky130_fd_sc_hd__inv_2
 Xtb3 t3_in 0 0 vdd vdd tb3 sky130_fd_sc_hd__inv_2
 Xtb4 t4_in 0 0 vdd vdd tb4 sky130_fd_sc_hd__inv_2
 
-* READ PULSE
-* One 20 ns pulse on RP0, followed through the gates of nr_ctrl: the wordline rises through
-* its driver, RP waits for the wordline-ready replica, DIS falls with RP0 and rises three
-* delay cells after RP falls, and the wordline is held two cells longer.
-Vrp0 rp0_in 0 pwl(0 0 5n 0 5.1n {vdd} 25n {vdd} 25.1n 0)
+* READ PULSES
+* A 20 ns pulse on RP0 and a second one 50 ns later, as at 20 MHz, followed through the gates
+* of nr_ctrl: the wordline rises through its driver, RP waits for the wordline-ready replica,
+* DIS falls with RP0 and rises three delay cells after RP falls, and the wordline is held two
+* cells longer. The run ends 7 ns into the second pulse, past the window of its fit.
+Vrp0 rp0_in 0 pwl(0 0 5n 0 5.1n {vdd} 25n {vdd} 25.1n 0 55n 0 55.1n {vdd})
 Xrp0 rp0_in 0 0 vdd vdd rp0 sky130_fd_sc_hd__buf_2
 Xrpd1 rpi 0 0 vdd vdd rpd1 sky130_fd_sc_hd__dlygate4sd1_1
 Xrpd2 rpd1 0 0 vdd vdd rpd2 sky130_fd_sc_hd__dlygate4sd3_1
@@ -57,8 +58,10 @@ Xdis disn 0 0 vdd vdd dis sky130_fd_sc_hd__buf_4
 
 * BIAS AND CORES
 * The held core's bitline sits on a source at 0.3 V, halfway to the trip, where the code
-* current is taken. The open core reads an unprogrammed cell on row 0, and its bitline
-* ramp gives the step, the capacitances below and above the knee and the clamp.
+* current is taken. The open core reads an unprogrammed cell on row 0 in both pulses. Its
+* first ramp gives the step, the capacitances below and above the knee and the clamp, and
+* its second the step after a 1. The zero core reads a programmed cell on row 1 and then an
+* unprogrammed cell on row 0, and its second ramp gives the step after a 0.
 Xbias ibias en enb vbp vbc vcl vbnd vdd 0 nr_bias
 Xheld vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 dis
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
@@ -70,15 +73,28 @@ Xopen vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 dis
 + f_open 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + bl_open so_open vdd 0 nr_colcore
 Xcell f_open 0 nr_cell r=1G
+Xzero vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 dis
++ wlz0 wlz1 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ f_zero0 f_zero1 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ bl_zero so_zero vdd 0 nr_colcore
+Xcellz0 f_zero0 0 nr_cell r=1G
+Xcellz1 f_zero1 0 nr_cell r=170
+Vselz1 selz1_in 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)
+Vselz0 selz0_in 0 pwl(0 0 40n 0 40.1n {vdd})
+Xselz1 selz1_in 0 0 vdd vdd selz1 sky130_fd_sc_hd__buf_1
+Xselz0 selz0_in 0 0 vdd vdd selz0 sky130_fd_sc_hd__buf_1
+Xwlz1 selz1 wlen wlz1 vdd 0 nr_wldrv
+Xwlz0 selz0 wlen wlz0 vdd 0 nr_wldrv
+Xflop_zero capclk so_zero 0 0 vdd vdd q_zero sky130_fd_sc_hd__dfxtp_1
 Xflop_held capclk so_held 0 0 vdd vdd q_held sky130_fd_sc_hd__dfxtp_1
 Xflop_open capclk so_open 0 0 vdd vdd q_open sky130_fd_sc_hd__dfxtp_1
 
 * OTHER COLUMNS
-* The stand-in loads the shared lines with the other fourteen columns, as in the macro
+* The stand-in loads the shared lines with the other thirteen columns, as in the macro
 * benches, so RP and RPB have the macro's edges. Its select sources are grounded.
 Xloads vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 dis capclk
 + wl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 vdd 0 nr_colload cols=14
++ 0 vdd 0 nr_colload cols=13
 
 * WIRING OUTSIDE THE CORES
 * As in nr_ctrl: the runs from the control to column 0 (about 40 um of metal3), the capture
@@ -120,10 +136,10 @@ foreach code 10 12 14 16 18
     end
     let k = k + 1
   end
-  save v(vdd) v(rp) v(bl_open) i(vheld) i(vibias)
+  save v(vdd) v(rp) v(bl_open) v(bl_zero) i(vheld) i(vibias)
   * Steps of up to 0.1 ns move the step by 2 mV and the capacitances by 0.4% against
   * 0.05 ns at tt
-  tran 0.05n 30n 0 0.1n
+  tran 0.05n 62n 0 0.1n
   let t_rise = -1
   let t_fall = -1
   meas tran t_rise when v(rp)=half rise=1
@@ -145,9 +161,9 @@ foreach code 10 12 14 16 18
     echo "i_bias{$code}_ua = $&i_bias_ua"
     echo "v_clamp{$code}_v = $&v_clamp_v"
 
-    * OPEN BITLINE
-    * The step, the slopes below and above the knee are read from this trace
-    wrdata model_core_code{$code}.txt v(rp) v(bl_open)
+    * OPEN BITLINES
+    * The steps and the slopes below and above the knee are read from this trace
+    wrdata model_core_code{$code}.txt v(rp) v(bl_open) v(bl_zero)
   end
   destroy all
 end

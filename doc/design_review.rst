@@ -336,3 +336,22 @@ Findings of the review of the changed plan
        current below the simulator's 1 pA tolerance.
      - The last line of ``make test``. The CI runs gave 198.6, 278.0, 263.9, 172.97 and
        178.30 CPU minutes, so the budget is missed (``signoff/pending``, ci_cpu_time).
+
+Findings of later runs
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test
+   * - R26
+     - tt, code 10. A 1 read right after a 0 in its column takes 4.24 ns, and the
+       model gave 2.98 ns.
+     - Breaks model_access
+     - The model keeps each column's last bit and its own step after it.
+     - row ``model_after_zero``

@@ -22,19 +22,26 @@ module nouread_model (
   localparam real NEVER = -1.0;
 
   // PARAMETERS
-  // Each code has its own current, bitline step, capacitances, knee and sense delay
+  // Each code has its own current, bitline steps, capacitances, knee and sense delay. The
+  // step and the capacitance below the knee depend on what the column read last, because the
+  // sel nodes of the disabled units keep the bitline level of that read.
   localparam int CODES = 5;
-  localparam int PER_CODE = 6;
+  localparam int HISTORIES = 3;
+  localparam int WAKE = 0;                // first read after EN rises
+  localparam int AFTER_ONE = 1;
+  localparam int AFTER_ZERO = 2;
+  localparam int PER_CODE = 10;
   localparam int PARAMETERS = PER_CODE * CODES + 8;
-  string code_names [0:PER_CODE-1] = '{"i_code", "v_step", "c_low", "v_knee", "c_high", "t_sense"};
+  string code_names [0:PER_CODE-1] = '{"i_code", "v_step", "v_step_one", "v_step_zero", "c_low", "c_low_one",
+                                       "c_low_zero", "v_knee", "c_high", "t_sense"};
   string other_names [0:7] = '{"v_trip", "v_clamp", "t_pulse0", "t_pulse1", "t_pulse2", "t_pulse3",
                                "t_wake", "t_rp"};
   string parameter_names [0:PARAMETERS-1];
   real parameter_values [0:PARAMETERS-1];
 
-  real i_code [0:CODES-1];    // A at the nominal bias, codes 10 to 18 uA
-  real v_step [0:CODES-1];    // V, the ramp after the step taken back to RP rising
-  real c_low [0:CODES-1];     // F, below the knee
+  real i_code [0:CODES-1];                      // A at the nominal bias, codes 10 to 18 uA
+  real v_step [0:HISTORIES-1][0:CODES-1];       // V, the ramp after the step taken back to RP rising
+  real c_low [0:HISTORIES-1][0:CODES-1];        // F, below the knee
   real v_knee [0:CODES-1];    // V
   real c_high [0:CODES-1];    // F, above the knee
   real t_sense [0:CODES-1];   // s, trip crossing to SO on the code's own ramp
@@ -49,6 +56,10 @@ module nouread_model (
   // process runs, so a bench may set cells at time 0.
   real resistance [0:15][0:15];   // ohm, [row][column]
   bit  written [0:15][0:15];
+
+  // What each column read last, and what it had read when the present read began
+  int history [0:15];
+  int read_history [0:15];
 
   // STATE
   real         access_time = NEVER;   // s, last read, RP rising to the slowest 1 bit's sense output
@@ -123,11 +134,13 @@ module nouread_model (
 
     for (int k = 0; k < CODES; k++) begin
       i_code[k] = parameter_values[k];
-      v_step[k] = parameter_values[CODES + k];
-      c_low[k] = parameter_values[2 * CODES + k];
-      v_knee[k] = parameter_values[3 * CODES + k];
-      c_high[k] = parameter_values[4 * CODES + k];
-      t_sense[k] = parameter_values[5 * CODES + k];
+      for (int h = 0; h < HISTORIES; h++) begin
+        v_step[h][k] = parameter_values[(1 + h) * CODES + k];
+        c_low[h][k] = parameter_values[(4 + h) * CODES + k];
+      end
+      v_knee[k] = parameter_values[7 * CODES + k];
+      c_high[k] = parameter_values[8 * CODES + k];
+      t_sense[k] = parameter_values[9 * CODES + k];
     end
     v_trip = parameter_values[PER_CODE * CODES];
     v_clamp = parameter_values[PER_CODE * CODES + 1];
@@ -152,7 +165,8 @@ module nouread_model (
 
   // BITLINE
   // During the pulse dv/dt = (I - v / R) / C from v_step when RP rises, with C = c_low below
-  // the knee and c_high above it, and v held at the clamp of the DAC.
+  // the knee and c_high above it, and v held at the clamp of the DAC. The step and c_low are
+  // those of the column's last read h.
   function automatic real settle(input real start, input real target, input real tau, input real seconds);
     return target + (start - target) * $exp(-seconds / tau);
   endfunction
@@ -164,41 +178,44 @@ module nouread_model (
     return -tau * $ln((target - level) / (target - start));
   endfunction
 
-  function automatic real charge(input real ohms, input real amps, input int code, input real seconds);
+  function automatic real charge(input real ohms, input real amps, input int code, input int h,
+                                 input real seconds);
     real v, knee_time;
-    v = v_step[code];
-    knee_time = reach(v, v_knee[code], amps * ohms, ohms * c_low[code]);
+    v = v_step[h][code];
+    knee_time = reach(v, v_knee[code], amps * ohms, ohms * c_low[h][code]);
     if (v >= v_knee[code])
       v = settle(v, amps * ohms, ohms * c_high[code], seconds);
     else if (knee_time == NEVER || seconds <= knee_time)
-      v = settle(v, amps * ohms, ohms * c_low[code], seconds);
+      v = settle(v, amps * ohms, ohms * c_low[h][code], seconds);
     else
       v = settle(v_knee[code], amps * ohms, ohms * c_high[code], seconds - knee_time);
     return v < v_clamp ? v : v_clamp;
   endfunction
 
   // Time from RP rising to the bitline crossing the trip, NEVER if it stays below
-  function automatic real crossing(input real ohms, input real amps, input int code);
+  function automatic real crossing(input real ohms, input real amps, input int code, input int h);
     real knee_time, rest;
     if (v_clamp <= v_trip) return NEVER;
-    if (v_step[code] >= v_knee[code] || v_trip <= v_knee[code])
-      return reach(v_step[code], v_trip, amps * ohms,
-                   ohms * (v_step[code] < v_knee[code] ? c_low[code] : c_high[code]));
-    knee_time = reach(v_step[code], v_knee[code], amps * ohms, ohms * c_low[code]);
+    if (v_step[h][code] >= v_knee[code] || v_trip <= v_knee[code])
+      return reach(v_step[h][code], v_trip, amps * ohms,
+                   ohms * (v_step[h][code] < v_knee[code] ? c_low[h][code] : c_high[code]));
+    knee_time = reach(v_step[h][code], v_knee[code], amps * ohms, ohms * c_low[h][code]);
     rest = reach(v_knee[code], v_trip, amps * ohms, ohms * c_high[code]);
     return knee_time == NEVER || rest == NEVER ? NEVER : knee_time + rest;
   endfunction
 
   // A bit reads 1 when the bitline is above the trip a sense delay before the capture, and
   // its sense output flips a sense delay after the crossing
-  function automatic logic sensed(input real ohms, input real amps, input int code, input real width);
-    return width > t_sense[code] && charge(ohms, amps, code, width - t_sense[code]) >= v_trip;
+  function automatic logic sensed(input real ohms, input real amps, input int code, input int h,
+                                  input real width);
+    return width > t_sense[code] && charge(ohms, amps, code, h, width - t_sense[code]) >= v_trip;
   endfunction
 
   // Bitline voltage of a column of the word being read, 0 V once the discharge has cleared it
   function automatic real bitline(input int column);
     if (!rp) return 0.0;
-    return charge(cell_ohms(read_row, column), read_current, read_code, now() - read_start);
+    return charge(cell_ohms(read_row, column), read_current, read_code, read_history[column],
+                  now() - read_start);
   endfunction
 
   // Codes 5 to 7 give 18 uA
@@ -228,6 +245,8 @@ module nouread_model (
         awake_at = now() + t_wake;
         Q <= 'x;
       end
+      if (EN === 1'b1 && enabled !== 1'b1)
+        for (int c = 0; c < 16; c++) history[c] = WAKE;
       enabled = EN;
       code = ICODE;
       @(EN, ICODE);
@@ -272,6 +291,7 @@ module nouread_model (
     valid = !$isunknown(read_row) && !$isunknown(PSEL) && read_current > 0.0
             && VDD - VSS >= SUPPLY_LOW && VDD - VSS <= SUPPLY_HIGH;
     width = $isunknown(PSEL) ? 0.0 : t_pulse[PSEL];
+    for (int c = 0; c < 16; c++) read_history[c] = history[c];
     rp = 1'b1;
     #(width * SECOND);
     rp = 1'b0;
@@ -282,11 +302,12 @@ module nouread_model (
     if (valid) begin
       for (int c = 0; c < 16; c++) begin
         ohms = cell_ohms(read_row, c);
-        if (sensed(ohms, read_current, read_code, width)) begin
+        if (sensed(ohms, read_current, read_code, read_history[c], width)) begin
           word[c] = 1'b1;
-          flip = crossing(ohms, read_current, read_code) + t_sense[read_code];
+          flip = crossing(ohms, read_current, read_code, read_history[c]) + t_sense[read_code];
           if (flip > slowest) slowest = flip;
         end
+        history[c] = word[c] ? AFTER_ONE : AFTER_ZERO;
       end
     end
     access_time = slowest;

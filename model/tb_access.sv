@@ -50,11 +50,11 @@ module tb_access;
     if (q !== expected) $fatal(1, "tb_access: read %h from row %0d, expected %h", q, row, expected);
   endtask
 
-  // With +after_zero, row 1 holds programmed cells and is read right before row 0
+  // With +after=zero row 1 holds programmed cells and is read right before row 0, and with
+  // +after=one row 0 is read twice. The last read is timed.
   initial begin
-    string path;
+    string path, last;
     int code, setting;
-    bit after_zero;
     if (!$value$plusargs("vdd=%f", vdd)) $fatal(1, "tb_access: give +vdd=VOLTS");
     if (!$value$plusargs("ibias=%f", ibias)) $fatal(1, "tb_access: give +ibias=AMPS");
     if (!$value$plusargs("code=%d", code) || code < 0 || code > 7) $fatal(1, "tb_access: give +code=0..7");
@@ -62,12 +62,12 @@ module tb_access;
       $fatal(1, "tb_access: give +setting=0..3");
     icode = code;
     psel = setting;
-    after_zero = $test$plusargs("after_zero");
-    if (after_zero)
-      for (int c = 0; c < 16; c++) dut.set_cell(1, c, 170.0);
+    if (!$value$plusargs("after=%s", last)) last = "";
+    if (last != "" && last != "zero" && last != "one") $fatal(1, "tb_access: give +after=zero or +after=one");
+    for (int c = 0; c < 16; c++) dut.set_cell(1, c, 170.0);
     if ($value$plusargs("bitline=%s", path))
       fork
-        trace(path, after_zero ? 2 : 1);
+        trace(path, last == "" ? 1 : 2);
       join_none
 
     // WAKE-UP
@@ -75,7 +75,8 @@ module tb_access;
     #(dut.t_wake * 1e9 + PERIOD);
 
     // READ
-    if (after_zero) read(4'd1, 16'h0000);
+    if (last == "zero") read(4'd1, 16'h0000);
+    if (last == "one") read(4'd0, 16'hffff);
     read(4'd0, 16'hffff);
     if (dut.access_time <= 0.0) $fatal(1, "tb_access: no access time");
     $display("model_access_ns = %.6f", dut.access_time * 1e9);

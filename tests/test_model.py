@@ -36,6 +36,27 @@ def open_trace(step=0.2, c_low=50e-15, knee=0.85, c_high=150e-15, clamp=1.6, amp
     return {"time": time, "rp": rp, "bl_open": bitline}
 
 
+def second_read(vector, first_end, step=0.05, c_low=55e-15, amps=10e-6, second=25e-9, stop=30e-9,
+                sample=0.02e-9):
+    """Two reads: RP crossing mid-supply at RISE and at second. The first read ends its bitline
+    at first_end, the discharge clears it, and the second jumps to the line through step at
+    second within about 0.5 ns and rises at amps over c_low."""
+    time, rp, bitline = [], [], []
+    for i in range(int(stop / sample) + 1):
+        t = i * sample
+        time.append(t)
+        rp.append(edge(t, RISE) - edge(t, 15e-9) + edge(t, second))
+        if t < RISE:
+            bitline.append(0.0)
+        elif t < 15e-9:
+            bitline.append(first_end * min(1.0, (t - RISE) / 5e-9))
+        elif t < second:
+            bitline.append(first_end * math.exp(-(t - 15e-9) / 0.3e-9))
+        else:
+            bitline.append(step + amps / c_low * (t - second) - step * math.exp(-(t - second) / 0.1e-9))
+    return {"time": time, "rp": rp, vector: bitline}
+
+
 def fitted(**changes):
     values = dict(step=0.2, c_low=50e-15, knee=0.85, c_high=150e-15, clamp=1.6, amps=10e-6)
     values.update(changes)
@@ -51,7 +72,9 @@ def block_figures(clamps=(1.50, 1.52, 1.55, 1.53, 1.51), delays=(1.6, 1.7, 1.65,
         core[f"i_code{code}_ua"] = code * 0.8
         core[f"i_bias{code}_ua"] = 1.6
         core[f"v_clamp{code}_v"] = clamp
-    bitlines = {code: {"v_step": 0.2 - code / 1000, "c_low": (40 + code) * 1e-15, "v_knee": 0.8 + code / 1000,
+    bitlines = {code: {"v_step": 0.2 - code / 1000, "v_step_one": 0.15 - code / 1000, "v_step_zero": 0.01 - code / 1000,
+                       "c_low": (40 + code) * 1e-15, "c_low_one": (41 + code) * 1e-15,
+                       "c_low_zero": (45 + code) * 1e-15, "v_knee": 0.8 + code / 1000,
                        "c_high": 10 * code * 1e-15} for code in CODES}
     sense = {f"t_sense{code}_ns": 1.0 - code / 100 for code in CODES}
     sense["failures"] = 0
@@ -151,6 +174,36 @@ class OpenBitline(unittest.TestCase):
             fitted(c_high=40e-15)
 
 
+class LaterRead(unittest.TestCase):
+    def test_step_and_capacitance_after_a_one_and_after_a_zero(self):
+        for vector, first_end, step, c_low in (("bl_open", 1.5, 0.12, 54e-15), ("bl_zero", 0.01, -0.02, 58e-15)):
+            waves = second_read(vector, first_end, step=step, c_low=c_low)
+            found_step, found_c = model.later_read(waves, vector, VDD, 0.85, 0.6, 10e-6, "trace")
+            self.assertAlmostEqual(found_step, step, delta=1e-3, msg=vector)
+            self.assertAlmostEqual(found_c / c_low, 1, delta=0.002, msg=vector)
+
+    def test_capacitance_follows_the_current_given(self):
+        waves = second_read("bl_zero", 0.01, c_low=55e-15)
+        _, found_c = model.later_read(waves, "bl_zero", VDD, 0.85, 0.6, 20e-6, "trace")
+        self.assertAlmostEqual(found_c / 110e-15, 1, delta=0.002)
+
+    def test_first_read_on_the_wrong_side_of_the_trip_fails(self):
+        with self.assertRaises(BenchError):
+            model.later_read(second_read("bl_zero", 1.5), "bl_zero", VDD, 0.85, 0.6, 10e-6, "trace")
+        with self.assertRaises(BenchError):
+            model.later_read(second_read("bl_open", 0.01), "bl_open", VDD, 0.85, 0.6, 10e-6, "trace")
+
+    def test_one_pulse_missing_vector_or_step_above_the_knee_fails(self):
+        waves = second_read("bl_zero", 0.01)
+        waves["rp"] = [edge(t, RISE) for t in waves["time"]]
+        with self.assertRaises(BenchError):
+            model.later_read(waves, "bl_zero", VDD, 0.85, 0.6, 10e-6, "trace")
+        with self.assertRaises(BenchError):
+            model.later_read(second_read("bl_zero", 0.01), "bl_open", VDD, 0.85, 0.6, 10e-6, "trace")
+        with self.assertRaises(BenchError):
+            model.later_read(second_read("bl_zero", 0.01, step=0.9), "bl_zero", VDD, 0.85, 0.6, 10e-6, "trace")
+
+
 class Parameters(unittest.TestCase):
     def test_known_answers(self):
         values = model.parameters(*block_figures())
@@ -158,7 +211,11 @@ class Parameters(unittest.TestCase):
         self.assertAlmostEqual(values["i_code10"], 10e-6, delta=1e-12)
         self.assertAlmostEqual(values["i_code18"], 18e-6, delta=1e-12)
         self.assertAlmostEqual(values["v_step12"], 0.188)
+        self.assertAlmostEqual(values["v_step_one12"], 0.138)
+        self.assertAlmostEqual(values["v_step_zero12"], -0.002)
         self.assertAlmostEqual(values["c_low14"], 54e-15, delta=1e-20)
+        self.assertAlmostEqual(values["c_low_one14"], 55e-15, delta=1e-20)
+        self.assertAlmostEqual(values["c_low_zero14"], 59e-15, delta=1e-20)
         self.assertAlmostEqual(values["v_knee16"], 0.816)
         self.assertAlmostEqual(values["c_high18"], 180e-15, delta=1e-20)
         self.assertAlmostEqual(values["t_sense10"], 0.9e-9, delta=1e-15)
@@ -192,10 +249,11 @@ class Parameters(unittest.TestCase):
         del figures[2][14]
         with self.assertRaises(BenchError):
             model.parameters(*figures)
-        figures = block_figures()
-        del figures[2][16]["v_knee"]
-        with self.assertRaises(BenchError):
-            model.parameters(*figures)
+        for name in ("v_knee", "v_step_zero", "c_low_one"):
+            figures = block_figures()
+            del figures[2][16][name]
+            with self.assertRaises(BenchError, msg=name):
+                model.parameters(*figures)
 
     def test_clamp_below_trip_fails(self):
         figures = block_figures(clamps=(0.5,) * 5)
@@ -232,6 +290,9 @@ class CapacitanceMovesTheModel(unittest.TestCase):
             amps = core[f"i_code{code}_ua"] * 1e-6
             waves = open_trace(step=0.15, c_low=53e-15 * scale, c_high=150e-15 * scale, amps=amps)
             bitlines[code] = model.open_bitline(waves, VDD, 1.6, amps, f"code {code}")
+            for history in ("one", "zero"):
+                bitlines[code][f"v_step_{history}"] = bitlines[code]["v_step"]
+                bitlines[code][f"c_low_{history}"] = bitlines[code]["c_low"]
         values = model.parameters(trip, core, bitlines, sense, pulse, wake)
         params = Path(folder) / f"scale{scale}.params"
         model.write_parameters(params, values, "synthetic block runs")

@@ -74,10 +74,14 @@ class CommandLog(unittest.TestCase):
             path = Path(folder) / "command.log"
             lines = ["code 10: bitline 0.5 ns after RP rising: model 0.139 V, transistors 0.261 V"]
             lines += [f"{name} = 1.5" for name in model_records.PARAMETER_FIGURES]
-            lines += [f"{name} = 2.5" for name in model_records.COMMAND_FIGURES[:-2]]
-            lines += ["access_error_pct = 1.06", "cpu_s = 32.5"]
+            lines += [f"{name} = 2.5" for name in model_records.COMMAND_FIGURES[:-3]]
+            lines += ["access_error_pct = 1.06", "after_error_pct = 0.87", "cpu_s = 32.5"]
             path.write_text("\n".join(lines) + "\n")
             self.assertAlmostEqual(model_records.read_command_log(path)["access_error_pct"], 1.06)
+            self.assertAlmostEqual(model_records.read_command_log(path)["after_error_pct"], 0.87)
+            path.write_text("\n".join(line for line in lines if not line.startswith("after_error_pct")) + "\n")
+            with self.assertRaises(RecordError):
+                model_records.read_command_log(path)
             path.write_text("\n".join(lines[:-1]) + "\n")
             with self.assertRaises(RecordError):
                 model_records.read_command_log(path)

@@ -24,10 +24,11 @@ def settle(start, target, tau, seconds):
     return target + (start - target) * math.exp(-seconds / tau)
 
 
-def charge(values, code, ohms, amps, seconds):
-    """The bitline from the step through the knee, held at the clamp."""
-    start, knee = values[f"v_step{code}"], values[f"v_knee{code}"]
-    low, high = ohms * values[f"c_low{code}"], ohms * values[f"c_high{code}"]
+def charge(values, code, ohms, amps, seconds, last=""):
+    """The bitline from the step through the knee, held at the clamp, after the read last
+    ("" for the first read after wake-up, "_one" or "_zero")."""
+    start, knee = values[f"v_step{last}{code}"], values[f"v_knee{code}"]
+    low, high = ohms * values[f"c_low{last}{code}"], ohms * values[f"c_high{code}"]
     if start >= knee:
         v = settle(start, amps * ohms, high, seconds)
     elif amps * ohms <= knee or seconds <= -low * math.log((amps * ohms - knee) / (amps * ohms - start)):
@@ -38,24 +39,24 @@ def charge(values, code, ohms, amps, seconds):
     return min(v, values["v_clamp"])
 
 
-def crossing(values, code, ohms, amps):
+def crossing(values, code, ohms, amps, last=""):
     """Time from RP rising to the trip, found on the bitline by bisection."""
     low, high = 0.0, 1e-6
     for _ in range(200):
         middle = (low + high) / 2
-        if charge(values, code, ohms, amps, middle) >= values["v_trip"]:
+        if charge(values, code, ohms, amps, middle, last) >= values["v_trip"]:
             high = middle
         else:
             low = middle
     return high
 
 
-def threshold(values, code, amps, width):
+def threshold(values, code, amps, width, last=""):
     """Resistance whose bitline is at the trip a sense delay before the pulse ends."""
     low, high = 1e3, 1e9
     for _ in range(200):
         middle = math.sqrt(low * high)
-        if charge(values, code, middle, amps, width - values[f"t_sense{code}"]) >= values["v_trip"]:
+        if charge(values, code, middle, amps, width - values[f"t_sense{code}"], last) >= values["v_trip"]:
             high = middle
         else:
             low = middle
@@ -74,7 +75,7 @@ class PortRules(unittest.TestCase):
     def setUpClass(cls):
         cls.values = read_params(PARAMS)
         cls.amps = cls.values["i_code10"]
-        cls.threshold = threshold(cls.values, 10, cls.amps, cls.values["t_pulse3"])
+        cls.threshold = threshold(cls.values, 10, cls.amps, cls.values["t_pulse3"], "_zero")
         with tempfile.TemporaryDirectory() as folder:
             binary = compile_bench(folder, RULES)
             done = subprocess.run(["vvp", "-n", str(binary), f"+params={PARAMS}",
@@ -108,9 +109,18 @@ class PortRules(unittest.TestCase):
         self.assertLess(self.threshold, 300e3)
 
     def test_access_time_is_crossing_plus_sense(self):
-        expected = crossing(self.values, 10, 1e9, self.amps) + self.values["t_sense10"]
+        expected = crossing(self.values, 10, 1e9, self.amps, "_zero") + self.values["t_sense10"]
         self.assertAlmostEqual(float(self.q("access_ns")), expected * 1e9, delta=1e-4)
         self.assertLess(float(self.q("access_programmed_ns")), 0)
+
+    def test_each_column_starts_from_its_last_read(self):
+        access = {}
+        for last, name in (("", "access_after_wake_ns"), ("_one", "access_after_one_ns"), ("_zero", "access_ns")):
+            access[last] = crossing(self.values, 10, 1e9, self.amps, last) + self.values["t_sense10"]
+            self.assertAlmostEqual(float(self.q(name)), access[last] * 1e9, delta=1e-4, msg=name)
+        # At tt a read after a 0 is the slowest and the first read after wake-up the fastest
+        self.assertGreater(access["_zero"], access["_one"] * 1.2)
+        self.assertGreater(access["_one"], access[""] * 1.05)
 
     def test_one_cycle_of_latency(self):
         self.assertEqual(self.q("q_after_edge"), "0000")
@@ -184,6 +194,16 @@ class ParameterFile(unittest.TestCase):
             return float(done.stdout.split("model_access_ns = ")[1].split()[0])
         self.assertGreater(access_ns(2) / access_ns(1), 1.15)
 
+    def test_read_after_a_zero_or_a_one(self):
+        values = read_params(PARAMS)
+        for arguments, last in (((), ""), (("+after=one",), "_one"), (("+after=zero",), "_zero")):
+            done = self.run_bench(f"+params={PARAMS}", *arguments)
+            self.assertEqual(done.returncode, 0, done.stdout + done.stderr)
+            found = float(done.stdout.split("model_access_ns = ")[1].split()[0])
+            expected = crossing(values, 10, 1e9, values["i_code10"], last) + values["t_sense10"]
+            self.assertAlmostEqual(found, expected * 1e9, delta=1e-4, msg=arguments)
+        self.assertNotEqual(self.run_bench(f"+params={PARAMS}", "+after=two").returncode, 0)
+
     def test_negative_step_reads(self):
         lines = ["v_step18 -0.05" if line.startswith("v_step18 ") else line
                  for line in PARAMS.read_text().splitlines()]
@@ -209,6 +229,7 @@ class ParameterFile(unittest.TestCase):
             "trailing text": "\n".join(line + " V" if line.startswith("v_trip") else line for line in lines),
             "missing line": "\n".join(line for line in lines if not line.startswith("t_wake")),
             "missing code": "\n".join(line for line in lines if not line.startswith("v_knee16")),
+            "missing history": "\n".join(line for line in lines if not line.startswith("v_step_zero14")),
             "unknown name": text + "v_bogus 1.0\n",
             "given twice": text + "c_high18 1e-14\n",
             "negative": text.replace("\nt_sense14 ", "\nt_sense14 -"),

@@ -17,12 +17,13 @@ PAIRED = {10: 3, 12: 2, 14: 1, 16: 0, 18: 0}
 BITS = 256
 IBIAS = 2e-6
 PATTERN = re.compile(r"^pattern code (\d+) setting (\d): (\d+) wrong bits of (\d+)$")
-COMMAND_FIGURES = tuple(f"{kind}{code}_{unit}" for code in CODES
-                        for kind, unit in (("model_access", "ns"), ("transistor_access", "ns"),
-                                           ("access_error", "pct"))) + ("access_error_pct", "cpu_s")
-PARAMETER_FIGURES = tuple(f"{name}{code}_{unit}" for name, unit in (("i_code", "ua"), ("v_step", "v"),
-                          ("c_low", "ff"), ("v_knee", "v"), ("c_high", "ff"), ("t_sense", "ns"))
-                          for code in CODES) + (
+COMMAND_FIGURES = tuple(f"{kind}{code}_{unit}" for read in ("access", "after") for code in CODES
+                        for kind, unit in ((f"model_{read}", "ns"), (f"transistor_{read}", "ns"),
+                                           (f"{read}_error", "pct"))) + ("access_error_pct", "after_error_pct", "cpu_s")
+PARAMETER_FIGURES = tuple(f"{name}{code}_{unit}" for name, unit in (
+    ("i_code", "ua"), ("v_step", "v"), ("v_step_one", "v"), ("v_step_zero", "v"), ("c_low", "ff"),
+    ("c_low_one", "ff"), ("c_low_zero", "ff"), ("v_knee", "v"), ("c_high", "ff"), ("t_sense", "ns"))
+    for code in CODES) + (
     "v_trip_v", "v_clamp_v", "t_pulse0_ns", "t_pulse1_ns", "t_pulse2_ns", "t_pulse3_ns", "t_wake_us", "t_rp_ns")
 
 

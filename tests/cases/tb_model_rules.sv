@@ -67,13 +67,20 @@ module tb_model_rules;
     wake();
     read(1);
     report("q_checkerboard");
+    // The even columns read 0 last and the odd ones 1, so the word is as slow as a read after a 0
     read(0);
     report("q_unprogrammed");
     $display("access_ns = %.6f", dut.access_time * 1e9);
+    read(0);
+    $display("access_after_one_ns = %.6f", dut.access_time * 1e9);
     read(2);
     report("q_lot");
+
+    // Each threshold row follows a row of programmed cells
+    read(5);
     read(3);
     report("q_below");
+    read(5);
     read(4);
     report("q_above");
     read(5);
@@ -111,6 +118,7 @@ module tb_model_rules;
     wake();
     read(0);
     report("q_after_enable_wake");
+    $display("access_after_wake_ns = %.6f", dut.access_time * 1e9);
 
     // EN FALLING DURING A READ
     address = 1;
