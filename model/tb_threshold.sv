@@ -27,9 +27,14 @@ module tb_threshold;
     #(PERIOD / 2) clk = 1'b0;
   endtask
 
-  // Reads row 0 with every cell at the given resistance and returns its word
+  // Reads row 0 with every cell at the given resistance and returns its word. Each read is
+  // the first after EN rises, as in the transistor sweep, since the step of a read depends
+  // on the column's last one.
   task automatic read_at(input real ohms, output logic [15:0] word);
     for (int c = 0; c < 16; c++) dut.set_cell(0, c, ohms);
+    en = 1'b0;
+    #PERIOD en = 1'b1;
+    #(dut.t_wake * 1e9 + PERIOD);
     re = 1'b1;
     clock_edge();
     re = 1'b0;
