@@ -40,6 +40,11 @@ class TableTest(unittest.TestCase):
             fields = self.row_of(text, "access_time")
             self.assertEqual(fields[2:6], ["at most 35", "2.1", "2.5", "4"])
 
+    def test_read_that_a_row_times_is_named(self):
+        text = figures.table(ROWS, figures.read_values(self.write_values(["access_time,tt,2.5,ns,schematic"])))
+        self.assertEqual(self.row_of(text, "access_time")[1], "pulse start to sense output, first read after wake-up")
+        self.assertEqual(self.row_of(text, "trip_sigma")[1], "sigma")
+
     def test_typical_of_samples_is_their_median(self):
         lines = [f"trip_sigma,tt sample {k},{v},V,schematic" for k, v in enumerate((0.003, 0.009, 0.004), 1)]
         lines.append("trip_sigma,fs sample 1,0.001,V,schematic")

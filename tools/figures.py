@@ -30,6 +30,8 @@ VIEWS = {
 }
 # Rows whose figure comes from a schematic inside a bench of the extraction
 SCHEMATIC_ROWS = {"source_headroom", "cascode_headroom", "switch_drop"}
+# The read that a row's bench times, where the row's words leave it open
+READS = {"access_time": "first read after wake-up", "pulse_pairing": "first read after wake-up"}
 
 
 class FigureError(Exception):
@@ -94,7 +96,8 @@ def table(rows, values):
         if bench not in VIEWS:
             raise FigureError(f"row {name}: no view for bench {bench}")
         view = "schematic DAC" if name in SCHEMATIC_ROWS else VIEWS[bench]
-        about = row.get("about", "") + (" (stretch)" if row.get("stretch") else "")
+        about = row.get("about", "") + (f", {READS[name]}" if name in READS else "")
+        about += " (stretch)" if row.get("stretch") else ""
         pairs = values.get(name)
         if not pairs:
             lines.append(f"| {name} | {about} | {limit(row)} | | | | {row.get('unit', '')} | not measured |")

@@ -1,6 +1,6 @@
 # nouread
 
-nouread is the read path of a 256-bit one-time-programmable store on SKY130 (sky130A, 1.8 V devices only). The array holds 16 words of 16 bits, and a whole word is read in each clock cycle. The target is a correct word every 50 ns at under 0.7 mW, over 1.62 to 1.98 V and 0 to 100 C.
+nouread is the read path of a 256-bit one-time-programmable store on SKY130 (sky130A, 1.8 V devices only). The array holds 16 words of 16 bits, and a whole word is read in each clock cycle. The target is a correct word every 50 ns at under 0.7 mW at code 14 uA, over 1.62 to 1.98 V and 0 to 100 C. Codes 16 and 18 draw more, and exceed 0.7 mW at 1.98 V.
 
 Each bitline is charged by a programmable current through the selected antifuse cell while the read pulse is high. An unprogrammed cell (above 100 Mohm) lets the bitline rise through the trip point of a skewed inverter and reads 1. A programmed cell (130 to 170 ohm) holds the bitline near ground and reads 0. The current code sets the cell resistance at which a read turns from 0 to 1, and a delay line of starved inverters on MIM capacitors sets the pulse width to match. The word is captured on the falling edge of the pulse, and a discharge device then clears every bitline before the next read.
 
@@ -40,7 +40,7 @@ The figures below come from `.ci/run` on a clean clone of commit 6353516, which 
 | lot_tracking | 0 reads (at most 0) at tt; 5 values from 0 to 0 | pass | lot | extraction of column 0, stand-in columns and idle rows |
 | lot_mismatch | 0 reads (at most 0) at tt sample 1; 200 values from 0 to 0 | pass | lot | extraction of column 0, stand-in columns and idle rows |
 | current_accuracy | 8.53242 % (at most 12) at fs; 5 values from 5.8841 to 8.5324 | pass | dac | extraction, 3 cores, stand-in columns and idle rows |
-| access_time | 4.08023 ns (at most 35) at fs; 5 values from 2.1714 to 4.0802 | pass | access | extraction of column 0, stand-in columns and idle rows |
+| access_time | 4.08023 ns (at most 35) at fs; 5 values from 2.1714 to 4.0802 | pass | access | extraction of column 0, stand-in columns and idle rows, first read after wake-up |
 | pulse_fit | 28.5816 ns (at most 50) at ss; 5 values from 17.438 to 28.582 | pass | pulse | extraction of column 0, stand-in columns and idle rows |
 | supply_current | 301.889 uA (at most 350) at tt | pass | array | extraction, 16 cores |
 | standby | 52.07608 nA (at most 100) at tt | pass | standby | extraction of column 0, stand-in columns |
@@ -74,7 +74,7 @@ The figures below come from `.ci/run` on a clean clone of commit 6353516, which 
 | cascode_headroom | 93.99828 mV (at least 0) at fs; 5 values from 93.998 to 515.36 | pass | dac | schematic DAC |
 | switch_drop | 23.63394 mV (at most 30) at sf; 5 values from 5.3619 to 23.634 | pass | dac | schematic DAC |
 | array_points | 10284 points (at most 11500) at ff; 5 values from 9685 to 10284 | pass | array | extraction, 16 cores |
-| pulse_pairing | 1.83885 ratio (at least 1.3) at fs; 5 values from 1.8389 to 5.3018 | pass | access | extraction of column 0, stand-in columns and idle rows |
+| pulse_pairing | 1.83885 ratio (at least 1.3) at fs; 5 values from 1.8389 to 5.3018 | pass | access | extraction of column 0, stand-in columns and idle rows, first read after wake-up |
 
 The stretch row standby_hot is missed (3.27 uA at ff, mostly wordline-driver and column leakage) and gates nothing, and the stretch row read_40mhz is met at every corner. model_access is the worst over every code on its paired setting, from parameters that no access run fits (see Model). The margins that the lot bench prints beside its error count are taken against a replica sense stage with its own mismatch draw, not against column 0's own trip. seq_bench, seq_walk and seq_reset run in Icarus, and the flow rows come from the OpenROAD flow's slow and fast corners. The stability and start-up checks have nothing to judge (see Bias, stability and start-up).
 
@@ -232,12 +232,12 @@ model/nouread_model.sv is a real-valued SystemVerilog model of the macro for sys
 
     dv/dt = (I - v / R) / C(v),   v = V_0 when RP rises
 
-with C = C_lo below the knee V_knee and C_hi above it, held at the DAC's clamp. I, V_0, C_lo, V_knee, C_hi and the sense delay are those of the code being read. A bit reads 1 when v is above the trip voltage a sense delay before RP falls, Q is captured when the pulse falls, and the discharge clears the bitline. Q is unknown for the wake time after EN rises and after an ICODE change with EN high, and after a read that EN interrupts.
+with C = C_lo below the knee V_knee and C_hi above it, held at the DAC's clamp. I, V_knee, C_hi and the sense delay are those of the code being read. V_0 and C_lo are those of the code and of what the column read last: nothing since EN rose, a 1 or a 0. The node between the code switch and the bitline switch of each disabled unit keeps the bitline level of the column's last read, so a 1 read right after a 0 starts near ground and is slower. A bit reads 1 when v is above the trip voltage a sense delay before RP falls, Q is captured when the pulse falls, and the discharge clears the bitline. Q is unknown for the wake time after EN rises and after an ICODE change with EN high, and after a read that EN interrupts.
 
 | Parameter | Block run |
 |---|---|
 | I_k | current into a bitline held at 0.3 V during a pulse, extracted core with nr_bias and the control's RP gates |
-| V_0, C_lo (each code) | the line fitted to an open bitline from 1 to 2 ns after RP rises: its value at RP's mid-supply crossing, and I_k over its slope |
+| V_0, C_lo (each code and last read) | the line fitted to an open bitline from 1 to 2 ns after RP rises: its value at RP's mid-supply crossing, and I_k over its slope; in the first read after EN rises, in a read 50 ns after a 1, and in a read 50 ns after a programmed cell in the same column |
 | C_hi, V_knee (each code) | I_k over the slope of the line fitted 0.55 to 0.25 V below the clamp, and where the two lines meet |
 | V_clamp | highest open bitline in a 20 ns pulse |
 | V_T | DC trip of the core's sense stage |
@@ -245,17 +245,22 @@ with C = C_lo below the knee V_knee and C_hi above it, held at the DAC's clamp. 
 | T_P, t_rp | RP width at each setting and CLK to RP, nr_ctrl with the stand-in columns |
 | t_wake | EN rising to the bias within 1%, nr_bias with the stand-in columns |
 
-No parameter comes from a run that the model is compared with. The model bench (`benches/model.py`, bench `model`, row model_access) runs the block simulations at each corner, writes the parameter file, and reads a word of unprogrammed cells at every code on its paired setting, with the model and with the macro (control, extracted column 0 and stand-in columns). model_access is the worst access-time error over the five codes. The threshold bench (bench `threshold`, row model_threshold, tt only) runs the same block simulations and compares the model's threshold resistance at codes 10 and 18 with a bisection on the macro over a 3% grid. In the CI run of commit d0b70a3 the access errors of each code on its setting were:
+No parameter comes from a run that the model is compared with. The model bench (`benches/model.py`, bench `model`) runs the block simulations at each corner, writes the parameter file, and reads a word of unprogrammed cells at every code on its paired setting, with the model and with the macro (control, extracted column 0 and stand-in columns). It reads that word as the first read after wake-up (row model_access) and right after a word of programmed cells at 20 MHz (row model_after_zero), and each row is the worst access-time error over the five codes. The threshold bench (bench `threshold`, row model_threshold, tt only) runs the same block simulations and compares the model's threshold resistance at codes 10 and 18, each read taken as the first after wake-up, with a bisection on the macro over a 3% grid. In runs of the model bench at each corner on commit 8762ae9 the access errors of each code on its setting were:
 
-| Corner | 10 uA, PSEL 3 | 12 uA, PSEL 2 | 14 uA, PSEL 1 | 16 uA, PSEL 0 | 18 uA, PSEL 0 |
-|---|---|---|---|---|---|
-| tt | 0.78% | 0.96% | 0.00% | 1.07% | 0.66% |
-| ss | 0.33% | 0.61% | 1.14% | 0.07% | 0.51% |
-| ff | 6.49% | 5.40% | 3.84% | 2.44% | 2.57% |
-| sf | 2.40% | 1.28% | 0.38% | 0.08% | 1.38% |
-| fs | 14.76% | 13.06% | 11.58% | 10.71% | 9.76% |
+| Corner | Read | 10 uA, PSEL 3 | 12 uA, PSEL 2 | 14 uA, PSEL 1 | 16 uA, PSEL 0 | 18 uA, PSEL 0 |
+|---|---|---|---|---|---|---|
+| tt | first | 0.94% | 1.08% | 0.09% | 0.98% | 0.73% |
+| tt | after a 0 | 0.72% | 0.36% | 0.63% | 0.39% | 0.69% |
+| ss | first | 0.36% | 0.63% | 1.12% | 0.05% | 0.58% |
+| ss | after a 0 | 0.99% | 0.04% | 0.07% | 1.88% | 1.43% |
+| ff | first | 6.50% | 4.71% | 4.20% | 2.98% | 2.69% |
+| ff | after a 0 | 6.93% | 4.98% | 3.88% | 3.17% | 1.19% |
+| sf | first | 2.29% | 1.30% | 0.42% | 0.01% | 1.39% |
+| sf | after a 0 | 2.00% | 1.99% | 0.85% | 4.25% | 6.45% |
+| fs | first | 14.79% | 13.42% | 11.71% | 10.88% | 9.86% |
+| fs | after a 0 | 13.22% | 12.12% | 11.05% | 10.31% | 9.12% |
 
-model_access (14.76% at fs, code 10) lies 0.24 points inside its limit. At fs and ff the trip lies in the soft knee of the bitline, which the model draws as two straight segments, so the model is early there (doc/model_records.md). In the same run the threshold bench gave 59.6 kohm (model) against 58.9 kohm (transistors) at code 10 and 34.0 against 34.6 kohm at code 18, 1.77% at worst. The model bench took 78 to 99 CPU s a corner and the threshold bench 106 CPU s. doc/model_records.md describes each parameter, its run, the model's limits and the long records.
+model_access (14.79% at fs, code 10) lies 0.21 points inside its limit, and model_after_zero (13.22% at fs, code 10) 1.78 points. At fs and ff the trip lies in the soft knee of the bitline, which the model draws as two straight segments, so the model is early there (doc/model_records.md). At tt a 1 read right after a 0 took 4.24 ns on the transistors against 3.01 ns for the first read after wake-up, at code 10. The threshold bench on commit 0385929 gave 59.6 kohm (model) against 58.9 kohm (transistors) at code 10 and 33.9 against 34.6 kohm at code 18, 2.13% at worst. The model bench took 94 to 103 CPU s a corner with five corners running at once, and the threshold bench 78 CPU s. doc/model_records.md describes each parameter, its run, the model's limits and the long records.
 
 - `signoff sim signoff/nouread.toml model --corner tt --out build/model/tt` writes build/model/tt/spec/model/tt/model.params and prints the access times.
 - `make model-records` runs the model bench at every corner that has no parameter file yet, then the threshold resistance of every code at every pulse setting and a random 256-bit pattern in Icarus at every corner, and prints the tables that doc/model_records.md holds.

@@ -1,6 +1,6 @@
 # nouread datasheet
 
-nouread is the read path of a 256-bit one-time-programmable store on SKY130 (sky130A, 1.8 V devices only), organised as 16 words of 16 bits. A read charges all sixteen bitlines of the addressed word with a programmable current through the selected antifuse cells during a read pulse of programmable width, senses each bitline with a skewed inverter, and captures the word on the pulse's falling edge. The current code sets the cell resistance at which a read turns from 0 to 1, so the threshold can follow each lot's cells. The macro delivers a word every 50 ns at 20 MHz, at under 0.7 mW, over 1.62 to 1.98 V and 0 to 100 C.
+nouread is the read path of a 256-bit one-time-programmable store on SKY130 (sky130A, 1.8 V devices only), organised as 16 words of 16 bits. A read charges all sixteen bitlines of the addressed word with a programmable current through the selected antifuse cells during a read pulse of programmable width, senses each bitline with a skewed inverter, and captures the word on the pulse's falling edge. The current code sets the cell resistance at which a read turns from 0 to 1, so the threshold can follow each lot's cells. The macro delivers a word every 50 ns at 20 MHz, at under 0.7 mW at code 14 uA, over 1.62 to 1.98 V and 0 to 100 C. Codes 16 and 18 draw more, and exceed 0.7 mW at 1.98 V.
 
 SKY130 has no antifuse layer, so the cell is a bench model: a resistor from the source of the row's select device (pin F) to VSS. A programmed cell is 130 to 170 ohm and reads 0, and an unprogrammed cell is above 100 Mohm and reads 1.
 
@@ -34,12 +34,14 @@ The code current is held against the bias current that the system sinks from IBI
 
 The macro works like a synchronous memory with one cycle of latency. A and RE are registered on a rising edge of CLK. The read pulse RP rises once the wordline is up, about 1.2 to 2.5 ns after the edge, and lasts the width of the PSEL setting. Each bitline charges during the pulse, the capture flops take the sense outputs as the pulse falls, and DIS then clears the bitlines before the wordline falls. Q is valid before the next rising edge of CLK.
 
+A 1 read right after a 0 in the same column is slower, because the sel nodes of the disabled units keep the bitline level of that column's last read. In runs of the model bench on commit 8762ae9, at code 10 uA on PSEL 3 with unprogrammed cells, such a read took 4.24 ns at tt and 5.14 ns at fs, against 3.01 and 4.08 ns for the first read after wake-up.
+
 | Event | Figure | Row |
 |---|---|---|
-| RP rising to the sense output at mid-supply, code 10 uA, unprogrammed cell | at most 35 ns | access_time |
+| RP rising to the sense output at mid-supply, code 10 uA, unprogrammed cell, first read after wake-up | at most 35 ns | access_time |
 | clock edge to bitline cleared after the longest pulse | at most 50 ns | pulse_fit |
 | one-shot clear released before the next clock edge | at least 2 ns | clear_release |
-| pulse width over access time on the paired setting | at least 1.3 | pulse_pairing |
+| pulse width over access time on the paired setting, first read after wake-up | at least 1.3 | pulse_pairing |
 
 After EN rises, the bias needs the wake time (row wake_time, at most 4 us) before the first read. The start-up sequencer waits N_WAKE cycles, at least twice that. Q is undefined after a read that EN interrupts. A change of ICODE with EN high needs a new wake time.
 
@@ -69,7 +71,7 @@ Written by tools/figures.py from the values of the CI run of commit 6353516. Min
 | lot_tracking | code 10 uA: a 20 kohm cell reads 0 and a 300 kohm cell reads 1 | at most 0 | 0 | 0 | 0 | reads | extraction of column 0, stand-in columns and idle rows, lot bench |
 | lot_mismatch | lot_tracking over 40 fixed-seed mismatch samples at each corner | at most 0 | 0 | 0 | 0 | reads | extraction of column 0, stand-in columns and idle rows, lot bench |
 | current_accuracy | worst error of each code against its nominal current, bitline 0 to 1.1 V, untrimmed | at most 12 | 5.884 | 6.143 | 8.532 | % | extraction, 3 cores, stand-in columns and idle rows, dac bench |
-| access_time | pulse start to sense output at mid-supply, code 10 uA, unprogrammed cell | at most 35 | 2.171 | 3.005 | 4.08 | ns | extraction of column 0, stand-in columns and idle rows, access bench |
+| access_time | pulse start to sense output at mid-supply, code 10 uA, unprogrammed cell, first read after wake-up | at most 35 | 2.171 | 3.005 | 4.08 | ns | extraction of column 0, stand-in columns and idle rows, access bench |
 | pulse_fit | clock edge to bitline cleared below 0.1 V after the longest pulse | at most 50 | 17.44 | 22.47 | 28.58 | ns | extraction of column 0, stand-in columns and idle rows, pulse bench |
 | supply_current | average supply current over the reads of read_pattern | at most 350 | 301.9 | 301.9 | 301.9 | uA | extraction, 16 cores, array bench |
 | standby | supply current of the read path with reads disabled | at most 100 | 52.08 | 52.08 | 52.08 | nA | extraction of column 0, stand-in columns, standby bench |
@@ -105,7 +107,7 @@ Written by tools/figures.py from the values of the CI run of commit 6353516. Min
 | cascode_headroom | unit cascode Vds beyond Vdsat, bitline 1.1 V, code 18 uA | at least 0 | 94 | 325 | 515.4 | mV | schematic DAC, dac bench |
 | switch_drop | steering switch drop, bitline 1.1 V, code 18 uA | at most 30 | 5.362 | 9.338 | 23.63 | mV | schematic DAC, dac bench |
 | array_points | time points of the three array runs | at most 11500 | 9685 | 9909 | 1.028e+04 | points | extraction, 16 cores, array bench |
-| pulse_pairing | least pulse width over access time, codes 10 to 18 uA on their settings | at least 1.3 | 1.839 | 3.344 | 5.302 | ratio | extraction of column 0, stand-in columns and idle rows, access bench |
+| pulse_pairing | least pulse width over access time, codes 10 to 18 uA on their settings, first read after wake-up | at least 1.3 | 1.839 | 3.344 | 5.302 | ratio | extraction of column 0, stand-in columns and idle rows, access bench |
 <!-- figures: end -->
 
 ## Curves
@@ -125,21 +127,26 @@ The curves come from `make plots` and `make model-records` on the commit that th
 
 ## Model
 
-The model reads like the circuit. During the pulse each bitline follows dv/dt = (I - v / R) / C(v) from the step that the steer nodes give it when RP rises, with a capacitance of 53 to 62 fF below the knee (0.62 V at fs to 1.08 V at sf) and 130 to 210 fF above it, held at the DAC's clamp. A bit reads 1 when the bitline is above the trip voltage a sense delay before RP falls. The current, step, capacitances, knee and sense delay are taken for each code, and every parameter comes from its own block run at the same corner (doc/model_records.md).
+The model reads like the circuit. During the pulse each bitline follows dv/dt = (I - v / R) / C(v) from the step that the steer and sel nodes give it when RP rises, with a capacitance of 53 to 62 fF below the knee (0.62 V at fs to 1.08 V at sf) and 130 to 210 fF above it, held at the DAC's clamp. A bit reads 1 when the bitline is above the trip voltage a sense delay before RP falls. The current, capacitances, knee and sense delay are taken for each code. The step and the capacitance below the knee are taken for each code and for what the column read last (nothing since EN rose, a 1 or a 0), since a read right after a 0 starts near ground. Every parameter comes from its own block run at the same corner (doc/model_records.md).
 
-The model's access error of each code on its paired setting, against access runs of the macro (control, extracted column 0 and stand-in columns) that no parameter comes from, is below. Row model_access takes the worst at each corner and must stay within 15%.
+The model's access error of each code on its paired setting, against access runs of the macro (control, extracted column 0 and stand-in columns) that no parameter comes from, is below, for the first read after wake-up and for a read right after a word of programmed cells. Rows model_access and model_after_zero take the worst of each at each corner and must stay within 15%.
 
-| Corner | 10 uA, PSEL 3 | 12 uA, PSEL 2 | 14 uA, PSEL 1 | 16 uA, PSEL 0 | 18 uA, PSEL 0 |
-|---|---|---|---|---|---|
-| tt | 0.78% | 0.96% | 0.00% | 1.07% | 0.66% |
-| ss | 0.33% | 0.61% | 1.14% | 0.07% | 0.51% |
-| ff | 6.49% | 5.40% | 3.84% | 2.44% | 2.57% |
-| sf | 2.40% | 1.28% | 0.38% | 0.08% | 1.38% |
-| fs | 14.76% | 13.06% | 11.58% | 10.71% | 9.76% |
+| Corner | Read | 10 uA, PSEL 3 | 12 uA, PSEL 2 | 14 uA, PSEL 1 | 16 uA, PSEL 0 | 18 uA, PSEL 0 |
+|---|---|---|---|---|---|---|
+| tt | first | 0.94% | 1.08% | 0.09% | 0.98% | 0.73% |
+| tt | after a 0 | 0.72% | 0.36% | 0.63% | 0.39% | 0.69% |
+| ss | first | 0.36% | 0.63% | 1.12% | 0.05% | 0.58% |
+| ss | after a 0 | 0.99% | 0.04% | 0.07% | 1.88% | 1.43% |
+| ff | first | 6.50% | 4.71% | 4.20% | 2.98% | 2.69% |
+| ff | after a 0 | 6.93% | 4.98% | 3.88% | 3.17% | 1.19% |
+| sf | first | 2.29% | 1.30% | 0.42% | 0.01% | 1.39% |
+| sf | after a 0 | 2.00% | 1.99% | 0.85% | 4.25% | 6.45% |
+| fs | first | 14.79% | 13.42% | 11.71% | 10.88% | 9.86% |
+| fs | after a 0 | 13.22% | 12.12% | 11.05% | 10.31% | 9.12% |
 
 | Row | Model | Transistors | Error | Limit |
 |---|---|---|---|---|
-| model_threshold, code 10 on setting 3, tt | 59.6 kohm | 57.2 to 58.9 kohm | 1.14% | 10% |
-| model_threshold, code 18 on setting 0, tt | 34.0 kohm | 33.6 to 34.6 kohm | 1.77% | 10% |
+| model_threshold, code 10 on setting 3, tt | 59.6 kohm | 57.2 to 58.9 kohm | 1.13% | 10% |
+| model_threshold, code 18 on setting 0, tt | 33.9 kohm | 33.6 to 34.6 kohm | 2.13% | 10% |
 
-These come from the model and threshold benches of the CI run of commit d0b70a3. The model is early where the trip lies in the soft knee of the bitline (fs and ff).
+The access errors come from runs of the model bench at each corner on commit 8762ae9, and the thresholds from the threshold bench at tt on commit 0385929. The model is early where the trip lies in the soft knee of the bitline (fs and ff).

@@ -263,4 +263,4 @@ Every figure moved by less than 1% (0.79% for error_pct at fs), and the DC figur
 
 The model bench timed only the first read after wake-up. A 1 read right after a 0 in the same column is slower on the transistors, because the node between the code switch and the bitline switch of each disabled unit (sel6 to sel9) floats between reads and keeps the bitline level of that column's last read. After a 0 those nodes hold the bitline near ground when RPB falls, where a first read starts about 0.19 V higher at code 10. The model started every read from the step of the first read. The model bench now also reads a programmed cell on row 1 and then the unprogrammed cell on row 0 a period later at 20 MHz, each code on its paired setting, and row model_after_zero holds the model's access time of that second read within 15%. With the model as it was, the row read 39.2% at sf (code 10, model 2.20 ns against 3.62 ns), and 29.7, 27.5, 35.6 and 32.3% at tt, ss, ff and fs, all at code 10.
 
-The model now keeps what each column read last, and takes the step and the capacitance below the knee of each code from three reads of the block run: the first read after EN rises, a read right after a 1 and a read right after a 0 in the same column. A read right after a 1 also starts lower than the first read after wake-up (0.13 against 0.18 V at tt and code 10), because the steer and sel nodes have not returned to their operating point 30 ns after a pulse. With the model so changed, runs of the model bench at every corner on the working files gave model_after_zero 0.72 to 13.22% (worst at fs) and model_access 1.08 to 14.79%.
+The model now keeps what each column read last, and takes the step and the capacitance below the knee of each code from three reads of the block run: the first read after EN rises, a read right after a 1 and a read right after a 0 in the same column. A read right after a 1 also starts lower than the first read after wake-up (0.13 against 0.18 V at tt and code 10). With the model so changed, runs of the model bench at every corner on commit 8762ae9 gave model_after_zero 0.72 to 13.22% (worst at fs) and model_access 1.08 to 14.79%. The model's threshold bisection now wakes the model before each read, as each transistor read starts from the operating point.
