@@ -156,6 +156,7 @@ check: all unit
 	@signoff run signoff/colcore.toml; core=$$?; \
 	  signoff run signoff/wlstrip.toml; strip=$$?; \
 	  signoff run signoff/bias.toml; bias=$$?; \
+	  signoff run signoff/slowhot.toml; hot=$$?; \
 	  signoff run signoff/nouread.toml; status=$$?; \
 	  echo "== CPU time of each bench of nouread, all its runs"; \
 	  grep -H '^cpu_s = ' build/signoff/nouread/spec/*/*/run.log build/signoff/nouread/spec/*/*/command.log \
@@ -163,7 +164,7 @@ check: all unit
 	    | awk '{ runs[$$1]++; cpu[$$1] += $$2; total += $$2 } \
 	      END { for (b in runs) printf "%-10s %4d runs %7.1f CPU minutes\n", b, runs[b], cpu[b] / 60; \
 	            printf "benches: %.1f CPU minutes in the benches of nouread\n", total / 60 }' | sort -k4 -rn; \
-	  [ $$core -ne 0 ] && exit $$core; [ $$strip -ne 0 ] && exit $$strip; [ $$bias -ne 0 ] && exit $$bias; exit $$status
+	  [ $$core -ne 0 ] && exit $$core; [ $$strip -ne 0 ] && exit $$strip; [ $$bias -ne 0 ] && exit $$bias; [ $$hot -ne 0 ] && exit $$hot; exit $$status
 
 clean:
 	rm -rf build

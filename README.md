@@ -133,6 +133,10 @@ Two light benches hold the mismatch of a single column over 40 fixed-seed sample
 
 The worst code error lies in the pulse, not in DC (at most 6.5% in DC over the samples). The one-column bench carries no wiring on RP and RPB, so its edges are faster than in the macro and its kicks at the ends of the window are larger.
 
+### Slow devices at 100 C
+
+The sign-off ss corner is at 0 C. signoff/slowhot.toml reads code 10 uA at ss, 1.62 V and 100 C (res and cap high) in the window of current_accuracy, on the whole macro with sixteen extracted cores and every bitline held at 0 V, in the first read on PSEL 3 after the operating point (benches/hotread.sp, row current_accuracy_hot). Its run on the commit that added it read 13.07% against 12% in the second nanosecond of the pulse, falling to +1.96% by its end, in 74 s of wall time. The switch-on transient of the steering reaches past the first nanosecond there, and the row stands in `signoff/pending` (doc/failures.md).
+
 ## Column core layout
 
 The column core nr_colcore is drawn by one Magic script, layout/nr_colcore.tcl, which places the kit's generated devices and wires them by hand. The strip is 20 um wide and 104.6 um tall, so sixteen cores abut side by side. From the bottom it holds the VSS rail with its substrate taps, the discharge device and the sense inverters, the sixteen select devices at a 2 um wordline pitch, the four code switches, eleven unit rows at a 4.5 um pitch, and the crossings of VBP, VBC, VCL, RP and RPB under the VDD rail, with a VDD line on each side of RP's. Each unit row has the source over its cascode on the left and the bitline switch, the dump switch and the clamp on the right, all on one steer node. In units 6 to 9 the code switch on TBk sits on the steer node and the bitline switch on RPB is placed right below it, next to BL, so the node between them (sel6 to sel9) rests at the steer level between reads. The dump switch and the clamp are centred on the VSS wire, so their sources drop straight onto it. The rows run D 1 6 2 7 3 8 4 9 5 D from the bottom, so the thermometer units alternate with the fixed ones, and a dummy unit tied to VDD closes each end.
@@ -296,7 +300,7 @@ The project needs the sky130A kit in `$PDK_ROOT`, xschem, ngspice, Magic, Netgen
 - `signoff sim signoff/nouread.toml standin --corner tt` compares the stand-in macro's edges and bias excursions, and those of its stand-in idle rows, with the whole macro's. No row uses it, so CI does not run it. `python3 tools/standin_wiring.py EXTRACTED.spice` writes the stand-in's wiring from an extracted core.
 - `signoff sim crossings/nouread_crossings.toml BENCH --corner C` runs a bench at the crossing corners that the sign-off corners leave out (doc/crossings.md).
 - `make plots` runs the curves bench at tt and the access and delay benches at every corner into build/plots, and draws doc/code_current.png, doc/access_time.png, doc/pulse_width.png and, from the thresholds of `make model-records`, doc/threshold.png (tools/plots.py, which needs matplotlib).
-- `make test` runs the unit tests of the project's measurement scripts, runs the MIM straddle check on every drawn layout, prints `signoff/pending`, runs `signoff run signoff/colcore.toml`, `signoff/wlstrip.toml`, `signoff/bias.toml` and `signoff/nouread.toml` whole, prints the CPU time of each bench of nouread over all its runs, and ends with the CPU time of everything that it ran (tools/cputotal.py). CI (`.ci/run`) runs the same with an empty HOME.
+- `make test` runs the unit tests of the project's measurement scripts, runs the MIM straddle check on every drawn layout, prints `signoff/pending`, runs `signoff run signoff/colcore.toml`, `signoff/wlstrip.toml`, `signoff/bias.toml`, `signoff/slowhot.toml` and `signoff/nouread.toml` whole, prints the CPU time of each bench of nouread over all its runs, and ends with the CPU time of everything that it ran (tools/cputotal.py). CI (`.ci/run`) runs the same with an empty HOME.
 
 ### Planted faults
 
@@ -322,7 +326,7 @@ The delay-line slip shortens every read pulse by 2.2 to 3.6 ns over the corners,
 | flow/ | the OpenROAD flow settings and constraints of the sequencer |
 | spice/ | nr_colcore, nr_column, nr_ctrl, the wordline driver strip nr_wlstrip and the macro nouread |
 | benches/ | ngspice benches, the cell model, the read check, the CPU-time probe, the lot macro with its stand-in columns, the model bench, the sequencer's Icarus benches and the flow's report reader |
-| signoff/ | the configurations of the macro and of the drawn core, the locked limits and the pending list |
+| signoff/ | the configurations of the macro, of the drawn blocks and of the slow corner at 100 C, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners, run by hand |
 | tools/ | the cell-model writer, the MIM straddle check, the layout picture, the stand-in wiring, the netlist converter, the model records, the plots and the datasheet's table |
 | tests/ | unit tests, test cases and the planted faults |

@@ -264,3 +264,7 @@ Every figure moved by less than 1% (0.79% for error_pct at fs), and the DC figur
 The model bench timed only the first read after wake-up. A 1 read right after a 0 in the same column is slower on the transistors, because the node between the code switch and the bitline switch of each disabled unit (sel6 to sel9) floats between reads and keeps the bitline level of that column's last read. After a 0 those nodes hold the bitline near ground when RPB falls, where a first read starts about 0.19 V higher at code 10. The model started every read from the step of the first read. The model bench now also reads a programmed cell on row 1 and then the unprogrammed cell on row 0 a period later at 20 MHz, each code on its paired setting, and row model_after_zero holds the model's access time of that second read within 15%. With the model as it was, the row read 39.2% at sf (code 10, model 2.20 ns against 3.62 ns), and 29.7, 27.5, 35.6 and 32.3% at tt, ss, ff and fs, all at code 10.
 
 The model now keeps what each column read last, and takes the step and the capacitance below the knee of each code from three reads of the block run: the first read after EN rises, a read right after a 1 and a read right after a 0 in the same column. A read right after a 1 also starts lower than the first read after wake-up (0.13 against 0.18 V at tt and code 10). With the model so changed, runs of the model bench at every corner on commit 8762ae9 gave model_after_zero 0.72 to 13.22% (worst at fs) and model_access 1.08 to 14.79%. The model's threshold bisection now wakes the model before each read, as each transistor read starts from the operating point.
+
+## Code 10 high at the start of the pulse at ss and 100 C
+
+The sign-off ss corner is at 0 C, so no bench read the code currents at slow devices and the hot end of the range. signoff/slowhot.toml now does so at ss, 1.62 V and 100 C (res and cap high), with the window of current_accuracy, on the whole macro with sixteen extracted cores, every bitline held at 0 V, in the first read on PSEL 3 after the operating point (benches/hotread.sp, row current_accuracy_hot). It reads 13.07% against 12%, in the second nanosecond of the pulse. The 1 ns averages from 1 ns after RP rises are +13.07, +6.10, +4.91 and +4.15%, falling to +1.96% by the end of the pulse. The figure depends on the time step: 11.30, 12.56 and 13.07% at steps of at most 100, 50 and 25 ps, so the bench takes 25 ps. On a trial deck with three extracted cores and the stand-in columns, the first read gave 11.8% and the second of two reads at 20 MHz 4.0% in the same window, so the first read after a long idle is the worst. The cause is the switch-on transient of the steering: the steer nodes of the enabled units rest at the level of the dump switch and the clamp between reads and discharge into the bitline when RPB falls. No change to the circuit has been tried yet, and the row stands in signoff/pending.
