@@ -30,7 +30,7 @@ SKY130 has no antifuse, so the cell is a bench model (benches/common.sp), a resi
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 6353516, which ended in SIGNOFF OPEN for nouread and SIGNOFF PASS for colcore, with the three planted faults of each configuration caught. bias_kick is the only row of the specification in `signoff/pending`, beside the CI-time budget (ci_cpu_time). The macro benches simulate the drawn column core as Magic extracts it, capacitance only and from one corner, so the extracted wiring is the same at every corner of a run. The array benches hold sixteen extracted cores, the dac bench three extracted cores beside one stand-in for the other thirteen columns, and the lot, access, pulse, standby and wake benches an extracted column 0 beside the stand-in for columns 1 to 15 (doc/standin.md). The lot, access, pulse, wake and dac benches also stand in for the decoders and driver input stages of rows 2 to 15, which they never read, and the standby bench holds those rows whole. The control, bias and pulse generator are schematics, and the rows of the trip, tripmm and delay benches and the saturation margins of the dac bench are taken on schematics of the leaf cells. Each result gives the worst figure over the corners, the corner, and the range over all runs. signoff labels every row of a configuration of kind models "on the schematic", also where the netlist it simulates for nr_colcore is the extraction.
+The figures below come from `.ci/run` on a clean clone of commit 6c110f6, which ended in SIGNOFF OPEN for nouread and slowhot and SIGNOFF PASS for colcore, wlstrip and bias, with every planted fault caught. bias_kick is the only row of the specification in `signoff/pending`, beside the CI-time budget (ci_cpu_time) and the project's own row current_accuracy_hot (see Slow devices at 100 C). The macro benches simulate the drawn column core as Magic extracts it, capacitance only and from one corner, so the extracted wiring is the same at every corner of a run. The array benches hold sixteen extracted cores, the dac bench three extracted cores beside one stand-in for the other thirteen columns, and the lot, access, pulse, standby and wake benches an extracted column 0 beside the stand-in for columns 1 to 15 (doc/standin.md). The lot, access, pulse, wake and dac benches also stand in for the decoders and driver input stages of rows 2 to 15, which they never read, and the standby bench holds those rows whole. The control, bias and pulse generator are schematics, and the rows of the trip, tripmm and delay benches and the saturation margins of the dac bench are taken on schematics of the leaf cells. Each result gives the worst figure over the corners, the corner, and the range over all runs. signoff labels every row of a configuration of kind models "on the schematic", also where the netlist it simulates for nr_colcore is the extraction.
 
 | Row | Result | Status | Bench | View |
 |---|---|---|---|---|
@@ -39,85 +39,86 @@ The figures below come from `.ci/run` on a clean clone of commit 6353516, which 
 | read_power | 0.64915 mW (at most 0.7) at ff; 5 values from 0.46528 to 0.64915 | pass | array | extraction, 16 cores |
 | lot_tracking | 0 reads (at most 0) at tt; 5 values from 0 to 0 | pass | lot | extraction of column 0, stand-in columns and idle rows |
 | lot_mismatch | 0 reads (at most 0) at tt sample 1; 200 values from 0 to 0 | pass | lot | extraction of column 0, stand-in columns and idle rows |
-| current_accuracy | 8.53242 % (at most 12) at fs; 5 values from 5.8841 to 8.5324 | pass | dac | extraction, 3 cores, stand-in columns and idle rows |
-| access_time | 4.08023 ns (at most 35) at fs; 5 values from 2.1714 to 4.0802 | pass | access | extraction of column 0, stand-in columns and idle rows, first read after wake-up |
-| pulse_fit | 28.5816 ns (at most 50) at ss; 5 values from 17.438 to 28.582 | pass | pulse | extraction of column 0, stand-in columns and idle rows |
+| current_accuracy | 8.18332 % (at most 12) at fs; 5 values from 5.8709 to 8.1833 | pass | dac | extraction, 3 cores, stand-in columns and idle rows |
+| access_time | 4.08024 ns (at most 35) at fs; 5 values from 2.1714 to 4.0802 | pass | access | extraction of column 0, stand-in columns and idle rows, first read after wake-up |
+| pulse_fit | 28.5815 ns (at most 50) at ss; 5 values from 17.438 to 28.581 | pass | pulse | extraction of column 0, stand-in columns and idle rows |
 | supply_current | 301.889 uA (at most 350) at tt | pass | array | extraction, 16 cores |
-| standby | 52.07608 nA (at most 100) at tt | pass | standby | extraction of column 0, stand-in columns |
-| model_access | 14.76 % (at most 15) at fs; 5 values from 1.072 to 14.76 | pass | model | model against the extraction |
+| standby | 52.0814 nA (at most 100) at tt | 1.2 | pass | standby | extraction of column 0, stand-in columns |
+| model_access | 14.79 % (at most 15) at fs; 5 values from 1.078 to 14.79 | pass | model | model against the extraction |
+| model_after_zero | 13.22 % (at most 15) at fs; 5 values from 0.7213 to 13.22 | pass | model | model against the extraction, a 1 read right after a 0 |
 | seq_bench | 0 checks (at most 0) at tt | pass | seq | model and RTL |
 | seq_walk | 16 words (at least 16) at tt | pass | seq | model and RTL |
 | seq_reset | 0 outputs (at most 0) at tt | pass | reset | RTL |
 | flow_route | 0 violations (at most 0) at tt | pass | flow | routed netlist |
 | flow_setup | 8.0406 ns (at least 0) at tt | pass | flow | routed netlist |
 | flow_hold | 0.0932 ns (at least 0) at tt | pass | flow | routed netlist |
-| model_threshold | 1.769 % (at most 10) at tt | pass | threshold | model against the extraction |
+| model_threshold | 2.13 % (at most 10) at tt | pass | threshold | model against the extraction |
 | sense_trip | 0.580692 V (at least 0.4, at most 0.8) at ss; 8 values from 0.58069 to 0.60917 | pass | trip | schematic leaf cells |
-| select_resistance | 1.934632 kohm (at most 2) at fs; 5 values from 1.1163 to 1.9346 | pass | trip | schematic leaf cells |
-| discharge_time | 0.9186014 ns (at most 2) at fs; 5 values from 0.47478 to 0.9186 | pass | trip | schematic leaf cells |
-| wordline_rise | 0.7193437 ns (at most 1) at ss; 5 values from 0.44459 to 0.71934 | pass | trip | schematic leaf cells |
+| select_resistance | 1.93463 kohm (at most 2) at fs; 5 values from 1.1163 to 1.9346 | pass | trip | schematic leaf cells |
+| discharge_time | 0.918601 ns (at most 2) at fs; 5 values from 0.47478 to 0.9186 | pass | trip | schematic leaf cells |
+| wordline_rise | 0.719344 ns (at most 1) at ss; 5 values from 0.44459 to 0.71934 | pass | trip | schematic leaf cells |
 | clear_after_line | 1.02372 ns (at most 1.5) at ss; 5 values from 0.29937 to 1.0237 | pass | delay | schematic |
 | delay_bench | 0 checks (at most 0) at tt; 5 values from 0 to 0 | pass | delay | schematic |
-| code_spread | 11.6536 % (at most 12) at tt sample 17; 80 values from 2.5954 to 11.654 | pass | spread | extraction, 1 core |
-| trip_spread | 0.5713477 V (at least 0.4, at most 0.8) at fs sample 18; 80 values from 0.57135 to 0.62732 | pass | tripmm | schematic leaf cells |
+| code_spread | 11.8978 % (at most 12) at tt sample 35; 80 values from 3.3629 to 11.898 | pass | spread | extraction, 1 core |
+| trip_spread | 0.571348 V (at least 0.4, at most 0.8) at fs sample 18; 80 values from 0.57135 to 0.62732 | pass | tripmm | schematic leaf cells |
 | trip_sigma | 0.00953895 V (at most 0.01) at tt, sigma of 40 samples; 2 values from 0.0093495 to 0.0095389 | pass | tripmm | schematic leaf cells |
-| clear_release | 9.11892 ns (at least 2) at ss; 5 values from 9.1189 to 15.481 | pass | pulse | extraction of column 0, stand-in columns and idle rows |
-| width_repeat | 1.085512 % (at most 2) at ss; 5 values from 0.50899 to 1.0855 | pass | pulse | extraction of column 0, stand-in columns and idle rows |
-| wake_time | 2.912782 us (at most 4) at ss; 2 values from 1.9121 to 2.9128 | pass | wake | extraction of column 0, stand-in columns and idle rows |
+| clear_release | 9.11878 ns (at least 2) at ss; 5 values from 9.1188 to 15.481 | pass | pulse | extraction of column 0, stand-in columns and idle rows |
+| width_repeat | 1.08666 % (at most 2) at ss; 5 values from 0.50899 to 1.0867 | pass | pulse | extraction of column 0, stand-in columns and idle rows |
+| wake_time | 2.91278 us (at most 4) at ss; 2 values from 1.9121 to 2.9128 | pass | wake | extraction of column 0, stand-in columns and idle rows |
 | standby_reference | 0.00401835 nA (at most 10) at tt; 2 values from 0.0038866 to 0.0040184 | pass | standby | extraction of column 0, stand-in columns |
 | line_parked | 0 nodes (at most 0) at tt; 2 values from 0 to 0 | pass | standby | extraction of column 0, stand-in columns |
-| pattern_pulse | 1.16894 % (at most 2) at ff; 5 values from 0.0043825 to 1.1689 | pass | array | extraction, 16 cores |
-| bias_kick | 4.0706 mV (at most 2) at sf; 5 values from 2.1087 to 4.0706, 5 outside | open | dac | extraction, 3 cores, stand-in columns and idle rows |
+| pattern_pulse | 1.16908 % (at most 2) at ff; 5 values from 0.0043804 to 1.1691 | pass | array | extraction, 16 cores |
+| bias_kick | 4.0639 mV (at most 2) at sf; 5 values from 2.1058 to 4.0639, 5 outside | open | dac | extraction, 3 cores, stand-in columns and idle rows |
 | wordline_hold | 1.55179 ns (at least 1) at ff; 5 values from 1.5518 to 2.5882 | pass | array | extraction, 16 cores |
 | zero_margin | 577.559 mV (at least 200) at fs; 5 values from 577.56 to 598.02 | pass | array | extraction, 16 cores |
-| source_headroom | 138.6989 mV (at least 50) at sf; 5 values from 138.7 to 177.06 | pass | dac | schematic DAC |
-| cascode_headroom | 93.99828 mV (at least 0) at fs; 5 values from 93.998 to 515.36 | pass | dac | schematic DAC |
-| switch_drop | 23.63394 mV (at most 30) at sf; 5 values from 5.3619 to 23.634 | pass | dac | schematic DAC |
-| array_points | 10284 points (at most 11500) at ff; 5 values from 9685 to 10284 | pass | array | extraction, 16 cores |
-| pulse_pairing | 1.83885 ratio (at least 1.3) at fs; 5 values from 1.8389 to 5.3018 | pass | access | extraction of column 0, stand-in columns and idle rows, first read after wake-up |
+| source_headroom | 138.699 mV (at least 50) at sf; 5 values from 138.7 to 177.06 | pass | dac | schematic DAC |
+| cascode_headroom | 93.9983 mV (at least 0) at fs; 5 values from 93.998 to 515.36 | pass | dac | schematic DAC |
+| switch_drop | 23.6339 mV (at most 30) at sf; 5 values from 5.3619 to 23.634 | pass | dac | schematic DAC |
+| array_points | 10279 points (at most 11500) at ff; 5 values from 9685 to 10279 | pass | array | extraction, 16 cores |
+| pulse_pairing | 1.83885 ratio (at least 1.3) at fs; 5 values from 1.8389 to 5.3015 | pass | access | extraction of column 0, stand-in columns and idle rows, first read after wake-up |
 
-The stretch row standby_hot is missed (3.27 uA at ff, mostly wordline-driver and column leakage) and gates nothing, and the stretch row read_40mhz is met at every corner. model_access is the worst over every code on its paired setting, from parameters that no access run fits (see Model). The margins that the lot bench prints beside its error count are taken against a replica sense stage with its own mismatch draw, not against column 0's own trip. seq_bench, seq_walk and seq_reset run in Icarus, and the flow rows come from the OpenROAD flow's slow and fast corners. The stability and start-up checks have nothing to judge (see Bias, stability and start-up).
+The stretch row standby_hot is missed (3.27 uA at ff, mostly wordline-driver and column leakage) and gates nothing, and the stretch row read_40mhz is met at every corner. model_access and model_after_zero are the worst over every code on its paired setting, from parameters that no access run fits (see Model). The margins that the lot bench prints beside its error count are taken against a replica sense stage with its own mismatch draw, not against column 0's own trip. seq_bench, seq_walk and seq_reset run in Icarus, and the flow rows come from the OpenROAD flow's slow and fast corners. The stability and start-up checks have nothing to judge (see Bias, stability and start-up).
 
 ### CI time
 
-The budget is 120 CPU minutes for everything that `make test` runs (the build, the unit tests, both configurations and their planted faults), in the slower of two CI runs, which `make test` prints as its last line. It is not met, and ci_cpu_time stands open in `signoff/pending`. The CI run of commit c69e1d2 took 198.6 CPU minutes and 29:23 of wall time on 8 cores, and failed on the wake bench, which commit d0b70a3 mended (doc/failures.md). The CI run of commit d0b70a3 took 278.0 CPU minutes and 41:04 with nothing else running on the machine, every bench 1.2 to 1.6 times slower than in the run before. The CI run of commit c54c2b1, before the stand-in rows and the shorter sweeps, took 205.5 CPU minutes in its benches alone. The CI run of commit 988f73b, whose circuits and benches are those of d0b70a3, took 263.9 CPU minutes and 42:35 of wall time, with a transistor run of the start-up bench on one thread beside it, and ended as the run of d0b70a3 did. The CI run of commit 6353516, whose dac bench stands in for the idle rows of the control (doc/failures.md, "Idle rows of the dac bench"), took 172.97 CPU minutes and 32:10 of wall time on a freshly started machine of the same kind, with CI held to six cores by `taskset` and two transistor runs of the start-up bench on the other two, and ended as the run of d0b70a3 did. The CI run of commit 2c9c705, with the same circuits and benches, took 178.30 CPU minutes and 32:12 in the same way, with one transistor run of the start-up bench beside it; it is the slower of the two runs on that machine. The CI run of commit bedaefa, with the same circuits and benches, took 176.89 CPU minutes and 25:29 on all eight cores. The CI run of commit 600481f, which adds the wordline driver strip's configuration, took 184.46 CPU minutes and 31:45 on eight cores, beside a transistor run of the start-up bench and two sign-off runs of the layout configurations. Both ended in SIGNOFF PASS for colcore and wlstrip and SIGNOFF OPEN for nouread, with every planted fault caught.
+The budget is 120 CPU minutes for everything that `make test` runs (the build, the unit tests, both configurations and their planted faults), in the slower of two CI runs, which `make test` prints as its last line. It is not met, and ci_cpu_time stands open in `signoff/pending`. The CI run of commit c69e1d2 took 198.6 CPU minutes and 29:23 of wall time on 8 cores, and failed on the wake bench, which commit d0b70a3 mended (doc/failures.md). The CI run of commit d0b70a3 took 278.0 CPU minutes and 41:04 with nothing else running on the machine, every bench 1.2 to 1.6 times slower than in the run before. The CI run of commit c54c2b1, before the stand-in rows and the shorter sweeps, took 205.5 CPU minutes in its benches alone. The CI run of commit 988f73b, whose circuits and benches are those of d0b70a3, took 263.9 CPU minutes and 42:35 of wall time, with a transistor run of the start-up bench on one thread beside it, and ended as the run of d0b70a3 did. The CI run of commit 6353516, whose dac bench stands in for the idle rows of the control (doc/failures.md, "Idle rows of the dac bench"), took 172.97 CPU minutes and 32:10 of wall time on a freshly started machine of the same kind, with CI held to six cores by `taskset` and two transistor runs of the start-up bench on the other two, and ended as the run of d0b70a3 did. The CI run of commit 2c9c705, with the same circuits and benches, took 178.30 CPU minutes and 32:12 in the same way, with one transistor run of the start-up bench beside it; it is the slower of the two runs on that machine. The CI run of commit bedaefa, with the same circuits and benches, took 176.89 CPU minutes and 25:29 on all eight cores. The CI run of commit 600481f, which adds the wordline driver strip's configuration, took 184.46 CPU minutes and 31:45 on eight cores, beside a transistor run of the start-up bench and two sign-off runs of the layout configurations. Both ended in SIGNOFF PASS for colcore and wlstrip and SIGNOFF OPEN for nouread, with every planted fault caught. The CI run of commit eafc081, with the bias's configuration added, took 196.61 CPU minutes and 34:20 on eight cores. The CI run of commit 6c110f6, which adds the model's read after a 0 and the slow corner at 100 C, took 198.12 CPU minutes and 30:39 on eight cores, and ended in SIGNOFF PASS for colcore, wlstrip and bias and SIGNOFF OPEN for slowhot and nouread, with every planted fault caught.
 
-| Bench | Runs | CPU minutes, 600481f | CPU minutes, bedaefa | CPU minutes, 2c9c705 | CPU minutes, 6353516 | CPU minutes, 988f73b | CPU minutes, d0b70a3 | CPU minutes, c69e1d2 | CPU minutes, c54c2b1 |
-|---|---|---|---|---|---|---|---|---|---|
-| array | 5 | 39.4 | 39.8 | 42.3 | 38.6 | 50.4 | 51.2 | 40.3 | 43.8 |
-| dac | 5 | 25.1 | 25.9 | 27.0 | 23.9 | 42.3 | 47.1 | 29.2 | 21.4 |
-| lot | 205 | 34.5 | 32.2 | 32.1 | 30.0 | 44.2 | 45.1 | 30.8 | 62.3 |
-| array40 | 5 | 30.4 | 28.9 | 31.1 | 30.1 | 41.7 | 44.2 | 33.4 | 26.4 |
-| spread | 80 | 16.1 | 16.0 | 13.4 | 16.2 | 30.5 | 30.6 | 25.5 | 21.1 |
-| pulse | 5 | 5.2 | 5.2 | 5.4 | 4.8 | 9.3 | 9.6 | 4.4 | 5.0 |
-| model | 5 | 6.2 | 4.1 | 4.5 | 4.7 | 7.9 | 7.4 | 5.6 | 2.6 |
-| wake | 2 | 3.8 | 3.5 | 2.3 | 3.7 | 5.5 | 7.3 | 5.3 | 6.6 |
-| access | 5 | 2.8 | 3.0 | 2.7 | 2.4 | 4.1 | 4.7 | 2.5 | 2.7 |
-| delay | 5 | 2.5 | 2.6 | 2.5 | 2.7 | 4.6 | 4.3 | 3.8 | 3.0 |
-| standby | 2 | 1.2 | 1.2 | 1.2 | 1.2 | 1.9 | 2.1 | 1.1 | 0.8 |
-| flow | 1 | 1.4 | 1.4 | 1.4 | 1.5 | 2.0 | 2.0 | 1.7 | 1.5 |
-| threshold | 1 | 1.3 | 1.0 | 1.1 | 1.2 | 1.9 | 1.8 | 1.1 |  |
-| trip | 5 | 0.9 | 0.7 | 0.9 | 0.9 | 1.6 | 1.6 | 1.2 | 5.4 |
-| seq, reset | 2 | 0.9 | 0.5 | 0.6 | 0.6 | 0.9 | 1.3 | 0.8 | 0.0 |
-| tripmm | 80 | 0.0 | 0.0 | 0.0 | 0.0 | 0.5 | 0.4 | 0.1 | 2.8 |
-| benches |  | 171.6 | 166.1 | 168.4 | 162.5 | 249.3 | 260.8 | 186.7 | 205.5 |
-| everything that `make test` ran |  | 184.5 | 176.9 | 178.3 | 173.0 | 263.9 | 278.0 | 198.6 |  |
+| Bench | Runs | CPU minutes, 6c110f6 | CPU minutes, 600481f | CPU minutes, bedaefa | CPU minutes, 2c9c705 | CPU minutes, 6353516 | CPU minutes, 988f73b | CPU minutes, d0b70a3 | CPU minutes, c69e1d2 | CPU minutes, c54c2b1 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| array | 5 | 41.8 | 39.4 | 39.8 | 42.3 | 38.6 | 50.4 | 51.2 | 40.3 | 43.8 |
+| dac | 5 | 22.8 | 25.1 | 25.9 | 27.0 | 23.9 | 42.3 | 47.1 | 29.2 | 21.4 |
+| lot | 205 | 33.6 | 34.5 | 32.2 | 32.1 | 30.0 | 44.2 | 45.1 | 30.8 | 62.3 |
+| array40 | 5 | 30.5 | 30.4 | 28.9 | 31.1 | 30.1 | 41.7 | 44.2 | 33.4 | 26.4 |
+| spread | 80 | 23.1 | 16.1 | 16.0 | 13.4 | 16.2 | 30.5 | 30.6 | 25.5 | 21.1 |
+| pulse | 5 | 5.0 | 5.2 | 5.2 | 5.4 | 4.8 | 9.3 | 9.6 | 4.4 | 5.0 |
+| model | 5 | 8.9 | 6.2 | 4.1 | 4.5 | 4.7 | 7.9 | 7.4 | 5.6 | 2.6 |
+| wake | 2 | 3.2 | 3.8 | 3.5 | 2.3 | 3.7 | 5.5 | 7.3 | 5.3 | 6.6 |
+| access | 5 | 2.7 | 2.8 | 3.0 | 2.7 | 2.4 | 4.1 | 4.7 | 2.5 | 2.7 |
+| delay | 5 | 4.3 | 2.5 | 2.6 | 2.5 | 2.7 | 4.6 | 4.3 | 3.8 | 3.0 |
+| standby | 2 | 1.2 | 1.2 | 1.2 | 1.2 | 1.2 | 1.9 | 2.1 | 1.1 | 0.8 |
+| flow | 1 | 1.8 | 1.4 | 1.4 | 1.4 | 1.5 | 2.0 | 2.0 | 1.7 | 1.5 |
+| threshold | 1 | 1.5 | 1.3 | 1.0 | 1.1 | 1.2 | 1.9 | 1.8 | 1.1 |  |
+| trip | 5 | 1.0 | 0.9 | 0.7 | 0.9 | 0.9 | 1.6 | 1.6 | 1.2 | 5.4 |
+| seq, reset | 2 | 0.9 | 0.9 | 0.5 | 0.6 | 0.6 | 0.9 | 1.3 | 0.8 | 0.0 |
+| tripmm | 80 | 0.1 | 0.0 | 0.0 | 0.0 | 0.0 | 0.5 | 0.4 | 0.1 | 2.8 |
+| benches |  | 182.4 | 171.6 | 166.1 | 168.4 | 162.5 | 249.3 | 260.8 | 186.7 | 205.5 |
+| everything that `make test` ran |  | 198.1 | 184.5 | 176.9 | 178.3 | 173.0 | 263.9 | 278.0 | 198.6 |  |
 
 The lot bench fell to about half, with the idle rows stood in and unchanged devices bypassed, and the trip and tripmm benches to a fifth, with shorter sweeps. The dac bench took about a sixth less with its idle rows stood in. The array, array40, dac and spread benches, two thirds of the total, could not be shortened by their step or tolerance settings: their figures are not within 1% of a rerun at half their step limit even at their present steps, and bypass moves their currents by 2 to 8% (doc/failures.md, "CPU time of the array benches", "Fewer reads in the dac bench" and "CPU time of the spread bench"). The budget is out of reach of these benches: in the quietest run, that of c69e1d2, the array, array40, lot, dac and spread benches alone took 159.2 CPU minutes, and the two array benches, which hold read_pattern, read_power and read_40mhz on all sixteen extracted columns at five corners, 73.7. Steps set by the truncation error with a charge tolerance low enough to follow the flops' nodes take 2.0 to 3.7 times the iterations of the array bench's 0.2 ns limit, and the same deck takes about a third more CPU time when eight runs share the machine than when it runs alone, which is why the same benches vary from one CI run to the next (doc/failures.md, "CPU budget out of reach of the benches"). The profile below comes from copies of the decks of the CI run of d0b70a3 with `rusage all` after each transient, run at tt beside the transistor start-up run, and from the same copies of commit 6d13cfb run at tt; devices are the MOSFETs that `show m` lists at the operating point.
 
 | Bench, one run at tt | Devices | Equations | Time points (rejected) | Newton iterations | CPU s | Before: devices, time points, iterations, CPU s |
 |---|---|---|---|---|---|---|
-| array | 2644 | 14355 | 10263 (354) | 38326 | 560 | 2644, 10542, 39706, 453 |
-| array40 | 2644 | 14355 | 5950 (337) | 28091 | 402 | 2644, 6260, 30177, 337 |
-| dac | 1408 | 7583 | 11012 (2551) | 59967 | 450 | 1408, 10762, 58759, 323 |
+| array | 2644 | 41.8 | 14355 | 10263 (354) | 38326 | 560 | 2644, 10542, 39706, 453 |
+| array40 | 2644 | 30.5 | 14355 | 5950 (337) | 28091 | 402 | 2644, 6260, 30177, 337 |
+| dac | 1408 | 22.8 | 7583 | 11012 (2551) | 59967 | 450 | 1408, 10762, 58759, 323 |
 | lot, nominal | 852 | 4565 | 1105 (85) | 4390 | 12 | 1020, 1283, 5215, 22 |
 | spread, sample 1 | 289 | 1543 | 7930 (460) | 21660 | 19 | 289, 8520, 22947, 15 |
 | wake (fs; before, tt) | 848 | 4539 | 17286 (1658) | 47528 | 136 | 1016, 31581, 71645, 238 |
-| pulse | 848 | 4539 | 9229 (248) | 19688 | 69 | 1016, 9155, 26714, 67 |
-| access | 848 | 4539 | 2486 (235) | 11434 | 47 | |
-| delay | 196 | 1075 | 23140 (4) | 52065 | 46 | 196, 23140, 52065, 37 |
-| standby | 1016 | 5463 | 3256 (103) | 9249 | 37 | |
-| trip | 523 | 2774 | 2020 (0) | 5299 | 13 | 523, 8020, 18154, 64 |
+| pulse | 848 | 5.0 | 4539 | 9229 (248) | 19688 | 69 | 1016, 9155, 26714, 67 |
+| access | 848 | 2.7 | 4539 | 2486 (235) | 11434 | 47 | |
+| delay | 196 | 4.3 | 1075 | 23140 (4) | 52065 | 46 | 196, 23140, 52065, 37 |
+| standby | 1016 | 1.2 | 5463 | 3256 (103) | 9249 | 37 | |
+| trip | 523 | 1.0 | 2774 | 2020 (0) | 5299 | 13 | 523, 8020, 18154, 64 |
 
 Device evaluation takes about 70% of every run. The array benches are bound by their 0.2 ns step limit, and the dac bench rejects a quarter of its steps on their truncation error. The CPU seconds of the two columns come from different loads of the machine (the lot figure before was taken alone, on an idle machine), so the counts compare the work and the seconds only roughly.
 

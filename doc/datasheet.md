@@ -61,7 +61,7 @@ Each setting is paired with the codes whose access time it covers by at least 1.
 Every row of the specification and of the project's own configuration, with the view that it is simulated on. "extraction" means the drawn column core as Magic extracts it, capacitance only and from one corner, so the extracted wiring is the same at every corner; the control, bias and pulse generator are schematics. "Stand-in columns and idle rows" means that columns 1 to 15 and the decoders and driver input stages of rows 2 to 15 are lumps of their own kit devices (doc/standin.md). "model" means the real-valued model of model/nouread_model.sv.
 
 <!-- figures: begin -->
-Written by tools/figures.py from the values of the CI run of commit 6353516. Min and max are taken over every corner and mismatch sample that the row runs; typ is the value at tt, or the median of the tt samples.
+Written by tools/figures.py from the values of the CI run of commit 6c110f6. Min and max are taken over every corner and mismatch sample that the row runs; typ is the value at tt, or the median of the tt samples.
 
 | Row | Figure | Limit | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|---|
@@ -70,44 +70,45 @@ Written by tools/figures.py from the values of the CI run of commit 6353516. Min
 | read_power | average supply power over the reads of read_pattern | at most 0.7 | 0.4653 | 0.5434 | 0.6492 | mW | extraction, 16 cores, array bench |
 | lot_tracking | code 10 uA: a 20 kohm cell reads 0 and a 300 kohm cell reads 1 | at most 0 | 0 | 0 | 0 | reads | extraction of column 0, stand-in columns and idle rows, lot bench |
 | lot_mismatch | lot_tracking over 40 fixed-seed mismatch samples at each corner | at most 0 | 0 | 0 | 0 | reads | extraction of column 0, stand-in columns and idle rows, lot bench |
-| current_accuracy | worst error of each code against its nominal current, bitline 0 to 1.1 V, untrimmed | at most 12 | 5.884 | 6.143 | 8.532 | % | extraction, 3 cores, stand-in columns and idle rows, dac bench |
+| current_accuracy | worst error of each code against its nominal current, bitline 0 to 1.1 V, untrimmed | at most 12 | 5.871 | 6.142 | 8.183 | % | extraction, 3 cores, stand-in columns and idle rows, dac bench |
 | access_time | pulse start to sense output at mid-supply, code 10 uA, unprogrammed cell, first read after wake-up | at most 35 | 2.171 | 3.005 | 4.08 | ns | extraction of column 0, stand-in columns and idle rows, access bench |
 | pulse_fit | clock edge to bitline cleared below 0.1 V after the longest pulse | at most 50 | 17.44 | 22.47 | 28.58 | ns | extraction of column 0, stand-in columns and idle rows, pulse bench |
 | supply_current | average supply current over the reads of read_pattern | at most 350 | 301.9 | 301.9 | 301.9 | uA | extraction, 16 cores, array bench |
 | standby | supply current of the read path with reads disabled | at most 100 | 52.08 | 52.08 | 52.08 | nA | extraction of column 0, stand-in columns, standby bench |
 | standby_hot | standby current at the fast corner and 100 C (stretch) | at most 1000 | 3271 |  | 3271 | nA | extraction of column 0, stand-in columns, standby bench |
 | read_40mhz | read_pattern at 40 MHz, code 14 uA (stretch) | at most 0 | 0 | 0 | 0 | bits | extraction, 16 cores, array40 bench |
-| model_access | the model's access time against the transistors', parameters from block simulations at the same corner | at most 15 | 1.072 | 1.072 | 14.76 | % | model against the extraction, model bench |
+| model_access | the model's access time against the transistors', parameters from block simulations at the same corner | at most 15 | 1.078 | 1.078 | 14.79 | % | model against the extraction, model bench |
 | seq_bench | failed checks of the self-checking sequencer bench | at most 0 | 0 | 0 | 0 | checks | model and RTL, seq bench |
 | seq_walk | words shifted out and compared after reset | at least 16 | 16 | 16 | 16 | words | model and RTL, seq bench |
 | seq_reset | sequencer outputs that are unknown after reset | at most 0 | 0 | 0 | 0 | outputs | RTL, reset bench |
 | flow_route | router violations after the stock OpenROAD flow | at most 0 | 0 | 0 | 0 | violations | routed netlist, flow bench |
 | flow_setup | worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 8.041 | 8.041 | 8.041 | ns | routed netlist, flow bench |
 | flow_hold | worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.0932 | 0.0932 | 0.0932 | ns | routed netlist, flow bench |
-| model_threshold | threshold resistance of codes 10 and 18 uA on their settings, the model against the first cell that reads 1 in a 3% sweep on the transistors | at most 10 | 1.769 | 1.769 | 1.769 | % | model against the extraction, threshold bench |
+| model_after_zero | the model's access time of a 1 read right after a 0 in the same column against the transistors', each code on its paired setting at 20 MHz | at most 15 | 0.7213 | 0.7213 | 13.22 | % | model against the extraction, model bench |
+| model_threshold | threshold resistance of codes 10 and 18 uA on their settings, the model against the first cell that reads 1 in a 3% sweep on the transistors | at most 10 | 2.13 | 2.13 | 2.13 | % | model against the extraction, threshold bench |
 | sense_trip | sense trip voltage, DC | at least 0.4, at most 0.8 | 0.5807 | 0.6092 | 0.6092 | V | schematic leaf cells, trip bench |
 | select_resistance | select device on-resistance, 0.1 V across it | at most 2 | 1.116 | 1.356 | 1.935 | kohm | schematic leaf cells, trip bench |
 | discharge_time | DIS rising to a 150 fF bitline below 0.1 V from 1.2 V | at most 2 | 0.4748 | 0.6113 | 0.9186 | ns | schematic leaf cells, trip bench |
 | wordline_rise | wordline 10% to 90% on the gates of 16 columns | at most 1 | 0.4446 | 0.5298 | 0.7193 | ns | schematic leaf cells, trip bench |
 | clear_after_line | RP0 falling to the selected tap falling, worst setting | at most 1.5 | 0.2994 | 0.5152 | 1.024 | ns | schematic, delay bench |
 | delay_bench | edges and currents of the delay bench that were not measured | at most 0 | 0 | 0 | 0 | checks | schematic, delay bench |
-| code_spread | worst code error of one column, DC and 1 ns averages in the second of two 40 MHz pulses, bitline 0 to 1.1 V, every sample | at most 12 | 2.595 | 6.093 | 11.65 | % | extraction, 1 core, spread bench |
+| code_spread | worst code error of one column, DC and 1 ns averages in the second of two 40 MHz pulses, bitline 0 to 1.1 V, every sample | at most 12 | 3.363 | 6.099 | 11.9 | % | extraction, 1 core, spread bench |
 | trip_spread | BL voltage where SO crosses mid-supply, capture flop on SO, every sample | at least 0.4, at most 0.8 | 0.5713 | 0.6093 | 0.6273 | V | schematic leaf cells, tripmm bench |
 | trip_sigma | sample standard deviation of the trip voltage over 40 samples, at most 10 mV, so 3 sigma within 30 mV (the 3sigma statistic holds the mean plus and minus 3 sigma to the limits, not 3 sigma alone) | at most 0.01 | 0.00935 | 0.009539 | 0.009539 | V | schematic leaf cells, tripmm bench |
 | clear_release | one-shot clear released before the next clock edge, settings 3 at 20 MHz and 0, 1 at 40 MHz | at least 2 | 9.119 | 12.86 | 15.48 | ns | extraction of column 0, stand-in columns and idle rows, pulse bench |
-| width_repeat | spread of three back-to-back pulse widths at each of those settings | at most 2 | 0.509 | 0.509 | 1.086 | % | extraction of column 0, stand-in columns and idle rows, pulse bench |
+| width_repeat | spread of three back-to-back pulse widths at each of those settings | at most 2 | 0.509 | 0.509 | 1.087 | % | extraction of column 0, stand-in columns and idle rows, pulse bench |
 | wake_time | EN rising to one column's current and the pulse width within 1%, code 18 uA | at most 4 | 1.912 |  | 2.913 | us | extraction of column 0, stand-in columns and idle rows, wake bench |
 | standby_reference | current drawn through IBIAS by the bench's mirror in standby | at most 10 | 0.003887 | 0.004018 | 0.004018 | nA | extraction of column 0, stand-in columns, standby bench |
 | line_parked | delay-line nodes not at VDD after EN falls in the middle of a pulse | at most 0 | 0 | 0 | 0 | nodes | extraction of column 0, stand-in columns, standby bench |
-| pattern_pulse | read pulse of an all-ones word against an all-zeros word | at most 2 | 0.004382 | 0.4602 | 1.169 | % | extraction, 16 cores, array bench |
-| bias_kick | VBP movement while 15 bitlines rise at code 18 uA | at most 2 | 2.109 | 3.797 | 4.071 | mV | extraction, 3 cores, stand-in columns and idle rows, dac bench |
+| pattern_pulse | read pulse of an all-ones word against an all-zeros word | at most 2 | 0.00438 | 0.2659 | 1.169 | % | extraction, 16 cores, array bench |
+| bias_kick | VBP movement while 15 bitlines rise at code 18 uA | at most 2 | 2.106 | 3.791 | 4.064 | mV | extraction, 3 cores, stand-in columns and idle rows, dac bench |
 | wordline_hold | wordline fall after the capture edge, least over the reads | at least 1 | 1.552 | 1.937 | 2.588 | ns | extraction, 16 cores, array bench |
 | zero_margin | least margin of a 0 bitline below the trip voltage at capture | at least 200 | 577.6 | 598 | 598 | mV | extraction, 16 cores, array bench |
 | source_headroom | unit source Vds beyond Vdsat, bitline 1.1 V, code 18 uA | at least 50 | 138.7 | 152.2 | 177.1 | mV | schematic DAC, dac bench |
 | cascode_headroom | unit cascode Vds beyond Vdsat, bitline 1.1 V, code 18 uA | at least 0 | 94 | 325 | 515.4 | mV | schematic DAC, dac bench |
 | switch_drop | steering switch drop, bitline 1.1 V, code 18 uA | at most 30 | 5.362 | 9.338 | 23.63 | mV | schematic DAC, dac bench |
-| array_points | time points of the three array runs | at most 11500 | 9685 | 9909 | 1.028e+04 | points | extraction, 16 cores, array bench |
-| pulse_pairing | least pulse width over access time, codes 10 to 18 uA on their settings, first read after wake-up | at least 1.3 | 1.839 | 3.344 | 5.302 | ratio | extraction of column 0, stand-in columns and idle rows, access bench |
+| array_points | time points of the three array runs | at most 11500 | 9685 | 9913 | 1.028e+04 | points | extraction, 16 cores, array bench |
+| pulse_pairing | least pulse width over access time, codes 10 to 18 uA on their settings, first read after wake-up | at least 1.3 | 1.839 | 3.345 | 5.302 | ratio | extraction of column 0, stand-in columns and idle rows, access bench |
 <!-- figures: end -->
 
 ## Curves
