@@ -355,3 +355,9 @@ Findings of later runs
      - Breaks model_access
      - The model keeps each column's last bit and its own step after it.
      - row ``model_after_zero``
+   * - R27
+     - ss, 1.62 V, 100 C, code 10. Disabled units' sel nodes leak into a bitline
+       at 0 V, 13.07% in the second nanosecond.
+     - Misses a crossing
+     - None yet. Keeping their bitline switches off is the next step.
+     - row ``current_accuracy_hot``

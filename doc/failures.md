@@ -267,4 +267,13 @@ The model now keeps what each column read last, and takes the step and the capac
 
 ## Code 10 high at the start of the pulse at ss and 100 C
 
-The sign-off ss corner is at 0 C, so no bench read the code currents at slow devices and the hot end of the range. signoff/slowhot.toml now does so at ss, 1.62 V and 100 C (res and cap high), with the window of current_accuracy, on the whole macro with sixteen extracted cores, every bitline held at 0 V, in the first read on PSEL 3 after the operating point (benches/hotread.sp, row current_accuracy_hot). It reads 13.07% against 12%, in the second nanosecond of the pulse. The 1 ns averages from 1 ns after RP rises are +13.07, +6.10, +4.91 and +4.15%, falling to +1.96% by the end of the pulse. The figure depends on the time step: 11.30, 12.56 and 13.07% at steps of at most 100, 50 and 25 ps, so the bench takes 25 ps. On a trial deck with three extracted cores and the stand-in columns, the first read gave 11.8% and the second of two reads at 20 MHz 4.0% in the same window, so the first read after a long idle is the worst. The cause is the switch-on transient of the steering: the steer nodes of the enabled units rest at the level of the dump switch and the clamp between reads and discharge into the bitline when RPB falls. No change to the circuit has been tried yet, and the row stands in signoff/pending.
+The sign-off ss corner is at 0 C, so no bench read the code currents at slow devices and the hot end of the range. signoff/slowhot.toml now does so at ss, 1.62 V and 100 C (res and cap high), with the window of current_accuracy, on the whole macro with sixteen extracted cores, every bitline held at 0 V, in the first read on PSEL 3 after the operating point (benches/hotread.sp, row current_accuracy_hot). It reads 13.07% against 12%, in the second nanosecond of the pulse. The 1 ns averages from 1 ns after RP rises are +13.07, +6.10, +4.91 and +4.15%, falling to +1.96% by the end of the pulse. The figure depends on the time step: 11.30, 12.56 and 13.07% at steps of at most 100, 50 and 25 ps, so the bench takes 25 ps. On a trial deck with three extracted cores and the stand-in columns, the first read gave 11.8% and the second of two reads at 20 MHz 4.0% in the same window, so the first read after a long idle is the worst. A rerun of the bench at 50 ps steps that saves the nodes of column 0 shows the cause. The steer node of an enabled unit falls from 0.89 to 0.74 V when RPB falls and holds 0.74 V from 1 ns on, and VBP moves by about 1.6 mV. The sel node of each disabled unit (sel6 to sel9 at code 10) floats at 1.40 V before the read. When its bitline switch closes, it discharges into the bitline, quickly down to 0.64 V at 1 ns and then through the switch in subthreshold: 0.59 V at 2 ns and 0.45 V at the end of the pulse. With those nodes parked or kept off the bitline (the changes below), the second nanosecond reads 2.2 to 4.4% instead of 13.07%, so the four nodes add about 0.9 uA there.
+
+Four changes were simulated at ss_hot, on the extracted core with devices added or gates swapped in the netlist, and on the dac bench at tt and sf and on the worst samples of the spread bench, against the CI run of commit 6c110f6. None is kept.
+
+1. An NMOS on DIS from each of sel6 to sel9 to VSS, W=0.42 L=0.15. The row read 4.2% at 50 ps steps, but the enabled thermometer units lost current in the window, because their sel nodes had to charge from 0 V at every read. Code 18 gave 13.9 uA into a bitline at 0 V, and the dac bench's pulse error was 29.3% at tt and 36.2% at sf.
+2. A PMOS on RP from each of sel6 to sel9 to VSS, a copy of the dump switch, drawn beside each bitline switch. DRC, LVS and the colcore row were clean, and the row read 4.32%. On the dac bench the pulse error was 6.36% at tt and 5.87% at sf, and bias_kick 3.81 and 4.09 mV, against 6.14%, 5.87%, 3.79 and 4.06 mV. But code_spread read up to 19.68% at fs (17 of its 40 samples there above 12%), against 9.97% in the CI run. A sel node parked near 0.2 V charges from a bitline held at 0.55 V through its switch in subthreshold.
+3. The code switch moved next to the bitline, with the bitline switch on the steer node. The row read 2.19%, and the dac bench 5.80% at tt and 5.20% at sf. But the spread bench's worst samples read 13.94% (fs, sample 2) and 15.99% (tt, sample 35), against 8.57% and 11.90%, because the enabled units' sel nodes then charge from the bitline at every read.
+4. Each disabled unit's bitline switch kept off, its gate taken from RPB through a pass gate on Tk and TBk and pulled to VDD while Tk is low, as the unit source gates are. The row read 3.59%, the same spread samples 5.95% and 7.00%, and the dac bench 7.20% at tt with bias_kick 3.80 mV. This one works in simulation. It needs four gated RPB lines, or a pass gate and pull-up for each coded unit in the code switch block with its own wire up to the unit's row, so the core would have to be redrawn. That has not been done.
+
+The row stands in signoff/pending with the figure of the design as it is, 13.07%.
