@@ -136,7 +136,7 @@ The worst code error lies in the pulse, not in DC (at most 6.5% in DC over the s
 
 ### Slow devices at 100 C
 
-The sign-off ss corner is at 0 C. signoff/slowhot.toml reads code 10 uA at ss, 1.62 V and 100 C (res and cap high) in the window of current_accuracy, on the whole macro with sixteen extracted cores and every bitline held at 0 V, in the first read on PSEL 3 after the operating point (benches/hotread.sp, row current_accuracy_hot). Its run on the commit that added it read 13.07% against 12% in the second nanosecond of the pulse, falling to +1.96% by its end, in 74 s of wall time. The sel nodes of the disabled units float between reads, and at the start of a read they discharge into the bitline through their switches, in subthreshold from about 0.6 V on, so the extra current reaches past the first nanosecond. The row stands in `signoff/pending`. Four changes fixed it but broke the pulse current of the enabled units, code_spread or bias_kick. The last, a gated bitline switch for each coded unit, needs its four lines routed away from the unit source gates (doc/failures.md).
+The sign-off ss corner is at 0 C. signoff/slowhot.toml reads code 10 uA at ss, 1.62 V and 100 C (res and cap high) in the window of current_accuracy, on the whole macro with sixteen extracted cores and every bitline held at 0 V, in the first read on PSEL 3 after the operating point (benches/hotread.sp, row current_accuracy_hot). In the CI run of commit 6c110f6 it read 13.07% against 12% in the second nanosecond of the pulse, falling to +1.96% by the end of the pulse. The sel nodes of the disabled units float between reads, and at the start of a read they discharge into the bitline through their switches, in subthreshold from about 0.6 V on, so the extra current reaches past the first nanosecond. The row stands in `signoff/pending`. Four changes fixed it but broke the pulse current of the enabled units, code_spread or bias_kick. The last, a gated bitline switch for each coded unit, needs its four lines routed away from the unit source gates (doc/failures.md).
 
 ## Column core layout
 
