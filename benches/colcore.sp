@@ -27,6 +27,11 @@ Xrpdel2 rpid 0 0 vdd vdd rpid2 sky130_fd_sc_hd__buf_2
 Xrp rpid2 0 0 vdd vdd rp sky130_fd_sc_hd__buf_8
 Xrpbor rpi rp 0 0 vdd vdd rpbn sky130_fd_sc_hd__or2_4
 Xrpb rpbn 0 0 vdd vdd rpb sky130_fd_sc_hd__clkinv_16
+Xrpgor rpi rp 0 0 vdd vdd rpgn sky130_fd_sc_hd__or2_4
+Xrpb6 rpgn t1 0 0 vdd vdd rpb6 sky130_fd_sc_hd__nand2_4
+Xrpb7 rpgn t2 0 0 vdd vdd rpb7 sky130_fd_sc_hd__nand2_4
+Xrpb8 rpgn t3 0 0 vdd vdd rpb8 sky130_fd_sc_hd__nand2_4
+Xrpb9 rpgn t4 0 0 vdd vdd rpb9 sky130_fd_sc_hd__nand2_4
 Xdis dis_in 0 0 vdd vdd dis sky130_fd_sc_hd__buf_4
 Xt1 t1_in 0 0 vdd vdd t1 sky130_fd_sc_hd__buf_4
 Xt2 t2_in 0 0 vdd vdd t2 sky130_fd_sc_hd__buf_4
@@ -40,7 +45,7 @@ Xtb4 t4_in 0 0 vdd vdd tb4 sky130_fd_sc_hd__inv_4
 * BIAS AND CORE
 * Every wordline is low, so the cells on F0 to F15 carry no current
 Xbias ibias en enb vbp vbc vcl vbnd vdd 0 nr_bias
-Xcore vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 dis
+Xcore vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 rpb6 rpb7 rpb8 rpb9 dis
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + bl so vdd 0 nr_colcore

@@ -35,6 +35,11 @@ Xrpdel2 rpid 0 0 vdd vdd rpid2 sky130_fd_sc_hd__buf_2
 Xrpbuf rpid2 0 0 vdd vdd rp sky130_fd_sc_hd__buf_8
 Xrpbor rpi rp 0 0 vdd vdd rpbn sky130_fd_sc_hd__or2_4
 Xrpb rpbn 0 0 vdd vdd rpb sky130_fd_sc_hd__clkinv_16
+Xrpgor rpi rp 0 0 vdd vdd rpgn sky130_fd_sc_hd__or2_4
+Xrpb6 rpgn t1 0 0 vdd vdd rpb6 sky130_fd_sc_hd__nand2_4
+Xrpb7 rpgn t2 0 0 vdd vdd rpb7 sky130_fd_sc_hd__nand2_4
+Xrpb8 rpgn t3 0 0 vdd vdd rpb8 sky130_fd_sc_hd__nand2_4
+Xrpb9 rpgn t4 0 0 vdd vdd rpb9 sky130_fd_sc_hd__nand2_4
 
 * RPI LOADS
 * The capture clock inverter and the first wordline delay cell, as in nr_ctrl
@@ -44,7 +49,7 @@ Xrpd1 rpi 0 0 vdd vdd rpd1 sky130_fd_sc_hd__dlygate4sd1_1
 * BIAS AND COLUMN CORE
 * The extracted core with its wordlines and discharge low
 Xbias ibias en enb vbp vbc vcl vbnd vdd 0 nr_bias
-Xcore vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 0
+Xcore vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 rpb6 rpb7 rpb8 rpb9 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + bl so vdd 0 nr_colcore

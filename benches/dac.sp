@@ -35,13 +35,17 @@ Xdctb1 dct1_in 0 0 vdd vdd dctb1 sky130_fd_sc_hd__inv_2
 Xdctb2 dct2_in 0 0 vdd vdd dctb2 sky130_fd_sc_hd__inv_2
 Xdctb3 dct3_in 0 0 vdd vdd dctb3 sky130_fd_sc_hd__inv_2
 Xdctb4 dct4_in 0 0 vdd vdd dctb4 sky130_fd_sc_hd__inv_2
+Xdcrpb6 dcrp_in dct1 0 0 vdd vdd dcrpb6 sky130_fd_sc_hd__nand2_1
+Xdcrpb7 dcrp_in dct2 0 0 vdd vdd dcrpb7 sky130_fd_sc_hd__nand2_1
+Xdcrpb8 dcrp_in dct3 0 0 vdd vdd dcrpb8 sky130_fd_sc_hd__nand2_1
+Xdcrpb9 dcrp_in dct4 0 0 vdd vdd dcrpb9 sky130_fd_sc_hd__nand2_1
 Xdcbias ibiasdc dcen dcenb dcvbp dcvbc dcvcl dcvbnd vdd 0 nr_bias
-Xdccore dcvbp dcvbc dcvcl dcrp dcrpb dct1 dct2 dct3 dct4 dctb1 dctb2 dctb3 dctb4 dcdis
+Xdccore dcvbp dcvbc dcvcl dcrp dcrpb dct1 dct2 dct3 dct4 dctb1 dctb2 dctb3 dctb4 dcrpb6 dcrpb7 dcrpb8 dcrpb9 dcdis
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + dcbl dcso vdd 0 nr_colcore
 Vdc dcbl 0 0
-Xdcdac dcvbp dcvbc dcvcl dcrp dcrpb dct1 dct2 dct3 dct4 dctb1 dctb2 dctb3 dctb4 dcblm vdd 0 nr_dac
+Xdcdac dcvbp dcvbc dcvcl dcrp dcrpb dct1 dct2 dct3 dct4 dctb1 dctb2 dctb3 dctb4 dcrpb6 dcrpb7 dcrpb8 dcrpb9 dcblm vdd 0 nr_dac
 Vdcm dcblm 0 1.1
 
 * READ STIMULUS
@@ -70,7 +74,7 @@ xdp1 psel1_in psel1 vdd 0 nr_drive
 * CONTROL
 * Rows 0 and 1 are whole; rows 2 to 15 never rise and stand in (benches/row_loads.sp)
 xctrl ibias en clk re a0 a1 a2 a3 icode0 icode1 icode2 psel0 psel1
-+ vbp vbc vcl rp rpb dis capclk t1 t2 t3 t4 tb1 tb2 tb3 tb4
++ vbp vbc vcl rp rpb dis capclk t1 t2 t3 t4 tb1 tb2 tb3 tb4 rpb6 rpb7 rpb8 rpb9
 + aq0 aq1 aq2 aq3 an0 an1 an2 an3 wlen vdd 0 nr_ctrlcore
 xrow0 an0 an1 an2 an3 wlen wl0 vdd 0 nr_row
 xrow1 aq0 an1 an2 an3 wlen wl1 vdd 0 nr_row
@@ -81,22 +85,22 @@ xidle aq0 aq1 aq2 aq3 an0 an1 an2 an3 wlen
 * Columns 0 to 2 are extracted cores. The other thirteen stand in as one lump of their
 * devices and extracted wiring (benches/column_loads.sp), since they are alike. Row 0 is
 * read onto unprogrammed cells, so every open bitline rises as in a word of ones.
-Xcol0 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 dis
+Xcol0 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 rpb6 rpb7 rpb8 rpb9 dis
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0
 + bl0 so0 vdd 0 nr_colcore
 xcell0 f0 0 nr_cell r=1G
-Xcol1 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 dis
+Xcol1 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 rpb6 rpb7 rpb8 rpb9 dis
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + f1 f1 f1 f1 f1 f1 f1 f1 f1 f1 f1 f1 f1 f1 f1 f1
 + bl1 so1 vdd 0 nr_colcore
 xcell1 f1 0 nr_cell r=1G
-Xcol2 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 dis
+Xcol2 vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 rpb6 rpb7 rpb8 rpb9 dis
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + f2 f2 f2 f2 f2 f2 f2 f2 f2 f2 f2 f2 f2 f2 f2 f2
 + bl2 so2 vdd 0 nr_colcore
 xcell2 f2 0 nr_cell r=1G
-xloads vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 dis capclk
+xloads vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 rpb6 rpb7 rpb8 rpb9 dis capclk
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + fload vdd 0 nr_colload cols=13
 xcellload fload 0 nr_cell r=1G

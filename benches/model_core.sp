@@ -52,6 +52,11 @@ Xrpdel2 rpid 0 0 vdd vdd rpid2 sky130_fd_sc_hd__buf_2
 Xrpbuf rpid2 0 0 vdd vdd rp sky130_fd_sc_hd__buf_8
 Xrpbor rpi rp 0 0 vdd vdd rpbn sky130_fd_sc_hd__or2_4
 Xrpb rpbn 0 0 vdd vdd rpb sky130_fd_sc_hd__clkinv_16
+Xrpgor rpi rp 0 0 vdd vdd rpgn sky130_fd_sc_hd__or2_4
+Xrpb6 rpgn t1 0 0 vdd vdd rpb6 sky130_fd_sc_hd__nand2_4
+Xrpb7 rpgn t2 0 0 vdd vdd rpb7 sky130_fd_sc_hd__nand2_4
+Xrpb8 rpgn t3 0 0 vdd vdd rpb8 sky130_fd_sc_hd__nand2_4
+Xrpb9 rpgn t4 0 0 vdd vdd rpb9 sky130_fd_sc_hd__nand2_4
 Xcapclk rpi 0 0 vdd vdd capclk sky130_fd_sc_hd__clkinv_4
 Xdisn rp0 rpd3 0 0 vdd vdd disn sky130_fd_sc_hd__nor2_1
 Xdis disn 0 0 vdd vdd dis sky130_fd_sc_hd__buf_4
@@ -63,17 +68,17 @@ Xdis disn 0 0 vdd vdd dis sky130_fd_sc_hd__buf_4
 * its second the step after a 1. The zero core reads a programmed cell on row 1 and then an
 * unprogrammed cell on row 0, and its second ramp gives the step after a 0.
 Xbias ibias en enb vbp vbc vcl vbnd vdd 0 nr_bias
-Xheld vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 dis
+Xheld vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 rpb6 rpb7 rpb8 rpb9 dis
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + bl_held so_held vdd 0 nr_colcore
 Vheld bl_held 0 0.3
-Xopen vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 dis
+Xopen vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 rpb6 rpb7 rpb8 rpb9 dis
 + wl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + f_open 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + bl_open so_open vdd 0 nr_colcore
 Xcell f_open 0 nr_cell r=1G
-Xzero vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 dis
+Xzero vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 rpb6 rpb7 rpb8 rpb9 dis
 + wlz0 wlz1 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + f_zero0 f_zero1 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + bl_zero so_zero vdd 0 nr_colcore
@@ -92,7 +97,7 @@ Xflop_open capclk so_open 0 0 vdd vdd q_open sky130_fd_sc_hd__dfxtp_1
 * OTHER COLUMNS
 * The stand-in loads the shared lines with the other thirteen columns, as in the macro
 * benches, so RP and RPB have the macro's edges. Its select sources are grounded.
-Xloads vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 dis capclk
+Xloads vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 rpb6 rpb7 rpb8 rpb9 dis capclk
 + wl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 vdd 0 nr_colload cols=13
 

@@ -28,13 +28,13 @@ Xdp1 psel1_in psel1 vdd 0 nr_drive
 * The macro's own control at code 10 uA, reading row 0, so RP has the gates and the
 * wordline-ready replica of the macro
 Xctrl ibias en clk re 0 0 0 0 0 0 0 psel0 psel1
-+ vbp vbc vcl rp rpb dis capclk t1 t2 t3 t4 tb1 tb2 tb3 tb4
++ vbp vbc vcl rp rpb dis capclk t1 t2 t3 t4 tb1 tb2 tb3 tb4 rpb6 rpb7 rpb8 rpb9
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + vdd 0 nr_ctrl
 
 * COLUMNS
 * The stand-in carries all sixteen columns, with every select source grounded
-Xcolumns vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 dis capclk
+Xcolumns vbp vbc vcl rp rpb t1 t2 t3 t4 tb1 tb2 tb3 tb4 rpb6 rpb7 rpb8 rpb9 dis capclk
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + 0 vdd 0 nr_colload cols=16
 

@@ -23,23 +23,23 @@ Vbl16 bl16 0 pwl(0 0 1n 0 {1n + vdd / slope16} {vdd})
 Vbl18 bl18 0 pwl(0 0 1n 0 {1n + vdd / slope18} {vdd})
 
 * SENSE STAGES
-Xcore10 vbp vbc vcl rp rpb 0 0 0 0 tb tb tb tb dis
+Xcore10 vbp vbc vcl rp rpb 0 0 0 0 tb tb tb tb rpb rpb rpb rpb dis
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + bl10 so10 vdd 0 nr_colcore
-Xcore12 vbp vbc vcl rp rpb 0 0 0 0 tb tb tb tb dis
+Xcore12 vbp vbc vcl rp rpb 0 0 0 0 tb tb tb tb rpb rpb rpb rpb dis
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + bl12 so12 vdd 0 nr_colcore
-Xcore14 vbp vbc vcl rp rpb 0 0 0 0 tb tb tb tb dis
+Xcore14 vbp vbc vcl rp rpb 0 0 0 0 tb tb tb tb rpb rpb rpb rpb dis
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + bl14 so14 vdd 0 nr_colcore
-Xcore16 vbp vbc vcl rp rpb 0 0 0 0 tb tb tb tb dis
+Xcore16 vbp vbc vcl rp rpb 0 0 0 0 tb tb tb tb rpb rpb rpb rpb dis
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + bl16 so16 vdd 0 nr_colcore
-Xcore18 vbp vbc vcl rp rpb 0 0 0 0 tb tb tb tb dis
+Xcore18 vbp vbc vcl rp rpb 0 0 0 0 tb tb tb tb rpb rpb rpb rpb dis
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + bl18 so18 vdd 0 nr_colcore

@@ -9,7 +9,7 @@ Vrp rp 0 0
 Vrpb rpb 0 {vdd}
 Vdis dis 0 0
 Vtb tb 0 {vdd}
-Xcore vbp vbc vcl rp rpb 0 0 0 0 tb tb tb tb dis
+Xcore vbp vbc vcl rp rpb 0 0 0 0 tb tb tb tb rpb rpb rpb rpb dis
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + bl so vdd 0 nr_colcore

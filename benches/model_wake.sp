@@ -26,7 +26,7 @@ Xrpb en 0 0 vdd vdd rpb sky130_fd_sc_hd__clkinv_16
 * The stand-in carries all sixteen columns. Row 0 is selected and its select sources sit
 * on a source at 0 V, so every bitline is held low as by a programmed cell.
 Xbias ibias en enb vbp vbc vcl vbnd vdd 0 nr_bias
-Xcolumns vbp vbc vcl rp rpb t t t t tb tb tb tb 0 0
+Xcolumns vbp vbc vcl rp rpb t t t t tb tb tb tb rpb rpb rpb rpb 0 0
 + vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + f vdd 0 nr_colload cols=16
 Vcells f 0 0

@@ -23,70 +23,70 @@ Xstrip sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off
 * LOAD
 * Sixteen cores abutted to the strip carry each wordline through their select gates and its
 * metal3 track. Every other pin is held at its idle level between reads: VBP, VBC and VCL
-* parked at VDD as nr_bias parks them, RP and T1 to T4 low, RPB and TB1 to TB4 high, DIS
+* parked at VDD as nr_bias parks them, RP and T1 to T4 low, RPB, TB1 to TB4 and RPB6 to RPB9 high, DIS
 * high so each bitline is held at ground, and every F pin at ground, as behind a programmed
 * cell, so each select device sees the most gate capacitance.
-Xcore0 vdd vdd vdd 0 vdd 0 0 0 0 vdd vdd vdd vdd vdd
+Xcore0 vdd vdd vdd 0 vdd 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + bl0 so0 vdd 0 nr_colcore
-Xcore1 vdd vdd vdd 0 vdd 0 0 0 0 vdd vdd vdd vdd vdd
+Xcore1 vdd vdd vdd 0 vdd 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + bl1 so1 vdd 0 nr_colcore
-Xcore2 vdd vdd vdd 0 vdd 0 0 0 0 vdd vdd vdd vdd vdd
+Xcore2 vdd vdd vdd 0 vdd 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + bl2 so2 vdd 0 nr_colcore
-Xcore3 vdd vdd vdd 0 vdd 0 0 0 0 vdd vdd vdd vdd vdd
+Xcore3 vdd vdd vdd 0 vdd 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + bl3 so3 vdd 0 nr_colcore
-Xcore4 vdd vdd vdd 0 vdd 0 0 0 0 vdd vdd vdd vdd vdd
+Xcore4 vdd vdd vdd 0 vdd 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + bl4 so4 vdd 0 nr_colcore
-Xcore5 vdd vdd vdd 0 vdd 0 0 0 0 vdd vdd vdd vdd vdd
+Xcore5 vdd vdd vdd 0 vdd 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + bl5 so5 vdd 0 nr_colcore
-Xcore6 vdd vdd vdd 0 vdd 0 0 0 0 vdd vdd vdd vdd vdd
+Xcore6 vdd vdd vdd 0 vdd 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + bl6 so6 vdd 0 nr_colcore
-Xcore7 vdd vdd vdd 0 vdd 0 0 0 0 vdd vdd vdd vdd vdd
+Xcore7 vdd vdd vdd 0 vdd 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + bl7 so7 vdd 0 nr_colcore
-Xcore8 vdd vdd vdd 0 vdd 0 0 0 0 vdd vdd vdd vdd vdd
+Xcore8 vdd vdd vdd 0 vdd 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + bl8 so8 vdd 0 nr_colcore
-Xcore9 vdd vdd vdd 0 vdd 0 0 0 0 vdd vdd vdd vdd vdd
+Xcore9 vdd vdd vdd 0 vdd 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + bl9 so9 vdd 0 nr_colcore
-Xcore10 vdd vdd vdd 0 vdd 0 0 0 0 vdd vdd vdd vdd vdd
+Xcore10 vdd vdd vdd 0 vdd 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + bl10 so10 vdd 0 nr_colcore
-Xcore11 vdd vdd vdd 0 vdd 0 0 0 0 vdd vdd vdd vdd vdd
+Xcore11 vdd vdd vdd 0 vdd 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + bl11 so11 vdd 0 nr_colcore
-Xcore12 vdd vdd vdd 0 vdd 0 0 0 0 vdd vdd vdd vdd vdd
+Xcore12 vdd vdd vdd 0 vdd 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + bl12 so12 vdd 0 nr_colcore
-Xcore13 vdd vdd vdd 0 vdd 0 0 0 0 vdd vdd vdd vdd vdd
+Xcore13 vdd vdd vdd 0 vdd 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + bl13 so13 vdd 0 nr_colcore
-Xcore14 vdd vdd vdd 0 vdd 0 0 0 0 vdd vdd vdd vdd vdd
+Xcore14 vdd vdd vdd 0 vdd 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + bl14 so14 vdd 0 nr_colcore
-Xcore15 vdd vdd vdd 0 vdd 0 0 0 0 vdd vdd vdd vdd vdd
+Xcore15 vdd vdd vdd 0 vdd 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + bl15 so15 vdd 0 nr_colcore

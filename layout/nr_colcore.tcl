@@ -46,9 +46,13 @@ set unit_order {D 1 6 2 7 3 8 4 9 5 D}
 set x_vbc 0.4
 set x_vdd 2.2
 set x_vss2 3.5
-set x_vbp 6.6
-set x_gate {7.2 7.8 8.4 9.0}   ;# unit gates 6 to 9
-set x_rpb 10.0
+set x_vbp 6.15
+set x_gate {6.6 7.05 7.5 7.95}   ;# unit gates 6 to 9
+# Gated RPB lines of units 6 to 9, 0.14 um wide, between the unit gates and RPB. Over the
+# switches they would couple into the sel and steer nodes of the coded units they pass, and
+# next to a source gate into VBP, so RPB9, the shortest, takes the track nearest the sources.
+set x_rpbk {9.6 9.25 8.9 8.55}
+set x_rpb 10.05
 set x_bl 12.6
 set x_vdd2 15.0
 set x_vss 16.2
@@ -68,7 +72,7 @@ load nr_colcore
 
 source [file join [file dirname [info script]] lib draw.tcl]
 
-set ports {VBP VBC VCL RP RPB T1 T2 T3 T4 TB1 TB2 TB3 TB4 DIS
+set ports {VBP VBC VCL RP RPB T1 T2 T3 T4 TB1 TB2 TB3 TB4 RPB6 RPB7 RPB8 RPB9 DIS
     WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
     F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 BL SO VDD VSS}
 proc crossing {name y} {
@@ -315,8 +319,17 @@ foreach unit $unit_order {
         via1 $x_vss [expr {$ysw - [strip $dp_l]}]
         via1 $x_vss [expr {$ycl + [strip $cl_l]}]
         set pad [expr {$x_sw - [padx pfet $sw_w]}]
-        rect m1 [expr {$x_rpb - 0.18}] [expr {$y_rpb - 0.13}] [expr {$pad + 0.115}] [expr {$y_rpb + 0.13}]
-        via1 $x_rpb $y_rpb
+        if {$unit <= 5} {
+            rect m1 [expr {$x_rpb - 0.18}] [expr {$y_rpb - 0.13}] [expr {$pad + 0.115}] [expr {$y_rpb + 0.13}]
+            via1 $x_rpb $y_rpb
+        } else {
+            # A coded unit's bitline switch takes its own gated RPB line, which comes down
+            # from the top crossings.
+            set x_line [lindex $x_rpbk [expr {$unit - 6}]]
+            rect m1 [expr {$x_line - 0.18}] [expr {$y_rpb - 0.13}] [expr {$pad + 0.115}] [expr {$y_rpb + 0.13}]
+            via1 $x_line $y_rpb
+            set rpb_y($unit) $y_rpb
+        }
         set pad [expr {$x_dp - [padx pfet $dp_w]}]
         rect m1 [expr {$x_rp - 0.18}] [expr {$ysw - 0.13}] [expr {$pad + 0.115}] [expr {$ysw + 0.13}]
         via1 $x_rp $ysw
@@ -344,7 +357,8 @@ rect nwell 0 [expr {$code_top + [halfdiff $cn_l] + 0.4}] 7.2 [expr {$dac_top + 0
 # BIAS AND CONTROL CROSSINGS
 # RP lies between two VDD lines, so its edges reach neither VCL nor RPB
 set y_bus [expr {$dac_top + 0.8}]
-foreach {name x} [list VBP $x_vbp VBC $x_vbc VCL $x_vcl shield $x_vdd RP $x_rp shield $x_vdd RPB $x_rpb] {
+foreach {name x} [list VBP $x_vbp VBC $x_vbc VCL $x_vcl shield $x_vdd RP $x_rp shield $x_vdd RPB $x_rpb \
+        RPB6 [lindex $x_rpbk 0] RPB7 [lindex $x_rpbk 1] RPB8 [lindex $x_rpbk 2] RPB9 [lindex $x_rpbk 3]] {
     via2 $x $y_bus
     if {$name eq "shield"} {
         rect m3 0 [expr {$y_bus - 0.2}] $width [expr {$y_bus + 0.2}]
@@ -384,6 +398,11 @@ trunk $x_vbc [expr {[lindex $rows($first) 1] - 0.2}] [expr {$busy(VBC) + 0.2}]
 trunk $x_vcl [expr {[lindex $rows($first) 3] - 0.2}] [expr {$busy(VCL) + 0.2}]
 trunk $x_rp [expr {[lindex $rows($first) 2] - 0.2}] [expr {$busy(RP) + 0.2}]
 trunk $x_rpb [expr {[lindex $rows($first) 2] - 0.2}] [expr {$busy(RPB) + 0.2}]
+for {set k 1} {$k <= 4} {incr k} {
+    set u [expr {$k + 5}]
+    set x [lindex $x_rpbk [expr {$k - 1}]]
+    rect m2 [expr {$x - 0.07}] [expr {$rpb_y($u) - 0.13}] [expr {$x + 0.07}] [expr {$busy(RPB$u) + 0.14}]
+}
 
 # WRITE
 select top cell

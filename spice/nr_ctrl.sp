@@ -1,12 +1,12 @@
 * nr_ctrl: clock gate, input registers, decoders, bias, pulse and line drivers
 .subckt nr_ctrl IBIAS EN CLK RE A0 A1 A2 A3 ICODE0 ICODE1 ICODE2 PSEL0 PSEL1
-+ VBP VBC VCL RP RPB DIS CAPCLK T1 T2 T3 T4 TB1 TB2 TB3 TB4
++ VBP VBC VCL RP RPB DIS CAPCLK T1 T2 T3 T4 TB1 TB2 TB3 TB4 RPB6 RPB7 RPB8 RPB9
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + VDD VSS
 
 * TIMING AND BIAS
 xcore IBIAS EN CLK RE A0 A1 A2 A3 ICODE0 ICODE1 ICODE2 PSEL0 PSEL1
-+ VBP VBC VCL RP RPB DIS CAPCLK T1 T2 T3 T4 TB1 TB2 TB3 TB4
++ VBP VBC VCL RP RPB DIS CAPCLK T1 T2 T3 T4 TB1 TB2 TB3 TB4 RPB6 RPB7 RPB8 RPB9
 + AQ0 AQ1 AQ2 AQ3 AN0 AN1 AN2 AN3 WLEN VDD VSS nr_ctrlcore
 
 * ROWS
@@ -36,7 +36,7 @@ xdrv SEL WLEN WL VDD VSS nr_wldrv
 
 * nr_ctrlcore: clock gate, input registers, bias, pulse, line drivers and code decoder
 .subckt nr_ctrlcore IBIAS EN CLK RE A0 A1 A2 A3 ICODE0 ICODE1 ICODE2 PSEL0 PSEL1
-+ VBP VBC VCL RP RPB DIS CAPCLK T1 T2 T3 T4 TB1 TB2 TB3 TB4
++ VBP VBC VCL RP RPB DIS CAPCLK T1 T2 T3 T4 TB1 TB2 TB3 TB4 RPB6 RPB7 RPB8 RPB9
 + AQ0 AQ1 AQ2 AQ3 AN0 AN1 AN2 AN3 WLEN VDD VSS
 
 * CLOCK GATE
@@ -103,6 +103,17 @@ xrpbor RPI RP VSS VSS VDD VDD RPBN sky130_fd_sc_hd__or2_4
 xrpb RPBN VSS VSS VDD VDD RPB sky130_fd_sc_hd__clkinv_16
 xcapclk RPI VSS VSS VDD VDD CAPCLK sky130_fd_sc_hd__clkinv_4
 
+* GATED BITLINE SWITCHES
+* The bitline switch of coded unit k+5 follows RPB while Tk is high and stays open while
+* it is low, so a disabled unit's sel node never meets the bitline. Each line carries
+* sixteen switch gates, a sixth of RPB's load. The NANDs have their own OR, since on
+* RPBN they would delay RPB past the rise of RP.
+xrpgor RPI RP VSS VSS VDD VDD RPGN sky130_fd_sc_hd__or2_4
+xrpb6 RPGN T1 VSS VSS VDD VDD RPB6 sky130_fd_sc_hd__nand2_4
+xrpb7 RPGN T2 VSS VSS VDD VDD RPB7 sky130_fd_sc_hd__nand2_4
+xrpb8 RPGN T3 VSS VSS VDD VDD RPB8 sky130_fd_sc_hd__nand2_4
+xrpb9 RPGN T4 VSS VSS VDD VDD RPB9 sky130_fd_sc_hd__nand2_4
+
 * DISCHARGE
 * DIS falls as RP0 rises and rises three delay cells after RP falls, well behind the
 * capture edge, because the capture clock is slowed by its 16 flops
@@ -126,6 +137,10 @@ xt4 TB4 VSS VSS VDD VDD T4 sky130_fd_sc_hd__inv_2
 * column 0, so the wordlines carry no wiring outside the cores.
 cwire_rp RP VSS 6f
 cwire_rpb RPB VSS 6f
+cwire_rpb6 RPB6 VSS 6f
+cwire_rpb7 RPB7 VSS 6f
+cwire_rpb8 RPB8 VSS 6f
+cwire_rpb9 RPB9 VSS 6f
 cwire_dis DIS VSS 6f
 cwire_capclk CAPCLK VSS 50f
 cwire_t1 T1 VSS 6f

@@ -2,8 +2,8 @@ import re
 import sys
 from collections import defaultdict
 
-LINES = ["BL", "SO", "VBP", "VBC", "VCL", "RP", "RPB", "DIS", "T1", "T2", "T3", "T4",
-         "TB1", "TB2", "TB3", "TB4", "VDD", "VSS"] + [f"WL{r}" for r in range(16)]
+LINES = ["BL", "SO", "VBP", "VBC", "VCL", "RP", "RPB", "RPB6", "RPB7", "RPB8", "RPB9", "DIS",
+         "T1", "T2", "T3", "T4", "TB1", "TB2", "TB3", "TB4", "VDD", "VSS"] + [f"WL{r}" for r in range(16)]
 UNITS = {"k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 

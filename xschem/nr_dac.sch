@@ -472,16 +472,16 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1520 -1760 0 0 {name=l240 lab=BL}
-C {devices/lab_pin.sym} 1480 -1790 0 0 {name=l241 lab=RPB}
+C {devices/lab_pin.sym} 1480 -1790 0 0 {name=l241 lab=RPB6}
 C {devices/lab_pin.sym} 1520 -1820 0 0 {name=l242 lab=sel6}
 C {devices/lab_pin.sym} 1520 -1790 0 0 {name=l243 lab=VDD}
-T {Bitline switch of a coded unit, after its code switch} 1440 -1745 0 0 0.2 0.2 {}
+T {Bitline switch of a coded unit, after its code switch, on its own gated RPB} 1440 -1745 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -1970 0 0 {name=M61 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1520 -1940 0 0 {name=l244 lab=BL}
-C {devices/lab_pin.sym} 1480 -1970 0 0 {name=l245 lab=RPB}
+C {devices/lab_pin.sym} 1480 -1970 0 0 {name=l245 lab=RPB7}
 C {devices/lab_pin.sym} 1520 -2000 0 0 {name=l246 lab=sel7}
 C {devices/lab_pin.sym} 1520 -1970 0 0 {name=l247 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -2150 0 0 {name=M62 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
@@ -489,7 +489,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1520 -2120 0 0 {name=l248 lab=BL}
-C {devices/lab_pin.sym} 1480 -2150 0 0 {name=l249 lab=RPB}
+C {devices/lab_pin.sym} 1480 -2150 0 0 {name=l249 lab=RPB8}
 C {devices/lab_pin.sym} 1520 -2180 0 0 {name=l250 lab=sel8}
 C {devices/lab_pin.sym} 1520 -2150 0 0 {name=l251 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -2330 0 0 {name=M63 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
@@ -497,7 +497,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1520 -2300 0 0 {name=l252 lab=BL}
-C {devices/lab_pin.sym} 1480 -2330 0 0 {name=l253 lab=RPB}
+C {devices/lab_pin.sym} 1480 -2330 0 0 {name=l253 lab=RPB9}
 C {devices/lab_pin.sym} 1520 -2360 0 0 {name=l254 lab=sel9}
 C {devices/lab_pin.sym} 1520 -2330 0 0 {name=l255 lab=VDD}
 C {devices/ipin.sym} 50 -3000 0 0 {name=p1 lab=VBP}
@@ -513,6 +513,10 @@ C {devices/ipin.sym} 50 -2820 0 0 {name=p10 lab=TB1}
 C {devices/ipin.sym} 50 -2800 0 0 {name=p11 lab=TB2}
 C {devices/ipin.sym} 50 -2780 0 0 {name=p12 lab=TB3}
 C {devices/ipin.sym} 50 -2760 0 0 {name=p13 lab=TB4}
+C {devices/ipin.sym} 250 -2820 0 0 {name=p17 lab=RPB6}
+C {devices/ipin.sym} 250 -2800 0 0 {name=p18 lab=RPB7}
+C {devices/ipin.sym} 250 -2780 0 0 {name=p19 lab=RPB8}
+C {devices/ipin.sym} 250 -2760 0 0 {name=p20 lab=RPB9}
 C {devices/opin.sym} 50 -2740 0 0 {name=p14 lab=BL}
 C {devices/iopin.sym} 50 -2720 0 0 {name=p15 lab=VDD}
 C {devices/iopin.sym} 50 -2700 0 0 {name=p16 lab=VSS}
