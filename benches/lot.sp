@@ -36,9 +36,10 @@ xreplica ramp so_replica vdd 0 nr_sense
 set num_threads=1
 option klu
 option method=gear
-* Bypassing unchanged devices and a relative tolerance of 2e-3 moved no figure by more
-* than 0.5% against 0.1 ns steps
-option bypass=1 reltol=2e-3
+* Bypassing unchanged devices, with a relative tolerance of 2e-3, moved no figure by more
+* than 0.5% against 0.1 ns steps. At that tolerance a capture flop kept its old 1 across
+* its clock edge in one mismatch sample at sf, so the tolerance is ngspice's default.
+option bypass=1 reltol=1e-3
 save v(vdd) v(clk) v(q0) v(xmacro.capclk) v(xmacro.xcol0.bl) v(ramp) v(so_replica)
 tran 0.2n 165n
 

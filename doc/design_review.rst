@@ -359,5 +359,5 @@ Findings of later runs
      - ss, 1.62 V, 100 C, code 10. Disabled units' sel nodes leak into a bitline
        at 0 V, 13.07% in the second nanosecond.
      - Misses a crossing
-     - None yet. Keeping their bitline switches off is the next step.
+     - Disabled units' bitline switches stay open, on gated RPB lines.
      - row ``current_accuracy_hot``

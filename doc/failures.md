@@ -269,11 +269,17 @@ The model now keeps what each column read last, and takes the step and the capac
 
 The sign-off ss corner is at 0 C, so no bench read the code currents at slow devices and the hot end of the range. signoff/slowhot.toml now does so at ss, 1.62 V and 100 C (res and cap high), with the window of current_accuracy, on the whole macro with sixteen extracted cores, every bitline held at 0 V, in the first read on PSEL 3 after the operating point (benches/hotread.sp, row current_accuracy_hot). It reads 13.07% against 12%, in the second nanosecond of the pulse. The 1 ns averages from 1 ns after RP rises are +13.07, +6.10, +4.91 and +4.15%, falling to +1.96% by the end of the pulse. The figure depends on the time step: 11.30, 12.56 and 13.07% at steps of at most 100, 50 and 25 ps, so the bench takes 25 ps. On a trial deck with three extracted cores and the stand-in columns, the first read gave 11.8% and the second of two reads at 20 MHz 4.0% in the same window, so the first read after a long idle is the worst. A rerun of the bench at 50 ps steps that saves the nodes of column 0 shows the cause. The steer node of an enabled unit falls from 0.89 to 0.74 V when RPB falls and holds 0.74 V from 1 ns on, and VBP moves by about 1.6 mV. The sel node of each disabled unit (sel6 to sel9 at code 10) floats at 1.40 V before the read. When its bitline switch closes, it discharges into the bitline, quickly down to 0.64 V at 1 ns and then through the switch in subthreshold: 0.59 V at 2 ns and 0.45 V at the end of the pulse. With those nodes parked or kept off the bitline (the changes below), the second nanosecond reads 2.2 to 4.4% instead of 13.07%, so the four nodes add about 0.9 uA there.
 
-Four changes were simulated at ss_hot, on the extracted core with devices added or gates swapped in the netlist, and on the dac bench at tt and sf and the spread bench, against the CI run of commit 6c110f6. Two of them were also drawn. None is kept.
+The first four changes below were simulated at ss_hot, on the extracted core with devices added or gates swapped in the netlist, and on the dac bench at tt and sf and the spread bench, against the CI run of commit 6c110f6. Two of them were also drawn. None of the four is kept. The fifth, the fourth with its lines drawn elsewhere, is the design now.
 
 1. An NMOS on DIS from each of sel6 to sel9 to VSS, W=0.42 L=0.15. The row read 4.2% at 50 ps steps, but the enabled thermometer units lost current in the window, because their sel nodes had to charge from 0 V at every read. Code 18 gave 13.9 uA into a bitline at 0 V, and the dac bench's pulse error was 29.3% at tt and 36.2% at sf.
 2. A PMOS on RP from each of sel6 to sel9 to VSS, a copy of the dump switch, drawn beside each bitline switch. DRC, LVS and the colcore row were clean, and the row read 4.32%. On the dac bench the pulse error was 6.36% at tt and 5.87% at sf, and bias_kick 3.81 and 4.09 mV, against 6.14%, 5.87%, 3.79 and 4.06 mV. But code_spread read up to 19.68% at fs (17 of its 40 samples there above 12%), against 9.97% in the CI run. A sel node parked near 0.2 V charges from a bitline held at 0.55 V through its switch in subthreshold.
 3. The code switch moved next to the bitline, with the bitline switch on the steer node. The row read 2.19%, and the dac bench 5.80% at tt and 5.20% at sf. But the spread bench's worst samples read 13.94% (fs, sample 2) and 15.99% (tt, sample 35), against 8.57% and 11.90%, because the enabled units' sel nodes then charge from the bitline at every read.
 4. Each disabled unit's bitline switch kept off. Simulated first with a pass gate on Tk and TBk and a pull-up on Tk for each switch gate in the netlist, as the unit source gates have them, the row read 3.59%, the same spread samples 5.95% and 7.00%, and the dac bench 7.20% at tt with bias_kick 3.80 mV. It was then drawn as four gated lines, RPB6 to RPB9, each a NAND of RPBN and Tk in nr_ctrl, crossing the core on metal3 at its unit's bitline switch. DRC, LVS and the colcore row were clean, the row read 3.56%, model_access 8.54% at fs, and a 1 read right after a 0 took as long as the first read after wake-up (4.56 ns at fs, 4.04 ns at tt). But bias_kick read 8.09 mV at sf, current_accuracy 11.54% at tt and code_spread 15.17% at tt, with 5 of its 80 samples above 12%. Each line crosses the source poly of the fixed unit below it: the extraction puts 0.30 to 0.33 fF from each line to VBP in every column, and 0.13 to 0.19 fF to the unit gates, against 0.28 fF from RPB. The lines fall with RPB, and on the spread bench's worst sample VBP fell by 8 mV as RP rose and stayed there through the pulse. On the spread bench the lines switched within 15 ps of RPB, so their timing is not the cause. A gated switch whose lines keep away from the source gates, or gating inside the core from the RPB trunk, is the next step.
 
-The row stands in signoff/pending with the figure of the design as it is, 13.07%.
+5. The gated lines of 4, routed clear of the unit sources and of the coded units' switches (commit 559b86a). The NANDs take the OR of RPI and RP from their own or2_4: hung on RPBN, their four inputs made RPB fall 30 ps after RP rose, where it had fallen 29 ps before, on a copy of the spread deck at fs. The lines cross the core at the top, above RPB. They first came down on metal2 over the switches, between RPB and BL, where each added 0.06 to 0.17 fF to the sel and steer nodes of every coded unit it passed or fed. At fs, with the bitline held at 0.55 V, code 18 then lay 8.3 points below its late-pulse level in the second nanosecond, as a mean over the 40 samples, against 3.8 on the core of commit c2c4033, and code_spread read 13.76% at fs. With those couplings moved to VSS in a copy of the deck without mismatch, the second nanosecond came within 0.1 uA of the earlier core's. The lines now come down on 0.14 um metal2 between the unit gates and RPB, which moved left to make room, so a coded unit's sel node sees 0.09 fF of switching lines, as before. The track nearest the unit sources puts 0.30 fF on VBP through the source gate beside it, so RPB9, the shortest line, takes it; the others put 0.04 to 0.05 fF on VBP. DRC and LVS are clean. A new instance in the spread deck changes every sample's mismatch draw, so the spread runs were compared by their means over the samples, not sample by sample. Runs of the benches on the commit, one corner each, gave current_accuracy_hot 4.68% (+5.1% in the second nanosecond and +0.2 to +0.3% from the third on), the dac bench 5.86% at tt and 4.84% at sf with bias_kick 3.59 and 3.86 mV, code_spread 9.01% at tt and 10.91% at fs, and model_access 9.32% and model_after_zero 8.71% at fs.
+
+## Two bench figures moved by the mismatch draws and the step
+
+The CI run of commit 559b86a failed on two rows that its circuit change does not explain. lot_mismatch read one wrong bit, at sf sample 36. There the capture flop of column 0 kept the 1 of the read before while SO stayed low through the whole pulse, the slip of "Capture flop lost its state in one time step". A new instance in a deck changes every sample's mismatch draw, so this draw is new. The same deck at a relative tolerance of 1e-3, ngspice's default, in place of 2e-3, read the bit right, and so did all 205 runs of the lot bench. It takes about a quarter more CPU time (511 against 412 CPU s for the 41 runs at sf, run one after the other).
+
+pattern_pulse read 2.16% at ff against 2%. On a copy of the rows run of the array deck at ff, the two pulse widths were 9.381 and 9.182 ns at steps of at most 0.2 ns, 9.427 and 9.362 ns at 0.1 ns, 9.371 and 9.351 ns at 0.05 ns, and 9.358 and 9.347 ns at 0.025 ns, so the row had measured the step. The rows run now takes steps of at most 0.05 ns and ends at 90 ns, 9 ns after the second pulse falls at ss. At 120 ns it took 11989 time points at ff, beyond array_points' 11500.
