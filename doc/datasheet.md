@@ -34,7 +34,7 @@ The code current is held against the bias current that the system sinks from IBI
 
 The macro works like a synchronous memory with one cycle of latency. A and RE are registered on a rising edge of CLK. The read pulse RP rises once the wordline is up, about 1.2 to 2.5 ns after the edge, and lasts the width of the PSEL setting. Each bitline charges during the pulse, the capture flops take the sense outputs as the pulse falls, and DIS then clears the bitlines before the wordline falls. Q is valid before the next rising edge of CLK.
 
-A 1 read right after a 0 in the same column is slower, because the sel nodes of the disabled units keep the bitline level of that column's last read. In runs of the model bench on commit 8762ae9, at code 10 uA on PSEL 3 with unprogrammed cells, such a read took 4.24 ns at tt and 5.14 ns at fs, against 3.01 and 4.08 ns for the first read after wake-up.
+A 1 read right after a 0 in the same column takes about as long as the first read after wake-up, because the bitline switch of each disabled unit stays open and no node of a disabled unit meets the bitline. In the CI run of commit 6a79a06, at code 10 uA on PSEL 3 with unprogrammed cells, such a read took 4.03 ns at tt and 4.55 ns at fs, against 4.00 and 4.55 ns for the first read after wake-up.
 
 | Event | Figure | Row |
 |---|---|---|
@@ -61,55 +61,57 @@ Each setting is paired with the codes whose access time it covers by at least 1.
 Every row of the specification and of the project's own configuration, with the view that it is simulated on. "extraction" means the drawn column core as Magic extracts it, capacitance only and from one corner, so the extracted wiring is the same at every corner; the control, bias and pulse generator are schematics. "Stand-in columns and idle rows" means that columns 1 to 15 and the decoders and driver input stages of rows 2 to 15 are lumps of their own kit devices (doc/standin.md). "model" means the real-valued model of model/nouread_model.sv.
 
 <!-- figures: begin -->
-Written by tools/figures.py from the values of the CI run of commit 6c110f6. Min and max are taken over every corner and mismatch sample that the row runs; typ is the value at tt, or the median of the tt samples.
+Written by tools/figures.py from the values of the CI run of commit 6a79a06. Min and max are taken over every corner and mismatch sample that the row runs; typ is the value at tt, or the median of the tt samples.
 
 | Row | Figure | Limit | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|---|
 | read_tt | checkerboard and inverse, 16 words each, 20 MHz, code 14 uA, wrong bits of 512 | at most 0 | 0 | 0 | 0 | bits | extraction, 16 cores, array bench |
 | read_pattern | checkerboard and inverse, 16 words each, 20 MHz, code 14 uA, wrong bits of 512 | at most 0 | 0 | 0 | 0 | bits | extraction, 16 cores, array bench |
-| read_power | average supply power over the reads of read_pattern | at most 0.7 | 0.4653 | 0.5434 | 0.6492 | mW | extraction, 16 cores, array bench |
+| read_power | average supply power over the reads of read_pattern | at most 0.7 | 0.4683 | 0.5475 | 0.6538 | mW | extraction, 16 cores, array bench |
 | lot_tracking | code 10 uA: a 20 kohm cell reads 0 and a 300 kohm cell reads 1 | at most 0 | 0 | 0 | 0 | reads | extraction of column 0, stand-in columns and idle rows, lot bench |
 | lot_mismatch | lot_tracking over 40 fixed-seed mismatch samples at each corner | at most 0 | 0 | 0 | 0 | reads | extraction of column 0, stand-in columns and idle rows, lot bench |
-| current_accuracy | worst error of each code against its nominal current, bitline 0 to 1.1 V, untrimmed | at most 12 | 5.871 | 6.142 | 8.183 | % | extraction, 3 cores, stand-in columns and idle rows, dac bench |
-| access_time | pulse start to sense output at mid-supply, code 10 uA, unprogrammed cell, first read after wake-up | at most 35 | 2.171 | 3.005 | 4.08 | ns | extraction of column 0, stand-in columns and idle rows, access bench |
-| pulse_fit | clock edge to bitline cleared below 0.1 V after the longest pulse | at most 50 | 17.44 | 22.47 | 28.58 | ns | extraction of column 0, stand-in columns and idle rows, pulse bench |
-| supply_current | average supply current over the reads of read_pattern | at most 350 | 301.9 | 301.9 | 301.9 | uA | extraction, 16 cores, array bench |
-| standby | supply current of the read path with reads disabled | at most 100 | 52.08 | 52.08 | 52.08 | nA | extraction of column 0, stand-in columns, standby bench |
-| standby_hot | standby current at the fast corner and 100 C (stretch) | at most 1000 | 3271 |  | 3271 | nA | extraction of column 0, stand-in columns, standby bench |
+| current_accuracy | worst error of each code against its nominal current, bitline 0 to 1.1 V, untrimmed | at most 12 | 4.841 | 5.86 | 8.869 | % | extraction, 3 cores, stand-in columns and idle rows, dac bench |
+| access_time | pulse start to sense output at mid-supply, code 10 uA, unprogrammed cell, first read after wake-up | at most 35 | 3.395 | 4.001 | 4.547 | ns | extraction of column 0, stand-in columns and idle rows, access bench |
+| pulse_fit | clock edge to bitline cleared below 0.1 V after the longest pulse | at most 50 | 17.46 | 22.55 | 28.7 | ns | extraction of column 0, stand-in columns and idle rows, pulse bench |
+| supply_current | average supply current over the reads of read_pattern | at most 350 | 304.1 | 304.1 | 304.1 | uA | extraction, 16 cores, array bench |
+| standby | supply current of the read path with reads disabled | at most 100 | 52.54 | 52.54 | 52.54 | nA | extraction of column 0, stand-in columns, standby bench |
+| standby_hot | standby current at the fast corner and 100 C (stretch) | at most 1000 | 3273 |  | 3273 | nA | extraction of column 0, stand-in columns, standby bench |
 | read_40mhz | read_pattern at 40 MHz, code 14 uA (stretch) | at most 0 | 0 | 0 | 0 | bits | extraction, 16 cores, array40 bench |
-| model_access | the model's access time against the transistors', parameters from block simulations at the same corner | at most 15 | 1.078 | 1.078 | 14.79 | % | model against the extraction, model bench |
+| model_access | the model's access time against the transistors', parameters from block simulations at the same corner | at most 15 | 1.134 | 1.39 | 9.317 | % | model against the extraction, model bench |
 | seq_bench | failed checks of the self-checking sequencer bench | at most 0 | 0 | 0 | 0 | checks | model and RTL, seq bench |
 | seq_walk | words shifted out and compared after reset | at least 16 | 16 | 16 | 16 | words | model and RTL, seq bench |
 | seq_reset | sequencer outputs that are unknown after reset | at most 0 | 0 | 0 | 0 | outputs | RTL, reset bench |
 | flow_route | router violations after the stock OpenROAD flow | at most 0 | 0 | 0 | 0 | violations | routed netlist, flow bench |
 | flow_setup | worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 8.041 | 8.041 | 8.041 | ns | routed netlist, flow bench |
 | flow_hold | worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.0932 | 0.0932 | 0.0932 | ns | routed netlist, flow bench |
-| model_after_zero | the model's access time of a 1 read right after a 0 in the same column against the transistors', each code on its paired setting at 20 MHz | at most 15 | 0.7213 | 0.7213 | 13.22 | % | model against the extraction, model bench |
-| model_threshold | threshold resistance of codes 10 and 18 uA on their settings, the model against the first cell that reads 1 in a 3% sweep on the transistors | at most 10 | 2.13 | 2.13 | 2.13 | % | model against the extraction, threshold bench |
+| model_after_zero | the model's access time of a 1 read right after a 0 in the same column against the transistors', each code on its paired setting at 20 MHz | at most 15 | 0.7908 | 2.257 | 8.706 | % | model against the extraction, model bench |
+| model_threshold | threshold resistance of codes 10 and 18 uA on their settings, the model against the first cell that reads 1 in a 3% sweep on the transistors | at most 10 | 2.206 | 2.206 | 2.206 | % | model against the extraction, threshold bench |
 | sense_trip | sense trip voltage, DC | at least 0.4, at most 0.8 | 0.5807 | 0.6092 | 0.6092 | V | schematic leaf cells, trip bench |
 | select_resistance | select device on-resistance, 0.1 V across it | at most 2 | 1.116 | 1.356 | 1.935 | kohm | schematic leaf cells, trip bench |
 | discharge_time | DIS rising to a 150 fF bitline below 0.1 V from 1.2 V | at most 2 | 0.4748 | 0.6113 | 0.9186 | ns | schematic leaf cells, trip bench |
 | wordline_rise | wordline 10% to 90% on the gates of 16 columns | at most 1 | 0.4446 | 0.5298 | 0.7193 | ns | schematic leaf cells, trip bench |
 | clear_after_line | RP0 falling to the selected tap falling, worst setting | at most 1.5 | 0.2994 | 0.5152 | 1.024 | ns | schematic, delay bench |
 | delay_bench | edges and currents of the delay bench that were not measured | at most 0 | 0 | 0 | 0 | checks | schematic, delay bench |
-| code_spread | worst code error of one column, DC and 1 ns averages in the second of two 40 MHz pulses, bitline 0 to 1.1 V, every sample | at most 12 | 3.363 | 6.099 | 11.9 | % | extraction, 1 core, spread bench |
+| code_spread | worst code error of one column, DC and 1 ns averages in the second of two 40 MHz pulses, bitline 0 to 1.1 V, every sample | at most 12 | 3.008 | 5.291 | 10.91 | % | extraction, 1 core, spread bench |
 | trip_spread | BL voltage where SO crosses mid-supply, capture flop on SO, every sample | at least 0.4, at most 0.8 | 0.5713 | 0.6093 | 0.6273 | V | schematic leaf cells, tripmm bench |
 | trip_sigma | sample standard deviation of the trip voltage over 40 samples, at most 10 mV, so 3 sigma within 30 mV (the 3sigma statistic holds the mean plus and minus 3 sigma to the limits, not 3 sigma alone) | at most 0.01 | 0.00935 | 0.009539 | 0.009539 | V | schematic leaf cells, tripmm bench |
-| clear_release | one-shot clear released before the next clock edge, settings 3 at 20 MHz and 0, 1 at 40 MHz | at least 2 | 9.119 | 12.86 | 15.48 | ns | extraction of column 0, stand-in columns and idle rows, pulse bench |
-| width_repeat | spread of three back-to-back pulse widths at each of those settings | at most 2 | 0.509 | 0.509 | 1.087 | % | extraction of column 0, stand-in columns and idle rows, pulse bench |
+| clear_release | one-shot clear released before the next clock edge, settings 3 at 20 MHz and 0, 1 at 40 MHz | at least 2 | 9.082 | 12.82 | 15.46 | ns | extraction of column 0, stand-in columns and idle rows, pulse bench |
+| width_repeat | spread of three back-to-back pulse widths at each of those settings | at most 2 | 0.698 | 0.9192 | 1.21 | % | extraction of column 0, stand-in columns and idle rows, pulse bench |
 | wake_time | EN rising to one column's current and the pulse width within 1%, code 18 uA | at most 4 | 1.912 |  | 2.913 | us | extraction of column 0, stand-in columns and idle rows, wake bench |
 | standby_reference | current drawn through IBIAS by the bench's mirror in standby | at most 10 | 0.003887 | 0.004018 | 0.004018 | nA | extraction of column 0, stand-in columns, standby bench |
 | line_parked | delay-line nodes not at VDD after EN falls in the middle of a pulse | at most 0 | 0 | 0 | 0 | nodes | extraction of column 0, stand-in columns, standby bench |
-| pattern_pulse | read pulse of an all-ones word against an all-zeros word | at most 2 | 0.00438 | 0.2659 | 1.169 | % | extraction, 16 cores, array bench |
-| bias_kick | VBP movement while 15 bitlines rise at code 18 uA | at most 2 | 2.106 | 3.791 | 4.064 | mV | extraction, 3 cores, stand-in columns and idle rows, dac bench |
-| wordline_hold | wordline fall after the capture edge, least over the reads | at least 1 | 1.552 | 1.937 | 2.588 | ns | extraction, 16 cores, array bench |
-| zero_margin | least margin of a 0 bitline below the trip voltage at capture | at least 200 | 577.6 | 598 | 598 | mV | extraction, 16 cores, array bench |
+| pattern_pulse | read pulse of an all-ones word against an all-zeros word | at most 2 | 0.0165 | 0.1066 | 0.3596 | % | extraction, 16 cores, array bench |
+| bias_kick | VBP movement while 15 bitlines rise at code 18 uA | at most 2 | 1.897 | 3.587 | 3.855 | mV | extraction, 3 cores, stand-in columns and idle rows, dac bench |
+| wordline_hold | wordline fall after the capture edge, least over the reads | at least 1 | 1.522 | 2.048 | 2.6 | ns | extraction, 16 cores, array bench |
+| zero_margin | least margin of a 0 bitline below the trip voltage at capture | at least 200 | 577.8 | 598.2 | 598.2 | mV | extraction, 16 cores, array bench |
 | source_headroom | unit source Vds beyond Vdsat, bitline 1.1 V, code 18 uA | at least 50 | 138.7 | 152.2 | 177.1 | mV | schematic DAC, dac bench |
 | cascode_headroom | unit cascode Vds beyond Vdsat, bitline 1.1 V, code 18 uA | at least 0 | 94 | 325 | 515.4 | mV | schematic DAC, dac bench |
 | switch_drop | steering switch drop, bitline 1.1 V, code 18 uA | at most 30 | 5.362 | 9.338 | 23.63 | mV | schematic DAC, dac bench |
-| array_points | time points of the three array runs | at most 11500 | 9685 | 9913 | 1.028e+04 | points | extraction, 16 cores, array bench |
-| pulse_pairing | least pulse width over access time, codes 10 to 18 uA on their settings, first read after wake-up | at least 1.3 | 1.839 | 3.345 | 5.302 | ratio | extraction of column 0, stand-in columns and idle rows, access bench |
+| array_points | time points of the three array runs | at most 11500 | 1.081e+04 | 1.106e+04 | 1.138e+04 | points | extraction, 16 cores, array bench |
+| pulse_pairing | least pulse width over access time, codes 10 to 18 uA on their settings, first read after wake-up | at least 1.3 | 1.757 | 2.925 | 4.73 | ratio | extraction of column 0, stand-in columns and idle rows, access bench |
 <!-- figures: end -->
+
+The sign-off ss corner is at 0 C. At ss, 1.62 V and 100 C, code 10 uA into bitlines held at 0 V reads 4.68% high in the window of current_accuracy, on the whole macro with sixteen extracted cores (signoff/slowhot.toml, row current_accuracy_hot, CI run of commit 6a79a06).
 
 ## Curves
 
@@ -128,26 +130,26 @@ The curves come from `make plots` and `make model-records` on the commit that th
 
 ## Model
 
-The model reads like the circuit. During the pulse each bitline follows dv/dt = (I - v / R) / C(v) from the step that the steer and sel nodes give it when RP rises, with a capacitance of 53 to 62 fF below the knee (0.62 V at fs to 1.08 V at sf) and 130 to 210 fF above it, held at the DAC's clamp. A bit reads 1 when the bitline is above the trip voltage a sense delay before RP falls. The current, capacitances, knee and sense delay are taken for each code. The step and the capacitance below the knee are taken for each code and for what the column read last (nothing since EN rose, a 1 or a 0), since a read right after a 0 starts near ground. Every parameter comes from its own block run at the same corner (doc/model_records.md).
+The model reads like the circuit. During the pulse each bitline follows dv/dt = (I - v / R) / C(v) from the step that the enabled units' steer and sel nodes give it when RP rises, with a capacitance of 54 to 61 fF below the knee (0.64 V at fs to 1.08 V at sf) and 100 to 210 fF above it, held at the DAC's clamp. A bit reads 1 when the bitline is above the trip voltage a sense delay before RP falls. The current, capacitances, knee and sense delay are taken for each code. The step and the capacitance below the knee are taken for each code and for what the column read last (nothing since EN rose, a 1 or a 0); at code 10 the three steps lie within 0.015 V of each other. Every parameter comes from its own block run at the same corner (doc/model_records.md).
 
 The model's access error of each code on its paired setting, against access runs of the macro (control, extracted column 0 and stand-in columns) that no parameter comes from, is below, for the first read after wake-up and for a read right after a word of programmed cells. Rows model_access and model_after_zero take the worst of each at each corner and must stay within 15%.
 
 | Corner | Read | 10 uA, PSEL 3 | 12 uA, PSEL 2 | 14 uA, PSEL 1 | 16 uA, PSEL 0 | 18 uA, PSEL 0 |
 |---|---|---|---|---|---|---|
-| tt | first | 0.94% | 1.08% | 0.09% | 0.98% | 0.73% |
-| tt | after a 0 | 0.72% | 0.36% | 0.63% | 0.39% | 0.69% |
-| ss | first | 0.36% | 0.63% | 1.12% | 0.05% | 0.58% |
-| ss | after a 0 | 0.99% | 0.04% | 0.07% | 1.88% | 1.43% |
-| ff | first | 6.50% | 4.71% | 4.20% | 2.98% | 2.69% |
-| ff | after a 0 | 6.93% | 4.98% | 3.88% | 3.17% | 1.19% |
-| sf | first | 2.29% | 1.30% | 0.42% | 0.01% | 1.39% |
-| sf | after a 0 | 2.00% | 1.99% | 0.85% | 4.25% | 6.45% |
-| fs | first | 14.79% | 13.42% | 11.71% | 10.88% | 9.86% |
-| fs | after a 0 | 13.22% | 12.12% | 11.05% | 10.31% | 9.12% |
+| tt | first | 0.74% | 0.45% | 0.07% | 0.68% | 1.39% |
+| tt | after a 0 | 0.25% | 0.25% | 0.74% | 0.51% | 2.26% |
+| ss | first | 1.09% | 0.45% | 1.13% | 0.97% | 0.07% |
+| ss | after a 0 | 0.40% | 0.21% | 0.79% | 0.50% | 0.77% |
+| ff | first | 4.15% | 3.31% | 4.52% | 4.54% | 1.64% |
+| ff | after a 0 | 1.49% | 2.57% | 2.60% | 1.17% | 1.77% |
+| sf | first | 2.22% | 2.18% | 1.26% | 0.39% | 2.36% |
+| sf | after a 0 | 0.71% | 1.81% | 3.25% | 1.03% | 6.16% |
+| fs | first | 6.58% | 7.57% | 8.40% | 9.32% | 9.02% |
+| fs | after a 0 | 5.99% | 6.99% | 7.95% | 8.64% | 8.71% |
 
 | Row | Model | Transistors | Error | Limit |
 |---|---|---|---|---|
-| model_threshold, code 10 on setting 3, tt | 59.6 kohm | 57.2 to 58.9 kohm | 1.13% | 10% |
-| model_threshold, code 18 on setting 0, tt | 33.9 kohm | 33.6 to 34.6 kohm | 2.13% | 10% |
+| model_threshold, code 10 on setting 3, tt | 61.3 kohm | 58.9 to 60.7 kohm | 0.99% | 10% |
+| model_threshold, code 18 on setting 0, tt | 33.8 kohm | 33.6 to 34.6 kohm | 2.21% | 10% |
 
-The access errors come from runs of the model bench at each corner on commit 8762ae9, and the thresholds from the threshold bench at tt on commit 0385929. The model is early where the trip lies in the soft knee of the bitline (fs and ff).
+The access errors and the thresholds come from the model and threshold benches in the CI run of commit 6a79a06. The model is early where the trip lies in the soft knee of the bitline (fs and ff).

@@ -6,7 +6,7 @@ The real-valued model of the read path, model/nouread_model.sv, reads one parame
 
 where R is the cell resistance, I is the code current `i_code` times IBIAS / 2 uA, and C is `c_low` below the knee `v_knee` and `c_high` above it. The model solves this in closed form on each side of the knee and holds v at the clamp `v_clamp`. A bit reads 1 when v is above the trip voltage `v_trip` a sense delay `t_sense` before RP falls, and its sense output flips `t_sense` after v crosses `v_trip`. The step, the capacitances, the knee and the sense delay are taken for each code, because each enabled unit adds its steer node to the bitline.
 
-The step and the capacitance below the knee are also taken for what the column read last: nothing since EN rose (`v_step`, `c_low`), a 1 (`v_step_one`, `c_low_one`) or a 0 (`v_step_zero`, `c_low_zero`). The model keeps each column's last bit for this, and EN rising clears it. The node between the code switch and the bitline switch of each disabled unit floats between reads and keeps the bitline level of the column's last read, so after a 0 the bitline starts near ground and a 1 is read more slowly. The step after a 1 is also lower than that of the first read after wake-up (0.132 against 0.184 V at tt and code 10). Which nodes cause this difference was not traced.
+The step and the capacitance below the knee are also taken for what the column read last: nothing since EN rose (`v_step`, `c_low`), a 1 (`v_step_one`, `c_low_one`) or a 0 (`v_step_zero`, `c_low_zero`). The model keeps each column's last bit for this, and EN rising clears it. The bitline switch of a disabled unit stays open, so the node between its code switch and its bitline switch never meets the bitline, and the three steps of a code lie within 0.03 V of each other (0.038, 0.033 and 0.030 V at tt and code 10).
 
 Q is unknown for `t_wake` after EN rises and after a code change with EN high. It also goes unknown after a read that EN interrupts and after a read during which PSEL or the clock moved. A read is unknown as well when VDD - VSS lies outside 1.62 to 1.98 V or IBIAS is not positive. The variable `access_time` holds the last read's time from RP rising to the slowest 1 bit's sense output, and it is -1 when the word holds no 1.
 
@@ -44,40 +44,40 @@ Three command benches run the block simulations in their own folder and write `m
 
 ## Results
 
-The tables below come from runs of the model bench at each corner on commit 8762ae9, and from `make model-records` on those parameter files and the threshold bench (`signoff sim signoff/nouread.toml threshold --corner tt`), both on commit 0385929, which changed only the model's threshold bisection.
+The tables below come from the model and threshold benches in the CI run of commit 6a79a06, and from `make model-records` on the parameter files of that run.
 
 | Parameter | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| i_code10 (uA) | 10.30 | 10.29 | 10.30 | 10.33 | 10.29 |
-| i_code14 (uA) | 14.23 | 14.22 | 14.23 | 14.26 | 14.21 |
-| i_code18 (uA) | 18.40 | 18.37 | 18.43 | 18.46 | 18.39 |
-| v_step10 (V) | 0.184 | 0.221 | 0.192 | 0.329 | 0.090 |
-| v_step18 (V) | 0.036 | 0.133 | 0.060 | 0.205 | -0.043 |
-| v_step_one10 (V) | 0.132 | 0.141 | 0.180 | 0.232 | 0.080 |
-| v_step_one18 (V) | 0.031 | 0.129 | 0.044 | 0.199 | -0.045 |
-| v_step_zero10 (V) | -0.013 | 0.042 | -0.033 | 0.042 | -0.047 |
-| v_step_zero18 (V) | 0.026 | 0.130 | 0.031 | 0.188 | -0.045 |
-| c_low10 (fF) | 53.4 | 53.6 | 56.4 | 57.5 | 53.5 |
-| c_low18 (fF) | 55.9 | 56.0 | 61.5 | 60.6 | 57.1 |
-| c_low_one10 (fF) | 52.9 | 53.3 | 56.2 | 54.0 | 53.0 |
-| c_low_zero10 (fF) | 56.9 | 57.4 | 56.2 | 55.7 | 57.7 |
-| c_low_zero18 (fF) | 55.8 | 55.9 | 59.2 | 60.1 | 57.4 |
-| v_knee10 (V) | 0.854 | 0.892 | 0.711 | 1.034 | 0.619 |
-| v_knee18 (V) | 0.912 | 0.929 | 0.774 | 1.083 | 0.682 |
-| c_high10 (fF) | 148 | 132 | 149 | 152 | 146 |
-| c_high18 (fF) | 201 | 155 | 202 | 206 | 196 |
-| t_sense10 (ns) | 0.758 | 1.246 | 0.515 | 0.660 | 0.823 |
-| t_sense18 (ns) | 0.560 | 0.859 | 0.413 | 0.499 | 0.620 |
+| i_code10 (uA) | 10.03 | 10.03 | 10.03 | 10.05 | 10.03 |
+| i_code14 (uA) | 14.03 | 14.04 | 14.04 | 14.06 | 14.03 |
+| i_code18 (uA) | 18.43 | 18.40 | 18.45 | 18.50 | 18.37 |
+| v_step10 (V) | 0.038 | 0.081 | 0.028 | 0.104 | -0.007 |
+| v_step18 (V) | 0.008 | 0.108 | 0.027 | 0.169 | -0.056 |
+| v_step_one10 (V) | 0.033 | 0.077 | 0.026 | 0.100 | -0.011 |
+| v_step_one18 (V) | 0.004 | 0.104 | 0.012 | 0.160 | -0.060 |
+| v_step_zero10 (V) | 0.030 | 0.078 | 0.015 | 0.090 | -0.011 |
+| v_step_zero18 (V) | -0.001 | 0.105 | 0.000 | 0.148 | -0.059 |
+| c_low10 (fF) | 55.6 | 55.6 | 54.9 | 54.5 | 55.9 |
+| c_low18 (fF) | 55.9 | 55.8 | 60.8 | 59.8 | 58.1 |
+| c_low_one10 (fF) | 55.7 | 55.6 | 55.0 | 54.5 | 56.1 |
+| c_low_zero10 (fF) | 55.7 | 55.6 | 54.9 | 54.5 | 56.1 |
+| c_low_zero18 (fF) | 55.9 | 55.8 | 59.0 | 58.9 | 58.2 |
+| v_knee10 (V) | 0.881 | 0.897 | 0.723 | 1.034 | 0.641 |
+| v_knee18 (V) | 0.910 | 0.927 | 0.771 | 1.079 | 0.682 |
+| c_high10 (fF) | 119 | 101 | 118 | 121 | 118 |
+| c_high18 (fF) | 201 | 156 | 202 | 206 | 197 |
+| t_sense10 (ns) | 0.786 | 1.303 | 0.515 | 0.651 | 0.855 |
+| t_sense18 (ns) | 0.560 | 0.856 | 0.411 | 0.495 | 0.627 |
 | v_trip (V) | 0.610 | 0.581 | 0.599 | 0.607 | 0.597 |
-| v_clamp (V) | 1.574 | 1.413 | 1.709 | 1.769 | 1.349 |
-| t_pulse0 (ns) | 8.15 | 9.87 | 6.62 | 10.09 | 6.09 |
-| t_pulse1 (ns) | 10.52 | 13.13 | 9.44 | 13.39 | 7.67 |
-| t_pulse2 (ns) | 14.51 | 18.32 | 12.77 | 18.49 | 10.53 |
-| t_pulse3 (ns) | 19.71 | 24.73 | 17.91 | 25.40 | 14.23 |
-| t_wake (us) | 1.714 | 2.413 | 2.368 | 1.263 | 1.845 |
-| t_rp (ns) | 1.66 | 2.73 | 1.31 | 1.47 | 1.99 |
+| v_clamp (V) | 1.575 | 1.413 | 1.709 | 1.769 | 1.349 |
+| t_pulse0 (ns) | 8.17 | 9.91 | 6.69 | 10.07 | 6.09 |
+| t_pulse1 (ns) | 10.60 | 13.13 | 9.46 | 13.39 | 7.71 |
+| t_pulse2 (ns) | 14.50 | 18.41 | 12.87 | 18.58 | 10.54 |
+| t_pulse3 (ns) | 19.80 | 24.83 | 18.00 | 25.58 | 14.24 |
+| t_wake (us) | 1.711 | 2.415 | 2.370 | 1.251 | 1.836 |
+| t_rp (ns) | 1.67 | 2.74 | 1.32 | 1.49 | 2.00 |
 
-The codes between lie between these in every column, and `make model-records` prints them all. The step falls from code 10 to code 18. As RP rises the open bitline dips below ground, by more with more units enabled (-0.02 V at code 10 and -0.08 V at code 18 at tt), and it reaches its line later. The capacitance above the knee grows by about 13 fF with each enabled unit. The step after a 0 lies 0.14 to 0.29 V below the first read's at code 10 and within 0.03 V of it at code 18, which leaves no unit disabled.
+`make model-records` prints every code. The step lies within 0.11 V of ground at tt, ss, ff and fs and reaches 0.17 V at sf, and the three steps of a code lie within 0.03 V of each other at every corner, since no node of a disabled unit meets the bitline. The capacitance below the knee is 54 to 61 fF, and the capacitance above it grows by about 20 fF with each enabled unit (13 fF at ss).
 
 ### Access time
 
@@ -85,36 +85,36 @@ Each code on its paired setting, one word of unprogrammed cells, RP rising to SO
 
 | Code (uA) | Setting | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|---|
-| 10 | 3 | first read after wake-up, model (ns) | 2.977 | 3.173 | 2.702 | 2.197 | 3.477 |
-| 10 | 3 | first read after wake-up, transistors (ns) | 3.005 | 3.184 | 2.890 | 2.148 | 4.080 |
-| 10 | 3 | first read after wake-up, error (%) | 0.94 | 0.36 | 6.50 | 2.29 | 14.79 |
-| 12 | 2 | first read after wake-up, error (%) | 1.08 | 0.63 | 4.71 | 1.30 | 13.42 |
-| 14 | 1 | first read after wake-up, error (%) | 0.09 | 1.12 | 4.20 | 0.42 | 11.71 |
-| 16 | 0 | first read after wake-up, error (%) | 0.98 | 0.05 | 2.98 | 0.01 | 10.88 |
-| 18 | 0 | first read after wake-up, model (ns) | 2.310 | 2.260 | 2.178 | 1.812 | 2.619 |
-| 18 | 0 | first read after wake-up, transistors (ns) | 2.327 | 2.247 | 2.238 | 1.787 | 2.906 |
-| 18 | 0 | first read after wake-up, error (%) | 0.73 | 0.58 | 2.69 | 1.39 | 9.86 |
-| | | row model_access, worst (%, at most 15) | 1.08 | 1.12 | 6.50 | 2.29 | 14.79 |
-| 10 | 3 | read after a 0, model (ns) | 4.212 | 4.336 | 3.903 | 3.688 | 4.457 |
-| 10 | 3 | read after a 0, transistors (ns) | 4.242 | 4.380 | 4.193 | 3.616 | 5.135 |
-| 10 | 3 | read after a 0, error (%) | 0.72 | 0.99 | 6.93 | 2.00 | 13.22 |
-| 12 | 2 | read after a 0, error (%) | 0.36 | 0.04 | 4.98 | 1.99 | 12.12 |
-| 14 | 1 | read after a 0, error (%) | 0.63 | 0.07 | 3.88 | 0.85 | 11.05 |
-| 16 | 0 | read after a 0, error (%) | 0.39 | 1.88 | 3.17 | 4.25 | 10.31 |
-| 18 | 0 | read after a 0, model (ns) | 2.336 | 2.271 | 2.206 | 1.855 | 2.638 |
-| 18 | 0 | read after a 0, transistors (ns) | 2.320 | 2.239 | 2.233 | 1.743 | 2.903 |
-| 18 | 0 | read after a 0, error (%) | 0.69 | 1.43 | 1.19 | 6.45 | 9.12 |
-| | | row model_after_zero, worst (%, at most 15) | 0.72 | 1.88 | 6.93 | 6.45 | 13.22 |
-| | | CPU time (s) | 102.3 | 98.4 | 95.4 | 102.9 | 94.0 |
+| 10 | 3 | first read after wake-up, model (ns) | 3.972 | 4.154 | 3.578 | 3.366 | 4.248 |
+| 10 | 3 | first read after wake-up, transistors (ns) | 4.002 | 4.200 | 3.732 | 3.442 | 4.547 |
+| 10 | 3 | first read after wake-up, error (%) | 0.74 | 1.09 | 4.15 | 2.22 | 6.58 |
+| 12 | 2 | first read after wake-up, error (%) | 0.45 | 0.45 | 3.31 | 2.18 | 7.57 |
+| 14 | 1 | first read after wake-up, error (%) | 0.07 | 1.13 | 4.52 | 1.26 | 8.40 |
+| 16 | 0 | first read after wake-up, error (%) | 0.68 | 0.97 | 4.54 | 0.39 | 9.32 |
+| 18 | 0 | first read after wake-up, model (ns) | 2.395 | 2.330 | 2.264 | 1.905 | 2.706 |
+| 18 | 0 | first read after wake-up, transistors (ns) | 2.362 | 2.331 | 2.301 | 1.861 | 2.975 |
+| 18 | 0 | first read after wake-up, error (%) | 1.39 | 0.07 | 1.64 | 2.36 | 9.02 |
+| | | row model_access, worst (%, at most 15) | 1.39 | 1.13 | 4.54 | 2.36 | 9.32 |
+| 10 | 3 | read after a 0, model (ns) | 4.020 | 4.170 | 3.652 | 3.441 | 4.278 |
+| 10 | 3 | read after a 0, transistors (ns) | 4.030 | 4.187 | 3.707 | 3.416 | 4.550 |
+| 10 | 3 | read after a 0, error (%) | 0.25 | 0.40 | 1.49 | 0.71 | 5.99 |
+| 12 | 2 | read after a 0, error (%) | 0.25 | 0.21 | 2.57 | 1.81 | 6.99 |
+| 14 | 1 | read after a 0, error (%) | 0.74 | 0.79 | 2.60 | 3.25 | 7.95 |
+| 16 | 0 | read after a 0, error (%) | 0.51 | 0.50 | 1.17 | 1.03 | 8.64 |
+| 18 | 0 | read after a 0, model (ns) | 2.421 | 2.341 | 2.293 | 1.948 | 2.718 |
+| 18 | 0 | read after a 0, transistors (ns) | 2.368 | 2.324 | 2.334 | 1.835 | 2.977 |
+| 18 | 0 | read after a 0, error (%) | 2.26 | 0.77 | 1.77 | 6.16 | 8.71 |
+| | | row model_after_zero, worst (%, at most 15) | 2.26 | 0.79 | 2.60 | 6.16 | 8.71 |
+| | | CPU time (s) | 94.2 | 97.5 | 103.1 | 110.4 | 109.1 |
 
 ### Threshold against the transistors
 
-At tt, the threshold bench on commit 0385929 (77.8 CPU s). The transistor threshold lies between the last point that reads 0 and the first that reads 1.
+At tt, the threshold bench in the CI run of commit 6a79a06 (84.7 CPU s). The transistor threshold lies between the last point that reads 0 and the first that reads 1.
 
 | Code (uA) | Setting | Model (kohm) | Last 0 (kohm) | First 1 (kohm) | Error (%, row model_threshold, at most 10) |
 |---|---|---|---|---|---|
-| 10 | 3 | 59.58 | 57.20 | 58.92 | 1.13 |
-| 18 | 0 | 33.87 | 33.60 | 34.61 | 2.13 |
+| 10 | 3 | 61.28 | 58.92 | 60.68 | 0.99 |
+| 18 | 0 | 33.84 | 33.60 | 34.61 | 2.21 |
 
 ### Threshold resistance
 
@@ -122,34 +122,34 @@ Cell resistance at which a read turns from 0 to 1 in the model, as the first rea
 
 | Code (uA) | Setting | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| 10 | 3 | 59.3 | 56.5 | 58.3 | 58.8 | 58.7 |
-| 12 | 2 | 50.0 | 47.4 | 49.4 | 49.4 | 49.9 |
-| 14 | 1 | 43.5 | 41.0 | 43.2 | 42.7 | 44.6 |
-| 16 | 0 | 38.7 | 36.2 | 39.6 | 37.8 | 40.8 |
-| 18 | 0 | 33.7 | 31.8 | 34.1 | 33.1 | 34.8 |
+| 10 | 3 | 61.0 | 57.9 | 60.0 | 60.4 | 60.7 |
+| 12 | 2 | 51.0 | 48.3 | 50.3 | 50.4 | 51.3 |
+| 14 | 1 | 44.2 | 41.6 | 43.7 | 43.4 | 45.7 |
+| 16 | 0 | 39.2 | 36.6 | 39.9 | 38.2 | 41.8 |
+| 18 | 0 | 33.7 | 31.7 | 34.0 | 33.0 | 35.1 |
 
 | Code (uA) | Setting | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| 10 | 0 | 64.7 | 58.9 | 68.3 | 60.7 | 77.0 |
-| 10 | 1 | 61.4 | 57.2 | 61.4 | 59.5 | 66.3 |
-| 10 | 2 | 59.8 | 56.6 | 59.2 | 58.9 | 60.6 |
-| 10 | 3 | 59.3 | 56.5 | 58.3 | 58.8 | 58.7 |
-| 12 | 0 | 52.8 | 48.6 | 55.2 | 50.4 | 59.0 |
-| 12 | 1 | 50.8 | 47.7 | 50.7 | 49.7 | 53.1 |
-| 12 | 2 | 50.0 | 47.4 | 49.4 | 49.4 | 49.9 |
-| 12 | 3 | 49.8 | 47.4 | 48.9 | 49.4 | 49.0 |
-| 14 | 0 | 44.6 | 41.5 | 46.1 | 43.2 | 48.3 |
-| 14 | 1 | 43.5 | 41.0 | 43.2 | 42.7 | 44.6 |
-| 14 | 2 | 43.0 | 40.9 | 42.4 | 42.6 | 42.6 |
-| 14 | 3 | 42.9 | 40.9 | 42.1 | 42.6 | 42.1 |
-| 16 | 0 | 38.7 | 36.2 | 39.6 | 37.8 | 40.8 |
-| 16 | 1 | 38.0 | 36.0 | 37.6 | 37.5 | 38.4 |
-| 16 | 2 | 37.7 | 35.9 | 37.1 | 37.4 | 37.2 |
-| 16 | 3 | 37.7 | 35.9 | 37.0 | 37.4 | 36.9 |
-| 18 | 0 | 33.7 | 31.8 | 34.1 | 33.1 | 34.8 |
-| 18 | 1 | 33.3 | 31.6 | 32.8 | 32.9 | 33.3 |
-| 18 | 2 | 33.2 | 31.6 | 32.6 | 32.9 | 32.6 |
-| 18 | 3 | 33.2 | 31.6 | 32.5 | 32.9 | 32.5 |
+| 10 | 0 | 71.3 | 62.5 | 76.7 | 64.0 | 96.0 |
+| 10 | 1 | 64.8 | 59.3 | 64.7 | 61.6 | 73.5 |
+| 10 | 2 | 61.9 | 58.2 | 61.2 | 60.6 | 63.8 |
+| 10 | 3 | 61.0 | 57.9 | 60.0 | 60.4 | 60.7 |
+| 12 | 0 | 55.3 | 50.1 | 57.7 | 51.9 | 65.2 |
+| 12 | 1 | 52.3 | 48.8 | 51.9 | 50.8 | 55.8 |
+| 12 | 2 | 51.0 | 48.3 | 50.3 | 50.4 | 51.3 |
+| 12 | 3 | 50.7 | 48.3 | 49.8 | 50.4 | 50.0 |
+| 14 | 0 | 45.7 | 42.2 | 46.9 | 43.9 | 50.5 |
+| 14 | 1 | 44.2 | 41.6 | 43.7 | 43.4 | 45.7 |
+| 14 | 2 | 43.6 | 41.4 | 42.9 | 43.2 | 43.3 |
+| 14 | 3 | 43.5 | 41.4 | 42.7 | 43.2 | 42.7 |
+| 16 | 0 | 39.2 | 36.6 | 39.9 | 38.2 | 41.8 |
+| 16 | 1 | 38.4 | 36.3 | 37.9 | 37.9 | 39.0 |
+| 16 | 2 | 38.1 | 36.2 | 37.5 | 37.8 | 37.6 |
+| 16 | 3 | 38.0 | 36.2 | 37.4 | 37.8 | 37.3 |
+| 18 | 0 | 33.7 | 31.7 | 34.0 | 33.0 | 35.1 |
+| 18 | 1 | 33.3 | 31.6 | 32.8 | 32.9 | 33.4 |
+| 18 | 2 | 33.1 | 31.6 | 32.5 | 32.8 | 32.7 |
+| 18 | 3 | 33.1 | 31.6 | 32.5 | 32.8 | 32.5 |
 
 With a long pulse the threshold tends to `v_trip / I`, and a short one raises it. Every threshold at code 10 lies between the 20 kohm cell that must read 0 and the 300 kohm cell that must read 1 on the lot bench.
 
@@ -167,9 +167,9 @@ One pattern from seed 1 holds 121 unprogrammed cells, drawn log-uniformly from 1
 
 ## Limits of the model
 
-- The knee is soft. Below it the bitline's capacitance grows as it rises (from about 48 to 58 fF between 0.3 and 0.65 V at tt and code 10), and the steer nodes join it over 0.2 to 0.3 V around the knee, where the model has a corner. At ff and fs the trip lies inside that bend (knee 0.71 and 0.62 V, trip 0.60 V), so the bitline crosses the trip later and more slowly than the two lines say. At fs, code 10, the transistor bitline crosses 0.597 V 2.86 ns after RP rises against 2.66 ns in the model, and its slope there is about 0.12 V/ns against the 0.19 V/ns of the sense deck's ramp, so SO follows 1.22 ns later against 0.82 ns. The model is therefore early at those corners, at fs and code 10 by 14.79% on the first read after wake-up and by 13.22% on a read after a 0, close to the 15% of model_access and model_after_zero.
-- In the first half nanosecond the model's bitline is up to 0.073 V above the transistors', because it starts on the fitted line while the steer nodes still share their charge. At 1 and 2 ns after RP rises the two agree within 15 mV at every corner and code, on the first read and on a read after a 0, and at 3 ns, past the knee's bend at most corners, the model is up to 64 mV high.
+- The knee is soft. Below it the bitline's capacitance grows as it rises (from about 48 to 58 fF between 0.3 and 0.65 V at tt and code 10, in a run on commit 8762ae9), and the steer nodes join it over 0.2 to 0.3 V around the knee, where the model has a corner. At ff and fs the trip lies inside that bend (knee 0.72 and 0.64 V at code 10, trip 0.60 V), so the bitline crosses the trip later and more slowly than the two lines say. In a run on commit 8762ae9, at fs and code 10, the transistor bitline crossed 0.597 V 2.86 ns after RP rose against 2.66 ns in the model, and its slope there was about 0.12 V/ns against the 0.19 V/ns of the sense deck's ramp, so SO followed 1.22 ns later against 0.82 ns. The model is therefore early at those corners. In the CI run of commit 6a79a06 it is early at fs by 6.58 to 9.32% on the first read after wake-up and by 5.99 to 8.71% on a read after a 0.
+- In the first half nanosecond the model's bitline is up to 0.025 V above the transistors', because it starts on the fitted line while the steer nodes still share their charge. At 1 and 2 ns after RP rises the two agree within 14 mV at every corner and code, on the first read and on a read after a 0, and at 3 ns, past the knee's bend at most corners, the model is up to 48 mV high (CI run of commit 6a79a06).
 - The sense delay is taken on a ramp at the code's own slope for an unprogrammed cell. A cell near the threshold brings the bitline to the trip much more slowly and its sense output lags more, but the threshold barely moves with it, since the bitline there is close to its final value I R.
 - The model has no select device. Its 1 to 2 kohm adds to the cell in the macro, which lowers the transistor threshold by about that much against the model's.
-- The pulse widths are those of RP in the control block with 0.1 ns steps. The macro runs of the model bench, with 0.2 ns steps, give RP about 0.3 ns shorter (19.41 ns against 19.71 ns at setting 3 and tt). The capture edge follows RPI, about 0.3 ns before RP falls, and this is not modelled.
-- `t_wake` times the bias alone. The wake bench, which reads a column every 0.5 us and also sees the delay line's resets on VBND, gives 2.91 us at ss and 1.91 us at fs against 2.41 and 1.85 us here.
+- The pulse widths are those of RP in the control block with 0.1 ns steps. The macro runs of the model bench, with 0.2 ns steps, gave RP about 0.3 ns shorter on commit 8762ae9 (19.41 ns against 19.71 ns at setting 3 and tt). The capture edge follows RPI, about 0.3 ns before RP falls, and this is not modelled.
+- `t_wake` times the bias alone. The wake bench, which reads a column every 0.5 us and also sees the delay line's resets on VBND, gives 2.91 us at ss and 1.91 us at fs against 2.42 and 1.84 us here.
